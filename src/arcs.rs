@@ -1,0 +1,1 @@
+// Arcs, senses and when conditions

@@ -1,0 +1,1 @@
+// LEF cell sizes

@@ -1,0 +1,1 @@
+// Shipped Liberty header and grids

@@ -1,0 +1,3 @@
+// ibra command line
+
+fn main() {}

@@ -1,0 +1,5 @@
+// SPICE reader and writers
+
+pub mod flatten;
+pub mod netlist;
+pub mod parse;
