@@ -1,1 +1,253 @@
 // Kit description
+
+use anyhow::{anyhow, bail, Context, Result};
+use serde::Deserialize;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct FlavourSpec {
+    pub vt: String,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CornerSpec {
+    pub models: String,
+    pub liberty: Vec<String>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Kit {
+    pub name: String,
+    pub netlist: String,
+    pub osdi: String,
+    pub lef: String,
+    pub cell_suffix: String,
+    pub power: Vec<String>,
+    pub ground: Vec<String>,
+    pub n_models: Vec<String>,
+    pub p_models: Vec<String>,
+    pub flavours: BTreeMap<String, FlavourSpec>,
+    pub corners: BTreeMap<String, CornerSpec>,
+}
+
+/// A cell of the kit in one flavour, with every file it needs resolved.
+#[derive(Debug, Clone)]
+pub struct CellTarget {
+    /// Full kit name (`AOI211xp5_ASAP7_75t_R`).
+    pub cell: String,
+    pub base: String,
+    pub flavour: String,
+    pub netlist: PathBuf,
+    pub lef: PathBuf,
+}
+
+/// One corner of the kit for one flavour.
+#[derive(Debug, Clone)]
+pub struct CornerTarget {
+    pub name: String,
+    pub models: PathBuf,
+    pub liberty: Vec<PathBuf>,
+}
+
+/// Replaces `$NAME` and `${NAME}` with the environment's value; an unset variable is an error.
+pub fn expand(text: &str) -> Result<String> {
+    let mut out = String::new();
+    let mut rest = text;
+    while let Some(start) = rest.find('$') {
+        out.push_str(&rest[..start]);
+        let after = &rest[start + 1..];
+        let (name, tail) = if let Some(inner) = after.strip_prefix('{') {
+            let end = inner.find('}').ok_or_else(|| anyhow!("unclosed ${{ in '{text}'"))?;
+            (&inner[..end], &inner[end + 1..])
+        } else {
+            let end = after
+                .find(|c: char| !(c.is_ascii_alphanumeric() || c == '_'))
+                .unwrap_or(after.len());
+            (&after[..end], &after[end..])
+        };
+        if name.is_empty() {
+            bail!("a '$' with no variable name in '{text}'");
+        }
+        let value = std::env::var(name).map_err(|_| anyhow!("environment variable {name} is not set (needed by '{text}')"))?;
+        out.push_str(&value);
+        rest = tail;
+    }
+    out.push_str(rest);
+    Ok(out)
+}
+
+impl Kit {
+    pub fn load(path: &Path) -> Result<Kit> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("kit file {}", path.display()))?;
+        let kit: Kit = toml::from_str(&text).with_context(|| format!("kit file {}", path.display()))?;
+        Ok(kit)
+    }
+
+    /// Loads `kits/NAME.toml` from the project folder.
+    pub fn named(name: &str) -> Result<Kit> {
+        let path = project_root().join("kits").join(format!("{name}.toml"));
+        if !path.is_file() {
+            bail!("unknown kit '{name}': no {}", path.display());
+        }
+        Kit::load(&path)
+    }
+
+    fn flavour(&self, flavour: &str) -> Result<&FlavourSpec> {
+        self.flavours.get(flavour).ok_or_else(|| {
+            anyhow!("unknown flavour '{flavour}' (kit {} has {})", self.name, self.flavours.keys().cloned().collect::<Vec<_>>().join(", "))
+        })
+    }
+
+    fn fill(&self, pattern: &str, flavour: &str) -> Result<String> {
+        let spec = self.flavour(flavour)?;
+        expand(&pattern.replace("{flavour}", flavour).replace("{vt}", &spec.vt))
+    }
+
+    /// Splits a full cell name into base name and flavour (`AOI211xp5_ASAP7_75t_R`).
+    pub fn split(&self, cell: &str) -> Result<(String, String)> {
+        for flavour in self.flavours.keys().rev() {
+            let suffix = self.cell_suffix.replace("{flavour}", flavour);
+            if let Some(base) = cell.strip_suffix(&suffix) {
+                if !base.is_empty() {
+                    return Ok((base.to_string(), flavour.clone()));
+                }
+            }
+        }
+        bail!("cell '{cell}' is not a {} cell name (expected BASE{})", self.name, self.cell_suffix)
+    }
+
+    pub fn full_name(&self, base: &str, flavour: &str) -> Result<String> {
+        self.flavour(flavour)?;
+        Ok(format!("{base}{}", self.cell_suffix.replace("{flavour}", flavour)))
+    }
+
+    pub fn target(&self, cell: &str) -> Result<CellTarget> {
+        let (base, flavour) = self.split(cell)?;
+        let netlist = PathBuf::from(self.fill(&self.netlist, &flavour)?);
+        if !netlist.is_file() {
+            bail!("kit netlist {} not found", netlist.display());
+        }
+        let lef = PathBuf::from(self.fill(&self.lef, &flavour)?);
+        Ok(CellTarget { cell: cell.to_string(), base, flavour, netlist, lef })
+    }
+
+    pub fn corner(&self, corner: &str, flavour: &str) -> Result<CornerTarget> {
+        let key = corner.to_uppercase();
+        let spec = self.corners.get(&key).ok_or_else(|| {
+            anyhow!("unknown corner '{corner}' (kit {} has {})", self.name, self.corners.keys().cloned().collect::<Vec<_>>().join(", "))
+        })?;
+        let models = PathBuf::from(self.fill(&spec.models, flavour)?);
+        if !models.is_file() {
+            bail!("model file {} not found", models.display());
+        }
+        let mut liberty = Vec::new();
+        for pattern in &spec.liberty {
+            let path = PathBuf::from(self.fill(pattern, flavour)?);
+            if !path.is_file() {
+                bail!("shipped Liberty {} not found", path.display());
+            }
+            liberty.push(path);
+        }
+        Ok(CornerTarget { name: key.to_lowercase(), models, liberty })
+    }
+
+    pub fn osdi(&self) -> Result<PathBuf> {
+        let path = PathBuf::from(expand(&self.osdi)?);
+        if !path.is_file() {
+            bail!("OSDI file {} not found", path.display());
+        }
+        Ok(path)
+    }
+
+    pub fn is_power(&self, port: &str) -> bool {
+        self.power.iter().any(|name| name.eq_ignore_ascii_case(port))
+    }
+
+    pub fn is_ground(&self, port: &str) -> bool {
+        self.ground.iter().any(|name| name.eq_ignore_ascii_case(port))
+    }
+
+    /// Channel type of a device model, or `None` for a model the kit does not list.
+    pub fn polarity(&self, model: &str) -> Option<crate::switch::Polarity> {
+        if self.n_models.iter().any(|name| name.eq_ignore_ascii_case(model)) {
+            Some(crate::switch::Polarity::N)
+        } else if self.p_models.iter().any(|name| name.eq_ignore_ascii_case(model)) {
+            Some(crate::switch::Polarity::P)
+        } else {
+            None
+        }
+    }
+}
+
+/// Reads a cell list: one base name a line, `#` comments and blank lines ignored.
+pub fn read_cell_list(path: &Path) -> Result<Vec<String>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cell list {}", path.display()))?;
+    let mut cells = Vec::new();
+    for (number, line) in text.lines().enumerate() {
+        let line = line.split('#').next().unwrap_or("").trim();
+        if line.is_empty() {
+            continue;
+        }
+        if line.contains(char::is_whitespace) {
+            bail!("{}:{}: one cell name a line, found '{line}'", path.display(), number + 1);
+        }
+        cells.push(line.to_string());
+    }
+    if cells.is_empty() {
+        bail!("cell list {} names no cell", path.display());
+    }
+    Ok(cells)
+}
+
+/// The project folder: IBRA_ROOT if set, else the folder the crate was built from.
+pub fn project_root() -> PathBuf {
+    match std::env::var_os("IBRA_ROOT") {
+        Some(root) => PathBuf::from(root),
+        None => PathBuf::from(env!("CARGO_MANIFEST_DIR")),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn splits_full_names() {
+        let kit = Kit::named("asap7").unwrap();
+        assert_eq!(kit.split("AOI211xp5_ASAP7_75t_SL").unwrap(), ("AOI211xp5".into(), "SL".into()));
+        assert_eq!(kit.split("BUFx8_ASAP7_75t_R").unwrap(), ("BUFx8".into(), "R".into()));
+        assert!(kit.split("BUFx8_ASAP7_75t_Q").is_err());
+        assert!(kit.split("_ASAP7_75t_R").is_err());
+    }
+
+    #[test]
+    fn unknown_kit_and_corner_fail() {
+        assert!(Kit::named("nokit").is_err());
+        let kit = Kit::named("asap7").unwrap();
+        assert!(kit.corner("XX", "R").is_err());
+        assert!(kit.full_name("INVx1", "Q").is_err());
+    }
+
+    #[test]
+    fn expands_variables() {
+        std::env::set_var("IBRA_TEST_ROOT", "/kit");
+        assert_eq!(expand("$IBRA_TEST_ROOT/a").unwrap(), "/kit/a");
+        assert_eq!(expand("${IBRA_TEST_ROOT}b").unwrap(), "/kitb");
+        assert!(expand("$IBRA_TEST_UNSET_VARIABLE/a").is_err());
+        assert!(expand("a$").is_err());
+    }
+
+    #[test]
+    fn resolves_kit_files() {
+        let kit = Kit::named("asap7").unwrap();
+        let target = kit.target("INVx1_ASAP7_75t_L").unwrap();
+        assert!(target.netlist.is_file());
+        let corner = kit.corner("tt", "L").unwrap();
+        assert_eq!(corner.liberty.len(), 4);
+        assert!(kit.osdi().unwrap().is_file());
+    }
+}

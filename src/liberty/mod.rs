@@ -62,11 +62,13 @@ pub struct OutputPin {
     pub name: String,
     /// Liberty function string (`(!A1 * !B * !C) + (!A2 * !B * !C)`, or `1` for a tie cell).
     pub function: String,
-    pub max_capacitance: f64,
+    /// Largest load of the grid; `None` for a constant output, which has no grid.
+    pub max_capacitance: Option<f64>,
     pub timing: Vec<Timing>,
 }
 
 /// Leakage of one input state, in the library's leakage power unit, related to VDD.
+/// A cell with no inputs has one state and an empty `when`, which is written without one.
 #[derive(Debug, Clone, PartialEq, Serialize)]
 pub struct LeakageState {
     pub when: String,

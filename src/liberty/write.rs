@@ -1,1 +1,821 @@
 // Liberty writer
+
+use std::collections::{BTreeMap, HashSet};
+use std::fmt::Write;
+
+use anyhow::{anyhow, bail, Result};
+
+use super::header::Header;
+use super::{CellModel, InputPin, LeakageState, OutputPin, Table, Timing};
+
+const SIGNIFICANT_DIGITS: usize = 6;
+const DELAY_VARIABLES: [&str; 2] = ["input_net_transition", "total_output_net_capacitance"];
+
+/// Prints a number with six significant digits in plain decimal notation, trailing zeros
+/// dropped, so that a rebuild gives the same bytes.
+pub fn number(value: f64) -> Result<String> {
+    if !value.is_finite() {
+        bail!("cannot write {value} into Liberty");
+    }
+    if value == 0.0 {
+        return Ok("0".into());
+    }
+
+    // round through scientific notation, then place the decimal point
+    let scientific = format!("{:.*e}", SIGNIFICANT_DIGITS - 1, value.abs());
+    let (mantissa, exponent) = scientific
+        .split_once('e')
+        .ok_or_else(|| anyhow!("unexpected float format {scientific}"))?;
+    let exponent: i64 = exponent.parse()?;
+    let digits: String = mantissa.chars().filter(|c| *c != '.').collect();
+    let mut text = if exponent < 0 {
+        format!("0.{}{}", "0".repeat((-exponent - 1) as usize), digits)
+    } else if (exponent as usize) + 1 >= digits.len() {
+        format!(
+            "{}{}",
+            digits,
+            "0".repeat(exponent as usize + 1 - digits.len())
+        )
+    } else {
+        let (whole, fraction) = digits.split_at(exponent as usize + 1);
+        format!("{whole}.{fraction}")
+    };
+    if text.contains('.') {
+        text.truncate(text.trim_end_matches('0').trim_end_matches('.').len());
+    }
+    if value < 0.0 {
+        text.insert(0, '-');
+    }
+    Ok(text)
+}
+
+fn number_list(values: &[f64]) -> Result<String> {
+    Ok(values
+        .iter()
+        .map(|value| number(*value))
+        .collect::<Result<Vec<_>>>()?
+        .join(", "))
+}
+
+fn check_name(kind: &str, name: &str) -> Result<()> {
+    let plain = name
+        .chars()
+        .next()
+        .is_some_and(|c| c.is_ascii_alphabetic() || c == '_')
+        && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
+    if !plain {
+        bail!("{kind} name `{name}` is not a plain Liberty identifier");
+    }
+    Ok(())
+}
+
+fn check_quoted(what: &str, text: &str) -> Result<()> {
+    if text.trim().is_empty() || text.contains(['"', '\\', '\n']) {
+        bail!("{what} `{text}` cannot be written as a quoted Liberty string");
+    }
+    Ok(())
+}
+
+struct DelayTemplate {
+    name: String,
+    index_1: Vec<f64>,
+    index_2: Vec<f64>,
+}
+
+/// Delay templates by table shape (index_1 and index_2 lengths).
+type Templates = BTreeMap<(usize, usize), DelayTemplate>;
+
+/// The delay templates of a header by table shape, each named after its shape.
+fn delay_templates(header: &Header) -> Templates {
+    let mut templates = BTreeMap::new();
+    for template in &header.templates {
+        if template.variables != DELAY_VARIABLES || template.indices.len() != 2 {
+            continue;
+        }
+        let shape = (template.indices[0].len(), template.indices[1].len());
+        templates.entry(shape).or_insert_with(|| DelayTemplate {
+            name: format!("delay_template_{}x{}", shape.0, shape.1),
+            index_1: template.indices[0].clone(),
+            index_2: template.indices[1].clone(),
+        });
+    }
+    templates
+}
+
+fn voltage(header: &Header, name: &str) -> Result<f64> {
+    header
+        .voltage_map
+        .iter()
+        .find(|(supply, _)| supply == name)
+        .map(|(_, volts)| *volts)
+        .ok_or_else(|| anyhow!("header has no voltage_map entry for {name}"))
+}
+
+/// The library text around already written cell groups; merge shares it.
+pub(crate) fn library_text(name: &str, header: &Header, cells: &[String]) -> Result<String> {
+    check_name("library", name)?;
+    for (what, text) in [
+        ("time_unit", &header.time_unit),
+        ("voltage_unit", &header.voltage_unit),
+        ("current_unit", &header.current_unit),
+        ("pulling_resistance_unit", &header.pulling_resistance_unit),
+        ("leakage_power_unit", &header.leakage_power_unit),
+    ] {
+        check_quoted(what, text)?;
+    }
+    check_name("capacitive load unit", &header.capacitive_load_unit.1)?;
+    check_name("operating conditions", &header.operating_conditions.name)?;
+    if header.default_operating_conditions != header.operating_conditions.name {
+        bail!(
+            "default_operating_conditions `{}` does not name `{}`",
+            header.default_operating_conditions,
+            header.operating_conditions.name
+        );
+    }
+
+    let mut out = String::new();
+    writeln!(out, "library ({name}) {{")?;
+    writeln!(out, "  delay_model : table_lookup;")?;
+
+    // write units
+    writeln!(out, "  time_unit : \"{}\";", header.time_unit)?;
+    writeln!(out, "  voltage_unit : \"{}\";", header.voltage_unit)?;
+    writeln!(out, "  current_unit : \"{}\";", header.current_unit)?;
+    writeln!(
+        out,
+        "  pulling_resistance_unit : \"{}\";",
+        header.pulling_resistance_unit
+    )?;
+    writeln!(
+        out,
+        "  leakage_power_unit : \"{}\";",
+        header.leakage_power_unit
+    )?;
+    writeln!(
+        out,
+        "  capacitive_load_unit ({},{});",
+        number(header.capacitive_load_unit.0)?,
+        header.capacitive_load_unit.1
+    )?;
+
+    // write thresholds and nominal conditions
+    for (attribute, value) in [
+        ("input_threshold_pct_rise", header.input_threshold_pct_rise),
+        ("input_threshold_pct_fall", header.input_threshold_pct_fall),
+        (
+            "output_threshold_pct_rise",
+            header.output_threshold_pct_rise,
+        ),
+        (
+            "output_threshold_pct_fall",
+            header.output_threshold_pct_fall,
+        ),
+        (
+            "slew_lower_threshold_pct_rise",
+            header.slew_lower_threshold_pct_rise,
+        ),
+        (
+            "slew_lower_threshold_pct_fall",
+            header.slew_lower_threshold_pct_fall,
+        ),
+        (
+            "slew_upper_threshold_pct_rise",
+            header.slew_upper_threshold_pct_rise,
+        ),
+        (
+            "slew_upper_threshold_pct_fall",
+            header.slew_upper_threshold_pct_fall,
+        ),
+        ("slew_derate_from_library", header.slew_derate_from_library),
+        ("nom_process", header.nom_process),
+        ("nom_temperature", header.nom_temperature),
+        ("nom_voltage", header.nom_voltage),
+        ("default_max_transition", header.default_max_transition),
+    ] {
+        writeln!(out, "  {attribute} : {};", number(value)?)?;
+    }
+
+    // write supplies and operating conditions
+    writeln!(
+        out,
+        "  voltage_map (VDD, {});",
+        number(voltage(header, "VDD")?)?
+    )?;
+    writeln!(
+        out,
+        "  voltage_map (VSS, {});",
+        number(voltage(header, "VSS")?)?
+    )?;
+    let conditions = &header.operating_conditions;
+    writeln!(out, "  operating_conditions ({}) {{", conditions.name)?;
+    writeln!(out, "    process : {};", number(conditions.process)?)?;
+    writeln!(
+        out,
+        "    temperature : {};",
+        number(conditions.temperature)?
+    )?;
+    writeln!(out, "    voltage : {};", number(conditions.voltage)?)?;
+    writeln!(out, "  }}")?;
+    writeln!(out, "  default_operating_conditions : {};", conditions.name)?;
+
+    // write delay templates
+    for template in delay_templates(header).values() {
+        writeln!(out, "  lu_table_template ({}) {{", template.name)?;
+        writeln!(out, "    variable_1 : {};", DELAY_VARIABLES[0])?;
+        writeln!(out, "    variable_2 : {};", DELAY_VARIABLES[1])?;
+        writeln!(
+            out,
+            "    index_1 (\"{}\");",
+            number_list(&template.index_1)?
+        )?;
+        writeln!(
+            out,
+            "    index_2 (\"{}\");",
+            number_list(&template.index_2)?
+        )?;
+        writeln!(out, "  }}")?;
+    }
+
+    for cell in cells {
+        out.push_str(cell);
+    }
+    writeln!(out, "}}")?;
+    Ok(out)
+}
+
+fn check_increasing(what: &str, index: &[f64]) -> Result<()> {
+    if index.is_empty() {
+        bail!("{what} is empty");
+    }
+    if let Some(pair) = index.windows(2).find(|pair| pair[1] <= pair[0]) {
+        bail!("{what} does not increase ({} then {})", pair[0], pair[1]);
+    }
+    Ok(())
+}
+
+fn write_table(
+    out: &mut String,
+    kind: &str,
+    table: &Table,
+    templates: &Templates,
+    context: &str,
+) -> Result<()> {
+    let what = format!("{context} {kind}");
+    check_increasing(&format!("{what} index_1"), &table.index_1)?;
+    check_increasing(&format!("{what} index_2"), &table.index_2)?;
+    if table.values.len() != table.index_1.len() {
+        bail!(
+            "{what} has {} rows for {} index_1 points",
+            table.values.len(),
+            table.index_1.len()
+        );
+    }
+    if let Some(row) = table
+        .values
+        .iter()
+        .find(|row| row.len() != table.index_2.len())
+    {
+        bail!(
+            "{what} has a row of {} values for {} index_2 points",
+            row.len(),
+            table.index_2.len()
+        );
+    }
+    let shape = (table.index_1.len(), table.index_2.len());
+    let template = templates.get(&shape).ok_or_else(|| {
+        anyhow!(
+            "{what} is {}x{} but the header has no delay template of that shape",
+            shape.0,
+            shape.1
+        )
+    })?;
+
+    writeln!(out, "        {kind} ({}) {{", template.name)?;
+    writeln!(
+        out,
+        "          index_1 (\"{}\");",
+        number_list(&table.index_1)?
+    )?;
+    writeln!(
+        out,
+        "          index_2 (\"{}\");",
+        number_list(&table.index_2)?
+    )?;
+    writeln!(out, "          values ( \\")?;
+    for (row_number, row) in table.values.iter().enumerate() {
+        let separator = if row_number + 1 < table.values.len() {
+            ","
+        } else {
+            ""
+        };
+        writeln!(out, "            \"{}\"{separator} \\", number_list(row)?)?;
+    }
+    writeln!(out, "          );")?;
+    writeln!(out, "        }}")?;
+    Ok(())
+}
+
+fn write_leakage(out: &mut String, state: &LeakageState, cell: &str) -> Result<()> {
+    if !state.when.is_empty() {
+        check_quoted(&format!("cell {cell} leakage when"), &state.when)?;
+    }
+    writeln!(out, "    leakage_power () {{")?;
+    writeln!(out, "      value : {};", number(state.value)?)?;
+    if !state.when.is_empty() {
+        writeln!(out, "      when : \"{}\";", state.when)?;
+    }
+    writeln!(out, "      related_pg_pin : VDD;")?;
+    writeln!(out, "    }}")?;
+    Ok(())
+}
+
+fn write_input(out: &mut String, pin: &InputPin) -> Result<()> {
+    writeln!(out, "    pin ({}) {{", pin.name)?;
+    writeln!(out, "      direction : input;")?;
+    writeln!(out, "      related_power_pin : VDD;")?;
+    writeln!(out, "      related_ground_pin : VSS;")?;
+    writeln!(out, "      capacitance : {};", number(pin.capacitance())?)?;
+    writeln!(
+        out,
+        "      rise_capacitance : {};",
+        number(pin.rise_capacitance)?
+    )?;
+    writeln!(
+        out,
+        "      fall_capacitance : {};",
+        number(pin.fall_capacitance)?
+    )?;
+    writeln!(out, "    }}")?;
+    Ok(())
+}
+
+fn write_timing(
+    out: &mut String,
+    timing: &Timing,
+    templates: &Templates,
+    context: &str,
+) -> Result<()> {
+    writeln!(out, "      timing () {{")?;
+    writeln!(out, "        related_pin : \"{}\";", timing.related_pin)?;
+    writeln!(
+        out,
+        "        timing_sense : {};",
+        timing.sense.liberty_name()
+    )?;
+    writeln!(out, "        timing_type : combinational;")?;
+    if let Some(when) = &timing.when {
+        check_quoted(&format!("{context} when"), when)?;
+        writeln!(out, "        when : \"{when}\";")?;
+    }
+    write_table(out, "cell_rise", &timing.cell_rise, templates, context)?;
+    write_table(
+        out,
+        "rise_transition",
+        &timing.rise_transition,
+        templates,
+        context,
+    )?;
+    write_table(out, "cell_fall", &timing.cell_fall, templates, context)?;
+    write_table(
+        out,
+        "fall_transition",
+        &timing.fall_transition,
+        templates,
+        context,
+    )?;
+    writeln!(out, "      }}")?;
+    Ok(())
+}
+
+fn write_output(
+    out: &mut String,
+    pin: &OutputPin,
+    cell: &CellModel,
+    templates: &Templates,
+) -> Result<()> {
+    check_quoted(
+        &format!("cell {} pin {} function", cell.name, pin.name),
+        &pin.function,
+    )?;
+    let constant = matches!(pin.function.trim(), "0" | "1");
+    if constant && !pin.timing.is_empty() {
+        bail!(
+            "cell {} pin {} is tied to {} but has timing",
+            cell.name,
+            pin.name,
+            pin.function
+        );
+    }
+    if !constant && pin.timing.is_empty() {
+        bail!(
+            "cell {} pin {} has function \"{}\" but no timing",
+            cell.name,
+            pin.name,
+            pin.function
+        );
+    }
+
+    writeln!(out, "    pin ({}) {{", pin.name)?;
+    writeln!(out, "      direction : output;")?;
+    writeln!(out, "      function : \"{}\";", pin.function.trim())?;
+    writeln!(out, "      related_power_pin : VDD;")?;
+    writeln!(out, "      related_ground_pin : VSS;")?;
+    if let Some(max_capacitance) = pin.max_capacitance {
+        writeln!(out, "      max_capacitance : {};", number(max_capacitance)?)?;
+    }
+
+    // order arcs by related pin, the unconditional arc first
+    let mut arcs: Vec<&Timing> = pin.timing.iter().collect();
+    arcs.sort_by(|a, b| (&a.related_pin, &a.when).cmp(&(&b.related_pin, &b.when)));
+    let mut seen = HashSet::new();
+    for timing in arcs {
+        let context = format!(
+            "cell {} arc {} to {}",
+            cell.name, timing.related_pin, pin.name
+        );
+        if !cell
+            .inputs
+            .iter()
+            .any(|input| input.name == timing.related_pin)
+        {
+            bail!(
+                "{context}: {} is not an input of the cell",
+                timing.related_pin
+            );
+        }
+        if !seen.insert((&timing.related_pin, &timing.when)) {
+            bail!("{context} is given twice with when {:?}", timing.when);
+        }
+        write_timing(out, timing, templates, &context)?;
+    }
+    writeln!(out, "    }}")?;
+    Ok(())
+}
+
+fn cell_text(cell: &CellModel, header: &Header) -> Result<String> {
+    check_name("cell", &cell.name)?;
+    let mut names = HashSet::new();
+    for name in cell
+        .inputs
+        .iter()
+        .map(|pin| &pin.name)
+        .chain(cell.outputs.iter().map(|pin| &pin.name))
+    {
+        check_name(&format!("cell {} pin", cell.name), name)?;
+        if matches!(name.as_str(), "VDD" | "VSS") || !names.insert(name) {
+            bail!("cell {} has pin {} twice or as a supply", cell.name, name);
+        }
+    }
+    if cell.outputs.is_empty() {
+        bail!("cell {} has no output", cell.name);
+    }
+    let templates = delay_templates(header);
+
+    let mut out = String::new();
+    writeln!(out, "  cell ({}) {{", cell.name)?;
+    writeln!(out, "    area : {};", number(cell.area)?)?;
+    if let Some(leakage) = cell.cell_leakage_power() {
+        writeln!(out, "    cell_leakage_power : {};", number(leakage)?)?;
+    }
+
+    // write supply pins
+    writeln!(out, "    pg_pin (VDD) {{")?;
+    writeln!(out, "      voltage_name : VDD;")?;
+    writeln!(out, "      pg_type : primary_power;")?;
+    writeln!(out, "    }}")?;
+    writeln!(out, "    pg_pin (VSS) {{")?;
+    writeln!(out, "      voltage_name : VSS;")?;
+    writeln!(out, "      pg_type : primary_ground;")?;
+    writeln!(out, "    }}")?;
+
+    // write leakage states by condition
+    let mut states: Vec<&LeakageState> = cell.leakage.iter().collect();
+    states.sort_by(|a, b| a.when.cmp(&b.when));
+    if let Some(pair) = states.windows(2).find(|pair| pair[0].when == pair[1].when) {
+        bail!(
+            "cell {} has leakage for state {} twice",
+            cell.name,
+            pair[0].when
+        );
+    }
+    if states.len() > 1 && states.iter().any(|state| state.when.is_empty()) {
+        bail!("cell {} has a leakage state with no when beside others", cell.name);
+    }
+    for state in states {
+        write_leakage(&mut out, state, &cell.name)?;
+    }
+
+    // write pins by name, inputs first
+    let mut inputs: Vec<&InputPin> = cell.inputs.iter().collect();
+    inputs.sort_by(|a, b| a.name.cmp(&b.name));
+    for pin in inputs {
+        write_input(&mut out, pin)?;
+    }
+    let mut outputs: Vec<&OutputPin> = cell.outputs.iter().collect();
+    outputs.sort_by(|a, b| a.name.cmp(&b.name));
+    for pin in outputs {
+        write_output(&mut out, pin, cell, &templates)?;
+    }
+    writeln!(out, "  }}")?;
+    Ok(out)
+}
+
+/// A complete library holding `cells` in the given order under the header's units and conditions.
+pub fn write_library(name: &str, header: &Header, cells: &[CellModel]) -> Result<String> {
+    let mut names = HashSet::new();
+    let mut texts = Vec::new();
+    for cell in cells {
+        if !names.insert(&cell.name) {
+            bail!("cell {} is given twice", cell.name);
+        }
+        texts.push(cell_text(cell, header)?);
+    }
+    library_text(name, header, &texts)
+}
+
+/// A complete library holding one cell, named after the cell.
+pub fn write_cell_library(header: &Header, cell: &CellModel) -> Result<String> {
+    write_library(&cell.name, header, std::slice::from_ref(cell))
+}
+
+#[cfg(test)]
+pub(crate) mod samples {
+    use super::super::header::testing::case;
+    use super::super::header::{read_shipped, Header};
+    use super::super::{CellModel, InputPin, LeakageState, OutputPin, Table, Timing, TimingSense};
+
+    pub fn small_header() -> Header {
+        read_shipped(&[case("small.lib")])
+            .expect("read small.lib")
+            .header
+    }
+
+    /// A 3x2 table whose entries, corners included, all differ.
+    pub fn table(offset: f64) -> Table {
+        Table {
+            index_1: vec![5.0, 20.0, 80.0],
+            index_2: vec![0.5, 2.25],
+            values: vec![
+                vec![offset + 10.125, offset + 12.5],
+                vec![offset + 20.0, offset + 25.75],
+                vec![offset + 40.0625, offset + 51.0],
+            ],
+        }
+    }
+
+    fn timing(related_pin: &str, when: Option<&str>, offset: f64) -> Timing {
+        Timing {
+            related_pin: related_pin.into(),
+            sense: TimingSense::NegativeUnate,
+            when: when.map(str::to_string),
+            cell_rise: table(offset),
+            rise_transition: table(offset + 1.0),
+            cell_fall: table(offset + 2.0),
+            fall_transition: table(offset + 3.0),
+        }
+    }
+
+    pub fn nand() -> CellModel {
+        CellModel {
+            name: "NAND2xp5_ASAP7_75t_R".into(),
+            area: 0.08748,
+            inputs: vec![
+                InputPin {
+                    name: "B".into(),
+                    rise_capacitance: 0.6125,
+                    fall_capacitance: 0.5875,
+                },
+                InputPin {
+                    name: "A".into(),
+                    rise_capacitance: 0.5,
+                    fall_capacitance: 0.4,
+                },
+            ],
+            outputs: vec![OutputPin {
+                name: "Y".into(),
+                function: "(!A) + (!B)".into(),
+                max_capacitance: Some(23.04),
+                timing: vec![timing("B", None, 0.5), timing("A", Some("B"), 0.0)],
+            }],
+            leakage: vec![
+                LeakageState {
+                    when: "(A * B)".into(),
+                    value: 30.0,
+                },
+                LeakageState {
+                    when: "(!A * !B)".into(),
+                    value: 10.0,
+                },
+            ],
+        }
+    }
+
+    pub fn tie() -> CellModel {
+        CellModel {
+            name: "TIEHIx1_ASAP7_75t_R".into(),
+            area: 0.04374,
+            inputs: Vec::new(),
+            outputs: vec![OutputPin {
+                name: "H".into(),
+                function: "1".into(),
+                max_capacitance: None,
+                timing: Vec::new(),
+            }],
+            leakage: vec![LeakageState { when: String::new(), value: 0.9 }],
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::super::header::testing::Scratch;
+    use super::samples::{nand, small_header, tie};
+    use super::*;
+    use std::process::Command;
+
+    fn run(program: &str, arguments: &[&str]) -> String {
+        let output = Command::new(program)
+            .args(arguments)
+            .output()
+            .unwrap_or_else(|error| panic!("cannot run {program}: {error}"));
+        let text = format!(
+            "{}{}",
+            String::from_utf8_lossy(&output.stdout),
+            String::from_utf8_lossy(&output.stderr)
+        );
+        assert!(output.status.success(), "{program} failed:\n{text}");
+        text
+    }
+
+    #[test]
+    fn numbers_are_plain_and_rounded() {
+        for (value, text) in [
+            (0.0, "0"),
+            (-0.0, "0"),
+            (0.7, "0.7"),
+            (320.0, "320"),
+            (23.04, "23.04"),
+            (0.1 + 0.2, "0.3"),
+            (-1.5, "-1.5"),
+            (2.5e-5, "0.000025"),
+            (1.0e-9, "0.000000001"),
+            (1234567.0, "1234570"),
+            (123456.75, "123457"),
+            (0.333333333, "0.333333"),
+            (9.999996, "10"),
+        ] {
+            assert_eq!(number(value).unwrap(), text, "{value}");
+        }
+        for bad in [f64::NAN, f64::INFINITY, f64::NEG_INFINITY] {
+            assert!(number(bad).is_err());
+        }
+    }
+
+    #[test]
+    fn library_has_our_content_only() {
+        let text = write_library("ibra_test", &small_header(), &[nand(), tie()]).unwrap();
+        for kit_only in [
+            "normalized_driver_waveform",
+            "driver_waveform",
+            "input_voltage",
+            "output_voltage",
+            "GND",
+        ] {
+            assert!(!text.contains(kit_only), "{kit_only}");
+        }
+        assert!(text.starts_with("library (ibra_test) {\n  delay_model : table_lookup;\n"));
+        assert!(text.contains("lu_table_template (delay_template_3x2) {"));
+        assert!(text.contains("cell_leakage_power : 20;"));
+        assert!(text.contains("capacitance : 0.45;"));
+        assert_eq!(text.matches("cell_leakage_power").count(), 1);
+        assert_eq!(text.matches("timing ()").count(), 2);
+
+        // check that pins and arcs are in name order
+        let a = text.find("pin (A)").unwrap();
+        assert!(a < text.find("pin (B)").unwrap());
+        assert!(
+            text.find("related_pin : \"A\"").unwrap() < text.find("related_pin : \"B\"").unwrap()
+        );
+        assert!(text.contains(
+            "\"10.125, 12.5\", \\\n            \"20, 25.75\", \\\n            \"40.0625, 51\" \\\n"
+        ));
+    }
+
+    #[test]
+    fn rebuild_is_byte_identical() {
+        let header = small_header();
+        let first = write_library("ibra_test", &header, &[nand(), tie()]).unwrap();
+        let mut shuffled = nand();
+        shuffled.inputs.reverse();
+        shuffled.outputs[0].timing.reverse();
+        shuffled.leakage.reverse();
+        let second = write_library("ibra_test", &header, &[shuffled, tie()]).unwrap();
+        assert_eq!(first, second);
+    }
+
+    #[test]
+    fn bad_models_fail() {
+        let header = small_header();
+        let write = |cell: CellModel| write_cell_library(&header, &cell);
+
+        let mut ragged = nand();
+        ragged.outputs[0].timing[0].cell_fall.values[1].pop();
+        let mut flat_index = nand();
+        flat_index.outputs[0].timing[0].rise_transition.index_2 = vec![2.25, 2.25];
+        let mut not_a_number = nand();
+        not_a_number.outputs[0].timing[1].fall_transition.values[0][0] = f64::NAN;
+        let mut stranger = nand();
+        stranger.outputs[0].timing[0].related_pin = "C".into();
+        let mut timed_tie = tie();
+        timed_tie.outputs[0].timing = nand().outputs[0].timing.clone();
+        let mut untimed = nand();
+        untimed.outputs[0].timing.clear();
+        let mut wide = nand();
+        for timing in &mut wide.outputs[0].timing {
+            for table in [
+                &mut timing.cell_rise,
+                &mut timing.rise_transition,
+                &mut timing.cell_fall,
+                &mut timing.fall_transition,
+            ] {
+                table.index_2.push(9.0);
+                for row in &mut table.values {
+                    row.push(99.0);
+                }
+            }
+        }
+        let mut no_leakage_value = nand();
+        no_leakage_value.leakage[0].value = f64::INFINITY;
+        for (what, cell) in [
+            ("ragged", ragged),
+            ("flat index", flat_index),
+            ("NaN", not_a_number),
+            ("stranger", stranger),
+            ("timed tie", timed_tie),
+            ("untimed", untimed),
+            ("no template", wide),
+            ("infinite leakage", no_leakage_value),
+        ] {
+            let result = write(cell);
+            assert!(result.is_err(), "{what}");
+            println!("{what}: {:#}", result.unwrap_err());
+        }
+
+        let mut no_vdd = small_header();
+        no_vdd.voltage_map.retain(|(name, _)| name != "VDD");
+        assert!(write_cell_library(&no_vdd, &tie()).is_err());
+        assert!(write_library("ibra_test", &header, &[tie(), tie()]).is_err());
+    }
+
+    #[test]
+    fn opensta_reads_without_warning() {
+        let directory = Scratch::new("opensta");
+        let library = directory.join("two_cells.lib");
+        std::fs::write(
+            &library,
+            write_library("ibra_test", &small_header(), &[nand(), tie()]).unwrap(),
+        )
+        .unwrap();
+        let script = directory.join("read.tcl");
+        std::fs::write(
+            &script,
+            format!(
+                "read_liberty {}\nputs \"cells [llength [get_lib_cells ibra_test/*]]\"\nexit\n",
+                library.display()
+            ),
+        )
+        .unwrap();
+
+        println!("reading {} in OpenSTA", library.display());
+        let output = run(
+            "sta",
+            &["-no_init", "-no_splash", "-exit", script.to_str().unwrap()],
+        );
+        println!("{output}");
+        assert!(
+            !output.contains("Warning") && !output.contains("Error"),
+            "{output}"
+        );
+        assert!(output.contains("cells 2"), "{output}");
+    }
+
+    #[test]
+    fn yosys_reads_without_warning() {
+        let directory = Scratch::new("yosys");
+        let library = directory.join("two_cells.lib");
+        std::fs::write(
+            &library,
+            write_library("ibra_test", &small_header(), &[nand(), tie()]).unwrap(),
+        )
+        .unwrap();
+
+        println!("reading {} in Yosys", library.display());
+        let command = format!("read_liberty -lib {}", library.display());
+        let output = run("yosys", &["-p", &command]);
+        assert!(
+            !output.contains("Warning") && !output.contains("ERROR"),
+            "{output}"
+        );
+        assert!(output.contains("Imported 2 cell types"), "{output}");
+    }
+}

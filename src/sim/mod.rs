@@ -1,1 +1,6 @@
 // ngspice session
+
+pub mod deck;
+pub mod ffi;
+pub mod measure;
+pub mod session;

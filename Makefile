@@ -1,0 +1,42 @@
+# ibra: build, characterise, sign off
+
+IBRA     := target/release/ibra
+CORNER   ?= TT
+corner   := $(shell echo $(CORNER) | tr A-Z a-z)
+CELLS    ?= cells/slice.txt
+FLAVOURS ?= R
+JOBS     ?= $(shell nproc)
+LIBDIR   := build/lib/$(corner)
+MERGED   := $(LIBDIR)/ibra_asap7_$(corner).lib
+
+.PHONY: all build lib test unit char signoff pending clean
+
+all: lib
+
+build:
+	cargo build --release --locked
+
+# characterise the cell list and merge the per-cell files into one library
+lib: build
+	rm -rf $(LIBDIR)/cells
+	$(IBRA) char --cells $(CELLS) --flavours $(FLAVOURS) --corner $(CORNER) --jobs $(JOBS)
+	$(IBRA) merge $$(for cell in $$(grep -v '^#' $(CELLS)); do for flavour in $$(echo $(FLAVOURS) | tr , ' '); do echo $(LIBDIR)/cells/$${cell}_ASAP7_75t_$${flavour}.lib; done; done) \
+	    --name ibra_asap7_$(corner) -o $(MERGED)
+
+unit: build
+	cargo test --release --locked -- --test-threads=$(JOBS)
+
+signoff: $(MERGED)
+	signoff run signoff/asap7.toml
+
+pending: build
+	$(IBRA) pending signoff/pending
+
+test:
+	@bash .ci/stage "unit tests" $(MAKE) --no-print-directory unit
+	@bash .ci/stage "characterisation" $(MAKE) --no-print-directory lib
+	@bash .ci/stage "signoff run" $(MAKE) --no-print-directory signoff
+	@bash .ci/stage "pending list" $(MAKE) --no-print-directory pending
+
+clean:
+	rm -rf build

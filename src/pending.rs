@@ -1,0 +1,90 @@
+// Pending list
+
+use anyhow::{bail, Context, Result};
+use std::path::Path;
+
+/// One open item: its key and its reason.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Row {
+    pub key: String,
+    pub reason: String,
+    pub line: usize,
+}
+
+/// Checks whose misses are accuracy gates: they may never stand on the list.
+const GATED_CHECKS: [&str; 2] = ["arcs", "reference"];
+
+/// Project rows for accuracy figures of the project's own checks.
+const GATED_MISSES: [&str; 4] = ["kit_median", "unseen_points", "timed_path", "leakage"];
+
+pub fn read(path: &Path) -> Result<Vec<Row>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("pending list {}", path.display()))?;
+    parse(&text, path)
+}
+
+pub fn parse(text: &str, path: &Path) -> Result<Vec<Row>> {
+    let mut rows = Vec::new();
+    for (index, line) in text.lines().enumerate() {
+        let trimmed = line.trim();
+        if trimmed.is_empty() || trimmed.starts_with('#') {
+            continue;
+        }
+        let mut parts = trimmed.splitn(2, char::is_whitespace);
+        let key = parts.next().unwrap_or("").to_string();
+        let reason = parts.next().unwrap_or("").trim().to_string();
+        if reason.is_empty() {
+            bail!("{}:{}: row '{key}' gives no reason", path.display(), index + 1);
+        }
+        if key.split(':').count() < 2 || key.split(':').any(str::is_empty) {
+            bail!("{}:{}: '{key}' is not a NAME:CHECK[:ITEM] key", path.display(), index + 1);
+        }
+        rows.push(Row { key, reason, line: index + 1 });
+    }
+    Ok(rows)
+}
+
+/// Rows that must fail CI: a signoff row under an accuracy check, or a project miss of an accuracy figure.
+pub fn gated(rows: &[Row]) -> Vec<&Row> {
+    rows.iter()
+        .filter(|row| {
+            let fields: Vec<&str> = row.key.split(':').collect();
+            if fields[0] == "ibra" {
+                fields.len() >= 3 && fields[1] == "miss" && GATED_MISSES.iter().chain(GATED_CHECKS.iter()).any(|name| fields[2].starts_with(name))
+            } else {
+                GATED_CHECKS.contains(&fields[1])
+            }
+        })
+        .collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn rows(text: &str) -> Result<Vec<Row>> {
+        parse(text, Path::new("pending"))
+    }
+
+    #[test]
+    fn reads_rows_and_skips_comments() {
+        let found = rows("# head\n\nasap7:liberty:INVx1_ASAP7_75t_R/tt/present   not yet characterised\n").unwrap();
+        assert_eq!(found.len(), 1);
+        assert_eq!(found[0].reason, "not yet characterised");
+        assert!(gated(&found).is_empty());
+    }
+
+    #[test]
+    fn accuracy_rows_are_gated() {
+        let found = rows("asap7:arcs:X/tt   5.2% off\nasap7:reference   median 30%\nibra:miss:timed_path_tt   12%\nibra:miss:lint_case   a case\nibra:build:lint_tie_to_rail   not built\n").unwrap();
+        let keys: Vec<&str> = gated(&found).iter().map(|row| row.key.as_str()).collect();
+        assert_eq!(keys, vec!["asap7:arcs:X/tt", "asap7:reference", "ibra:miss:timed_path_tt"]);
+    }
+
+    #[test]
+    fn garbled_rows_fail() {
+        assert!(rows("asap7:liberty:X\n").is_err(), "a row needs a reason");
+        assert!(rows("asap7  no check named\n").is_err());
+        assert!(rows("asap7::x  empty check\n").is_err());
+        assert!(read(Path::new("no/such/pending")).is_err());
+    }
+}

@@ -1,0 +1,274 @@
+// libngspice session
+
+use super::ffi;
+use anyhow::{anyhow, bail, Context, Result};
+use std::ffi::{CStr, CString};
+use std::os::raw::{c_char, c_int, c_void};
+use std::path::Path;
+use std::sync::atomic::{AtomicBool, Ordering};
+
+/// Receives the accepted points of a transient as ngspice sends them.
+pub trait Probe {
+    /// Names of the vectors of the new plot, in the order `point` will get them.
+    fn start(&mut self, names: &[String]);
+    fn point(&mut self, values: &[f64]);
+}
+
+/// Limits of one run, by count.
+#[derive(Debug, Clone, Copy)]
+pub struct Limits {
+    pub max_points: usize,
+}
+
+#[derive(Default)]
+struct Shared {
+    output: Vec<String>,
+    probe: Option<*mut dyn Probe>,
+    points: usize,
+    exit_requested: bool,
+}
+
+static STARTED: AtomicBool = AtomicBool::new(false);
+
+/// Messages that show ngspice left plain Newton for a fallback; any of them makes a run fail.
+const FALLBACKS: [&str; 5] = [
+    "gmin stepping",
+    "source stepping",
+    "transient op",
+    "optran",
+    "transient operating point",
+];
+
+/// Messages that mean the run or the circuit is bad.
+const FAILURES: [&str; 8] = [
+    "error",
+    "timestep too small",
+    "simulation(s) aborted",
+    "singular matrix",
+    "no convergence",
+    "unknown",
+    "could not find",
+    "incorrect model type",
+];
+
+/// One libngspice per process. ngspice keeps global state, so a second session
+/// in the same process is refused.
+pub struct Session {
+    shared: Box<Shared>,
+    circuits: usize,
+}
+
+extern "C" fn on_char(text: *mut c_char, _id: c_int, user: *mut c_void) -> c_int {
+    let shared = unsafe { &mut *(user as *mut Shared) };
+    let line = unsafe { CStr::from_ptr(text) }.to_string_lossy().into_owned();
+    shared.output.push(line);
+    0
+}
+
+extern "C" fn on_stat(_text: *mut c_char, _id: c_int, _user: *mut c_void) -> c_int {
+    0
+}
+
+extern "C" fn on_exit(_status: c_int, _unload: bool, _quit: bool, _id: c_int, user: *mut c_void) -> c_int {
+    let shared = unsafe { &mut *(user as *mut Shared) };
+    shared.exit_requested = true;
+    0
+}
+
+extern "C" fn on_data(values: *mut ffi::VecValuesAll, count: c_int, _id: c_int, user: *mut c_void) -> c_int {
+    let shared = unsafe { &mut *(user as *mut Shared) };
+    shared.points += 1;
+    if let Some(probe) = shared.probe {
+        let all = unsafe { &*values };
+        let mut row = Vec::with_capacity(count as usize);
+        for k in 0..all.count as usize {
+            let value = unsafe { &**all.values.add(k) };
+            row.push(value.real);
+        }
+        unsafe { (*probe).point(&row) };
+    }
+    0
+}
+
+extern "C" fn on_init_data(info: *mut ffi::VecInfoAll, _id: c_int, user: *mut c_void) -> c_int {
+    let shared = unsafe { &mut *(user as *mut Shared) };
+    if let Some(probe) = shared.probe {
+        let all = unsafe { &*info };
+        let mut names = Vec::with_capacity(all.count as usize);
+        for k in 0..all.count as usize {
+            let vector = unsafe { &**all.vectors.add(k) };
+            names.push(unsafe { CStr::from_ptr(vector.name) }.to_string_lossy().to_lowercase());
+        }
+        unsafe { (*probe).start(&names) };
+    }
+    0
+}
+
+extern "C" fn on_bg(_running: bool, _id: c_int, _user: *mut c_void) -> c_int {
+    0
+}
+
+impl Session {
+    /// Starts libngspice with one thread and loads the OSDI device models once.
+    pub fn start(osdi: &Path) -> Result<Session> {
+        if STARTED.swap(true, Ordering::SeqCst) {
+            bail!("a libngspice session is already running in this process");
+        }
+        let mut shared = Box::new(Shared::default());
+        let user = &mut *shared as *mut Shared as *mut c_void;
+
+        unsafe {
+            ffi::ngSpice_Init(
+                Some(on_char),
+                Some(on_stat),
+                Some(on_exit),
+                Some(on_data),
+                Some(on_init_data),
+                Some(on_bg),
+                user,
+            );
+        }
+        let mut session = Session { shared, circuits: 0 };
+        session.command("set num_threads=1")?;
+        session.command("set ngbehavior=hs")?;
+        if !osdi.is_file() {
+            bail!("OSDI file {} not found", osdi.display());
+        }
+        session.command(&format!("osdi {}", osdi.display()))?;
+        Ok(session)
+    }
+
+    /// Runs one front-end command and fails on any error line it prints.
+    pub fn command(&mut self, text: &str) -> Result<Vec<String>> {
+        self.shared.output.clear();
+        let command = CString::new(text)?;
+        let status = unsafe { ffi::ngSpice_Command(command.as_ptr()) };
+        let output = std::mem::take(&mut self.shared.output);
+        if status != 0 || self.shared.exit_requested {
+            bail!("ngspice refused '{}': {}", text, output.join(" | "));
+        }
+        check_output(text, &output)?;
+        Ok(output)
+    }
+
+    /// Loads a circuit from deck lines; it becomes the current circuit.
+    pub fn load(&mut self, deck: &str) -> Result<()> {
+        self.shared.output.clear();
+        let lines: Vec<CString> = deck
+            .lines()
+            .map(|line| CString::new(line).map_err(|_| anyhow!("deck line holds a NUL byte")))
+            .collect::<Result<_>>()?;
+        let mut pointers: Vec<*mut c_char> = lines.iter().map(|line| line.as_ptr() as *mut c_char).collect();
+        pointers.push(std::ptr::null_mut());
+        let status = unsafe { ffi::ngSpice_Circ(pointers.as_mut_ptr()) };
+        let output = std::mem::take(&mut self.shared.output);
+        if status != 0 || self.shared.exit_requested {
+            bail!("ngspice could not load the circuit: {}", output.join(" | "));
+        }
+        check_output("circuit load", &output)?;
+        self.circuits += 1;
+        Ok(())
+    }
+
+    /// Removes the current circuit and every plot.
+    pub fn unload(&mut self) -> Result<()> {
+        self.command("destroy all")?;
+        self.command("remcirc")?;
+        Ok(())
+    }
+
+    /// Runs an analysis, feeding each accepted point to the probe, and destroys its plot afterwards.
+    pub fn run(&mut self, analysis: &str, probe: &mut dyn Probe, limits: Limits) -> Result<usize> {
+        self.shared.points = 0;
+        // the probe lives only for this call; the pointer is cleared before it returns
+        let probe_pointer: *mut dyn Probe = probe;
+        self.shared.probe = Some(unsafe { std::mem::transmute::<*mut dyn Probe, *mut (dyn Probe + 'static)>(probe_pointer) });
+        let result = self.command(analysis);
+        self.shared.probe = None;
+        let points = self.shared.points;
+        let destroyed = self.command("destroy all");
+        result?;
+        destroyed?;
+        if points > limits.max_points {
+            bail!("{points} accepted points, over the limit of {}", limits.max_points);
+        }
+        if points == 0 {
+            bail!("'{analysis}' returned no points");
+        }
+        Ok(points)
+    }
+
+    /// Runs an operating point and returns the named vectors, then destroys the plot.
+    pub fn operating_point(&mut self, names: &[String]) -> Result<Vec<f64>> {
+        self.command("op")?;
+        let mut values = Vec::with_capacity(names.len());
+        for name in names {
+            let key = CString::new(name.as_str())?;
+            let info = unsafe { ffi::ngGet_Vec_Info(key.as_ptr()) };
+            if info.is_null() {
+                let _ = self.command("destroy all");
+                bail!("operating point has no vector {name}");
+            }
+            let info = unsafe { &*info };
+            if info.length < 1 || info.real_data.is_null() {
+                let _ = self.command("destroy all");
+                bail!("vector {name} of the operating point is empty");
+            }
+            values.push(unsafe { *info.real_data });
+        }
+        self.command("destroy all")?;
+        Ok(values)
+    }
+}
+
+impl Session {
+    /// Names of the plots ngspice holds now.
+    pub fn plots(&self) -> Vec<String> {
+        let mut names = Vec::new();
+        let list = unsafe { ffi::ngSpice_AllPlots() };
+        if list.is_null() {
+            return names;
+        }
+        let mut index = 0;
+        loop {
+            let name = unsafe { *list.add(index) };
+            if name.is_null() {
+                break;
+            }
+            names.push(unsafe { CStr::from_ptr(name) }.to_string_lossy().into_owned());
+            index += 1;
+        }
+        names
+    }
+}
+
+/// Fails on any line that shows an error or a convergence fallback.
+pub fn check_output(context: &str, lines: &[String]) -> Result<()> {
+    for line in lines {
+        let lower = line.to_lowercase();
+        if let Some(found) = FALLBACKS.iter().find(|word| lower.contains(*word)) {
+            bail!("{context}: ngspice fell back to {found}: {}", line.trim());
+        }
+        // BSIM-CMG's model cards carry parameters this build ignores; those warnings are harmless
+        if lower.contains("unrecognized parameter") || lower.contains("model issue on line") {
+            continue;
+        }
+        if FAILURES.iter().any(|word| lower.contains(word)) {
+            bail!("{context}: {}", line.trim());
+        }
+    }
+    Ok(())
+}
+
+impl Drop for Session {
+    fn drop(&mut self) {
+        // leave the library loaded; ngspice cannot be started twice in one process
+        self.shared.probe = None;
+    }
+}
+
+/// Reads the ngspice version banner, for cache keys and reports.
+pub fn version(session: &mut Session) -> Result<String> {
+    let lines = session.command("version -s").context("ngspice version")?;
+    Ok(lines.join(" ").trim().to_string())
+}

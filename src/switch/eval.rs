@@ -1,0 +1,519 @@
+// Switch-level evaluation
+
+use std::collections::HashMap;
+
+use anyhow::{bail, Result};
+
+use super::ccc::{self, Ccc, Stage};
+use super::{Level, Polarity, SwitchCircuit};
+
+/// Most feedback nets a loop may have. Each one doubles the states tried per vector.
+pub const MAX_LOOP_NETS: usize = 12;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+enum Conduction {
+    On,
+    Off,
+    Maybe,
+}
+
+/// A circuit split into components and ordered once, ready to evaluate any number of vectors.
+pub struct Evaluator<'a> {
+    circuit: &'a SwitchCircuit,
+    fixed: Vec<bool>,
+    groups: Vec<Ccc>,
+    stages: Vec<Stage>,
+    /// Feedback nets of each stage, empty for a stage without feedback.
+    cuts: Vec<Vec<usize>>,
+}
+
+impl<'a> Evaluator<'a> {
+    pub fn new(circuit: &'a SwitchCircuit) -> Result<Self> {
+        check(circuit)?;
+        let fixed = ccc::boundary(circuit);
+        let groups = ccc::components(circuit);
+        let stages = ccc::stages(circuit, &groups);
+
+        // pick the nets that close each loop
+        let mut cuts = Vec::with_capacity(stages.len());
+        for stage in &stages {
+            let mut cut = Vec::new();
+            if stage.feedback {
+                let members = &stage.components;
+                for group in members.iter().map(|index| &groups[*index]) {
+                    for gate in &group.gates {
+                        let inside = members
+                            .iter()
+                            .any(|index| groups[*index].nets.contains(gate));
+                        if inside && !cut.contains(gate) {
+                            cut.push(*gate);
+                        }
+                    }
+                }
+                cut.sort_unstable();
+                if cut.len() > MAX_LOOP_NETS {
+                    bail!(
+                        "cell {}: a loop through {} has {} feedback nets, more than the {MAX_LOOP_NETS} that can be enumerated",
+                        circuit.cell,
+                        net_list(circuit, &cut),
+                        cut.len()
+                    );
+                }
+            }
+            cuts.push(cut);
+        }
+
+        Ok(Evaluator {
+            circuit,
+            fixed,
+            groups,
+            stages,
+            cuts,
+        })
+    }
+
+    /// Level of every net with input k set to bit k of `vector`.
+    pub fn levels(&self, vector: u64) -> Result<Vec<Level>> {
+        let circuit = self.circuit;
+        let count = circuit.inputs.len();
+        if count < 64 && vector >> count != 0 {
+            bail!(
+                "cell {}: vector {vector} sets bits beyond its {count} inputs",
+                circuit.cell
+            );
+        }
+
+        // seed the rails and inputs
+        let mut levels = vec![Level::Z; circuit.nets.len()];
+        levels[circuit.power] = Level::One;
+        levels[circuit.ground] = Level::Zero;
+        for (k, (_, net)) in circuit.inputs.iter().enumerate() {
+            levels[*net] = Level::from_bool(vector >> k & 1 == 1);
+        }
+
+        // settle the stages in order
+        for (stage, cut) in self.stages.iter().zip(&self.cuts) {
+            if cut.is_empty() {
+                levels = self.solve_stage(stage, &levels);
+            } else {
+                levels = self.solve_loop(stage, cut, levels, vector)?;
+            }
+        }
+        Ok(levels)
+    }
+
+    fn solve_stage(&self, stage: &Stage, levels: &[Level]) -> Vec<Level> {
+        let mut settled = levels.to_vec();
+        for index in &stage.components {
+            let group = &self.groups[*index];
+            for (net, level) in group.nets.iter().zip(self.solve(group, levels)) {
+                settled[*net] = level;
+            }
+        }
+        settled
+    }
+
+    /// Tries every clean state of the feedback nets and keeps the ones that reproduce themselves.
+    fn solve_loop(
+        &self,
+        stage: &Stage,
+        cut: &[usize],
+        levels: Vec<Level>,
+        vector: u64,
+    ) -> Result<Vec<Level>> {
+        let mut stable = Vec::new();
+        for state in 0..1u64 << cut.len() {
+            let mut guess = levels.clone();
+            for (k, net) in cut.iter().enumerate() {
+                guess[*net] = Level::from_bool(state >> k & 1 == 1);
+            }
+            let settled = self.solve_stage(stage, &guess);
+            if cut.iter().all(|net| settled[*net] == guess[*net]) {
+                stable.push(settled);
+            }
+        }
+
+        match stable.len() {
+            1 => Ok(stable.pop().expect("one stable state")),
+            0 => {
+                // With no stable state the feedback nets are X, and whatever they gate follows.
+                let mut guess = levels;
+                for net in cut {
+                    guess[*net] = Level::X;
+                }
+                let mut settled = self.solve_stage(stage, &guess);
+                for net in cut {
+                    settled[*net] = Level::X;
+                }
+                Ok(settled)
+            }
+            found => bail!(
+                "cell {} stores state: with {} the loop through {} holds {found} stable states (sequential cells are not supported yet)",
+                self.circuit.cell,
+                describe(self.circuit, vector),
+                net_list(self.circuit, cut)
+            ),
+        }
+    }
+
+    /// Levels of one component's nets, in the order of `group.nets`, from the levels of its gates
+    /// and drivers.
+    fn solve(&self, group: &Ccc, levels: &[Level]) -> Vec<Level> {
+        let circuit = self.circuit;
+        let local: HashMap<usize, usize> = group
+            .nets
+            .iter()
+            .enumerate()
+            .map(|(k, net)| (*net, k))
+            .collect();
+
+        // decide which switches conduct
+        let mut links: Vec<(usize, usize, Conduction)> = Vec::with_capacity(group.switches.len());
+        for index in &group.switches {
+            let switch = &circuit.switches[*index];
+            let state = match (switch.polarity, levels[switch.gate]) {
+                (Polarity::N, Level::One) | (Polarity::P, Level::Zero) => Conduction::On,
+                (Polarity::N, Level::Zero) | (Polarity::P, Level::One) => Conduction::Off,
+                _ => Conduction::Maybe,
+            };
+            if state != Conduction::Off {
+                links.push((switch.source, switch.drain, state));
+            }
+        }
+
+        let sure_one = self.reach(&local, &links, levels, Level::One, false);
+        let sure_zero = self.reach(&local, &links, levels, Level::Zero, false);
+        let maybe_one = self.reach(&local, &links, levels, Level::One, true);
+        let maybe_zero = self.reach(&local, &links, levels, Level::Zero, true);
+
+        (0..group.nets.len())
+            .map(
+                |k| match (sure_one[k], sure_zero[k], maybe_one[k], maybe_zero[k]) {
+                    (true, false, _, false) => Level::One,
+                    (false, true, false, _) => Level::Zero,
+                    (false, false, false, false) => Level::Z,
+                    _ => Level::X,
+                },
+            )
+            .collect()
+    }
+
+    /// Nets of a component reached from drivers at `value` through conducting switches, and
+    /// through undecided ones as well when `maybe` is set. A driver at X counts for both values.
+    fn reach(
+        &self,
+        local: &HashMap<usize, usize>,
+        links: &[(usize, usize, Conduction)],
+        levels: &[Level],
+        value: Level,
+        maybe: bool,
+    ) -> Vec<bool> {
+        let mut seen = vec![false; local.len()];
+        let mut queue = Vec::new();
+        let passes = |state: Conduction| state == Conduction::On || maybe;
+        let drives =
+            |net: usize| self.fixed[net] && (levels[net] == value || levels[net] == Level::X);
+
+        // start from the drivers
+        for (a, b, state) in links {
+            if !passes(*state) {
+                continue;
+            }
+            for (from, to) in [(*a, *b), (*b, *a)] {
+                if drives(from) {
+                    if let Some(&k) = local.get(&to) {
+                        if !seen[k] {
+                            seen[k] = true;
+                            queue.push(to);
+                        }
+                    }
+                }
+            }
+        }
+
+        // spread through the component
+        while let Some(net) = queue.pop() {
+            for (a, b, state) in links {
+                if !passes(*state) {
+                    continue;
+                }
+                let other = if *a == net {
+                    *b
+                } else if *b == net {
+                    *a
+                } else {
+                    continue;
+                };
+                if let Some(&k) = local.get(&other) {
+                    if !seen[k] {
+                        seen[k] = true;
+                        queue.push(other);
+                    }
+                }
+            }
+        }
+        seen
+    }
+}
+
+/// Level of every net of `circuit` under one input vector (bit k is input k, in `inputs` order).
+pub fn evaluate(circuit: &SwitchCircuit, vector: u64) -> Result<Vec<Level>> {
+    Evaluator::new(circuit)?.levels(vector)
+}
+
+fn check(circuit: &SwitchCircuit) -> Result<()> {
+    let count = circuit.nets.len();
+    let cell = &circuit.cell;
+    if circuit.power >= count || circuit.ground >= count {
+        bail!("cell {cell}: a rail names a net beyond its {count} nets");
+    }
+    if circuit.power == circuit.ground {
+        bail!("cell {cell}: power and ground are the same net");
+    }
+    for (name, net) in circuit.inputs.iter().chain(&circuit.outputs) {
+        if *net >= count {
+            bail!("cell {cell}: port {name} names net {net}, beyond its {count} nets");
+        }
+    }
+    for (name, net) in &circuit.inputs {
+        if *net == circuit.power || *net == circuit.ground {
+            bail!("cell {cell}: input {name} sits on a rail");
+        }
+    }
+    if circuit.inputs.len() >= 64 {
+        bail!(
+            "cell {cell}: {} inputs do not fit a 64-bit vector",
+            circuit.inputs.len()
+        );
+    }
+    for switch in &circuit.switches {
+        if [switch.gate, switch.source, switch.drain]
+            .iter()
+            .any(|net| *net >= count)
+        {
+            bail!(
+                "cell {cell}: switch {} names a net beyond its {count} nets",
+                switch.name
+            );
+        }
+    }
+    Ok(())
+}
+
+/// Input assignment of a vector, as `A1=1 A2=0`.
+pub fn describe(circuit: &SwitchCircuit, vector: u64) -> String {
+    if circuit.inputs.is_empty() {
+        return "no inputs".to_string();
+    }
+    circuit
+        .inputs
+        .iter()
+        .enumerate()
+        .map(|(k, (name, _))| format!("{name}={}", vector >> k & 1))
+        .collect::<Vec<_>>()
+        .join(" ")
+}
+
+fn net_list(circuit: &SwitchCircuit, nets: &[usize]) -> String {
+    nets.iter()
+        .map(|net| circuit.nets[*net].as_str())
+        .collect::<Vec<_>>()
+        .join(", ")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::super::cells::*;
+    use super::*;
+
+    fn level(circuit: &SwitchCircuit, levels: &[Level], net: &str) -> Level {
+        let index = circuit
+            .nets
+            .iter()
+            .position(|name| name == net)
+            .expect("net exists");
+        levels[index]
+    }
+
+    #[test]
+    fn aoi211_follows_its_function() {
+        let circuit = aoi211();
+        let evaluator = Evaluator::new(&circuit).unwrap();
+        for vector in 0..16u64 {
+            let bit = |k: u32| vector >> k & 1 == 1;
+            let expected = !(bit(0) && bit(1) || bit(2) || bit(3));
+            let levels = evaluator.levels(vector).unwrap();
+            assert_eq!(
+                level(&circuit, &levels, "Y"),
+                Level::from_bool(expected),
+                "vector {vector}"
+            );
+            assert_eq!(levels.len(), circuit.nets.len());
+        }
+    }
+
+    #[test]
+    fn internal_nets_get_levels() {
+        let circuit = aoi211();
+        let levels = evaluate(&circuit, 0b0000).unwrap();
+        assert_eq!(level(&circuit, &levels, "net17"), Level::One);
+        assert_eq!(level(&circuit, &levels, "net34"), Level::One);
+        assert_eq!(level(&circuit, &levels, "net32"), Level::Z);
+        let levels = evaluate(&circuit, 0b0001).unwrap();
+        assert_eq!(level(&circuit, &levels, "net32"), Level::Zero);
+    }
+
+    #[test]
+    fn tie_high_settles() {
+        let circuit = tiehi();
+        let levels = evaluate(&circuit, 0).unwrap();
+        assert_eq!(level(&circuit, &levels, "H"), Level::One);
+        assert_eq!(level(&circuit, &levels, "net7"), Level::Zero);
+    }
+
+    #[test]
+    fn fight_gives_x() {
+        let circuit = fight();
+        assert_eq!(
+            level(&circuit, &evaluate(&circuit, 0b10).unwrap(), "Y"),
+            Level::X
+        );
+        assert_eq!(
+            level(&circuit, &evaluate(&circuit, 0b00).unwrap(), "Y"),
+            Level::One
+        );
+        assert_eq!(
+            level(&circuit, &evaluate(&circuit, 0b01).unwrap(), "Y"),
+            Level::Zero
+        );
+    }
+
+    #[test]
+    fn open_path_gives_z() {
+        let circuit = floating();
+        assert_eq!(
+            level(&circuit, &evaluate(&circuit, 0b01).unwrap(), "Y"),
+            Level::Z
+        );
+        assert_eq!(
+            level(&circuit, &evaluate(&circuit, 0b11).unwrap(), "Y"),
+            Level::Zero
+        );
+    }
+
+    #[test]
+    fn undecided_gates_never_give_clean_levels() {
+        let circuit = cell(
+            "MAYBEx1",
+            &["A", "B", "VDD", "VSS", "Y", "W", "V"],
+            &[
+                ("MP", P, "A", "VDD", "Y"),
+                ("MNA", N, "A", "VSS", "Y"),
+                ("MNB", N, "B", "VSS", "Y"),
+                ("MW1", P, "A", "VDD", "W"),
+                ("MW2", N, "Y", "VSS", "W"),
+                ("MV", N, "Y", "VSS", "V"),
+            ],
+        );
+        let levels = evaluate(&circuit, 0b10).unwrap();
+        assert_eq!(level(&circuit, &levels, "Y"), Level::X);
+        assert_eq!(level(&circuit, &levels, "W"), Level::X);
+        assert_eq!(level(&circuit, &levels, "V"), Level::X);
+        let levels = evaluate(&circuit, 0b11).unwrap();
+        assert_eq!(level(&circuit, &levels, "W"), Level::Z);
+        assert_eq!(level(&circuit, &levels, "V"), Level::Z);
+    }
+
+    #[test]
+    fn input_on_a_channel_drives() {
+        let mut circuit = cell(
+            "PASSx1",
+            &["A", "G", "VDD", "VSS", "Y"],
+            &[("MN", N, "G", "A", "Y")],
+        );
+        let a = circuit.outputs.remove(0);
+        circuit.inputs.insert(0, a);
+        assert_eq!(
+            level(&circuit, &evaluate(&circuit, 0b11).unwrap(), "Y"),
+            Level::One
+        );
+        assert_eq!(
+            level(&circuit, &evaluate(&circuit, 0b10).unwrap(), "Y"),
+            Level::Zero
+        );
+        assert_eq!(
+            level(&circuit, &evaluate(&circuit, 0b01).unwrap(), "Y"),
+            Level::Z
+        );
+    }
+
+    #[test]
+    fn storage_is_an_error() {
+        let circuit = latch();
+        let levels = evaluate(&circuit, 0).unwrap();
+        assert_eq!(level(&circuit, &levels, "Q"), Level::Zero);
+        assert_eq!(level(&circuit, &levels, "QN"), Level::One);
+        let error = evaluate(&circuit, 1).unwrap_err().to_string();
+        assert!(error.contains("stores state"), "{error}");
+        assert!(error.contains("A=1"), "{error}");
+    }
+
+    #[test]
+    fn loop_without_stable_state_is_x() {
+        let circuit = cell(
+            "RINGx1",
+            &["VDD", "VSS", "Y"],
+            &[("MP", P, "Y", "VDD", "Y"), ("MN", N, "Y", "VSS", "Y")],
+        );
+        assert_eq!(
+            level(&circuit, &evaluate(&circuit, 0).unwrap(), "Y"),
+            Level::X
+        );
+    }
+
+    fn ring(length: usize) -> SwitchCircuit {
+        let mut fets = Vec::new();
+        for k in 0..length {
+            let (input, output) = (format!("n{k}"), format!("n{}", (k + 1) % length));
+            fets.push((
+                format!("MP{k}"),
+                P,
+                input.clone(),
+                "VDD".to_string(),
+                output.clone(),
+            ));
+            fets.push((format!("MN{k}"), N, input, "VSS".to_string(), output));
+        }
+        owned_cell("RINGx1", &["VDD", "VSS", "n0"].map(String::from), &fets)
+    }
+
+    #[test]
+    fn loop_size_limit() {
+        let error = evaluate(&ring(MAX_LOOP_NETS), 0).unwrap_err().to_string();
+        assert!(error.contains("stores state"), "{error}");
+        let error = Evaluator::new(&ring(MAX_LOOP_NETS + 1))
+            .err()
+            .expect("too many feedback nets")
+            .to_string();
+        assert!(error.contains("13 feedback nets"), "{error}");
+    }
+
+    #[test]
+    fn vector_past_the_inputs_fails() {
+        let circuit = aoi211();
+        assert!(evaluate(&circuit, 15).is_ok());
+        let error = evaluate(&circuit, 16).unwrap_err().to_string();
+        assert!(error.contains("beyond its 4 inputs"), "{error}");
+    }
+
+    #[test]
+    fn garbled_circuit_fails() {
+        let mut circuit = buf();
+        circuit.ground = circuit.nets.len();
+        assert!(evaluate(&circuit, 0).is_err());
+        let mut circuit = buf();
+        circuit.inputs[0].1 = circuit.power;
+        let error = evaluate(&circuit, 0).unwrap_err().to_string();
+        assert!(error.contains("input A sits on a rail"), "{error}");
+    }
+}

@@ -1,0 +1,17 @@
+* Second simulation of AOI211xp5_ASAP7_75t_R pin A1 capacitance: charge over swing by .meas integ
+* The test fills {{models}} and {{netlist}}; the edges and windows match ibra's first grid point.
+.include {{models}}
+{{netlist}}
+.options klu
+.temp 25
+vvdd vdd 0 0.7
+va1 a1 0 pwl(0 0 5p 0 11.25p 0.7 {{fall_start}} 0.7 {{fall_end}} 0)
+va2 a2 0 0.7
+vb b 0 0
+vc c 0 0
+x1 0 vdd a2 a1 b c y AOI211xp5_ASAP7_75t_R
+cload y 0 0.36f
+.tran 0.1p {{stop}}
+.meas tran qrise integ i(va1) from=0 to={{fall_start}}
+.meas tran qfall integ i(va1) from={{fall_start}} to={{stop}}
+.end

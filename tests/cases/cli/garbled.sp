@@ -1,0 +1,5 @@
+* INVx1 with a garbled device card: the M card has two nodes
+.subckt INVx1_ASAP7_75t_R VSS VDD A Y
+M0 Y A
+M1 Y A VDD VDD pmos_rvt L=2e-08 W=8.1e-08 nfin=3
+.ends

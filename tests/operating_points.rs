@@ -1,0 +1,46 @@
+// Operating points of every state
+
+mod common;
+
+use ibra::char::leakage::measure_state;
+use ibra::sim::session::Session;
+
+#[test]
+fn every_state_converges_without_fallback() {
+    let mut session = Session::start(&ibra::kit::Kit::named("asap7").unwrap().osdi().unwrap()).unwrap();
+    for cell in ["AOI211xp5_ASAP7_75t_R", "BUFx8_ASAP7_75t_R"] {
+        let bench = common::bench(cell, "TT");
+        let fixture = bench.fixture();
+        let states = 1u64 << fixture.inputs.len();
+        for vector in 0..states {
+            // full extraction, as every transient starts
+            let deck = fixture.transient_deck(&bench.conditions, vector).unwrap();
+            session.load(&deck).unwrap();
+            let result = session.command("op");
+            session.unload().unwrap();
+            result.unwrap_or_else(|error| panic!("{cell} state {}: {error:#}", fixture.vector_name(vector)));
+
+            // R-merged extraction, as leakage runs
+            let state = measure_state(&mut session, &fixture, &bench.conditions, vector)
+                .unwrap_or_else(|error| panic!("{cell} leakage state {}: {error:#}", fixture.vector_name(vector)));
+            println!("{cell} {}: converged, leakage {:.2} pW", fixture.vector_name(vector), state.power * 1e12);
+        }
+    }
+
+    // without the nodeset and with three Newton iterations ngspice must fall back, and that must fail
+    let bench = common::bench("AOI211xp5_ASAP7_75t_R", "TT");
+    let fixture = bench.fixture();
+    let deck = fixture.transient_deck(&bench.conditions, 0).unwrap();
+    let forced: String = deck
+        .lines()
+        .filter(|line| !line.starts_with(".nodeset"))
+        .map(|line| if line.starts_with(".options") { ".options klu itl1=3".to_string() } else { line.to_string() })
+        .collect::<Vec<_>>()
+        .join("\n");
+    session.load(&forced).unwrap();
+    let result = session.command("op");
+    session.unload().unwrap();
+    let error = result.expect_err("a fallback must be an error");
+    println!("forced fallback: {error:#}");
+    assert!(format!("{error:#}").contains("fell back"), "{error:#}");
+}
