@@ -687,7 +687,7 @@ mod tests {
         assert!(text.contains("lu_table_template (delay_template_3x2) {"));
         assert!(text.contains("cell_leakage_power : 20;"));
         assert!(text.contains("capacitance : 0.45;"));
-        assert_eq!(text.matches("cell_leakage_power").count(), 1);
+        assert_eq!(text.matches("cell_leakage_power").count(), 2, "one per cell, the tie cell's from its single state");
         assert_eq!(text.matches("timing ()").count(), 2);
 
         // check that pins and arcs are in name order

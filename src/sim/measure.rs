@@ -263,8 +263,9 @@ mod tests {
         }
     }
 
-    /// Feeds straight ramps through a recorder: input rises 0..10 ps, output falls 4..14 ps.
-    fn record(output_start: f64) -> Recorder {
+    /// Feeds straight ramps through a recorder: input rises over 10 ps from `input_start`,
+    /// output falls over 10 ps from `output_start`.
+    fn record(input_start: f64, output_start: f64) -> Recorder {
         let vdd = 1.0;
         let levels = thresholds().levels(vdd);
         let watch = |name: &str| Watch { vector: name.into(), levels: levels.clone(), samples: vec![20e-12], windows: vec![(0.0, 10e-12)] };
@@ -272,7 +273,7 @@ mod tests {
         recorder.start(&["time".into(), "a".into(), "y".into()]);
         for step in 0..=300 {
             let time = step as f64 * 0.1e-12;
-            let input = (time / 10e-12).clamp(0.0, 1.0);
+            let input = ((time - input_start) / 10e-12).clamp(0.0, 1.0);
             let output = 1.0 - ((time - output_start) / 10e-12).clamp(0.0, 1.0);
             recorder.point(&[time, input, output]);
         }
@@ -291,7 +292,7 @@ mod tests {
 
     #[test]
     fn measures_delay_and_transition() {
-        let recorder = record(4e-12);
+        let recorder = record(0.0, 4e-12);
         let levels = thresholds().levels(1.0);
         let edge = measure_edge(&thresholds(), 1.0, &levels, &recorder.results[0].crossings, &recorder.results[1].crossings, true, false, 0.0, 30e-12).unwrap();
         assert!((edge.delay - 4e-12).abs() < 1e-15, "{edge:?}");
@@ -302,15 +303,15 @@ mod tests {
 
     #[test]
     fn accepts_a_negative_delay() {
-        let recorder = record(-2e-12);
+        let recorder = record(10e-12, 8e-12);
         let levels = thresholds().levels(1.0);
-        let edge = measure_edge(&thresholds(), 1.0, &levels, &recorder.results[0].crossings, &recorder.results[1].crossings, true, false, -5e-12, 30e-12).unwrap();
+        let edge = measure_edge(&thresholds(), 1.0, &levels, &recorder.results[0].crossings, &recorder.results[1].crossings, true, false, 0.0, 30e-12).unwrap();
         assert!((edge.delay + 2e-12).abs() < 1e-15, "{edge:?}");
     }
 
     #[test]
     fn missed_crossing_is_an_error() {
-        let recorder = record(25e-12);
+        let recorder = record(0.0, 25e-12);
         let levels = thresholds().levels(1.0);
         let result = measure_edge(&thresholds(), 1.0, &levels, &recorder.results[0].crossings, &recorder.results[1].crossings, true, false, 0.0, 30e-12);
         assert!(result.is_err(), "an edge still moving at the window's end has no value");
@@ -318,7 +319,7 @@ mod tests {
 
     #[test]
     fn wrong_direction_is_an_error() {
-        let recorder = record(4e-12);
+        let recorder = record(0.0, 4e-12);
         let levels = thresholds().levels(1.0);
         let result = measure_edge(&thresholds(), 1.0, &levels, &recorder.results[0].crossings, &recorder.results[1].crossings, true, true, 0.0, 30e-12);
         assert!(result.is_err());

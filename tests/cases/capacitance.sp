@@ -1,5 +1,5 @@
 * Second simulation of AOI211xp5_ASAP7_75t_R pin A1 capacitance: charge over swing by .meas integ
-* The test fills {{models}} and {{netlist}}; the edges and windows match ibra's first grid point.
+* The test fills in the model file, the cell netlist and the edge times of ibra's first grid point.
 .include {{models}}
 {{netlist}}
 .options klu
