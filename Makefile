@@ -9,7 +9,7 @@ JOBS     ?= $(shell nproc)
 LIBDIR   := build/lib/$(corner)
 MERGED   := $(LIBDIR)/ibra_asap7_$(corner).lib
 
-.PHONY: all build lib test unit char signoff pending clean
+.PHONY: all build lib release test unit signoff pending clean
 
 all: lib
 
@@ -22,6 +22,11 @@ lib: build
 	$(IBRA) char --cells $(CELLS) --flavours $(FLAVOURS) --corner $(CORNER) --jobs $(JOBS)
 	$(IBRA) merge $$(for cell in $$(grep -v '^#' $(CELLS)); do for flavour in $$(echo $(FLAVOURS) | tr , ' '); do echo $(LIBDIR)/cells/$${cell}_ASAP7_75t_$${flavour}.lib; done; done) \
 	    --name ibra_asap7_$(corner) -o $(MERGED)
+
+# the whole delivery list in every flavour, signed off with nothing open
+release:
+	$(MAKE) --no-print-directory lib CELLS=cells/ci.txt FLAVOURS=R,L,SL
+	signoff run signoff/asap7.toml --release
 
 unit: build
 	cargo test --release --locked -- --test-threads=$(JOBS)

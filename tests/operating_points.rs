@@ -2,7 +2,7 @@
 
 mod common;
 
-use ibra::char::leakage::measure_state;
+use ibra::char::leakage::{measure_state, run_state};
 use ibra::sim::session::Session;
 
 #[test]
@@ -26,6 +26,16 @@ fn every_state_converges_without_fallback() {
             println!("{cell} {}: converged, leakage {:.2} pW", fixture.vector_name(vector), state.power * 1e12);
         }
     }
+
+    // the wide output stage's round-off unbalances the sources with node 0 at VSS, not at VDD
+    let bench = common::bench("BUFx8_ASAP7_75t_R", "TT");
+    let fixture = bench.fixture();
+    let vdd = bench.conditions.vdd;
+    let at_vss = run_state(&mut session, &fixture, &bench.conditions, 1, 0.0).unwrap();
+    let at_vdd = run_state(&mut session, &fixture, &bench.conditions, 1, vdd).unwrap();
+    println!("BUFx8_R A=1: node 0 at VSS {at_vss:?}; node 0 at VDD {at_vdd:?}");
+    assert!(at_vss.is_err(), "node 0 at VSS was expected to leave the sources unbalanced");
+    assert!(at_vdd.is_ok());
 
     // without the nodeset and with three Newton iterations ngspice must fall back, and that must fail
     let bench = common::bench("AOI211xp5_ASAP7_75t_R", "TT");

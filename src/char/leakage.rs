@@ -59,9 +59,9 @@ pub fn measure_state(session: &mut Session, fixture: &Fixture, conditions: &Cond
     }
 }
 
-/// One operating point with every source shifted down by `reference`. The outer error is a failed
+/// One operating point with every source shifted down by `reference` (node 0 at VSS for 0, at VDD for VDD). The outer error is a failed
 /// run; the inner one a reading whose sources do not balance.
-fn run_state(session: &mut Session, fixture: &Fixture, conditions: &Conditions, vector: u64, reference: f64) -> Result<std::result::Result<StatePower, String>> {
+pub fn run_state(session: &mut Session, fixture: &Fixture, conditions: &Conditions, vector: u64, reference: f64) -> Result<std::result::Result<StatePower, String>> {
     let discovery = fixture.discovery;
     let levels = crate::switch::eval::evaluate(&discovery.circuit, vector)?;
     let level = |high: bool| if high { conditions.vdd - reference } else { -reference };

@@ -1,0 +1,172 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and worked concrete
+cases through it. A second reading of the plan and the specification added two cases, and building
+the first slice added one. Each row gives the failing case, its severity, the fix, and the test or
+run of this project that covers it. A row whose part is not built yet names the pending row that
+holds it open.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A default arc taken as the entrywise maximum pairs one state's delay with another's slew
+       (XNOR2xp5_R A to Y rise at 5 ps, 0.36 fF: 16.1 ps with 16.0 ps, from two states).
+     - high
+     - Per point and output edge, delay and transition of the slowest side state, together.
+     - ``char::tests::default_arc_pairs_delay_and_slew_of_one_state`` (both orders);
+       ``signoff run`` arcs on AOI211xp5_R. XNOR2xp5 and FAx1 are not built yet
+       (their ``present`` rows).
+   * - 2
+     - A non-arc judged "within 10% of its rail" fails AOI211xp5_R A2 with A1=B=C=0, where Y
+       overshoots to 0.792 V by coupling.
+     - high
+     - A non-arc moves no output past 50% toward its other rail and ends within 10% of its own.
+     - Not built yet: ``ibra:build:check_arcs``.
+   * - 3
+     - FAx1's SN delay depends on CON's load (396 ps against 863 ps at 46.08 fF).
+     - high
+     - Every output carries the swept load.
+     - The transient fixture loads every output (``char::Fixture::transient_deck``). FAx1 is not
+       built yet.
+   * - 4
+     - The kit's cell cannot be loaded as written (``M`` on an OSDI model, then ``W=``).
+     - high
+     - Decks write the letter N and drop ``W=``; leakage runs on a DC netlist with R merged and
+       C dropped.
+     - ``spice::flatten`` tests (no ``W=``, no ``M`` card, reparse of all 208 R cells);
+       ``tests/leakage.rs``. The independent ``check leakage`` is not built yet:
+       ``ibra:build:check_leakage``.
+   * - 5
+     - Deck lint cannot read ``NM0`` and never flags an ``M`` on an OSDI model.
+     - medium
+     - The reader takes N cards; the letter rule knows model kinds.
+     - The reader part: ``spice::parse`` tests. Lint is not built yet: ``ibra:build:lint_*``.
+   * - 6
+     - Planted fault 1 cannot fail while the tools read only the kit's file.
+     - high
+     - ``--netlist`` on discover and check; X and Z kept in the truth table.
+     - ``ibra discover --netlist`` (``tests/cli.rs``); X and Z rows in ``switch::function``
+       tests. The fault is not written yet: ``ibra:build:fault_oai22_gate_swap``.
+   * - 7
+     - A ``when`` built in two places lets a discovery fault miss the leakage states.
+     - medium
+     - One writer, ``arcs::when``, for arcs and leakage states.
+     - ``char::characterise`` calls ``arcs::when`` for both. The fault is not written yet:
+       ``ibra:build:fault_when_drops_side_input``.
+   * - 8
+     - Lint knows only VDD and VSS, so sky130's ``conb_1`` passes.
+     - medium
+     - ``--kit`` rails; in a cell with no transistors every signal port is an output.
+     - Not built yet: ``ibra:build:lint_tie_to_rail``.
+   * - 9
+     - FAx1 and MAJx2 operating points stall or fall back with the default solver.
+     - critical
+     - KLU in every deck, ``.nodeset`` from the switch level (a net nothing drives starts at
+       mid-supply), any fallback an error.
+     - ``tests/operating_points.rs``: all 16 states of AOI211xp5_R and both of BUFx8_R, on the
+       whole extraction and on the merged one, and a forced fallback that fails.
+   * - 10
+     - The CI budget was 1.6 to 3.5 times low.
+     - critical
+     - Sample sized by measured cost; stage times printed.
+     - ``reports/ci_budget.md``.
+   * - 11
+     - A 1 ns window misses FAx1_R's slowest points.
+     - high
+     - Windows predicted from the neighbouring point, at most two extensions.
+     - ``tests/windows.rs``: AOI211xp5_R at (5 ps, 0.36 fF) and (320 ps, 23.04 fF). FAx1 is
+       not built yet.
+   * - 12
+     - libngspice keeps every plot (146 MB after 40 FAx1 runs).
+     - high
+     - Each plot is destroyed after its measurement; only the watched vectors are saved.
+     - ``tests/memory.rs``: 200 transients, one plot held, resident size printed and bounded.
+   * - 13
+     - One job a cell does not fit AOI333xp33 (441 arcs).
+     - medium
+     - Jobs split by arc for large cells.
+     - Not built yet. The cells of the specification run one job a cell.
+   * - 14
+     - The kit's FF tables hold negative delays.
+     - note
+     - The delay measurement accepts an output crossing first.
+     - ``sim::measure::tests::accepts_a_negative_delay``.
+   * - 15
+     - On the whole extraction the supply's branch current is round-off in the parasitic
+       resistors.
+     - critical
+     - Leakage on the R-merged extraction, power from all sources, sources summing to within
+       1 pA.
+     - ``tests/leakage.rs`` (AOI211xp5_R 0000, 1100 and 1111 within 1% of 62.3, 77.9 and
+       11.0 pW); ``char::leakage::tests`` (a sum just past 1 pA fails).
+   * - 16
+     - With the kit's header copied whole, its ``normalized_driver_waveform`` moved BUFx8_R's fall
+       delay by 5.8%.
+     - high
+     - Header written attribute by attribute, with no driver waveform.
+     - ``liberty::write::tests::library_has_our_content_only``; ``signoff run`` arcs on BUFx8_R.
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - On the R-merged extraction the sources of BUFx8_R at A=1 sum to -3.3 pA with node 0 at
+       VSS, past the 1 pA limit. The device model computes terminal currents through small
+       internal resistances, so each terminal away from node 0 adds round-off of about 1e-16 of
+       its voltage over that resistance (a 14-fin pmos_rvt with every terminal at 0.7 V reads
+       -0.22 pA; at 0 V it reads nothing). Solver options do not move it.
+     - high
+     - A state whose sources do not balance is run again with node 0 at VDD. The circuit is the
+       same, and only a reading whose sources balance within 1 pA is kept. The limit is not
+       changed.
+     - ``tests/operating_points.rs``: BUFx8_R at A=1 fails the limit with node 0 at VSS and
+       passes with node 0 at VDD; both BUFx8_R states and all AOI211xp5_R states balance.
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Every single-input toggle of FAx1 flips SN, so a lost CON arc still counts as a confirmed
+       SN arc and no CON non-arc is ever judged.
+     - high
+     - Confirmation classifies each input, output and side vector separately. In every toggle's
+       transient the observed arcs are taken from all outputs, without the prediction, and the
+       non-arc limits apply to the output concerned alone.
+     - Not built yet: ``ibra:build:check_arcs``.
+   * - S2
+     - A cell and flavour outside the CI sample is never checked, and shrinking the sample could
+       drop cells from the delivered library.
+     - high
+     - The delivery list (``cells/brief.txt`` with INVx1 and NAND2xp5, in R, L and SL) is kept
+       apart from the CI sample, and ``make release`` builds it whole and runs ``signoff run
+       --release`` on it.
+     - ``make release``; it cannot pass while ``signoff/pending`` holds a row.
