@@ -1,14 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and worked concrete
-cases through it. A second reading of the plan and the specification added two cases, and building
-the first slice added one. Each row gives the failing case, its severity, the fix, and the test or
-run of this project that covers it. A row whose part is not built yet names the pending row that
-holds it open.
+The tables hold the findings of the plan's design review, two cases from a second reading of the
+plan and the specification, and one case found while building the first slice. Each row gives the
+failing case, its severity, the fix, and the test or run of this project that covers it. A row whose
+part is not built yet names the pending row that holds it open.
 
-First review
-------------
+Design review of the plan
+-------------------------
 
 .. list-table::
    :header-rows: 1

@@ -222,7 +222,7 @@ pub fn measure_edge(
     };
 
     let output_level = vdd * if output_rising { thresholds.output_rise } else { thresholds.output_fall };
-    let output_time = match crossings_at(levels, output, output_level)?.iter().filter(|c| inside(c, output_rising)).last() {
+    let output_time = match crossings_at(levels, output, output_level)?.iter().rev().find(|c| inside(c, output_rising)) {
         Some(crossing) => crossing.time,
         None => bail!("output never crossed {:.0}% {}", 100.0 * output_level / vdd, if output_rising { "rising" } else { "falling" }),
     };
@@ -235,8 +235,8 @@ pub fn measure_edge(
     let (first_level, second_level) = if output_rising { (lower, upper) } else { (upper, lower) };
     let first = crossings_at(levels, output, first_level * vdd)?
         .iter()
-        .filter(|c| inside(c, output_rising) && c.time <= output_time)
-        .last();
+        .rev()
+        .find(|c| inside(c, output_rising) && c.time <= output_time);
     let second = crossings_at(levels, output, second_level * vdd)?
         .iter()
         .find(|c| inside(c, output_rising) && c.time >= output_time);

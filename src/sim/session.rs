@@ -1,7 +1,7 @@
 // libngspice session
 
 use super::ffi;
-use anyhow::{anyhow, bail, Context, Result};
+use anyhow::{anyhow, bail, Result};
 use std::ffi::{CStr, CString};
 use std::os::raw::{c_char, c_int, c_void};
 use std::path::Path;
@@ -258,17 +258,4 @@ pub fn check_output(context: &str, lines: &[String]) -> Result<()> {
         }
     }
     Ok(())
-}
-
-impl Drop for Session {
-    fn drop(&mut self) {
-        // leave the library loaded; ngspice cannot be started twice in one process
-        self.shared.probe = None;
-    }
-}
-
-/// Reads the ngspice version banner, for cache keys and reports.
-pub fn version(session: &mut Session) -> Result<String> {
-    let lines = session.command("version -s").context("ngspice version")?;
-    Ok(lines.join(" ").trim().to_string())
 }

@@ -22,7 +22,16 @@ The two commands are:
     make lib     # characterise the cell list and merge it into build/lib/tt/ibra_asap7_tt.lib
     make test    # unit tests, the cell list afresh, signoff run, then the pending list
 
-`.ci/run` installs the system packages it needs and calls `make test`.
+`.ci/run` installs the system packages it needs and calls `make test`. Each stage prints its wall
+time. `make test` fails when `signoff run` ends `SIGNOFF FAIL`, and when `signoff/pending` holds a
+row under `arcs` or `reference`, or a project miss of an accuracy figure, because those may never
+stand open.
+
+Two cell lists are kept apart. `cells/ci.txt` is the delivery list: the seven cells of the
+specification with INVx1 and NAND2xp5, which ABC needs to map any design. `cells/slice.txt` holds
+the cells that `make lib` and `make test` build now (BUFx8, AOI211xp5 and TIEHIx1 in flavour R).
+`make release` builds the whole delivery list in R, L and SL and runs `signoff run --release`,
+which passes only when nothing stands open.
 
 ## Commands
 
@@ -34,8 +43,7 @@ The two commands are:
 | `ibra pending [FILE]` | prints the pending list and fails on a row that an accuracy gate forbids |
 
 A CELL is the full kit name (`AOI211xp5_ASAP7_75t_R`); the flavour is its suffix. LIST is a text
-file of base names, one a line (`cells/brief.txt` holds the seven cells of the specification,
-`cells/slice.txt` the three cells built so far). Exit status is 0 on success, 1 on a failed run or
+file of base names, one a line (`cells/brief.txt` holds the seven cells of the specification). Exit status is 0 on success, 1 on a failed run or
 check, and 2 on bad input (an unknown cell, flavour or corner, a missing kit file, a garbled netlist
 line), with one line naming it.
 
@@ -57,6 +65,16 @@ any gmin, source-stepping or transient-op fallback is an error, never a value. L
 power delivered by all sources, on the extraction with its resistors merged, and the sources'
 currents must sum to within 1 pA of zero.
 
+The device models compute terminal currents through small internal resistances, so a terminal away
+from node 0 carries round-off of about 1e-16 of its voltage over that resistance. In a wide output
+stage this reaches a few pA (BUFx8_R at A=1). A state whose sources do not balance with node 0 at
+VSS is therefore run again with node 0 at VDD, and only a reading that balances is kept.
+
+Characterisation runs one worker process per job, each in its own folder `build/run/w<k>/` with
+its own libngspice session and one thread. Its log there holds the job's progress and its count of
+transients and time points. A failed job writes nothing and makes `ibra char` exit 1 after the
+other jobs finish.
+
 Thresholds, units, `nom_voltage`, `nom_temperature` and each cell's index grid are read from the
 kit's shipped Liberty of the same flavour and corner. Their values are never read. The Liberty
 header is written attribute by attribute and holds no driver waveform, so signoff drives the same
@@ -70,4 +88,5 @@ straight ramp.
 | `decks/` | SPICE deck templates filled per cell |
 | `signoff/asap7.toml` | sign-off configuration; `signoff/asap7.limits.toml` is the locked part |
 | `signoff/pending` | every item of the specification that is not built or not met yet |
+| `doc/design_review.rst` | the design review's findings, each with its fix and covering test |
 | `reports/` | short reports, each naming the run that made it |
