@@ -1,15 +1,16 @@
-// Leakage against operating points run outside ibra
+// Leakage against the plan's reference values
 
 mod common;
 
 use ibra::char::leakage::measure_state;
 use ibra::sim::session::Session;
 
-/// Power from all sources on the R-merged extraction, TT, KLU, from ngspice -b runs of the same states.
+/// Power from all sources on the R-merged extraction, TT, KLU, as the ibra architecture gives them
+/// (section 3.10, the project's own checks).
 const STATES: [(&str, f64); 3] = [("0000", 62.3), ("1100", 77.9), ("1111", 11.0)];
 
 #[test]
-fn aoi211_states_match_reference_operating_points() {
+fn aoi211_states_match_the_reference_values() {
     let mut session = Session::start(&ibra::kit::Kit::named("asap7").unwrap().osdi().unwrap()).unwrap();
     let bench = common::bench("AOI211xp5_ASAP7_75t_R", "TT");
     let fixture = bench.fixture();

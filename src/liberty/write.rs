@@ -102,6 +102,16 @@ fn delay_templates(header: &Header) -> Templates {
     templates
 }
 
+/// The largest slew of the delay grids. The kit's files disagree on `default_max_transition`
+/// (SIMPLE gives 4000 ps, INVBUF and AO give 320 ps), so the characterised range is written instead.
+fn max_transition(header: &Header) -> Result<f64> {
+    delay_templates(header)
+        .values()
+        .filter_map(|template| template.index_1.last().copied())
+        .fold(None, |largest: Option<f64>, slew| Some(largest.map_or(slew, |value| value.max(slew))))
+        .ok_or_else(|| anyhow!("header has no delay template to take the largest slew from"))
+}
+
 fn voltage(header: &Header, name: &str) -> Result<f64> {
     header
         .voltage_map
@@ -190,7 +200,7 @@ pub(crate) fn library_text(name: &str, header: &Header, cells: &[String]) -> Res
         ("nom_process", header.nom_process),
         ("nom_temperature", header.nom_temperature),
         ("nom_voltage", header.nom_voltage),
-        ("default_max_transition", header.default_max_transition),
+        ("default_max_transition", max_transition(header)?),
     ] {
         writeln!(out, "  {attribute} : {};", number(value)?)?;
     }
@@ -645,6 +655,25 @@ mod tests {
         );
         assert!(output.status.success(), "{program} failed:\n{text}");
         text
+    }
+
+    #[test]
+    fn max_transition_is_the_largest_grid_slew() {
+        use super::super::header::TableTemplate;
+        let template = |name: &str, slews: Vec<f64>, loads: Vec<f64>| TableTemplate {
+            name: name.into(),
+            variables: DELAY_VARIABLES.iter().map(|variable| variable.to_string()).collect(),
+            indices: vec![slews, loads],
+        };
+        let narrow = template("narrow", vec![5.0, 80.0], vec![0.5, 2.0]);
+        let wide = template("wide", vec![5.0, 20.0, 320.0], vec![0.5, 2.0]);
+        let mut header = small_header();
+        for order in [vec![narrow.clone(), wide.clone()], vec![wide, narrow]] {
+            header.templates = order;
+            assert_eq!(max_transition(&header).unwrap(), 320.0);
+        }
+        header.templates.clear();
+        assert!(max_transition(&header).is_err());
     }
 
     #[test]
