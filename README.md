@@ -61,7 +61,9 @@ with the letter N and without `W=`, because BSIM-CMG under OSDI takes only `nfin
 netlist that signoff re-simulates. Each input is driven by a straight ramp whose 10 to 90% time is
 the index slew, every output carries the swept load, and both edges of an arc come from one
 transient. Operating points start from `.nodeset` values given by the switch-level solution, and
-any gmin, source-stepping or transient-op fallback is an error, never a value. Leakage is the DC
+any gmin, source-stepping or transient-op fallback is an error, never a value. A `.nodeset` cannot be
+changed by `alter`, so one circuit is loaded for each starting input state. Every run from that state
+then changes only source waveforms and loads, and its plot is destroyed once it is measured. Leakage is the DC
 power delivered by all sources, on the extraction with its resistors merged, and the sources'
 currents must sum to within 1 pA of zero.
 
