@@ -1,5 +1,6 @@
 # ibra: build, characterise, sign off
 
+SHELL    := bash
 IBRA     := target/release/ibra
 CORNER   ?= TT
 corner   := $(shell echo $(CORNER) | tr A-Z a-z)
@@ -28,8 +29,10 @@ release:
 	$(MAKE) --no-print-directory lib CELLS=cells/ci.txt FLAVOURS=R,L,SL
 	signoff run signoff/asap7.toml --release
 
+# keep the test output for the closing count
 unit: build
-	cargo test --release --locked -- --test-threads=$(JOBS)
+	mkdir -p build
+	set -o pipefail; cargo test --release --locked --lib --bins --tests -- --test-threads=$(JOBS) 2>&1 | tee build/unit.log
 
 signoff: $(MERGED)
 	signoff run signoff/asap7.toml
