@@ -177,11 +177,15 @@ fn side_when(side: &[(String, bool)]) -> Result<Option<String>> {
     }
 }
 
-fn check_outputs(
-    table: &TruthTable,
-    outputs: impl Iterator<Item = (String, String)>,
-) -> Result<()> {
-    for (input, output) in outputs {
+/// Checks the table, and that every arc, non-arc and default arc names pins the table has.
+fn check_pins(table: &TruthTable, arcs: &[Arc], non_arcs: &[NonArc], defaults: &[DefaultArc]) -> Result<()> {
+    table.check()?;
+    let pairs = arcs
+        .iter()
+        .map(|arc| (&arc.input, &arc.output))
+        .chain(non_arcs.iter().map(|arc| (&arc.input, &arc.output)))
+        .chain(defaults.iter().map(|arc| (&arc.input, &arc.output)));
+    for (input, output) in pairs {
         if !table.outputs.contains(&output) {
             bail!("an arc from {input} names output {output}, which the table lacks");
         }
@@ -212,18 +216,7 @@ pub fn discover_text(
     arcs: &[Arc],
     defaults: &[DefaultArc],
 ) -> Result<String> {
-    table.check()?;
-    check_outputs(
-        table,
-        arcs.iter()
-            .map(|arc| (arc.input.clone(), arc.output.clone())),
-    )?;
-    check_outputs(
-        table,
-        defaults
-            .iter()
-            .map(|arc| (arc.input.clone(), arc.output.clone())),
-    )?;
+    check_pins(table, arcs, &[], defaults)?;
     let mut text = format!("cell {cell}\ninputs {}\n", table.inputs.join(" "));
 
     for output in &table.outputs {
@@ -276,24 +269,7 @@ pub fn discover_json(
     non_arcs: &[NonArc],
     defaults: &[DefaultArc],
 ) -> Result<Value> {
-    table.check()?;
-    check_outputs(
-        table,
-        arcs.iter()
-            .map(|arc| (arc.input.clone(), arc.output.clone())),
-    )?;
-    check_outputs(
-        table,
-        non_arcs
-            .iter()
-            .map(|arc| (arc.input.clone(), arc.output.clone())),
-    )?;
-    check_outputs(
-        table,
-        defaults
-            .iter()
-            .map(|arc| (arc.input.clone(), arc.output.clone())),
-    )?;
+    check_pins(table, arcs, non_arcs, defaults)?;
 
     let mut outputs = Vec::new();
     for output in &table.outputs {

@@ -3,7 +3,7 @@
 use crate::arcs::{self, Arc, DefaultArc, NonArc};
 use crate::kit::{CellTarget, Kit};
 use crate::spice::flatten::{self, FlatCell};
-use crate::spice::netlist::{same_name, Netlist};
+use crate::spice::netlist::Netlist;
 use crate::spice::parse;
 use crate::switch::function::{self, TruthTable};
 use crate::switch::{self, SwitchCircuit};
@@ -37,7 +37,7 @@ pub fn discover(kit: &Kit, cell: &str, netlist: Option<&std::path::Path>) -> Res
     if parsed.subckt(cell).is_none() {
         return Err(input_error(format!("cell {cell} is not in {}", target.netlist.display())));
     }
-    let parsed = keep_cell(parsed, cell);
+    let parsed = keep_cell(parsed, cell)?;
 
     // hand the whole file's parse back to the system; a worker then holds one cell for its session
     #[cfg(target_os = "linux")]
@@ -67,24 +67,9 @@ pub fn discover(kit: &Kit, cell: &str, netlist: Option<&std::path::Path>) -> Res
 }
 
 /// Drops every subcircuit the cell does not use, so a worker holds one cell, not the whole kit file.
-fn keep_cell(netlist: Netlist, cell: &str) -> Netlist {
-    let mut wanted = vec![cell.to_string()];
-    let mut kept: Vec<crate::spice::netlist::Subckt> = Vec::new();
-    while let Some(name) = wanted.pop() {
-        if kept.iter().any(|subckt| same_name(&subckt.name, &name)) {
-            continue;
-        }
-        if let Some(subckt) = netlist.subckt(&name) {
-            for element in subckt.elements.iter().filter(|element| element.letter == 'X') {
-                if let Some(child) = &element.reference {
-                    wanted.push(child.clone());
-                }
-            }
-            kept.push(subckt.clone());
-        }
-    }
-    kept.reverse();
-    Netlist { subckts: kept, models: netlist.models, top: Vec::new(), controls: Vec::new() }
+fn keep_cell(netlist: Netlist, cell: &str) -> Result<Netlist> {
+    let subckts = flatten::used_subckts(&netlist, cell)?.into_iter().cloned().collect();
+    Ok(Netlist { subckts, models: netlist.models, top: Vec::new(), controls: Vec::new() })
 }
 
 fn merged_ports(flat: &FlatCell, merge_map: &[usize]) -> Vec<usize> {

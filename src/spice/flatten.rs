@@ -333,21 +333,23 @@ fn root(parent: &mut [usize], net: usize) -> usize {
     r
 }
 
-/// Writes a cell and the subcircuits it uses for ngspice with BSIM-CMG under OSDI:
-/// every M card becomes an N card and loses its `W=` parameter.
-pub fn write_for_ngspice(netlist: &Netlist, cell: &str) -> anyhow::Result<String> {
+/// The cell and every subcircuit it uses, children before their parents.
+pub fn used_subckts<'a>(netlist: &'a Netlist, cell: &str) -> anyhow::Result<Vec<&'a Subckt>> {
     let top = netlist
         .subckt(cell)
         .ok_or_else(|| anyhow!("cell '{}' is not in the netlist", cell))?;
-
-    // Collect children before their parents
     let mut order: Vec<&Subckt> = Vec::new();
     let mut seen = HashSet::new();
     let mut stack = Vec::new();
     collect(netlist, top, &mut order, &mut seen, &mut stack)?;
+    Ok(order)
+}
 
+/// Writes a cell and the subcircuits it uses for ngspice with BSIM-CMG under OSDI:
+/// every M card becomes an N card and loses its `W=` parameter.
+pub fn write_for_ngspice(netlist: &Netlist, cell: &str) -> anyhow::Result<String> {
     let mut text = String::new();
-    for subckt in order {
+    for subckt in used_subckts(netlist, cell)? {
         text.push_str(".subckt ");
         text.push_str(&subckt.name);
         for port in &subckt.ports {
