@@ -1,0 +1,225 @@
+// Cell fixture and transient deck
+
+use super::{DC_ITERATIONS, STEP_ITERATIONS};
+use crate::arcs::Arc;
+use crate::discover::Discovery;
+use crate::liberty::header::Header;
+use crate::sim::deck;
+use crate::sim::measure::Thresholds;
+use crate::switch::Level;
+use anyhow::Result;
+use std::path::PathBuf;
+
+/// Supply, temperature, thresholds and units of one corner, from the shipped header.
+#[derive(Debug, Clone)]
+pub struct Conditions {
+    pub vdd: f64,
+    pub temperature: f64,
+    pub thresholds: Thresholds,
+    pub slew_derate: f64,
+    /// Seconds, farads and watts in one library unit.
+    pub time_unit: f64,
+    pub capacitance_unit: f64,
+    pub power_unit: f64,
+}
+
+impl Conditions {
+    pub fn from_header(header: &Header) -> Result<Conditions> {
+        Ok(Conditions {
+            vdd: header.nom_voltage,
+            temperature: header.nom_temperature,
+            thresholds: Thresholds {
+                input_rise: header.input_threshold_pct_rise / 100.0,
+                input_fall: header.input_threshold_pct_fall / 100.0,
+                output_rise: header.output_threshold_pct_rise / 100.0,
+                output_fall: header.output_threshold_pct_fall / 100.0,
+                slew_lower_rise: header.slew_lower_threshold_pct_rise / 100.0,
+                slew_upper_rise: header.slew_upper_threshold_pct_rise / 100.0,
+                slew_lower_fall: header.slew_lower_threshold_pct_fall / 100.0,
+                slew_upper_fall: header.slew_upper_threshold_pct_fall / 100.0,
+            },
+            slew_derate: header.slew_derate_from_library,
+            time_unit: header.time_unit_seconds()?,
+            capacitance_unit: header.capacitance_unit_farads()?,
+            power_unit: header.leakage_power_unit_watts()?,
+        })
+    }
+
+    /// Full swing time of a straight ramp whose measured slew equals the index value.
+    pub fn ramp(&self, slew: f64) -> f64 {
+        slew * self.slew_derate / (self.thresholds.slew_upper_rise - self.thresholds.slew_lower_rise)
+    }
+}
+
+/// Starting value of a net for ngspice. A net that nothing drives (between two off devices) or that
+/// two drivers fight over starts at mid-supply, because leakage sets it and either rail is as far off.
+pub fn seed(level: Level, vdd: f64) -> f64 {
+    match level {
+        Level::Zero => 0.0,
+        Level::One => vdd,
+        Level::X | Level::Z => 0.5 * vdd,
+    }
+}
+
+/// One cell's decks and names, shared by every run of the cell.
+pub struct Fixture<'a> {
+    pub discovery: &'a Discovery,
+    pub cell: String,
+    pub corner: String,
+    pub models: PathBuf,
+    pub netlist: String,
+    pub merged_name: String,
+    pub merged_netlist: String,
+    /// Node name of each merged net inside the merged subcircuit.
+    pub merged_names: Vec<String>,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+}
+
+impl<'a> Fixture<'a> {
+    pub fn new(discovery: &'a Discovery, corner: &str, models: PathBuf) -> Result<Fixture<'a>> {
+        let cell = discovery.target.cell.clone();
+        let netlist = crate::spice::flatten::write_for_ngspice(&discovery.netlist, &cell)?;
+        let merged_name = format!("{cell}_merged");
+        let (merged_netlist, merged_names) = crate::spice::flatten::write_merged_subckt(&discovery.merged, &merged_name);
+        Ok(Fixture {
+            discovery,
+            cell,
+            corner: corner.to_string(),
+            models,
+            netlist,
+            merged_name,
+            merged_netlist,
+            merged_names,
+            inputs: discovery.circuit.inputs.iter().map(|(name, _)| name.clone()).collect(),
+            outputs: discovery.circuit.outputs.iter().map(|(name, _)| name.clone()).collect(),
+        })
+    }
+
+    /// Every input's level at the start of an arc's transient: the side vector, the arc's input low.
+    pub fn start_levels(&self, arc: &Arc) -> Vec<(String, bool)> {
+        self.inputs
+            .iter()
+            .map(|input| {
+                let level = if *input == arc.input {
+                    false
+                } else {
+                    arc.side.iter().find(|(name, _)| name == input).map(|(_, level)| *level).unwrap_or(false)
+                };
+                (input.clone(), level)
+            })
+            .collect()
+    }
+
+    pub fn start_vector(&self, arc: &Arc) -> u64 {
+        self.start_levels(arc).iter().enumerate().fold(0, |vector, (k, (_, level))| vector | (*level as u64) << k)
+    }
+
+    pub fn vector_name(&self, vector: u64) -> String {
+        if self.inputs.is_empty() {
+            return "none".to_string();
+        }
+        self.inputs.iter().enumerate().map(|(k, input)| format!("{input}={}", vector >> k & 1)).collect::<Vec<_>>().join(",")
+    }
+
+    /// Instance nodes of the cell's ports; ground is node 0 in a transient and a 0 V source in a leakage deck.
+    pub fn port_nodes(&self, ground_source: bool) -> Vec<String> {
+        let kit_ports = &self.discovery.flat.ports;
+        kit_ports
+            .iter()
+            .map(|port| {
+                let lower = port.to_lowercase();
+                if self.discovery.circuit.nets[self.discovery.circuit.ground].eq_ignore_ascii_case(port) {
+                    if ground_source { "vss".to_string() } else { "0".to_string() }
+                } else if self.discovery.circuit.nets[self.discovery.circuit.power].eq_ignore_ascii_case(port) {
+                    "vdd".to_string()
+                } else {
+                    lower
+                }
+            })
+            .collect()
+    }
+
+    /// The transient deck for arcs that start from `vector`, with every net's level as a nodeset.
+    pub fn transient_deck(&self, conditions: &Conditions, vector: u64) -> Result<String> {
+        let discovery = self.discovery;
+        let levels = crate::switch::eval::evaluate(&discovery.circuit, vector)?;
+        let mut sources = Vec::new();
+        for (k, input) in self.inputs.iter().enumerate() {
+            let value = if vector >> k & 1 == 1 { conditions.vdd } else { 0.0 };
+            sources.push(format!("v_{0} {0} 0 pwl(0 {value} 1 {value})", input.to_lowercase()));
+        }
+        let mut loads = Vec::new();
+        let mut saves = vec![];
+        for input in &self.inputs {
+            saves.push(format!("v({0}) i(v_{0})", input.to_lowercase()));
+        }
+        for output in &self.outputs {
+            loads.push(format!("cload_{0} {0} 0 1f", output.to_lowercase()));
+            saves.push(format!("v({})", output.to_lowercase()));
+        }
+
+        // seed every cell-level net and every output with its switch-level value
+        let mut nodeset = Vec::new();
+        let port_nets: Vec<usize> = discovery.flat.port_nets.clone();
+        for (index, name) in discovery.flat.nets.iter().enumerate() {
+            let value = seed(levels[discovery.merge_map[index]], conditions.vdd);
+            if let Some(port) = port_nets.iter().position(|&net| net == index) {
+                let port_name = &discovery.flat.ports[port];
+                if self.outputs.iter().any(|output| output.eq_ignore_ascii_case(port_name)) {
+                    nodeset.push(format!("v({})={value}", port_name.to_lowercase()));
+                }
+            } else if !name.contains('/') && name != "0" {
+                nodeset.push(format!("v(x1.{name})={value}"));
+            }
+        }
+
+        deck::fill(
+            deck::TRANSIENT,
+            &[
+                ("cell", self.cell.clone()),
+                ("corner", self.corner.clone()),
+                ("start", self.vector_name(vector)),
+                ("models", self.models.display().to_string()),
+                ("netlist", self.netlist.clone()),
+                ("dc_iterations", DC_ITERATIONS.to_string()),
+                ("step_iterations", STEP_ITERATIONS.to_string()),
+                ("temperature", conditions.temperature.to_string()),
+                ("vdd", conditions.vdd.to_string()),
+                ("sources", sources.join("\n")),
+                ("ports", self.port_nodes(false).join(" ")),
+                ("loads", loads.join("\n")),
+                ("nodeset", if nodeset.is_empty() { String::new() } else { format!(".nodeset {}", nodeset.join(" ")) }),
+                ("save", format!(".save {}", saves.join(" "))),
+            ],
+        )
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn ramp_spans_the_slew_thresholds() {
+        let conditions = Conditions {
+            vdd: 0.7,
+            temperature: 25.0,
+            thresholds: Thresholds {
+                input_rise: 0.5,
+                input_fall: 0.5,
+                output_rise: 0.5,
+                output_fall: 0.5,
+                slew_lower_rise: 0.1,
+                slew_upper_rise: 0.9,
+                slew_lower_fall: 0.1,
+                slew_upper_fall: 0.9,
+            },
+            slew_derate: 1.0,
+            time_unit: 1e-12,
+            capacitance_unit: 1e-15,
+            power_unit: 1e-12,
+        };
+        assert!((conditions.ramp(8e-12) - 10e-12).abs() < 1e-24);
+    }
+}
