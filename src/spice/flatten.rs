@@ -4,7 +4,7 @@ use std::collections::{HashMap, HashSet};
 
 use anyhow::{anyhow, bail, Context};
 
-use super::netlist::{Element, Netlist, Subckt};
+use super::netlist::{Element, Location, Netlist, Subckt};
 use super::parse::parse_value;
 
 /// A transistor of the flattened cell. Nets are indices into `FlatCell::nets`.
@@ -48,39 +48,143 @@ pub struct FlatCell {
     pub passives: Vec<FlatPassive>,
 }
 
+/// An element left after expanding the netlist's own subcircuits. Nets are indices into `Expanded::nets`.
+#[derive(Debug, Clone, PartialEq)]
+pub struct FlatElement {
+    /// Hierarchical instance name (`x1/R0`).
+    pub name: String,
+    pub letter: char,
+    pub nodes: Vec<usize>,
+    pub reference: Option<String>,
+    pub value: Vec<String>,
+    pub params: Vec<(String, String)>,
+    pub location: Location,
+}
+
+/// A cell, or a deck's top level, expanded through every subcircuit that the netlist defines.
+/// Net names follow `FlatCell`; node 0 and `gnd` are the net `0`.
+#[derive(Debug, Clone, PartialEq, Default)]
+pub struct Expanded {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub port_nets: Vec<usize>,
+    pub nets: Vec<String>,
+    pub elements: Vec<FlatElement>,
+}
+
+/// What expansion does with an instance that a switch-level cell may not hold.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Expansion {
+    /// A missing subcircuit or passed parameters are errors.
+    Cell,
+    /// An instance of a subcircuit defined elsewhere (a model library) stays an X element,
+    /// and parameters are not evaluated.
+    Lint,
+}
+
 /// Expands a cell and every subcircuit it instantiates into one level.
 pub fn flatten(netlist: &Netlist, cell: &str) -> anyhow::Result<FlatCell> {
+    let expanded = expand(netlist, Some(cell), Expansion::Cell)?;
+    let mut flat = FlatCell {
+        name: expanded.name,
+        ports: expanded.ports,
+        port_nets: expanded.port_nets,
+        nets: expanded.nets,
+        ..FlatCell::default()
+    };
+    for element in expanded.elements {
+        match element.letter {
+            'M' | 'N' => {
+                if element.nodes.len() != 4 {
+                    bail!(
+                        "{}: transistor '{}' has {} nodes, expected drain, gate, source and bulk",
+                        element.location,
+                        element.name,
+                        element.nodes.len()
+                    );
+                }
+                let model = element.reference.clone().ok_or_else(|| {
+                    anyhow!("{}: transistor '{}' has no model", element.location, element.name)
+                })?;
+                flat.fets.push(FlatFet {
+                    name: element.name,
+                    model,
+                    drain: element.nodes[0],
+                    gate: element.nodes[1],
+                    source: element.nodes[2],
+                    bulk: element.nodes[3],
+                    params: element.params,
+                });
+            }
+            'R' | 'C' => {
+                let value = passive_value(&element)?;
+                flat.passives.push(FlatPassive {
+                    name: element.name,
+                    letter: element.letter,
+                    a: element.nodes[0],
+                    b: element.nodes[1],
+                    value,
+                });
+            }
+            other => bail!(
+                "{}: element '{}' ({}) is not allowed inside cell '{}'",
+                element.location,
+                element.name,
+                other,
+                flat.name
+            ),
+        }
+    }
+    Ok(flat)
+}
+
+/// Expands the subcircuit `cell`, or the deck's top-level cards when `cell` is `None`.
+pub fn expand(netlist: &Netlist, cell: Option<&str>, mode: Expansion) -> anyhow::Result<Expanded> {
+    // nodes named on .global cards are one net at every level
+    let globals = netlist
+        .controls
+        .iter()
+        .filter(|(card, _)| card.split_whitespace().next().is_some_and(|word| word.eq_ignore_ascii_case(".global")))
+        .flat_map(|(card, _)| card.split_whitespace().skip(1).map(str::to_ascii_lowercase))
+        .collect();
+    let mut builder = Builder {
+        netlist,
+        mode,
+        globals,
+        expanded: Expanded::default(),
+        index: HashMap::new(),
+        stack: Vec::new(),
+    };
+    let Some(cell) = cell else {
+        builder.expanded.name = "top level".to_string();
+        builder.expand(&netlist.top, "", &HashMap::new())?;
+        return Ok(builder.expanded);
+    };
     let subckt = netlist
         .subckt(cell)
         .ok_or_else(|| anyhow!("cell '{}' is not in the netlist", cell))?;
-
-    let mut builder = Builder {
-        netlist,
-        cell: FlatCell {
-            name: subckt.name.clone(),
-            ports: subckt.ports.clone(),
-            ..FlatCell::default()
-        },
-        index: HashMap::new(),
-        stack: vec![subckt.name.to_ascii_lowercase()],
-    };
+    builder.expanded.name = subckt.name.clone();
+    builder.expanded.ports = subckt.ports.clone();
+    builder.stack.push(subckt.name.to_ascii_lowercase());
 
     // Bind ports first so they hold the lowest net indices
     let mut binding = HashMap::new();
     for port in &subckt.ports {
         let lower = port.to_ascii_lowercase();
         let net = builder.net(&lower);
-        builder.cell.port_nets.push(net);
+        builder.expanded.port_nets.push(net);
         binding.insert(lower, net);
     }
 
-    builder.expand(subckt, "", &binding)?;
-    Ok(builder.cell)
+    builder.expand(&subckt.elements, "", &binding)?;
+    Ok(builder.expanded)
 }
 
 struct Builder<'a> {
     netlist: &'a Netlist,
-    cell: FlatCell,
+    mode: Expansion,
+    globals: HashSet<String>,
+    expanded: Expanded,
     index: HashMap<String, usize>,
     stack: Vec<String>,
 }
@@ -90,16 +194,19 @@ impl Builder<'_> {
         if let Some(&net) = self.index.get(name) {
             return net;
         }
-        let net = self.cell.nets.len();
-        self.cell.nets.push(name.to_string());
+        let net = self.expanded.nets.len();
+        self.expanded.nets.push(name.to_string());
         self.index.insert(name.to_string(), net);
         net
     }
 
     fn node(&mut self, node: &str, prefix: &str, binding: &HashMap<String, usize>) -> usize {
         let lower = node.to_ascii_lowercase();
-        if lower == "0" {
+        if lower == "0" || lower == "gnd" {
             return self.net("0");
+        }
+        if self.globals.contains(&lower) {
+            return self.net(&lower);
         }
         if let Some(&net) = binding.get(&lower) {
             return net;
@@ -109,75 +216,39 @@ impl Builder<'_> {
 
     fn expand(
         &mut self,
-        subckt: &Subckt,
+        elements: &[Element],
         prefix: &str,
         binding: &HashMap<String, usize>,
     ) -> anyhow::Result<()> {
-        for element in &subckt.elements {
-            let name = format!("{}{}", prefix, element.name);
-            match element.letter {
-                'M' | 'N' => {
-                    if element.nodes.len() != 4 {
-                        bail!(
-                            "{}: transistor '{}' has {} nodes, expected drain, gate, source and bulk",
-                            element.location,
-                            element.name,
-                            element.nodes.len()
-                        );
-                    }
-                    let model = element.reference.clone().ok_or_else(|| {
-                        anyhow!(
-                            "{}: transistor '{}' has no model",
-                            element.location,
-                            element.name
-                        )
-                    })?;
-                    let nets: Vec<usize> = element
-                        .nodes
-                        .iter()
-                        .map(|n| self.node(n, prefix, binding))
-                        .collect();
-                    self.cell.fets.push(FlatFet {
-                        name,
-                        model,
-                        drain: nets[0],
-                        gate: nets[1],
-                        source: nets[2],
-                        bulk: nets[3],
-                        params: element.params.clone(),
-                    });
-                }
-                'R' | 'C' => {
-                    let value = passive_value(element)?;
-                    let a = self.node(&element.nodes[0], prefix, binding);
-                    let b = self.node(&element.nodes[1], prefix, binding);
-                    self.cell.passives.push(FlatPassive {
-                        name,
-                        letter: element.letter,
-                        a,
-                        b,
-                        value,
-                    });
-                }
-                'X' => self.instance(element, prefix, binding)?,
-                other => bail!(
-                    "{}: element '{}' ({}) is not allowed inside cell '{}'",
-                    element.location,
-                    element.name,
-                    other,
-                    self.cell.name
-                ),
+        for element in elements {
+            if element.letter == 'X' && self.instance(element, prefix, binding)? {
+                continue;
             }
+            let nodes = element
+                .nodes
+                .iter()
+                .map(|n| self.node(n, prefix, binding))
+                .collect();
+            self.expanded.elements.push(FlatElement {
+                name: format!("{}{}", prefix, element.name),
+                letter: element.letter,
+                nodes,
+                reference: element.reference.clone(),
+                value: element.value.clone(),
+                params: element.params.clone(),
+                location: element.location.clone(),
+            });
         }
         Ok(())
     }
 
+    /// Expands an instance of one of the netlist's subcircuits; false leaves it as an element.
     fn instance(
         &mut self,
         element: &Element,
         prefix: &str,
         binding: &HashMap<String, usize>,
-    ) -> anyhow::Result<()> {
+    ) -> anyhow::Result<bool> {
         let target = element.reference.as_deref().ok_or_else(|| {
             anyhow!(
                 "{}: instance '{}' names no subcircuit",
@@ -185,14 +256,16 @@ impl Builder<'_> {
                 element.name
             )
         })?;
-        let child = self.netlist.subckt(target).ok_or_else(|| {
-            anyhow!(
+        let child = match (self.netlist.subckt(target), self.mode) {
+            (Some(child), _) => child,
+            (None, Expansion::Lint) => return Ok(false),
+            (None, Expansion::Cell) => bail!(
                 "{}: instance '{}' uses subcircuit '{}', which is not in the netlist",
                 element.location,
                 element.name,
                 target
-            )
-        })?;
+            ),
+        };
         if child.ports.len() != element.nodes.len() {
             bail!(
                 "{}: instance '{}' connects {} nodes but subcircuit '{}' has {} ports",
@@ -203,7 +276,7 @@ impl Builder<'_> {
                 child.ports.len()
             );
         }
-        if !element.params.is_empty() {
+        if !element.params.is_empty() && self.mode == Expansion::Cell {
             bail!(
                 "{}: instance '{}' passes parameters, which flattening does not evaluate",
                 element.location,
@@ -228,13 +301,13 @@ impl Builder<'_> {
 
         let child_prefix = format!("{}{}/", prefix, element.name.to_ascii_lowercase());
         self.stack.push(lower);
-        self.expand(child, &child_prefix, &inner)?;
+        self.expand(&child.elements, &child_prefix, &inner)?;
         self.stack.pop();
-        Ok(())
+        Ok(true)
     }
 }
 
-fn passive_value(element: &Element) -> anyhow::Result<f64> {
+fn passive_value(element: &FlatElement) -> anyhow::Result<f64> {
     match element.value.as_slice() {
         [text] => parse_value(text)
             .with_context(|| format!("{}: value of '{}'", element.location, element.name)),
@@ -701,6 +774,15 @@ mod tests {
         assert_eq!(merged.nets, ["a", "b"]);
         assert_eq!(mapping, [0, 1]);
         assert!(merged.passives.is_empty());
+    }
+
+    #[test]
+    fn global_nodes_are_one_net_at_every_level() {
+        let netlist = inline(".global vdd\n.subckt INNER a\nR1 a vdd 1\n.ends\nx1 in INNER\nx2 out INNER\nV1 vdd 0 1\n");
+        let top = expand(&netlist, None, Expansion::Lint).unwrap();
+        assert_eq!(top.nets, ["in", "vdd", "out", "0"]);
+        let local = inline(".subckt INNER a\nR1 a vdd 1\n.ends\nx1 in INNER\nx2 out INNER\n");
+        assert_eq!(expand(&local, None, Expansion::Lint).unwrap().nets, ["in", "x1/vdd", "out", "x2/vdd"]);
     }
 
     #[test]

@@ -20,12 +20,12 @@ impl std::fmt::Display for Location {
 /// `same_name`, because ngspice folds case (the kit joins `vss` to the port `VSS`).
 #[derive(Debug, Clone, PartialEq)]
 pub struct Element {
-    /// Upper-case element letter: M N X R C V I D L E.
+    /// Upper-case element letter: M N X Q R C V I D L E.
     pub letter: char,
     /// Whole instance name as written, letter included (`M0`, `x_PM_INVx1_ASAP7_75t_R%A`).
     pub name: String,
     pub nodes: Vec<String>,
-    /// Model name for M, N and D; subcircuit name for X.
+    /// Model name for M, N, D and Q, and for an R, C or L that names one; subcircuit name for X.
     pub reference: Option<String>,
     /// Value tokens for R, C, L, V, I and E, as written (`2.73998`, `0.00336818f`, `dc 0.7`).
     pub value: Vec<String>,
