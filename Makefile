@@ -10,7 +10,7 @@ JOBS     ?= $(shell nproc)
 LIBDIR   := build/lib/$(corner)
 MERGED   := $(LIBDIR)/ibra_asap7_$(corner).lib
 
-.PHONY: all build lib release test unit signoff pending clean
+.PHONY: all build lib release test unit lint lint-report signoff pending netlists clean
 
 all: lib
 
@@ -29,6 +29,26 @@ release:
 	$(MAKE) --no-print-directory lib CELLS=cells/ci.txt FLAVOURS=R,L,SL
 	signoff run signoff/asap7.toml --release
 
+# one file per kit cell, for lint by file name
+netlists:
+	@mkdir -p build/netlists/asap7
+	@for flavour in R L SL; do \
+	    awk -v out=build/netlists/asap7 -f scripts/cut_cells.awk $$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_$$flavour.sp || exit 1; \
+	done
+
+# every ASAP7 cell from its own file, as the specification's example lints it
+lint: build netlists
+	@count=0; failed=0; \
+	for file in build/netlists/asap7/*.sp; do \
+	    count=$$((count + 1)); \
+	    $(IBRA) lint $$file > build/lint.out 2>&1 || { cat build/lint.out; failed=$$((failed + 1)); }; \
+	done; \
+	echo "lint: $$count cells, $$failed with findings or bad input"; \
+	[ $$failed -eq 0 ]
+
+lint-report: build
+	bash scripts/lint_report.sh
+
 # keep the test output for the closing count
 unit: build
 	mkdir -p build
@@ -42,6 +62,7 @@ pending: build
 
 test:
 	@bash .ci/stage "unit tests" $(MAKE) --no-print-directory unit
+	@bash .ci/stage "lint" $(MAKE) --no-print-directory lint
 	@bash .ci/stage "characterisation" $(MAKE) --no-print-directory lib
 	@bash .ci/stage "signoff run" $(MAKE) --no-print-directory signoff
 	@bash .ci/stage "pending list" $(MAKE) --no-print-directory pending

@@ -50,7 +50,10 @@ Design review of the plan
      - Deck lint cannot read ``NM0`` and never flags an ``M`` on an OSDI model.
      - medium
      - The reader takes N cards; the letter rule knows model kinds.
-     - The reader part: ``spice::parse`` tests. Lint is not built yet: ``ibra:build:lint_*``.
+     - ``lint::tests::m_on_osdi_model_is_a_note_in_the_kit_and_a_finding_in_a_deck`` and
+       ``lint::tests::deck_lint_reads_includes_and_fails_on_findings`` (``M0`` flagged, ``NM0``
+       clean); ``tests/lint_deck.rs``: every deck of ``ibra char`` is linted before it is loaded,
+       and a planted loop stops the deck with no circuit loaded.
    * - 6
      - Planted fault 1 cannot fail while the tools read only the kit's file.
      - high
@@ -67,7 +70,9 @@ Design review of the plan
      - Lint knows only VDD and VSS, so sky130's ``conb_1`` passes.
      - medium
      - ``--kit`` rails; in a cell with no transistors every signal port is an output.
-     - Not built yet: ``ibra:build:lint_tie_to_rail``.
+     - ``tests/lint.rs``: both ``conb_1`` cuts of the chat thread are flagged naming R0 and R1,
+       V0 and V1 (``--kit sky130`` rails); a 1 mV source is no wire; ASAP7 TIEHIx1 is clean.
+       ``reports/lint_kits.md`` lints all 437 cells of sky130_fd_sc_hd.
    * - 9
      - FAx1 and MAJx2 operating points stall or fall back with the default solver.
      - critical
@@ -140,6 +145,20 @@ Found while building
        changed.
      - ``tests/operating_points.rs``: BUFx8_R at A=1 fails the limit with node 0 at VSS and
        passes with node 0 at VDD; both BUFx8_R states and all AOI211xp5_R states balance.
+   * - 18
+     - Lint counted any transistor channel as a driver of its net. sky130's
+       ``lpflow_decapkapwr_3`` with its KAPWR port cut leaves the nmos gate on a net whose only
+       channel runs from that net back to itself, and no finding was given.
+     - medium
+     - A gate is driven when a port or a source reaches its net through resistors, inductors and
+       channels; a bulk or a capacitor joins nothing.
+     - ``lint::tests::channel_that_leads_back_to_its_own_net_drives_nothing``.
+   * - 19
+     - Linting the top cells of a file skipped sky130's ``conb_1``, because
+       ``macro_sparecell`` places it.
+     - medium
+     - Every subcircuit that the kit names as a cell is linted as well as every top cell.
+     - ``reports/lint_kits.md``: 437 cells of sky130_fd_sc_hd, ``conb_1`` among them.
 
 Second reading of the plan
 --------------------------

@@ -23,14 +23,28 @@ pub struct CornerSpec {
 pub struct Kit {
     pub name: String,
     pub netlist: String,
-    pub osdi: String,
-    pub lef: String,
-    pub cell_suffix: String,
+    /// Cell names end in this (`_ASAP7_75t_{flavour}`) or start with `cell_prefix`.
+    #[serde(default)]
+    pub cell_suffix: Option<String>,
+    #[serde(default)]
+    pub cell_prefix: Option<String>,
+    #[serde(default)]
+    pub osdi: Option<String>,
+    /// Model types that the OSDI file provides; a device on one is written with the letter N.
+    #[serde(default)]
+    pub osdi_kinds: Vec<String>,
+    #[serde(default)]
+    pub lef: Option<String>,
     pub power: Vec<String>,
     pub ground: Vec<String>,
     pub n_models: Vec<String>,
     pub p_models: Vec<String>,
+    /// Model files whose `.model` and `.subckt` names lint resolves device references against.
+    #[serde(default)]
+    pub lint_models: Vec<String>,
+    #[serde(default)]
     pub flavours: BTreeMap<String, FlavourSpec>,
+    #[serde(default)]
     pub corners: BTreeMap<String, CornerSpec>,
 }
 
@@ -107,31 +121,59 @@ impl Kit {
         expand(&pattern.replace("{flavour}", flavour).replace("{vt}", &spec.vt))
     }
 
+    fn suffix(&self) -> Result<&str> {
+        self.cell_suffix.as_deref().ok_or_else(|| anyhow!("kit {} names its cells by prefix and has no flavours", self.name))
+    }
+
     /// Splits a full cell name into base name and flavour (`AOI211xp5_ASAP7_75t_R`).
     pub fn split(&self, cell: &str) -> Result<(String, String)> {
+        let pattern = self.suffix()?;
         for flavour in self.flavours.keys().rev() {
-            let suffix = self.cell_suffix.replace("{flavour}", flavour);
+            let suffix = pattern.replace("{flavour}", flavour);
             if let Some(base) = cell.strip_suffix(&suffix) {
                 if !base.is_empty() {
                     return Ok((base.to_string(), flavour.clone()));
                 }
             }
         }
-        bail!("cell '{cell}' is not a {} cell name (expected BASE{})", self.name, self.cell_suffix)
+        bail!("cell '{cell}' is not a {} cell name (expected BASE{pattern})", self.name)
+    }
+
+    /// True when `cell` is named as this kit names its cells.
+    pub fn owns(&self, cell: &str) -> bool {
+        match &self.cell_prefix {
+            Some(prefix) => cell.len() > prefix.len() && cell.starts_with(prefix.as_str()),
+            None => self.split(cell).is_ok(),
+        }
+    }
+
+    /// The kit netlist that holds `cell`.
+    pub fn netlist_of(&self, cell: &str) -> Result<PathBuf> {
+        let netlist = if self.cell_prefix.is_some() {
+            if !self.owns(cell) {
+                bail!("cell '{cell}' is not a {} cell name", self.name);
+            }
+            PathBuf::from(expand(&self.netlist)?)
+        } else {
+            let (_, flavour) = self.split(cell)?;
+            PathBuf::from(self.fill(&self.netlist, &flavour)?)
+        };
+        if !netlist.is_file() {
+            bail!("kit netlist {} not found", netlist.display());
+        }
+        Ok(netlist)
     }
 
     pub fn full_name(&self, base: &str, flavour: &str) -> Result<String> {
         self.flavour(flavour)?;
-        Ok(format!("{base}{}", self.cell_suffix.replace("{flavour}", flavour)))
+        Ok(format!("{base}{}", self.suffix()?.replace("{flavour}", flavour)))
     }
 
     pub fn target(&self, cell: &str) -> Result<CellTarget> {
         let (base, flavour) = self.split(cell)?;
-        let netlist = PathBuf::from(self.fill(&self.netlist, &flavour)?);
-        if !netlist.is_file() {
-            bail!("kit netlist {} not found", netlist.display());
-        }
-        let lef = PathBuf::from(self.fill(&self.lef, &flavour)?);
+        let netlist = self.netlist_of(cell)?;
+        let lef = self.lef.as_deref().ok_or_else(|| anyhow!("kit {} names no LEF", self.name))?;
+        let lef = PathBuf::from(self.fill(lef, &flavour)?);
         Ok(CellTarget { cell: cell.to_string(), base, flavour, netlist, lef })
     }
 
@@ -156,11 +198,30 @@ impl Kit {
     }
 
     pub fn osdi(&self) -> Result<PathBuf> {
-        let path = PathBuf::from(expand(&self.osdi)?);
+        let osdi = self.osdi.as_deref().ok_or_else(|| anyhow!("kit {} names no OSDI file", self.name))?;
+        let path = PathBuf::from(expand(osdi)?);
         if !path.is_file() {
             bail!("OSDI file {} not found", path.display());
         }
         Ok(path)
+    }
+
+    /// The kit's model files for lint, each checked to exist.
+    pub fn lint_models(&self) -> Result<Vec<PathBuf>> {
+        let mut files = Vec::new();
+        for pattern in &self.lint_models {
+            let path = PathBuf::from(expand(pattern)?);
+            if !path.is_file() {
+                bail!("model file {} not found", path.display());
+            }
+            files.push(path);
+        }
+        Ok(files)
+    }
+
+    /// Supply names, power first.
+    pub fn rails(&self) -> Vec<String> {
+        self.power.iter().chain(&self.ground).cloned().collect()
     }
 
     pub fn is_power(&self, port: &str) -> bool {
@@ -203,6 +264,28 @@ pub fn read_cell_list(path: &Path) -> Result<Vec<String>> {
     Ok(cells)
 }
 
+/// Every kit described under kits/, by name.
+pub fn all_kits() -> Result<Vec<Kit>> {
+    let folder = project_root().join("kits");
+    let mut paths: Vec<PathBuf> = std::fs::read_dir(&folder)
+        .with_context(|| format!("kit folder {}", folder.display()))?
+        .filter_map(|entry| entry.ok().map(|entry| entry.path()))
+        .filter(|path| path.extension().is_some_and(|extension| extension == "toml"))
+        .collect();
+    paths.sort();
+    paths.iter().map(|path| Kit::load(path)).collect()
+}
+
+/// The one kit that names its cells as `cell` is named.
+pub fn kit_of(cell: &str) -> Result<Kit> {
+    let mut owners: Vec<Kit> = all_kits()?.into_iter().filter(|kit| kit.owns(cell)).collect();
+    match owners.len() {
+        1 => Ok(owners.remove(0)),
+        0 => bail!("no kit under kits/ names a cell '{cell}'; give --kit"),
+        _ => bail!("more than one kit names a cell '{cell}'; give --kit"),
+    }
+}
+
 /// The project folder: IBRA_ROOT if set, else the folder the crate was built from.
 pub fn project_root() -> PathBuf {
     match std::env::var_os("IBRA_ROOT") {
@@ -239,6 +322,18 @@ mod tests {
         assert_eq!(expand("${IBRA_TEST_ROOT}b").unwrap(), "/kitb");
         assert!(expand("$IBRA_TEST_UNSET_VARIABLE/a").is_err());
         assert!(expand("a$").is_err());
+    }
+
+    #[test]
+    fn kits_are_told_apart_by_cell_name() {
+        assert_eq!(kit_of("AOI211xp5_ASAP7_75t_SL").unwrap().name, "asap7");
+        assert_eq!(kit_of("sky130_fd_sc_hd__conb_1").unwrap().name, "sky130");
+        assert!(kit_of("nokit_inv_1").is_err());
+        assert!(kit_of("sky130_fd_sc_hd__").is_err(), "a bare prefix names no cell");
+        let sky130 = Kit::named("sky130").unwrap();
+        assert!(sky130.split("sky130_fd_sc_hd__conb_1").is_err(), "sky130 has no flavours");
+        assert!(sky130.osdi().is_err());
+        assert!(sky130.netlist_of("sky130_fd_sc_hd__conb_1").unwrap().is_file());
     }
 
     #[test]

@@ -6,6 +6,7 @@ pub mod discover;
 pub mod expr;
 pub mod kit;
 pub mod lef;
+pub mod lint;
 pub mod liberty;
 pub mod pending;
 pub mod sim;

@@ -10,15 +10,26 @@ use std::process::ExitCode;
 #[derive(Parser)]
 #[command(name = "ibra", about = "Inferred Boolean and Related Arcs: cell function, arcs and Liberty from transistors")]
 struct Cli {
-    /// Kit description under kits/
-    #[arg(long, global = true, default_value = "asap7")]
-    kit: String,
+    /// Kit description under kits/ (default asap7; lint takes it from the cell's name)
+    #[arg(long, global = true)]
+    kit: Option<String>,
     #[command(subcommand)]
     command: Command,
 }
 
 #[derive(Subcommand)]
 enum Command {
+    /// Report netlist faults: source loops, undriven gates, wrong element letters, tie outputs wired to a rail
+    Lint {
+        /// A kit cell name, or a SPICE file (every top cell, and its top-level cards as a deck)
+        target: String,
+        /// Lint only this subcircuit of the file
+        #[arg(long)]
+        cell: Option<String>,
+        /// Model files to resolve device names against, in place of the kit's
+        #[arg(long, num_args = 1..)]
+        models: Vec<PathBuf>,
+    },
     /// Print a cell's function, arcs with their when conditions, and default arcs
     Discover {
         cell: String,
@@ -88,14 +99,89 @@ fn main() -> ExitCode {
 }
 
 fn run(cli: Cli) -> Result<ExitCode> {
-    let kit = Kit::named(&cli.kit).map_err(|error| bad(format!("{error:#}")))?;
+    if let Command::Lint { target, cell, models } = &cli.command {
+        return lint(cli.kit.as_deref(), target, cell.as_deref(), models);
+    }
+    let kit = Kit::named(cli.kit.as_deref().unwrap_or("asap7")).map_err(|error| bad(format!("{error:#}")))?;
     match cli.command {
+        Command::Lint { .. } => unreachable!("lint returned above"),
         Command::Discover { cell, netlist, json } => discover(&kit, &cell, netlist.as_deref(), json),
         Command::Char { cells, flavours, corner, jobs, out } => char_cells(&kit, &cells, &flavours, &corner, jobs, out),
         Command::CharJob { cell, corner, out } => char_job(&kit, &cell, &corner, &out),
         Command::Merge { libraries, output, name } => merge(&libraries, &output, &name),
         Command::Pending { file } => pending(&file),
     }
+}
+
+fn lint(kit_name: Option<&str>, target: &str, cell: Option<&str>, models: &[PathBuf]) -> Result<ExitCode> {
+    use ibra::lint::{cells_of, lint_netlist, top_cells, Rules, Scope, Severity};
+
+    // a kit cell by name, or a file
+    let path = Path::new(target);
+    let looks_like_file = target.contains('/') || [".sp", ".spice", ".cdl", ".cir"].iter().any(|extension| target.ends_with(extension));
+    let (file, cell, named_kit) = if path.is_file() {
+        (path.to_path_buf(), cell.map(str::to_string), None)
+    } else if looks_like_file {
+        return Err(bad(format!("netlist {target} not found")));
+    } else {
+        let kit = match kit_name {
+            Some(name) => Kit::named(name),
+            None => ibra::kit::kit_of(target),
+        }
+        .map_err(|error| bad(format!("{error:#}")))?;
+        let file = kit.netlist_of(target).map_err(|error| bad(format!("{error:#}")))?;
+        (file, Some(target.to_string()), Some(kit))
+    };
+    let netlist = ibra::spice::parse::parse_file(&file).map_err(|error| bad(error.to_string()))?;
+    if let Some(cell) = &cell {
+        if netlist.subckt(cell).is_none() {
+            return Err(bad(format!("{} holds no subcircuit {cell}", file.display())));
+        }
+    }
+
+    // the kit from --kit, or from the names of the file's cells
+    let kit = match (named_kit, kit_name) {
+        (Some(kit), _) => kit,
+        (None, Some(name)) => Kit::named(name).map_err(|error| bad(format!("{error:#}")))?,
+        (None, None) => {
+            let cells: Vec<&str> = match &cell {
+                Some(cell) => vec![cell.as_str()],
+                None => top_cells(&netlist).into_iter().chain(netlist.top.iter().filter(|element| element.letter == 'X').filter_map(|element| element.reference.as_deref())).collect(),
+            };
+            let mut kits: Vec<Kit> = Vec::new();
+            for name in cells {
+                if let Ok(kit) = ibra::kit::kit_of(name) {
+                    if !kits.iter().any(|known| known.name == kit.name) {
+                        kits.push(kit);
+                    }
+                }
+            }
+            match kits.len() {
+                1 => kits.remove(0),
+                0 => return Err(bad(format!("no kit names the cells of {}; give --kit", file.display()))),
+                _ => return Err(bad(format!("{} holds cells of more than one kit; give --kit", file.display()))),
+            }
+        }
+    };
+    let models = if models.is_empty() { None } else { Some(models) };
+    let mut rules = Rules::for_kit(&kit, models).map_err(|error| bad(format!("{error:#}")))?;
+    let folder = file.parent().map(Path::to_path_buf).unwrap_or_default();
+    rules.add_includes(&netlist, &folder).map_err(|error| bad(format!("{error:#}")))?;
+
+    // lint and report
+    let cells = match &cell {
+        Some(cell) => vec![cell.as_str()],
+        None => cells_of(&netlist, &kit),
+    };
+    let deck = cell.is_none() && !netlist.top.is_empty();
+    let findings = lint_netlist(&netlist, &cells, deck, &rules, Scope::Netlist).map_err(|error| bad(format!("{error:#}")))?;
+    for finding in &findings {
+        println!("{finding}");
+    }
+    let failures = findings.iter().filter(|finding| finding.severity == Severity::Finding).count();
+    let deck_note = if deck { " and its top level" } else { "" };
+    eprintln!("lint {}: {failures} findings, {} notes, {} cells{deck_note} (kit {})", file.display(), findings.len() - failures, cells.len(), kit.name);
+    Ok(if failures > 0 { ExitCode::from(1) } else { ExitCode::SUCCESS })
 }
 
 fn discover(kit: &Kit, cell: &str, netlist: Option<&Path>, json: bool) -> Result<ExitCode> {

@@ -22,7 +22,7 @@ fn a1_capacitance_matches_meas_integ() {
     let arc = bench.arc("A1", &[("A2", true), ("B", false), ("C", false)]);
 
     // first grid point through the session
-    let mut session = Session::start(&bench.kit.osdi().unwrap()).unwrap();
+    let mut session = Session::start(&bench.kit).unwrap();
     session.load(&fixture.transient_deck(&bench.conditions, fixture.start_vector(&arc)).unwrap()).unwrap();
     let point = measure_point(&mut session, &fixture, &bench.conditions, &arc, 5e-12, 0.36e-15, FIRST_WINDOW).unwrap();
     session.unload().unwrap();

@@ -11,7 +11,7 @@ const STATES: [(&str, f64); 3] = [("0000", 62.3), ("1100", 77.9), ("1111", 11.0)
 
 #[test]
 fn aoi211_states_match_the_reference_values() {
-    let mut session = Session::start(&ibra::kit::Kit::named("asap7").unwrap().osdi().unwrap()).unwrap();
+    let mut session = Session::start(&ibra::kit::Kit::named("asap7").unwrap()).unwrap();
     let bench = common::bench("AOI211xp5_ASAP7_75t_R", "TT");
     let fixture = bench.fixture();
     assert_eq!(fixture.inputs, ["A1", "A2", "B", "C"]);

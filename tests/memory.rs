@@ -15,7 +15,7 @@ fn resident_megabytes() -> f64 {
 #[test]
 fn two_hundred_transients_hold_one_plot() {
     println!("start: {:.1} MB", resident_megabytes());
-    let mut session = Session::start(&ibra::kit::Kit::named("asap7").unwrap().osdi().unwrap()).unwrap();
+    let mut session = Session::start(&ibra::kit::Kit::named("asap7").unwrap()).unwrap();
     println!("session: {:.1} MB", resident_megabytes());
     let bench = common::bench("AOI211xp5_ASAP7_75t_R", "TT");
     println!("bench: {:.1} MB", resident_megabytes());

@@ -7,7 +7,7 @@ use ibra::sim::session::Session;
 
 #[test]
 fn every_state_converges_without_fallback() {
-    let mut session = Session::start(&ibra::kit::Kit::named("asap7").unwrap().osdi().unwrap()).unwrap();
+    let mut session = Session::start(&ibra::kit::Kit::named("asap7").unwrap()).unwrap();
     for cell in ["AOI211xp5_ASAP7_75t_R", "BUFx8_ASAP7_75t_R"] {
         let bench = common::bench(cell, "TT");
         let fixture = bench.fixture();

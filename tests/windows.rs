@@ -7,7 +7,7 @@ use ibra::sim::session::Session;
 
 #[test]
 fn aoi211_measures_both_edges_at_the_grid_corners() {
-    let mut session = Session::start(&ibra::kit::Kit::named("asap7").unwrap().osdi().unwrap()).unwrap();
+    let mut session = Session::start(&ibra::kit::Kit::named("asap7").unwrap()).unwrap();
     let bench = common::bench("AOI211xp5_ASAP7_75t_R", "TT");
     let fixture = bench.fixture();
     let arc = bench.arc("A1", &[("A2", true), ("B", false), ("C", false)]);

@@ -46,7 +46,7 @@ pub fn characterise(kit: &Kit, cell: &str, corner: &str, shipped: &ShippedLibrar
     let slews: Vec<f64> = grid.index_1.iter().map(|value| value * conditions.time_unit).collect();
     let loads: Vec<f64> = grid.index_2.iter().map(|value| value * conditions.capacitance_unit).collect();
     let fixture = Fixture::new(&discovery, &corner_target.name, corner_target.models.clone())?;
-    let mut session = Session::start(&kit.osdi()?)?;
+    let mut session = Session::start(kit)?;
 
     // sweep every conditional arc, one circuit per starting state
     let mut groups: BTreeMap<u64, Vec<&Arc>> = BTreeMap::new();

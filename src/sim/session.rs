@@ -1,10 +1,11 @@
 // libngspice session
 
 use super::ffi;
+use crate::kit::Kit;
+use crate::lint::DeckLint;
 use anyhow::{anyhow, bail, Result};
 use std::ffi::{CStr, CString};
 use std::os::raw::{c_char, c_int, c_void};
-use std::path::Path;
 use std::sync::atomic::{AtomicBool, Ordering};
 
 /// Receives the accepted points of a transient as ngspice sends them.
@@ -56,6 +57,8 @@ const FAILURES: [&str; 8] = [
 pub struct Session {
     shared: Box<Shared>,
     circuits: usize,
+    runs: usize,
+    lint: DeckLint,
 }
 
 extern "C" fn on_char(text: *mut c_char, _id: c_int, user: *mut c_void) -> c_int {
@@ -109,8 +112,10 @@ extern "C" fn on_bg(_running: bool, _id: c_int, _user: *mut c_void) -> c_int {
 }
 
 impl Session {
-    /// Starts libngspice with one thread and loads the OSDI device models once.
-    pub fn start(osdi: &Path) -> Result<Session> {
+    /// Starts libngspice with one thread and loads the kit's OSDI device models once.
+    pub fn start(kit: &Kit) -> Result<Session> {
+        let osdi = kit.osdi()?;
+        let lint = DeckLint::for_kit(kit)?;
         if STARTED.swap(true, Ordering::SeqCst) {
             bail!("a libngspice session is already running in this process");
         }
@@ -128,7 +133,7 @@ impl Session {
                 user,
             );
         }
-        let mut session = Session { shared, circuits: 0 };
+        let mut session = Session { shared, circuits: 0, runs: 0, lint };
         session.command("set num_threads=1")?;
         session.command("set ngbehavior=hs")?;
         if !osdi.is_file() {
@@ -151,8 +156,10 @@ impl Session {
         Ok(output)
     }
 
-    /// Loads a circuit from deck lines; it becomes the current circuit.
+    /// Lints a deck and loads it; it becomes the current circuit. A deck with a lint finding
+    /// never reaches ngspice.
     pub fn load(&mut self, deck: &str) -> Result<()> {
+        self.lint.check(deck)?;
         self.shared.output.clear();
         let lines: Vec<CString> = deck
             .lines()
@@ -177,8 +184,14 @@ impl Session {
         Ok(())
     }
 
+    /// Circuits loaded and analyses run so far.
+    pub fn counts(&self) -> (usize, usize) {
+        (self.circuits, self.runs)
+    }
+
     /// Runs an analysis, feeding each accepted point to the probe, and destroys its plot afterwards.
     pub fn run(&mut self, analysis: &str, probe: &mut dyn Probe, limits: Limits) -> Result<usize> {
+        self.runs += 1;
         self.shared.points = 0;
         // the probe lives only for this call; the pointer is cleared before it returns
         let probe_pointer: *mut dyn Probe = probe;
@@ -200,6 +213,7 @@ impl Session {
 
     /// Runs an operating point and returns the named vectors, then destroys the plot.
     pub fn operating_point(&mut self, names: &[String]) -> Result<Vec<f64>> {
+        self.runs += 1;
         self.command("op")?;
         let mut values = Vec::with_capacity(names.len());
         for name in names {

@@ -20,7 +20,7 @@ that everything that failed stands on `signoff/pending`.
 The two commands are:
 
     make lib     # characterise the cell list and merge it into build/lib/tt/ibra_asap7_tt.lib
-    make test    # unit tests, the cell list afresh, signoff run, then the pending list
+    make test    # unit tests, lint of every ASAP7 cell, the cell list afresh, signoff run, then the pending list
 
 `.ci/run` installs the system packages it needs and calls `make test`. Each stage prints its wall
 time. `make test` fails when `signoff run` ends `SIGNOFF FAIL`, and when `signoff/pending` holds a
@@ -37,6 +37,7 @@ which passes only when nothing stands open.
 
 | command | what it does |
 |---|---|
+| `ibra lint CELL \| FILE.sp [--cell NAME] [--kit asap7\|sky130] [--models FILE...]` | reports source loops, undriven gates, wrong element letters and tie outputs wired to a rail |
 | `ibra discover CELL [--netlist FILE.sp] [--json]` | prints the function, every arc with its `when`, and the default arcs |
 | `ibra char --cells LIST --flavours R,L,SL --corner TT [--jobs N]` | writes `build/lib/<corner>/cells/<CELL>.lib` per cell and flavour |
 | `ibra merge LIB... --name NAME -o OUT` | merges per-cell libraries under one header |
@@ -46,6 +47,29 @@ A CELL is the full kit name (`AOI211xp5_ASAP7_75t_R`); the flavour is its suffix
 file of base names, one a line (`cells/brief.txt` holds the seven cells of the specification). Exit status is 0 on success, 1 on a failed run or
 check, and 2 on bad input (an unknown cell, flavour or corner, a missing kit file, a garbled netlist
 line), with one line naming it.
+
+## Lint
+
+`ibra lint` reads a kit cell by name, or a SPICE file. In a file it lints every subcircuit that the
+kit names as a cell, with the subcircuits it places, and the file's top-level cards as a deck. The
+kit comes from `--kit` or from the cells' names, and gives the rails and the model files that device
+names are resolved against (`--models` replaces the model files). Each line names the cell, the kind
+and the nodes or devices:
+
+| kind | reported when |
+|---|---|
+| source loop | voltage sources and inductors close a loop, ground included (ngspice's singular matrix) |
+| undriven gate | no port or source reaches a gate's net through resistors, inductors and device channels |
+| element letter | an X names a `.model`, an M, D, R, C or Q names a `.subckt`, a device's letter does not fit its model's type, or a name is declared nowhere; an M on an OSDI model is a note in the kit's netlist and a finding in a deck |
+| tie to rail | a signal port reaches a rail through resistors and zero-volt sources alone |
+
+The exit status is 0 when there are only notes, 1 with a finding, and 2 on bad input. Every deck
+that ibra builds is linted before libngspice reads it, and a finding fails the job.
+
+`make netlists` cuts the ASAP7 kit into one file per cell under `build/netlists/asap7/`, so
+`ibra lint build/netlists/asap7/AOI211xp5_ASAP7_75t_SL.sp` works, and `make lint` lints all 624 of
+them. `make lint-report` writes `reports/lint_kits.md` over the ASAP7 netlists and sky130_fd_sc_hd
+(`kits/sky130.toml` describes sky130 for lint only).
 
 ## Method
 
@@ -87,6 +111,9 @@ straight ramp.
 | path | contents |
 |---|---|
 | `kits/asap7.toml` | netlist, models, LEF and shipped Liberty per flavour and corner |
+| `kits/sky130.toml` | sky130_fd_sc_hd's netlist, rails, transistor models and model files, for lint |
+| `tests/cases/` | test inputs written for this project |
+| `tests/fixtures/` | test inputs cut from elsewhere by a committed command that names their source |
 | `decks/` | SPICE deck templates filled per cell |
 | `signoff/asap7.toml` | sign-off configuration; `signoff/asap7.limits.toml` is the locked part |
 | `signoff/pending` | every item of the specification that is not built or not met yet |
