@@ -7,6 +7,7 @@ pub mod expr;
 pub mod kit;
 pub mod lef;
 pub mod lint;
+pub mod nets;
 pub mod liberty;
 pub mod pending;
 pub mod sim;

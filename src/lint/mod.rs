@@ -8,6 +8,7 @@ use std::fmt;
 use std::path::{Path, PathBuf};
 
 use crate::kit::Kit;
+use crate::nets::{join, root};
 use crate::spice::flatten::{expand, Expanded, Expansion, FlatElement};
 use crate::spice::netlist::{Location, Netlist};
 use crate::spice::parse::{parse_str, parse_value};
@@ -349,27 +350,6 @@ fn group_name(expanded: &Expanded, nets: &[usize]) -> String {
     match names.clone().filter(|name| !name.contains('/')).min() {
         Some(name) => name.to_string(),
         None => names.min().unwrap_or("?").to_string(),
-    }
-}
-
-fn root(parent: &mut [usize], net: usize) -> usize {
-    let mut top = net;
-    while parent[top] != top {
-        top = parent[top];
-    }
-    let mut walk = net;
-    while parent[walk] != top {
-        let next = parent[walk];
-        parent[walk] = top;
-        walk = next;
-    }
-    top
-}
-
-fn join(parent: &mut [usize], a: usize, b: usize) {
-    let (a, b) = (root(parent, a), root(parent, b));
-    if a != b {
-        parent[a.max(b)] = a.min(b);
     }
 }
 

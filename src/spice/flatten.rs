@@ -6,6 +6,7 @@ use anyhow::{anyhow, bail, Context};
 
 use super::netlist::{Element, Location, Netlist, Subckt};
 use super::parse::parse_value;
+use crate::nets::{join, root};
 
 /// A transistor of the flattened cell. Nets are indices into `FlatCell::nets`.
 #[derive(Debug, Clone, PartialEq)]
@@ -326,11 +327,7 @@ impl FlatCell {
     pub fn merge_resistors(&self) -> (FlatCell, Vec<usize>) {
         let mut parent: Vec<usize> = (0..self.nets.len()).collect();
         for passive in self.passives.iter().filter(|p| p.letter == 'R') {
-            let a = root(&mut parent, passive.a);
-            let b = root(&mut parent, passive.b);
-            if a != b {
-                parent[a.max(b)] = a.min(b);
-            }
+            join(&mut parent, passive.a, passive.b);
         }
         let roots: Vec<usize> = (0..self.nets.len()).map(|n| root(&mut parent, n)).collect();
 
@@ -390,20 +387,6 @@ impl FlatCell {
         };
         best.to_string()
     }
-}
-
-fn root(parent: &mut [usize], net: usize) -> usize {
-    let mut r = net;
-    while parent[r] != r {
-        r = parent[r];
-    }
-    let mut n = net;
-    while parent[n] != r {
-        let next = parent[n];
-        parent[n] = r;
-        n = next;
-    }
-    r
 }
 
 /// The cell and every subcircuit it uses, children before their parents.

@@ -1,6 +1,7 @@
 // Channel-connected components
 
 use super::SwitchCircuit;
+use crate::nets::{join, root};
 
 /// A group of nets joined through transistor channels, cut at the rails and the inputs.
 #[derive(Debug, Clone, PartialEq, Default)]
@@ -35,9 +36,7 @@ pub fn components(circuit: &SwitchCircuit) -> Vec<Ccc> {
     // join nets through channels
     for switch in &circuit.switches {
         if !fixed[switch.source] && !fixed[switch.drain] {
-            let a = root(&mut parent, switch.source);
-            let b = root(&mut parent, switch.drain);
-            parent[a.max(b)] = a.min(b);
+            join(&mut parent, switch.source, switch.drain);
         }
     }
 
@@ -75,14 +74,6 @@ pub fn components(circuit: &SwitchCircuit) -> Vec<Ccc> {
         }
     }
     groups
-}
-
-fn root(parent: &mut [usize], mut net: usize) -> usize {
-    while parent[net] != net {
-        parent[net] = parent[parent[net]];
-        net = parent[net];
-    }
-    net
 }
 
 /// Component index of every net, `None` on the boundary.
