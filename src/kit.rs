@@ -111,8 +111,9 @@ impl Kit {
     }
 
     fn flavour(&self, flavour: &str) -> Result<&FlavourSpec> {
-        self.flavours.get(flavour).ok_or_else(|| {
-            anyhow!("unknown flavour '{flavour}' (kit {} has {})", self.name, self.flavours.keys().cloned().collect::<Vec<_>>().join(", "))
+        self.flavours.get(flavour).ok_or_else(|| match self.flavours.is_empty() {
+            true => anyhow!("unknown flavour '{flavour}' (kit {} has no flavours)", self.name),
+            false => anyhow!("unknown flavour '{flavour}' (kit {} has {})", self.name, self.flavours.keys().cloned().collect::<Vec<_>>().join(", ")),
         })
     }
 

@@ -21,7 +21,7 @@ struct Cli {
 enum Command {
     /// Report netlist faults: source loops, undriven gates, wrong element letters, tie outputs wired to a rail
     Lint {
-        /// A kit cell name, or a SPICE file (every top cell, and its top-level cards as a deck)
+        /// A kit cell name, or a SPICE file (its kit cells and top cells, and its top-level cards as a deck)
         target: String,
         /// Lint only this subcircuit of the file
         #[arg(long)]

@@ -563,9 +563,9 @@ fn leaf(name: &str) -> &str {
 
 // Tie outputs wired straight to a rail
 
-/// Every non-supply port that reaches a rail through resistors and zero-volt sources alone. A tie
-/// cell has to drive its output through a device; a straight wire to the rail joins the rail's own
-/// source to whatever the output meets. In a cell with no transistors every such port is an output.
+/// Every non-supply port that reaches a rail through resistors and zero-volt sources alone. A straight
+/// wire makes the port the rail itself, held by the rail's own source. Inputs and outputs are judged
+/// alike, so a cell with no transistors (every port of which is an output) needs no rule of its own.
 fn ties_to_rails(expanded: &Expanded, rules: &Rules, names: &Names) -> Vec<Finding> {
     let mut rail_nets: HashMap<usize, &str> = HashMap::new();
     for (port, &net) in expanded.ports.iter().zip(&expanded.port_nets) {
