@@ -2,24 +2,33 @@
 
 ## Run
 
-`.ci/run` ran on a clean clone of commit 3cb9dc6 on 2026-12-20 (started 21:03:37 UTC), under
-`taskset -c 0,1` with an empty HOME and `CI=true`. It ended green in 263 s of wall time.
+`.ci/run` ran on a clean clone of commit c1cd89c on 2026-12-20 (started 23:49:01 UTC), under
+`taskset -c 0,1` with an empty HOME and `CI=true`. It ended green in 390 s of wall time, with 180
+tests passed.
 
 | stage | wall time |
 |---|---|
-| toolchain, crate build and unit tests (`cargo test`, all test binaries) | 147 s |
-| characterisation of `cells/slice.txt` (two workers) and merge | 107 s |
-| `signoff run signoff/asap7.toml` | 9 s |
-| pending list | 0 s |
+| toolchain, crate build and unit tests (`cargo test`, all test binaries) | 215 s |
+| lint of the 624 ASAP7 cells, one file each (`make lint`) | 8 s |
+| characterisation of `cells/slice.txt` (two workers) and merge | 155 s |
+| `signoff run signoff/asap7.toml` | 11 s |
+| pending list | 1 s |
 
-The signoff run ended `SIGNOFF OPEN`: logic 3 of 3, arcs 116 of 116 and reference 1 of 1 passed
-(kit median error 2.33%), and liberty failed only on the cells and corners that stand on
-`signoff/pending`.
+The signoff run ended `SIGNOFF OPEN`: logic 3 of 3, arcs 116 of 116 and reference 1 of 1 passed,
+and liberty failed only on the cells and corners that stand on `signoff/pending`.
+
+The same jobs ran with the same transients and time points as the run of commit 3cb9dc6 (BUFx8_R
+49 and 60,415, AOI211xp5_R 392 and 602,347), but took 40.4 s and 155.4 s against 24.7 s and
+107.0 s. The deck lint that every load now passes through is not the cause. BUFx8_R's job, run on
+one core each for commit c3c32ff and for c1cd89c side by side on this machine, took 46.5 s and 48.2 s,
+and 47.4 s and 46.2 s with the cores swapped, and wrote byte-identical libraries. This machine is
+slower than the one that ran 3cb9dc6, so the per-cell costs below, which come from that one, are
+low for this machine by a factor of about 1.5.
 
 ## Cost per cell
 
 Each job runs on one core, so its wall time is its core time. The first three rows are the jobs of
-the run above. The other rows come from single jobs of the same build (`ibra char-job`, TT, flavour
+the run of commit 3cb9dc6. The other rows come from single jobs of the same build (`ibra char-job`, TT, flavour
 R), six at once on the 8-core machine and not under `taskset`, so they show the order of cost
 rather than a CI figure. Their libraries were not signed off and are not committed.
 
