@@ -10,7 +10,7 @@ JOBS     ?= $(shell nproc)
 LIBDIR   := build/lib/$(corner)
 MERGED   := $(LIBDIR)/ibra_asap7_$(corner).lib
 
-.PHONY: all build lib release test unit lint lint-report signoff pending netlists clean
+.PHONY: all build lib release test unit lint lint-report checks arcs-report signoff pending netlists clean
 
 all: lib
 
@@ -49,6 +49,17 @@ lint: build netlists
 lint-report: build
 	bash scripts/lint_report.sh
 
+# function and arcs of the delivery list in every flavour, against the shipped Liberty and ngspice
+checks: build
+	$(IBRA) check function --cells cells/ci.txt --flavours R,L,SL --corner $(CORNER)
+	$(IBRA) check arcs --cells cells/ci.txt --flavours R,L,SL --corner $(CORNER) --jobs $(JOBS) \
+	    --report build/arcs_asap7_$(corner).md --run "make checks"
+
+arcs-report: build
+	$(IBRA) check arcs --cells cells/ci.txt --flavours R,L,SL --corner $(CORNER) --jobs $(JOBS) \
+	    --report reports/arcs_asap7_$(corner).md \
+	    --run "make arcs-report at commit $$(git rev-parse --short HEAD) on $$(date -u +%F), $(JOBS) workers on $$(nproc) cores"
+
 # keep the test output for the closing count
 unit: build
 	mkdir -p build
@@ -63,6 +74,7 @@ pending: build
 test:
 	@bash .ci/stage "unit tests" $(MAKE) --no-print-directory unit
 	@bash .ci/stage "lint" $(MAKE) --no-print-directory lint
+	@bash .ci/stage "check function and arcs" $(MAKE) --no-print-directory checks
 	@bash .ci/stage "characterisation" $(MAKE) --no-print-directory lib
 	@bash .ci/stage "signoff run" $(MAKE) --no-print-directory signoff
 	@bash .ci/stage "pending list" $(MAKE) --no-print-directory pending

@@ -31,7 +31,9 @@ Design review of the plan
        overshoots to 0.792 V by coupling.
      - high
      - A non-arc moves no output past 50% toward its other rail and ends within 10% of its own.
-     - Not built yet: ``ibra:build:check_arcs``.
+     - ``tests/check.rs``: ``ibra check arcs`` on AOI211xp5_R confirms that toggle as a non-arc
+       with Y 92 mV over VDD; ``char::confirm::tests`` (an overshoot passes, a dip past 50% fails,
+       each 10% limit just inside and just past); ``make checks`` on all 27 cells.
    * - 3
      - FAx1's SN delay depends on CON's load (396 ps against 863 ps at 46.08 fF).
      - high
@@ -58,8 +60,10 @@ Design review of the plan
      - Planted fault 1 cannot fail while the tools read only the kit's file.
      - high
      - ``--netlist`` on discover and check; X and Z kept in the truth table.
-     - ``ibra discover --netlist`` (``tests/cli.rs``); X and Z rows in ``switch::function``
-       tests. The fault is not written yet: ``ibra:build:fault_oai22_gate_swap``.
+     - ``tests/check.rs``: ``tests/faults/oai22_gate_swap.sh`` writes OAI22xp5_R with the gates
+       of M0 and M2 swapped into a temporary folder, and ``ibra check function --netlist`` on it
+       exits 1 naming two X and two Z vectors; ``check::function::tests`` (X and Z rows). The
+       signoff ``[[fault]]`` is not written yet: ``ibra:build:fault_oai22_gate_swap``.
    * - 7
      - A ``when`` built in two places lets a discovery fault miss the leakage states.
      - medium
@@ -79,7 +83,9 @@ Design review of the plan
      - KLU in every deck, ``.nodeset`` from the switch level (a net nothing drives starts at
        mid-supply), any fallback an error.
      - ``tests/operating_points.rs``: all 16 states of AOI211xp5_R and both of BUFx8_R, on the
-       whole extraction and on the merged one, and a forced fallback that fails.
+       whole extraction and on the merged one, and a forced fallback that fails; ``make checks``
+       loads every starting state of the 27 cells of the delivery list on the whole extraction.
+       The nodeset alone was not enough for FAx1 (row 20).
    * - 10
      - The CI budget was 1.6 to 3.5 times low.
      - critical
@@ -159,6 +165,17 @@ Found while building
      - medium
      - Every subcircuit that the kit names as a cell is linted as well as every top cell.
      - ``reports/lint_kits.md``: 437 cells of sky130_fd_sc_hd, ``conb_1`` among them.
+   * - 20
+     - FAx1_R at A=0 B=0 CI=1 falls back to gmin stepping on the whole extraction, with KLU and
+       the switch-level nodeset, and still with every net of the cell seeded at the value that
+       the transient-op fallback found. Newton cannot meet the default current tolerance of
+       1 pA, because the device models' terminal currents carry round-off of a few pA there.
+       It converges at 5 pA.
+     - critical
+     - The transient decks allow 10 pA, which is far below any switching current. Leakage keeps
+       1 pA on the R-merged deck, where every state converges.
+     - ``tests/operating_points.rs``: the state converges with the deck as written and falls
+       back with the tolerance at 1 pA; ``make checks`` on FAx1 in R, L and SL.
 
 Second reading of the plan
 --------------------------
@@ -179,7 +196,8 @@ Second reading of the plan
      - Confirmation classifies each input, output and side vector separately. In every toggle's
        transient the observed arcs are taken from all outputs, without the prediction, and the
        non-arc limits apply to the output concerned alone.
-     - Not built yet: ``ibra:build:check_arcs``.
+     - ``check::arcs::tests::a_lost_arc_of_a_second_output_fails`` (one output flips on every
+       toggle, the other's arc is lost and named); ``make checks`` on FAx1 in R, L and SL.
    * - S2
      - A cell and flavour outside the CI sample is never checked, and shrinking the sample could
        drop cells from the delivered library.

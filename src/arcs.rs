@@ -186,10 +186,10 @@ fn check_pins(table: &TruthTable, arcs: &[Arc], non_arcs: &[NonArc], defaults: &
         .chain(non_arcs.iter().map(|arc| (&arc.input, &arc.output)))
         .chain(defaults.iter().map(|arc| (&arc.input, &arc.output)));
     for (input, output) in pairs {
-        if !table.outputs.contains(&output) {
+        if !table.outputs.contains(output) {
             bail!("an arc from {input} names output {output}, which the table lacks");
         }
-        if !table.inputs.contains(&input) {
+        if !table.inputs.contains(input) {
             bail!("an arc to {output} names input {input}, which the table lacks");
         }
     }

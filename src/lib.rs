@@ -2,6 +2,7 @@
 
 pub mod arcs;
 pub mod char;
+pub mod check;
 pub mod discover;
 pub mod expr;
 pub mod kit;

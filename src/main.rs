@@ -63,6 +63,23 @@ enum Command {
         #[arg(long)]
         out: PathBuf,
     },
+    /// Compare what the netlist gives with the shipped Liberty or with simulation
+    Check {
+        #[command(subcommand)]
+        check: Check,
+    },
+    /// Simulate every single-input toggle of one cell, run by `check arcs` in its own worker process
+    #[command(hide = true)]
+    ConfirmJob {
+        #[arg(long)]
+        cell: String,
+        #[arg(long)]
+        corner: String,
+        #[arg(long)]
+        out: PathBuf,
+        #[arg(long)]
+        netlist: Option<PathBuf>,
+    },
     /// Print the pending list; exit 1 when it holds a row that an accuracy gate forbids
     Pending {
         #[arg(default_value = "signoff/pending")]
@@ -75,6 +92,44 @@ enum Command {
         output: PathBuf,
         #[arg(long)]
         name: String,
+    },
+}
+
+/// Cells to check: full names, or a list of base names in each flavour.
+#[derive(clap::Args)]
+struct Selection {
+    cells: Vec<String>,
+    /// A file of base names, one a line
+    #[arg(long = "cells", value_name = "LIST")]
+    list: Option<PathBuf>,
+    #[arg(long, value_delimiter = ',', default_value = "R")]
+    flavours: Vec<String>,
+    #[arg(long, default_value = "TT")]
+    corner: String,
+    /// Read the one cell named from this netlist instead of the kit's
+    #[arg(long)]
+    netlist: Option<PathBuf>,
+}
+
+#[derive(Subcommand)]
+enum Check {
+    /// The function inferred from the netlist equals the shipped Liberty's, vector by vector
+    Function {
+        #[command(flatten)]
+        selection: Selection,
+    },
+    /// The arcs and senses from the netlist equal those that simulation shows, toggle by toggle
+    Arcs {
+        #[command(flatten)]
+        selection: Selection,
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// Write the per-cell table here
+        #[arg(long)]
+        report: Option<PathBuf>,
+        /// Words naming the run, for the report
+        #[arg(long, default_value = "ibra check arcs")]
+        run: String,
     },
 }
 
@@ -109,6 +164,9 @@ fn run(cli: Cli) -> Result<ExitCode> {
         Command::Char { cells, flavours, corner, jobs, out } => char_cells(&kit, &cells, &flavours, &corner, jobs, out),
         Command::CharJob { cell, corner, out } => char_job(&kit, &cell, &corner, &out),
         Command::Merge { libraries, output, name } => merge(&libraries, &output, &name),
+        Command::Check { check: Check::Function { selection } } => check_function(&kit, &selection),
+        Command::Check { check: Check::Arcs { selection, jobs, report, run } } => check_arcs(&kit, &selection, jobs, report.as_deref(), &run),
+        Command::ConfirmJob { cell, corner, out, netlist } => confirm_job(&kit, &cell, &corner, &out, netlist.as_deref()),
         Command::Pending { file } => pending(&file),
     }
 }
@@ -216,47 +274,76 @@ fn char_cells(kit: &Kit, list: &Path, flavours: &[String], corner: &str, jobs: O
     let corner_name = corner.to_lowercase();
     let out = out.unwrap_or_else(|| PathBuf::from("build/lib").join(&corner_name).join("cells"));
     std::fs::create_dir_all(&out).with_context(|| format!("creating {}", out.display()))?;
-    let workers = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)).max(1);
-    let exe = std::env::current_exe()?;
+    let workers = worker_count(jobs);
 
     // run the jobs in a fixed order, one worker process and run folder each
-    let mut pending: std::collections::VecDeque<String> = targets.into_iter().collect();
-    let total = pending.len();
-    let mut running: Vec<(usize, String, std::process::Child, std::time::Instant)> = Vec::new();
+    let output_folder = std::fs::canonicalize(&out)?;
+    let jobs: Vec<WorkerJob> = targets
+        .into_iter()
+        .map(|cell| {
+            let output = output_folder.join(format!("{cell}.lib"));
+            let args = vec!["--kit".into(), kit.name.clone().into(), "char-job".into(), "--cell".into(), cell.clone().into(), "--corner".into(), corner.into(), "--out".into(), output.into_os_string()];
+            WorkerJob { log: format!("{cell}.{corner_name}.log"), name: cell, args }
+        })
+        .collect();
+    let total = jobs.len();
+    let failed = run_workers(jobs, workers)?;
+    if !failed.is_empty() {
+        bail!("{} of {total} jobs failed: {}", failed.len(), failed.join(", "));
+    }
+    Ok(ExitCode::SUCCESS)
+}
+
+fn worker_count(jobs: Option<usize>) -> usize {
+    jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)).max(1)
+}
+
+/// One run of this program in a worker process: its arguments and the name of its log.
+struct WorkerJob {
+    name: String,
+    args: Vec<std::ffi::OsString>,
+    log: String,
+}
+
+/// Runs the jobs in their order on `workers` processes, each in its own folder `build/run/w<k>/`
+/// with its log there, and returns the names of the jobs that failed.
+fn run_workers(jobs: Vec<WorkerJob>, workers: usize) -> Result<Vec<String>> {
+    let exe = std::env::current_exe()?;
+    let total = jobs.len();
+    let mut pending: std::collections::VecDeque<WorkerJob> = jobs.into_iter().collect();
+    let mut running: Vec<(usize, WorkerJob, std::process::Child, std::time::Instant)> = Vec::new();
     let mut free: Vec<usize> = (0..workers).rev().collect();
     let mut failed = Vec::new();
     let mut done = 0;
     while !pending.is_empty() || !running.is_empty() {
         while let (Some(slot), false) = (free.last().copied(), pending.is_empty()) {
             free.pop();
-            let cell = pending.pop_front().expect("pending is not empty");
+            let job = pending.pop_front().expect("pending is not empty");
             let run_dir = PathBuf::from("build/run").join(format!("w{slot}"));
             std::fs::create_dir_all(&run_dir)?;
-            let log = std::fs::File::create(run_dir.join(format!("{cell}.{corner_name}.log")))?;
-            let output = std::fs::canonicalize(&out)?.join(format!("{cell}.lib"));
+            let log = std::fs::File::create(run_dir.join(&job.log))?;
             let child = std::process::Command::new(&exe)
-                .args(["--kit", &kit.name, "char-job", "--cell", &cell, "--corner", corner, "--out"])
-                .arg(&output)
+                .args(&job.args)
                 .current_dir(&run_dir)
                 .stdout(log.try_clone()?)
                 .stderr(log)
                 .spawn()
-                .with_context(|| format!("starting the worker for {cell}"))?;
-            eprintln!("[{done}/{total}] start {cell} on worker w{slot}");
-            running.push((slot, cell, child, std::time::Instant::now()));
+                .with_context(|| format!("starting the worker for {}", job.name))?;
+            eprintln!("[{done}/{total}] start {} on worker w{slot}", job.name);
+            running.push((slot, job, child, std::time::Instant::now()));
         }
         std::thread::sleep(std::time::Duration::from_millis(200));
         let mut index = 0;
         while index < running.len() {
             if let Some(status) = running[index].2.try_wait()? {
-                let (slot, cell, _, started) = running.remove(index);
+                let (slot, job, _, started) = running.remove(index);
                 done += 1;
                 let seconds = started.elapsed().as_secs_f64();
                 if status.success() {
-                    eprintln!("[{done}/{total}] done  {cell} in {seconds:.1} s");
+                    eprintln!("[{done}/{total}] done  {} in {seconds:.1} s", job.name);
                 } else {
-                    eprintln!("[{done}/{total}] FAIL  {cell} after {seconds:.1} s (log: build/run/w{slot}/{cell}.{corner_name}.log)");
-                    failed.push(cell);
+                    eprintln!("[{done}/{total}] FAIL  {} after {seconds:.1} s (log: build/run/w{slot}/{})", job.name, job.log);
+                    failed.push(job.name);
                 }
                 free.push(slot);
             } else {
@@ -264,10 +351,7 @@ fn char_cells(kit: &Kit, list: &Path, flavours: &[String], corner: &str, jobs: O
             }
         }
     }
-    if !failed.is_empty() {
-        bail!("{} of {total} jobs failed: {}", failed.len(), failed.join(", "));
-    }
-    Ok(ExitCode::SUCCESS)
+    Ok(failed)
 }
 
 fn char_job(kit: &Kit, cell: &str, corner: &str, out: &Path) -> Result<ExitCode> {
@@ -325,3 +409,178 @@ fn merge(libraries: &[PathBuf], output: &Path, name: &str) -> Result<ExitCode> {
     Ok(ExitCode::SUCCESS)
 }
 
+
+/// Writes through a temporary file and a rename, so a failed run leaves nothing half-written.
+fn write_atomically(path: &Path, text: &str) -> Result<()> {
+    let mut name = path.as_os_str().to_owned();
+    name.push(".tmp");
+    let temporary = PathBuf::from(name);
+    let mut file = std::fs::File::create(&temporary).with_context(|| format!("creating {}", temporary.display()))?;
+    file.write_all(text.as_bytes())?;
+    file.sync_all()?;
+    std::fs::rename(&temporary, path).with_context(|| format!("renaming {}", temporary.display()))?;
+    Ok(())
+}
+
+/// Full cell names of a selection, each known to the kit; `--netlist` goes with one cell only.
+fn selected_cells(kit: &Kit, selection: &Selection) -> Result<Vec<String>> {
+    let mut cells = selection.cells.clone();
+    if let Some(list) = &selection.list {
+        for base in read_cell_list(list).map_err(|error| bad(format!("{error:#}")))? {
+            for flavour in &selection.flavours {
+                cells.push(kit.full_name(&base, flavour).map_err(|error| bad(format!("{error:#}")))?);
+            }
+        }
+    }
+    if cells.is_empty() {
+        return Err(bad("name a cell or give --cells LIST"));
+    }
+    for cell in &cells {
+        let target = kit.target(cell).map_err(|error| bad(format!("{error:#}")))?;
+        kit.corner(&selection.corner, &target.flavour).map_err(|error| bad(format!("{error:#}")))?;
+    }
+    if let Some(netlist) = &selection.netlist {
+        if cells.len() != 1 {
+            return Err(bad("--netlist reads one cell; name exactly one"));
+        }
+        if !netlist.is_file() {
+            return Err(bad(format!("netlist {} not found", netlist.display())));
+        }
+    }
+    Ok(cells)
+}
+
+/// The shipped Liberty of each flavour at one corner, read once.
+struct ShippedByFlavour<'a> {
+    kit: &'a Kit,
+    corner: String,
+    read: Vec<(String, ibra::liberty::header::ShippedLibrary)>,
+}
+
+impl ShippedByFlavour<'_> {
+    fn get(&mut self, flavour: &str) -> Result<&ibra::liberty::header::ShippedLibrary> {
+        if !self.read.iter().any(|(known, _)| known == flavour) {
+            let target = self.kit.corner(&self.corner, flavour)?;
+            let library = ibra::liberty::header::read_shipped(&target.liberty).map_err(|error| bad(format!("{error:#}")))?;
+            self.read.push((flavour.to_string(), library));
+        }
+        Ok(&self.read.iter().find(|(known, _)| known == flavour).expect("read above").1)
+    }
+}
+
+fn check_function(kit: &Kit, selection: &Selection) -> Result<ExitCode> {
+    let cells = selected_cells(kit, selection)?;
+    let mut shipped = ShippedByFlavour { kit, corner: selection.corner.clone(), read: Vec::new() };
+    let mut failed = 0;
+    for cell in &cells {
+        let found = ibra::discover::discover(kit, cell, selection.netlist.as_deref())?;
+        let library = shipped.get(&found.target.flavour)?;
+        let Some(kit_cell) = library.cell(cell) else {
+            println!("{cell}: FAIL, not in the shipped Liberty of corner {}", selection.corner);
+            failed += 1;
+            continue;
+        };
+        let differences = ibra::check::function::compare(&found.table, kit_cell).map_err(|error| bad(format!("{error:#}")))?;
+        if differences.is_empty() {
+            let vectors = found.table.rows.len();
+            let plural = if vectors == 1 { "" } else { "s" };
+            println!("{cell}: {} equal to the shipped function over {vectors} vector{plural}", found.table.outputs.join(" and "));
+        } else {
+            println!("{cell}: FAIL, {} differences", differences.len());
+            for difference in &differences {
+                println!("  {difference}");
+            }
+            failed += 1;
+        }
+    }
+    eprintln!("check function: {} cells, {failed} failed", cells.len());
+    Ok(if failed > 0 { ExitCode::from(1) } else { ExitCode::SUCCESS })
+}
+
+fn check_arcs(kit: &Kit, selection: &Selection, jobs: Option<usize>, report: Option<&Path>, run: &str) -> Result<ExitCode> {
+    let cells = selected_cells(kit, selection)?;
+    let corner_name = selection.corner.to_lowercase();
+    let folder = PathBuf::from("build/check/arcs").join(&corner_name);
+    std::fs::create_dir_all(&folder).with_context(|| format!("creating {}", folder.display()))?;
+    let folder = std::fs::canonicalize(&folder)?;
+
+    // simulate each cell in its own worker, dropping any earlier result first
+    let mut worker_jobs = Vec::new();
+    for cell in &cells {
+        let output = folder.join(format!("{cell}.json"));
+        if output.exists() {
+            std::fs::remove_file(&output)?;
+        }
+        let mut args: Vec<std::ffi::OsString> = vec!["--kit".into(), kit.name.clone().into(), "confirm-job".into(), "--cell".into(), cell.into(), "--corner".into(), selection.corner.clone().into(), "--out".into(), output.into_os_string()];
+        if let Some(netlist) = &selection.netlist {
+            args.push("--netlist".into());
+            args.push(std::fs::canonicalize(netlist)?.into_os_string());
+        }
+        worker_jobs.push(WorkerJob { name: cell.clone(), args, log: format!("{cell}.{corner_name}.confirm.log") });
+    }
+    let failed_jobs = run_workers(worker_jobs, worker_count(jobs))?;
+
+    // judge each cell's run against its netlist
+    let mut results = Vec::new();
+    let mut failed = failed_jobs.len();
+    for cell in &cells {
+        if failed_jobs.contains(cell) {
+            println!("{cell}: FAIL, its simulation did not finish");
+            continue;
+        }
+        let path = folder.join(format!("{cell}.json"));
+        let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
+        let confirmation: ibra::char::confirm::Confirmation = serde_json::from_str(&text).with_context(|| format!("reading {}", path.display()))?;
+        if confirmation.cell != *cell {
+            bail!("{} holds cell {}, not {cell}", path.display(), confirmation.cell);
+        }
+        let found = ibra::discover::discover(kit, cell, selection.netlist.as_deref())?;
+        let result = ibra::check::arcs::compare(&found.table, &found.arcs, &found.non_arcs, &confirmation)?;
+        let dip = result.worst_dip.as_ref().map(|worst| format!(", worst dip {:.1} mV", 1e3 * worst.volts)).unwrap_or_default();
+        if result.passed() {
+            println!(
+                "{cell}: {}/{} arcs, {}/{} non-arcs{} confirmed{dip}",
+                result.arcs_confirmed,
+                result.arcs_found,
+                result.non_arcs_confirmed + result.held_confirmed,
+                result.non_arcs_found + result.held_found,
+                if result.held_found > 0 { " and held outputs" } else { "" }
+            );
+        } else {
+            println!("{cell}: FAIL, {} differences", result.differences.len());
+            for difference in &result.differences {
+                println!("  {difference}");
+            }
+            failed += 1;
+        }
+        results.push(result);
+    }
+    if let Some(report) = report {
+        write_atomically(report, &ibra::check::arcs::report(&results, &corner_name, run))?;
+        eprintln!("check arcs: report written to {}", report.display());
+    }
+    eprintln!("check arcs: {} cells, {failed} failed", cells.len());
+    Ok(if failed > 0 { ExitCode::from(1) } else { ExitCode::SUCCESS })
+}
+
+fn confirm_job(kit: &Kit, cell: &str, corner: &str, out: &Path, netlist: Option<&Path>) -> Result<ExitCode> {
+    let started = std::time::Instant::now();
+    let discovery = ibra::discover::discover(kit, cell, netlist)?;
+    let corner_target = kit.corner(corner, &discovery.target.flavour)?;
+    let shipped = ibra::liberty::header::read_shipped(&corner_target.liberty)?;
+    let conditions = ibra::char::Conditions::from_header(&shipped.header)?;
+    let grid = shipped.cell(cell).ok_or_else(|| anyhow::anyhow!("{cell} is not in the shipped Liberty of corner {corner}; its grid is unknown"))?;
+
+    // fastest slew and lightest load of the cell's grid
+    let point = match (grid.index_1.first(), grid.index_2.first()) {
+        (Some(slew), Some(load)) => Some((slew * conditions.time_unit, load * conditions.capacitance_unit)),
+        _ if discovery.table.inputs.is_empty() => None,
+        _ => bail!("{cell} has inputs but no grid in the shipped Liberty"),
+    };
+    let mut session = ibra::sim::session::Session::start(kit)?;
+    let mut progress = |line: &str| eprintln!("{:8.1} s  {line}", started.elapsed().as_secs_f64());
+    let confirmation = ibra::char::confirm::confirm(&mut session, &discovery, &corner_target.name, corner_target.models.clone(), &conditions, point, &mut progress)?;
+    write_atomically(out, &serde_json::to_string_pretty(&confirmation)?)?;
+    eprintln!("{cell}: written {} in {:.1} s, {} transients", out.display(), started.elapsed().as_secs_f64(), confirmation.transients);
+    Ok(ExitCode::SUCCESS)
+}

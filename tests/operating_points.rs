@@ -37,6 +37,23 @@ fn every_state_converges_without_fallback() {
     assert!(at_vss.is_err(), "node 0 at VSS was expected to leave the sources unbalanced");
     assert!(at_vdd.is_ok());
 
+    // FAx1_R at A=0 B=0 CI=1 converges on the whole extraction with the deck's 10 pA current
+    // tolerance, and falls back to gmin stepping with the default 1 pA
+    let bench = common::bench("FAx1_ASAP7_75t_R", "TT");
+    let fixture = bench.fixture();
+    let deck = fixture.transient_deck(&bench.conditions, common::vector("001")).unwrap();
+    session.load(&deck).unwrap();
+    let result = session.command("op");
+    session.unload().unwrap();
+    result.unwrap_or_else(|error| panic!("FAx1_R A=0 B=0 CI=1: {error:#}"));
+    assert!(deck.contains(" abstol=1e-11"), "the transient deck sets its current tolerance");
+    session.load(&deck.replace(" abstol=1e-11", "")).unwrap();
+    let result = session.command("op");
+    session.unload().unwrap();
+    let error = result.expect_err("1 pA is below the models' round-off here");
+    println!("FAx1_R A=0 B=0 CI=1 at 1 pA: {error:#}");
+    assert!(format!("{error:#}").contains("fell back"), "{error:#}");
+
     // without the nodeset and with three Newton iterations ngspice must fall back, and that must fail
     let bench = common::bench("AOI211xp5_ASAP7_75t_R", "TT");
     let fixture = bench.fixture();

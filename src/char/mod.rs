@@ -1,5 +1,6 @@
 // Characterisation
 
+pub mod confirm;
 mod fixture;
 pub mod leakage;
 pub mod nldm;

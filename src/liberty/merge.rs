@@ -6,7 +6,8 @@ use std::path::PathBuf;
 
 use anyhow::{bail, Context, Result};
 
-use super::header::{parse, Header};
+use super::header::Header;
+use super::syntax::parse;
 use super::write::library_text;
 
 /// One library named `name` holding the cells of every per-cell library in `paths`, in order.

@@ -2,11 +2,12 @@
 
 pub mod header;
 pub mod merge;
+pub mod syntax;
 pub mod write;
 
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 
-#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, Serialize)]
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, Serialize, Deserialize)]
 pub enum TimingSense {
     PositiveUnate,
     NegativeUnate,

@@ -19,6 +19,8 @@ pub struct Watch {
     pub samples: Vec<f64>,
     /// Windows over which the vector is integrated (a source current gives charge).
     pub windows: Vec<(f64, f64)>,
+    /// Windows over which the lowest and highest value are kept.
+    pub ranges: Vec<(f64, f64)>,
 }
 
 #[derive(Debug, Clone, Default)]
@@ -28,6 +30,8 @@ pub struct WatchResult {
     /// Sampled values; `None` where the run never reached that time.
     pub samples: Vec<Option<f64>>,
     pub integrals: Vec<f64>,
+    /// Lowest and highest value in each range; `None` where no point fell inside it.
+    pub extremes: Vec<Option<(f64, f64)>>,
 }
 
 /// A probe that keeps only crossings, samples and integrals, never the waveform.
@@ -49,6 +53,7 @@ impl Recorder {
                 crossings: vec![Vec::new(); watch.levels.len()],
                 samples: vec![None; watch.samples.len()],
                 integrals: vec![0.0; watch.windows.len()],
+                extremes: vec![None; watch.ranges.len()],
             })
             .collect();
         Recorder { watches, columns: Vec::new(), time_column: None, previous: None, results, last_time: f64::NAN, missing: Vec::new() }
@@ -117,6 +122,20 @@ impl Probe for Recorder {
                     if at <= time {
                         self.results[index].samples[sample_index] = Some(current[index]);
                     }
+                }
+            }
+        }
+        // keep the extremes of each range
+        let forward = self.previous.as_ref().is_none_or(|(previous_time, _)| time > *previous_time);
+        for (index, watch) in self.watches.iter().enumerate().filter(|_| forward) {
+            for (range_index, &(from, to)) in watch.ranges.iter().enumerate() {
+                if from <= time && time <= to {
+                    let value = current[index];
+                    let extreme = &mut self.results[index].extremes[range_index];
+                    *extreme = Some(match *extreme {
+                        Some((lowest, highest)) => (lowest.min(value), highest.max(value)),
+                        None => (value, value),
+                    });
                 }
             }
         }
@@ -268,7 +287,7 @@ mod tests {
     fn record(input_start: f64, output_start: f64) -> Recorder {
         let vdd = 1.0;
         let levels = thresholds().levels(vdd);
-        let watch = |name: &str| Watch { vector: name.into(), levels: levels.clone(), samples: vec![20e-12], windows: vec![(0.0, 10e-12)] };
+        let watch = |name: &str| Watch { vector: name.into(), levels: levels.clone(), samples: vec![20e-12], windows: vec![(0.0, 10e-12)], ranges: vec![(0.0, 30e-12), (5e-12, 12e-12)] };
         let mut recorder = Recorder::new(vec![watch("a"), watch("y")]);
         recorder.start(&["time".into(), "a".into(), "y".into()]);
         for step in 0..=300 {
@@ -323,6 +342,29 @@ mod tests {
         let levels = thresholds().levels(1.0);
         let result = measure_edge(&thresholds(), 1.0, &levels, &recorder.results[0].crossings, &recorder.results[1].crossings, true, true, 0.0, 30e-12);
         assert!(result.is_err());
+    }
+
+    #[test]
+    fn keeps_extremes_inside_each_range() {
+        let recorder = record(0.0, 8e-12);
+        let input = recorder.results[0].extremes.clone();
+        let output = recorder.results[1].extremes.clone();
+        assert_eq!(input[0], Some((0.0, 1.0)));
+        let (lowest, highest) = input[1].unwrap();
+        assert!((lowest - 0.5).abs() < 1e-9 && (highest - 1.0).abs() < 1e-9, "{lowest} {highest}");
+        let (lowest, highest) = output[1].unwrap();
+        assert!((lowest - 0.6).abs() < 1e-9 && (highest - 1.0).abs() < 1e-9, "{lowest} {highest}");
+    }
+
+    #[test]
+    fn a_resent_point_moves_no_extreme() {
+        let watch = Watch { vector: "y".into(), ranges: vec![(0.0, 1.0)], ..Default::default() };
+        let mut recorder = Recorder::new(vec![watch]);
+        recorder.start(&["time".into(), "y".into()]);
+        for (time, value) in [(0.0, 0.0), (0.2, 0.1), (0.1, 0.9), (0.3, 0.2)] {
+            recorder.point(&[time, value]);
+        }
+        assert_eq!(recorder.results[0].extremes[0], Some((0.0, 0.2)));
     }
 
     #[test]

@@ -1,0 +1,4 @@
+// The project's own checks
+
+pub mod arcs;
+pub mod function;

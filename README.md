@@ -20,7 +20,8 @@ that everything that failed stands on `signoff/pending`.
 The two commands are:
 
     make lib     # characterise the cell list and merge it into build/lib/tt/ibra_asap7_tt.lib
-    make test    # unit tests, lint of every ASAP7 cell, the cell list afresh, signoff run, then the pending list
+    make test    # unit tests, lint of every ASAP7 cell, check function and arcs of the delivery list,
+                 # the cell list afresh, signoff run, then the pending list
 
 `.ci/run` installs the system packages it needs and calls `make test`. Each stage prints its wall
 time. `make test` fails when `signoff run` ends `SIGNOFF FAIL`, and when `signoff/pending` holds a
@@ -40,6 +41,8 @@ which passes only when nothing stands open.
 | `ibra lint CELL \| FILE.sp [--cell NAME] [--kit asap7\|sky130] [--models FILE...]` | reports source loops, undriven gates, wrong element letters and tie outputs wired to a rail |
 | `ibra discover CELL [--netlist FILE.sp] [--json]` | prints the function, every arc with its `when`, and the default arcs |
 | `ibra char --cells LIST --flavours R,L,SL --corner TT [--jobs N]` | writes `build/lib/<corner>/cells/<CELL>.lib` per cell and flavour |
+| `ibra check function [CELL...] [--cells LIST --flavours R,L,SL] [--corner TT] [--netlist FILE.sp]` | compares each output's function with the shipped Liberty's, vector by vector |
+| `ibra check arcs [CELL...] [--cells LIST --flavours R,L,SL] [--corner TT] [--jobs N] [--report FILE]` | simulates every single-input toggle and compares arcs, senses and non-arcs with the netlist's |
 | `ibra merge LIB... --name NAME -o OUT` | merges per-cell libraries under one header |
 | `ibra pending [FILE]` | prints the pending list and fails on a row that an accuracy gate forbids |
 
@@ -71,6 +74,39 @@ that ibra builds is linted before libngspice reads it, and a finding fails the j
 them. `make lint-report` writes `reports/lint_kits.md` over the ASAP7 netlists and sky130_fd_sc_hd
 (`kits/sky130.toml` describes sky130 for lint only).
 
+## Checks
+
+`ibra check function` compares the truth table of each output with the function of the shipped
+Liberty of the same flavour and corner, at every input vector. A vector where the netlist gives X
+(a fight) or Z (an undriven output) is a difference, and so are a pin that only one side has and a
+cell that the shipped Liberty lacks. Each difference is printed with its vector, and the exit status
+is 1. `--netlist` reads one cell from another file, so an edited copy can be checked.
+`tests/faults/oai22_gate_swap.sh FOLDER` writes such a copy of OAI22xp5_R with the gates of M0 and
+M2 swapped, and `ibra check function OAI22xp5_ASAP7_75t_R --netlist FOLDER/OAI22xp5_ASAP7_75t_R.sp`
+names its four X and Z vectors.
+
+`ibra check arcs` runs every single-input toggle of each cell in ngspice, one worker process and
+libngspice session a cell. The input rises and falls once at the fastest slew of the cell's grid,
+every other input is held, and every output carries the lightest load of the grid. One circuit is
+loaded per starting state, and the toggles from that state alter only the sources. The crossings,
+samples and extremes of the outputs are taken in the data callback as the points arrive, and each
+output is classified from the run alone:
+
+| result | condition |
+|---|---|
+| arc | the output crosses 50% and is within 10% of the other rail after the input rises, and within 10% of its starting rail after it falls; the sense follows from the direction |
+| non-arc | the output never crosses 50% and ends within 10% of its starting rail after each edge |
+| neither | anything else, for example a dip past 50% that recovers |
+
+An output that has not settled within 10% of a rail is run again with a window three times longer,
+at most twice. The check then compares each input, output and side vector with the netlist's
+prediction, including the starting level, so a lost arc of one output is seen even when another
+output flips on the same toggle. Coupling lifts a held output past its rail, which is no logic
+event: AOI211xp5_R with A2 toggling and A1=B=C=0 takes Y to 0.792 V and is a non-arc. The largest
+move toward the other rail (dip) and past the own rail (overshoot) of each cell's non-arcs are
+reported. `make checks` runs both checks on the delivery list in R, L and SL, and
+`make arcs-report` writes `reports/arcs_asap7_tt.md`.
+
 ## Method
 
 The kit's `.sp` netlist is parsed whole. For the switch level, the cell and its `PM_*` children are
@@ -85,7 +121,11 @@ with the letter N and without `W=`, because BSIM-CMG under OSDI takes only `nfin
 netlist that signoff re-simulates. Each input is driven by a straight ramp whose 10 to 90% time is
 the index slew, every output carries the swept load, and both edges of an arc come from one
 transient. Operating points start from `.nodeset` values given by the switch-level solution, and
-any gmin, source-stepping or transient-op fallback is an error, never a value. A `.nodeset` cannot be
+any gmin, source-stepping or transient-op fallback is an error, never a value. The transient decks
+allow a current tolerance of 10 pA instead of 1 pA, because the device models' terminal currents
+carry round-off of a few pA on the whole extraction (FAx1_R at A=0 B=0 CI=1 falls back to gmin
+stepping at 1 pA, even with every net of the cell seeded at its converged value). Leakage keeps 1 pA on its own
+deck. A `.nodeset` cannot be
 changed by `alter`, so one circuit is loaded for each starting input state. Every run from that state
 then changes only source waveforms and loads, and its plot is destroyed once it is measured. Leakage is the DC
 power delivered by all sources, on the extraction with its resistors merged, and the sources'
@@ -115,6 +155,7 @@ straight ramp.
 | `tests/cases/` | test inputs written for this project |
 | `tests/fixtures/` | test inputs cut from elsewhere by a committed command that names their source |
 | `decks/` | SPICE deck templates filled per cell |
+| `tests/faults/` | scripts that write planted faults into a folder given to them |
 | `signoff/asap7.toml` | sign-off configuration; `signoff/asap7.limits.toml` is the locked part |
 | `signoff/pending` | every item of the specification that is not built or not met yet |
 | `doc/design_review.rst` | the design review's findings, each with its fix and covering test |
