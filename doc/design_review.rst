@@ -35,11 +35,15 @@ Design review of the plan
        with Y 92 mV over VDD; ``char::confirm::tests`` (an overshoot passes, a dip past 50% fails,
        each 10% limit just inside and just past); ``make checks`` on all 27 cells.
    * - 3
-     - FAx1's SN delay depends on CON's load (396 ps against 863 ps at 46.08 fF).
+     - FAx1's SN delay depends on CON's load (A to SN with B=1 CI=0 at 5 ps and 46.08 fF: 396 ps
+       with CON at 0.72 fF against 863 ps with CON at 46.08 fF). With B=0 CI=0, CON stays high
+       and its load moves SN by 0.2% at most.
      - high
      - Every output carries the swept load.
-     - The transient fixture loads every output (``char::Fixture::transient_deck``). FAx1 is not
-       built yet.
+     - ``tests/fax1_direct.rs``: ibra's point (A to SN, B=1 CI=0, 5 ps, 46.08 fF on both outputs)
+       against a direct ``ngspice -b`` run with ``.meas``, both delays and both transitions within
+       2% (they agreed within 0.001%), and the SN delay at least 30% shorter with CON at
+       0.72 fF (54% and 66% shorter).
    * - 4
      - The kit's cell cannot be loaded as written (``M`` on an OSDI model, then ``W=``).
      - high

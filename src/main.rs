@@ -52,6 +52,9 @@ enum Command {
         /// Folder of the per-cell libraries (default build/lib/CORNER/cells)
         #[arg(long)]
         out: Option<PathBuf>,
+        /// Folder of the result cache, shared by every job
+        #[arg(long, default_value = ibra::sim::cache::DEFAULT_ROOT)]
+        cache: PathBuf,
     },
     /// One characterisation job, run by `char` in its own worker process
     #[command(hide = true)]
@@ -62,6 +65,9 @@ enum Command {
         corner: String,
         #[arg(long)]
         out: PathBuf,
+        /// Folder of the result cache; without it every point is run
+        #[arg(long)]
+        cache: Option<PathBuf>,
     },
     /// Compare what the netlist gives with the shipped Liberty or with simulation
     Check {
@@ -161,8 +167,8 @@ fn run(cli: Cli) -> Result<ExitCode> {
     match cli.command {
         Command::Lint { .. } => unreachable!("lint returned above"),
         Command::Discover { cell, netlist, json } => discover(&kit, &cell, netlist.as_deref(), json),
-        Command::Char { cells, flavours, corner, jobs, out } => char_cells(&kit, &cells, &flavours, &corner, jobs, out),
-        Command::CharJob { cell, corner, out } => char_job(&kit, &cell, &corner, &out),
+        Command::Char { cells, flavours, corner, jobs, out, cache } => char_cells(&kit, &cells, &flavours, &corner, jobs, out, &cache),
+        Command::CharJob { cell, corner, out, cache } => char_job(&kit, &cell, &corner, &out, cache.as_deref()),
         Command::Merge { libraries, output, name } => merge(&libraries, &output, &name),
         Command::Check { check: Check::Function { selection } } => check_function(&kit, &selection),
         Command::Check { check: Check::Arcs { selection, jobs, report, run } } => check_arcs(&kit, &selection, jobs, report.as_deref(), &run),
@@ -259,7 +265,7 @@ fn discover(kit: &Kit, cell: &str, netlist: Option<&Path>, json: bool) -> Result
     Ok(ExitCode::SUCCESS)
 }
 
-fn char_cells(kit: &Kit, list: &Path, flavours: &[String], corner: &str, jobs: Option<usize>, out: Option<PathBuf>) -> Result<ExitCode> {
+fn char_cells(kit: &Kit, list: &Path, flavours: &[String], corner: &str, jobs: Option<usize>, out: Option<PathBuf>, cache: &Path) -> Result<ExitCode> {
     // check every input before any work starts
     let cells = read_cell_list(list).map_err(|error| bad(format!("{error:#}")))?;
     let mut targets = Vec::new();
@@ -276,13 +282,29 @@ fn char_cells(kit: &Kit, list: &Path, flavours: &[String], corner: &str, jobs: O
     std::fs::create_dir_all(&out).with_context(|| format!("creating {}", out.display()))?;
     let workers = worker_count(jobs);
 
+    // give the workers the cache by its absolute path, because each runs in its own folder
+    std::fs::create_dir_all(cache).with_context(|| format!("creating {}", cache.display()))?;
+    let cache = std::fs::canonicalize(cache)?;
+
     // run the jobs in a fixed order, one worker process and run folder each
     let output_folder = std::fs::canonicalize(&out)?;
     let jobs: Vec<WorkerJob> = targets
         .into_iter()
         .map(|cell| {
             let output = output_folder.join(format!("{cell}.lib"));
-            let args = vec!["--kit".into(), kit.name.clone().into(), "char-job".into(), "--cell".into(), cell.clone().into(), "--corner".into(), corner.into(), "--out".into(), output.into_os_string()];
+            let args = vec![
+                "--kit".into(),
+                kit.name.clone().into(),
+                "char-job".into(),
+                "--cell".into(),
+                cell.clone().into(),
+                "--corner".into(),
+                corner.into(),
+                "--out".into(),
+                output.into_os_string(),
+                "--cache".into(),
+                cache.clone().into_os_string(),
+            ];
             WorkerJob { log: format!("{cell}.{corner_name}.log"), name: cell, args }
         })
         .collect();
@@ -354,15 +376,19 @@ fn run_workers(jobs: Vec<WorkerJob>, workers: usize) -> Result<Vec<String>> {
     Ok(failed)
 }
 
-fn char_job(kit: &Kit, cell: &str, corner: &str, out: &Path) -> Result<ExitCode> {
+fn char_job(kit: &Kit, cell: &str, corner: &str, out: &Path, cache: Option<&Path>) -> Result<ExitCode> {
     let started = std::time::Instant::now();
     let target = kit.target(cell)?;
     let corner_target = kit.corner(corner, &target.flavour)?;
     let shipped = ibra::liberty::header::read_shipped(&corner_target.liberty)?;
+    let cache = match cache {
+        Some(root) => Some(ibra::sim::cache::Cache::open(root, &[kit.osdi()?])?),
+        None => None,
+    };
     let mut progress = |line: &str| {
         eprintln!("{:8.1} s  {line}", started.elapsed().as_secs_f64());
     };
-    let model = ibra::char::characterise(kit, cell, corner, &shipped, &mut progress)?;
+    let model = ibra::char::characterise(kit, cell, corner, &shipped, cache.as_ref(), &mut progress)?;
     let text = ibra::liberty::write::write_cell_library(&shipped.header, &model)?;
 
     // write atomically so that a failed job leaves nothing behind
@@ -372,7 +398,14 @@ fn char_job(kit: &Kit, cell: &str, corner: &str, out: &Path) -> Result<ExitCode>
     file.sync_all()?;
     std::fs::rename(&temporary, out)?;
     let stats = ibra::char::take_stats();
-    eprintln!("{cell}: written {} in {:.1} s, {} transients, {} time points", out.display(), started.elapsed().as_secs_f64(), stats.0, stats.1);
+    let cached = match &cache {
+        Some(cache) => {
+            let (hits, misses) = cache.counts();
+            format!(", cache {hits} hits, {misses} misses")
+        }
+        None => ", no cache".to_string(),
+    };
+    eprintln!("{cell}: written {} in {:.1} s, {} transients, {} time points{cached}", out.display(), started.elapsed().as_secs_f64(), stats.0, stats.1);
     Ok(ExitCode::SUCCESS)
 }
 

@@ -4,6 +4,7 @@ use super::{DC_ITERATIONS, STEP_ITERATIONS};
 use crate::arcs::Arc;
 use crate::discover::Discovery;
 use crate::liberty::header::Header;
+use crate::sim::cache::Cache;
 use crate::sim::deck;
 use crate::sim::measure::Thresholds;
 use crate::switch::Level;
@@ -74,6 +75,8 @@ pub struct Fixture<'a> {
     pub merged_names: Vec<String>,
     pub inputs: Vec<String>,
     pub outputs: Vec<String>,
+    /// Grid points and leakage states are looked up here first when set.
+    pub cache: Option<&'a Cache>,
 }
 
 impl<'a> Fixture<'a> {
@@ -93,6 +96,7 @@ impl<'a> Fixture<'a> {
             merged_names,
             inputs: discovery.circuit.inputs.iter().map(|(name, _)| name.clone()).collect(),
             outputs: discovery.circuit.outputs.iter().map(|(name, _)| name.clone()).collect(),
+            cache: None,
         })
     }
 

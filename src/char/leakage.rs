@@ -1,15 +1,17 @@
 // Leakage by DC operating point
 
 use super::{Conditions, Fixture};
+use crate::sim::cache::{cached, ngspice_version};
 use crate::sim::deck;
 use crate::sim::session::Session;
 use anyhow::{bail, Context, Result};
+use serde::{Deserialize, Serialize};
 
 /// Sources' currents must sum to zero within this, in ampere.
 pub const KCL_LIMIT: f64 = 1e-12;
 
 /// Power and current balance of one state.
-#[derive(Debug, Clone, PartialEq)]
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct StatePower {
     /// Power delivered by all sources, in watt.
     pub power: f64,
@@ -47,21 +49,66 @@ pub fn state_power(sources: &[(f64, f64)]) -> Result<StatePower> {
 /// stage sums to several pA (BUFx8_R at A=1: -3.3 pA). The state is therefore run with node 0 at VSS
 /// and, when its sources do not balance, again with node 0 at VDD; the circuit is the same, and the
 /// reading kept is one whose sources balance within the limit.
+///
+/// With a cache on the fixture the kept reading is looked up first, under both decks.
 pub fn measure_state(session: &mut Session, fixture: &Fixture, conditions: &Conditions, vector: u64) -> Result<StatePower> {
     let state = fixture.vector_name(vector);
-    let at_ground = run_state(session, fixture, conditions, vector, 0.0).with_context(|| format!("{} leakage state {state}", fixture.cell))?;
-    match at_ground {
-        Ok(reading) => Ok(reading),
-        Err(first) => {
-            let at_supply = run_state(session, fixture, conditions, vector, conditions.vdd).with_context(|| format!("{} leakage state {state}", fixture.cell))?;
-            at_supply.map_err(|second| anyhow::anyhow!("{} leakage state {state}: node 0 at VSS: {first}; node 0 at VDD: {second}", fixture.cell))
+
+    // key the state
+    let lookup = match fixture.cache {
+        Some(cache) => {
+            let at_ground = state_deck(fixture, conditions, vector, 0.0)?;
+            let version = ngspice_version(session)?;
+            // Hash the measuring code as well, so that an edit to it never serves an older result.
+            let parts = [
+                state_deck(fixture, conditions, vector, conditions.vdd)?,
+                format!("{conditions:?}"),
+                include_str!("leakage.rs").to_string(),
+                include_str!("../sim/session.rs").to_string(),
+            ];
+            Some((cache, cache.key("leakage state", &at_ground, None, &version, &parts)?))
         }
+        None => None,
+    };
+
+    // run with node 0 at VSS, then at VDD
+    let mut run = || {
+        let at_ground = run_state(session, fixture, conditions, vector, 0.0).with_context(|| format!("{} leakage state {state}", fixture.cell))?;
+        match at_ground {
+            Ok(reading) => Ok(reading),
+            Err(first) => {
+                let at_supply = run_state(session, fixture, conditions, vector, conditions.vdd).with_context(|| format!("{} leakage state {state}", fixture.cell))?;
+                at_supply.map_err(|second| anyhow::anyhow!("{} leakage state {state}: node 0 at VSS: {first}; node 0 at VDD: {second}", fixture.cell))
+            }
+        }
+    };
+    match lookup {
+        Some((cache, key)) => cached(cache, &key, run),
+        None => run(),
     }
 }
 
 /// One operating point with every source shifted down by `reference` (node 0 at VSS for 0, at VDD for VDD). The outer error is a failed
 /// run; the inner one a reading whose sources do not balance.
 pub fn run_state(session: &mut Session, fixture: &Fixture, conditions: &Conditions, vector: u64, reference: f64) -> Result<std::result::Result<StatePower, String>> {
+    let level = |high: bool| if high { conditions.vdd - reference } else { -reference };
+
+    // run the operating point and read every source
+    session.load(&state_deck(fixture, conditions, vector, reference)?)?;
+    let mut names = vec!["vvdd#branch".to_string(), "vvss#branch".to_string()];
+    let mut voltages = vec![level(true), level(false)];
+    for (k, input) in fixture.inputs.iter().enumerate() {
+        names.push(format!("v_{}#branch", input.to_lowercase()));
+        voltages.push(level(vector >> k & 1 == 1));
+    }
+    let currents = session.operating_point(&names);
+    session.unload()?;
+    let readings: Vec<(f64, f64)> = voltages.into_iter().zip(currents?).collect();
+    Ok(state_power(&readings).map_err(|error| error.to_string()))
+}
+
+/// The leakage deck of one input state with every source shifted down by `reference`.
+pub fn state_deck(fixture: &Fixture, conditions: &Conditions, vector: u64, reference: f64) -> Result<String> {
     let discovery = fixture.discovery;
     let levels = crate::switch::eval::evaluate(&discovery.circuit, vector)?;
     let level = |high: bool| if high { conditions.vdd - reference } else { -reference };
@@ -84,7 +131,7 @@ pub fn run_state(session: &mut Session, fixture: &Fixture, conditions: &Conditio
             None => nodeset.push(format!("v(x1.{net})={value}")),
         }
     }
-    let deck_text = deck::fill(
+    deck::fill(
         deck::LEAKAGE,
         &[
             ("cell", fixture.cell.clone()),
@@ -101,20 +148,7 @@ pub fn run_state(session: &mut Session, fixture: &Fixture, conditions: &Conditio
             ("name", fixture.merged_name.clone()),
             ("nodeset", if nodeset.is_empty() { String::new() } else { format!(".nodeset {}", nodeset.join(" ")) }),
         ],
-    )?;
-
-    // run the operating point and read every source
-    session.load(&deck_text)?;
-    let mut names = vec!["vvdd#branch".to_string(), "vvss#branch".to_string()];
-    let mut voltages = vec![level(true), level(false)];
-    for (k, input) in fixture.inputs.iter().enumerate() {
-        names.push(format!("v_{}#branch", input.to_lowercase()));
-        voltages.push(level(vector >> k & 1 == 1));
-    }
-    let currents = session.operating_point(&names);
-    session.unload()?;
-    let readings: Vec<(f64, f64)> = voltages.into_iter().zip(currents?).collect();
-    Ok(state_power(&readings).map_err(|error| error.to_string()))
+    )
 }
 
 #[cfg(test)]

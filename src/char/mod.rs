@@ -11,6 +11,7 @@ use crate::discover::discover;
 use crate::kit::Kit;
 use crate::liberty::header::ShippedLibrary;
 use crate::liberty::{CellModel, InputPin, LeakageState, OutputPin};
+use crate::sim::cache::Cache;
 use crate::sim::session::Session;
 use anyhow::{anyhow, bail, Context, Result};
 use nldm::ArcSweep;
@@ -38,15 +39,17 @@ pub fn take_stats() -> (usize, usize) {
 pub const DC_ITERATIONS: usize = 100;
 pub const STEP_ITERATIONS: usize = 20;
 
-/// Characterises one cell at one corner into a Liberty cell model.
-pub fn characterise(kit: &Kit, cell: &str, corner: &str, shipped: &ShippedLibrary, progress: &mut dyn FnMut(&str)) -> Result<CellModel> {
+/// Characterises one cell at one corner into a Liberty cell model. With a cache, every grid point and
+/// leakage state found there is served without a run, and every new one is stored.
+pub fn characterise(kit: &Kit, cell: &str, corner: &str, shipped: &ShippedLibrary, cache: Option<&Cache>, progress: &mut dyn FnMut(&str)) -> Result<CellModel> {
     let discovery = discover(kit, cell, None)?;
     let corner_target = kit.corner(corner, &discovery.target.flavour)?;
     let conditions = Conditions::from_header(&shipped.header)?;
     let grid = shipped.cell(cell).ok_or_else(|| anyhow!("{cell} is not in the shipped Liberty of corner {corner}; its grid is unknown"))?;
     let slews: Vec<f64> = grid.index_1.iter().map(|value| value * conditions.time_unit).collect();
     let loads: Vec<f64> = grid.index_2.iter().map(|value| value * conditions.capacitance_unit).collect();
-    let fixture = Fixture::new(&discovery, &corner_target.name, corner_target.models.clone())?;
+    let mut fixture = Fixture::new(&discovery, &corner_target.name, corner_target.models.clone())?;
+    fixture.cache = cache;
     let mut session = Session::start(kit)?;
 
     // sweep every conditional arc, one circuit per starting state

@@ -2,13 +2,15 @@
 
 use super::{Conditions, Fixture};
 use crate::arcs::Arc;
+use crate::sim::cache::{cached, ngspice_version};
 use crate::sim::measure::{measure_edge, Edge, Recorder, Watch};
 use crate::sim::session::{Limits, Session};
 use crate::liberty::TimingSense;
-use anyhow::{bail, Context, Result};
+use anyhow::{anyhow, bail, Context, Result};
+use serde::{Deserialize, Serialize};
 
 /// Both edges of one arc at one grid point, and the input's charge over each swing.
-#[derive(Debug, Clone, Copy, PartialEq)]
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
 pub struct PointResult {
     /// Output edge caused by the input rising.
     pub input_rise: Edge,
@@ -72,20 +74,47 @@ pub fn sweep(session: &mut Session, fixture: &Fixture, conditions: &Conditions, 
     Ok(ArcSweep { arc: arc.clone(), points })
 }
 
-/// Runs one grid point, lengthening a window that was too short at most twice.
+/// Runs one grid point, lengthening a window that was too short at most twice. With a cache on the
+/// fixture the final result is looked up first, under the loaded deck and the starting window.
 pub fn measure_point(session: &mut Session, fixture: &Fixture, conditions: &Conditions, arc: &Arc, slew: f64, load: f64, window: f64) -> Result<PointResult> {
+    // key the point
+    let lookup = match fixture.cache {
+        Some(cache) => {
+            let deck = session.deck().ok_or_else(|| anyhow!("no circuit is loaded for the grid point"))?.to_string();
+            let version = ngspice_version(session)?;
+            // Hash the measuring code as well, so that an edit to it never serves an older result.
+            let parts = [
+                format!("arc {} -> {} {:?}, start {:?}, outputs {:?}", arc.input, arc.output, arc.sense, fixture.start_levels(arc), fixture.outputs),
+                format!("slew {slew:e}, ramp {:e}, load {load:e}, window {window:e}", conditions.ramp(slew)),
+                format!("{conditions:?}"),
+                include_str!("nldm.rs").to_string(),
+                include_str!("../sim/measure.rs").to_string(),
+                include_str!("../sim/session.rs").to_string(),
+            ];
+            Some((cache, cache.key("nldm point", &deck, None, &version, &parts)?))
+        }
+        None => None,
+    };
+
+    // run, lengthening a window that was too short
     let mut window = window;
-    let mut last_error = None;
-    for _ in 0..=EXTENSIONS {
-        match run_point(session, fixture, conditions, arc, slew, load, window)? {
-            Ok(result) => return Ok(result),
-            Err(reason) => {
-                last_error = Some(reason);
-                window *= 3.0;
+    let mut run = || {
+        let mut last_error = None;
+        for _ in 0..=EXTENSIONS {
+            match run_point(session, fixture, conditions, arc, slew, load, window)? {
+                Ok(result) => return Ok(result),
+                Err(reason) => {
+                    last_error = Some(reason);
+                    window *= 3.0;
+                }
             }
         }
+        bail!("no settled edge after {EXTENSIONS} window extensions: {}", last_error.unwrap_or_default())
+    };
+    match lookup {
+        Some((cache, key)) => cached(cache, &key, run),
+        None => run(),
     }
-    bail!("no settled edge after {EXTENSIONS} window extensions: {}", last_error.unwrap_or_default())
 }
 
 /// One transient: the input rises, settles, falls and settles, with every other input held.

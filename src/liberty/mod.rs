@@ -1,5 +1,6 @@
 // Liberty views of a characterised cell
 
+pub mod compare;
 pub mod header;
 pub mod merge;
 pub mod syntax;

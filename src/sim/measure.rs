@@ -2,6 +2,7 @@
 
 use super::session::Probe;
 use anyhow::{bail, Result};
+use serde::{Deserialize, Serialize};
 
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Crossing {
@@ -167,7 +168,7 @@ pub fn clipped_area(t0: f64, v0: f64, t1: f64, v1: f64, from: f64, to: f64) -> f
 }
 
 /// Delay and transition of one output edge, in seconds.
-#[derive(Debug, Clone, Copy, PartialEq)]
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
 pub struct Edge {
     pub delay: f64,
     pub transition: f64,

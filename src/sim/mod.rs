@@ -1,5 +1,6 @@
 // ngspice session
 
+pub mod cache;
 pub mod deck;
 pub mod ffi;
 pub mod measure;

@@ -59,6 +59,7 @@ pub struct Session {
     circuits: usize,
     runs: usize,
     lint: DeckLint,
+    deck: Option<String>,
 }
 
 extern "C" fn on_char(text: *mut c_char, _id: c_int, user: *mut c_void) -> c_int {
@@ -133,7 +134,7 @@ impl Session {
                 user,
             );
         }
-        let mut session = Session { shared, circuits: 0, runs: 0, lint };
+        let mut session = Session { shared, circuits: 0, runs: 0, lint, deck: None };
         session.command("set num_threads=1")?;
         session.command("set ngbehavior=hs")?;
         if !osdi.is_file() {
@@ -160,6 +161,7 @@ impl Session {
     /// never reaches ngspice.
     pub fn load(&mut self, deck: &str) -> Result<()> {
         self.lint.check(deck)?;
+        self.deck = None;
         self.shared.output.clear();
         let lines: Vec<CString> = deck
             .lines()
@@ -174,14 +176,21 @@ impl Session {
         }
         check_output("circuit load", &output)?;
         self.circuits += 1;
+        self.deck = Some(deck.to_string());
         Ok(())
     }
 
     /// Removes the current circuit and every plot.
     pub fn unload(&mut self) -> Result<()> {
+        self.deck = None;
         self.command("destroy all")?;
         self.command("remcirc")?;
         Ok(())
+    }
+
+    /// Text of the current circuit as it was loaded.
+    pub fn deck(&self) -> Option<&str> {
+        self.deck.as_deref()
     }
 
     /// Circuits loaded and analyses run so far.

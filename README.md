@@ -40,7 +40,7 @@ which passes only when nothing stands open.
 |---|---|
 | `ibra lint CELL \| FILE.sp [--cell NAME] [--kit asap7\|sky130] [--models FILE...]` | reports source loops, undriven gates, wrong element letters and tie outputs wired to a rail |
 | `ibra discover CELL [--netlist FILE.sp] [--json]` | prints the function, every arc with its `when`, and the default arcs |
-| `ibra char --cells LIST --flavours R,L,SL --corner TT [--jobs N]` | writes `build/lib/<corner>/cells/<CELL>.lib` per cell and flavour |
+| `ibra char --cells LIST --flavours R,L,SL --corner TT [--jobs N] [--cache DIR]` | writes `build/lib/<corner>/cells/<CELL>.lib` per cell and flavour |
 | `ibra check function [CELL...] [--cells LIST --flavours R,L,SL] [--corner TT] [--netlist FILE.sp]` | compares each output's function with the shipped Liberty's, vector by vector |
 | `ibra check arcs [CELL...] [--cells LIST --flavours R,L,SL] [--corner TT] [--jobs N] [--report FILE]` | simulates every single-input toggle and compares arcs, senses and non-arcs with the netlist's |
 | `ibra merge LIB... --name NAME -o OUT` | merges per-cell libraries under one header |
@@ -140,6 +140,18 @@ Characterisation runs one worker process per job, each in its own folder `build/
 its own libngspice session and one thread. Its log there holds the job's progress and its count of
 transients and time points. A failed job writes nothing and makes `ibra char` exit 1 after the
 other jobs finish.
+
+Every grid point and leakage state is kept in a result cache under `build/cache`, or in the folder
+that `ibra char --cache DIR` names. An entry is stored under the SHA-256 of everything that decides
+it: the deck text, the content of every file the deck includes and of the kit's OSDI file, the
+ngspice version and the content of its library, the arc, slew, load and starting window, the corner's supply, temperature and
+thresholds, and the source of the code that measures. Another corner or flavour therefore never
+shares an entry, because its deck names other models. A grid point is stored as it ends after any
+window extension, and a leakage state after any rerun with node 0 at VDD. Only successful
+measurements are kept, so a point that failed runs again next time. When every entry of a job hits,
+the job starts no transient, and its log gives the hits and misses next to the transients. An entry
+that cannot be read is named in the log, run again and overwritten. `make clean`, or removing
+`build/cache`, empties the cache.
 
 Thresholds, units, `nom_voltage`, `nom_temperature` and each cell's index grid are read from the
 kit's shipped Liberty of the same flavour and corner. Their values are never read. The Liberty
