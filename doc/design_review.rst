@@ -150,11 +150,13 @@ Found while building
        its voltage over that resistance (a 14-fin pmos_rvt with every terminal at 0.7 V reads
        -0.22 pA; at 0 V it reads nothing). Solver options do not move it.
      - high
-     - A state whose sources do not balance is run again with node 0 at VDD. The circuit is the
-       same, and only a reading whose sources balance within 1 pA is kept. The limit is not
-       changed.
+     - A state whose sources do not balance is run again with node 0 at VDD, then at
+       mid-supply. The circuit is the same, and only a reading whose sources balance within 1 pA
+       is kept. The limit is not changed. FAx1_R at A=0 B=0 CI=1 sums to -1.72 pA at VSS and
+       1.41 pA at VDD, and to -0.54 pA at mid-supply.
      - ``tests/operating_points.rs``: BUFx8_R at A=1 fails the limit with node 0 at VSS and
-       passes with node 0 at VDD; both BUFx8_R states and all AOI211xp5_R states balance.
+       passes with node 0 at VDD; FAx1_R at A=0 B=0 CI=1 fails at VSS and at VDD and passes at
+       mid-supply; both BUFx8_R states and all AOI211xp5_R states balance.
    * - 18
      - Lint counted any transistor channel as a driver of its net. sky130's
        ``lpflow_decapkapwr_3`` with its KAPWR port cut leaves the nmos gate on a net whose only

@@ -55,6 +55,9 @@ enum Command {
         /// Folder of the result cache, shared by every job
         #[arg(long, default_value = ibra::sim::cache::DEFAULT_ROOT)]
         cache: PathBuf,
+        /// Maximum time step rule: `reference`, or METHOD/DIVISOR[+ramp] (`gear/20`)
+        #[arg(long, default_value = "reference")]
+        step: String,
     },
     /// One characterisation job, run by `char` in its own worker process
     #[command(hide = true)]
@@ -68,6 +71,19 @@ enum Command {
         /// Folder of the result cache; without it every point is run
         #[arg(long)]
         cache: Option<PathBuf>,
+        #[arg(long, default_value = "reference")]
+        step: String,
+    },
+    /// Compare two libraries entry by entry: timing tables, pin capacitance and leakage
+    Compare {
+        reference: PathBuf,
+        candidate: PathBuf,
+        /// Allowed share of the reference value
+        #[arg(long, default_value_t = 0.005)]
+        relative: f64,
+        /// Allowed difference of a time, in ps, where it is larger than the share
+        #[arg(long, default_value_t = 0.2)]
+        picoseconds: f64,
     },
     /// Compare what the netlist gives with the shipped Liberty or with simulation
     Check {
@@ -167,8 +183,9 @@ fn run(cli: Cli) -> Result<ExitCode> {
     match cli.command {
         Command::Lint { .. } => unreachable!("lint returned above"),
         Command::Discover { cell, netlist, json } => discover(&kit, &cell, netlist.as_deref(), json),
-        Command::Char { cells, flavours, corner, jobs, out, cache } => char_cells(&kit, &cells, &flavours, &corner, jobs, out, &cache),
-        Command::CharJob { cell, corner, out, cache } => char_job(&kit, &cell, &corner, &out, cache.as_deref()),
+        Command::Char { cells, flavours, corner, jobs, out, cache, step } => char_cells(&kit, &cells, &flavours, &corner, jobs, out, &cache, &step),
+        Command::CharJob { cell, corner, out, cache, step } => char_job(&kit, &cell, &corner, &out, cache.as_deref(), &step),
+        Command::Compare { reference, candidate, relative, picoseconds } => compare(&reference, &candidate, relative, picoseconds),
         Command::Merge { libraries, output, name } => merge(&libraries, &output, &name),
         Command::Check { check: Check::Function { selection } } => check_function(&kit, &selection),
         Command::Check { check: Check::Arcs { selection, jobs, report, run } } => check_arcs(&kit, &selection, jobs, report.as_deref(), &run),
@@ -265,8 +282,10 @@ fn discover(kit: &Kit, cell: &str, netlist: Option<&Path>, json: bool) -> Result
     Ok(ExitCode::SUCCESS)
 }
 
-fn char_cells(kit: &Kit, list: &Path, flavours: &[String], corner: &str, jobs: Option<usize>, out: Option<PathBuf>, cache: &Path) -> Result<ExitCode> {
+#[allow(clippy::too_many_arguments)]
+fn char_cells(kit: &Kit, list: &Path, flavours: &[String], corner: &str, jobs: Option<usize>, out: Option<PathBuf>, cache: &Path, step: &str) -> Result<ExitCode> {
     // check every input before any work starts
+    ibra::char::nldm::Step::parse(step).map_err(|error| bad(format!("{error:#}")))?;
     let cells = read_cell_list(list).map_err(|error| bad(format!("{error:#}")))?;
     let mut targets = Vec::new();
     for base in &cells {
@@ -304,6 +323,8 @@ fn char_cells(kit: &Kit, list: &Path, flavours: &[String], corner: &str, jobs: O
                 output.into_os_string(),
                 "--cache".into(),
                 cache.clone().into_os_string(),
+                "--step".into(),
+                step.into(),
             ];
             WorkerJob { log: format!("{cell}.{corner_name}.log"), name: cell, args }
         })
@@ -376,7 +397,8 @@ fn run_workers(jobs: Vec<WorkerJob>, workers: usize) -> Result<Vec<String>> {
     Ok(failed)
 }
 
-fn char_job(kit: &Kit, cell: &str, corner: &str, out: &Path, cache: Option<&Path>) -> Result<ExitCode> {
+fn char_job(kit: &Kit, cell: &str, corner: &str, out: &Path, cache: Option<&Path>, step: &str) -> Result<ExitCode> {
+    let step = ibra::char::nldm::Step::parse(step)?;
     let started = std::time::Instant::now();
     let target = kit.target(cell)?;
     let corner_target = kit.corner(corner, &target.flavour)?;
@@ -388,7 +410,7 @@ fn char_job(kit: &Kit, cell: &str, corner: &str, out: &Path, cache: Option<&Path
     let mut progress = |line: &str| {
         eprintln!("{:8.1} s  {line}", started.elapsed().as_secs_f64());
     };
-    let model = ibra::char::characterise(kit, cell, corner, &shipped, cache.as_ref(), &mut progress)?;
+    let model = ibra::char::characterise(kit, cell, corner, &shipped, cache.as_ref(), step, &mut progress)?;
     let text = ibra::liberty::write::write_cell_library(&shipped.header, &model)?;
 
     // write atomically so that a failed job leaves nothing behind
@@ -405,7 +427,15 @@ fn char_job(kit: &Kit, cell: &str, corner: &str, out: &Path, cache: Option<&Path
         }
         None => ", no cache".to_string(),
     };
-    eprintln!("{cell}: written {} in {:.1} s, {} transients, {} time points{cached}", out.display(), started.elapsed().as_secs_f64(), stats.0, stats.1);
+    eprintln!(
+        "{cell}: written {} in {:.1} s, cpu {:.1} s, {} transients, {} time points, {} reruns at the reference step{cached}",
+        out.display(),
+        started.elapsed().as_secs_f64(),
+        cpu_seconds(),
+        stats.0,
+        stats.1,
+        stats.2
+    );
     Ok(ExitCode::SUCCESS)
 }
 
@@ -616,4 +646,36 @@ fn confirm_job(kit: &Kit, cell: &str, corner: &str, out: &Path, netlist: Option<
     write_atomically(out, &serde_json::to_string_pretty(&confirmation)?)?;
     eprintln!("{cell}: written {} in {:.1} s, {} transients", out.display(), started.elapsed().as_secs_f64(), confirmation.transients);
     Ok(ExitCode::SUCCESS)
+}
+
+fn compare(reference: &Path, candidate: &Path, relative: f64, picoseconds: f64) -> Result<ExitCode> {
+    use ibra::liberty::compare::{compare_files, Tolerance};
+    for path in [reference, candidate] {
+        if !path.is_file() {
+            return Err(bad(format!("library {} not found", path.display())));
+        }
+    }
+    let tolerance = Tolerance { relative, seconds: picoseconds * 1e-12 };
+    let cells = compare_files(reference, candidate, tolerance).map_err(|error| bad(format!("{error:#}")))?;
+    let mut outside = 0;
+    for cell in &cells {
+        let worst = cell.worst_relative.as_ref().map(|entry| format!("{:.3}% at {} ({} against {})", 100.0 * entry.relative(), entry.item, entry.candidate, entry.reference)).unwrap_or_default();
+        println!("{}: {} entries, {} outside, worst {worst}", cell.cell, cell.entries, cell.outside.len());
+        for entry in &cell.outside {
+            println!("  outside: {} {} against {} (allowed {:.4})", entry.item, entry.candidate, entry.reference, entry.allowed);
+        }
+        outside += cell.outside.len();
+    }
+    eprintln!("compare: {} cells, {outside} entries outside {:.2}% or {picoseconds} ps", cells.len(), 100.0 * relative);
+    Ok(if outside > 0 { ExitCode::from(1) } else { ExitCode::SUCCESS })
+}
+
+/// User and system time of this process so far.
+fn cpu_seconds() -> f64 {
+    let mut usage: libc::rusage = unsafe { std::mem::zeroed() };
+    if unsafe { libc::getrusage(libc::RUSAGE_SELF, &mut usage) } != 0 {
+        return f64::NAN;
+    }
+    let seconds = |time: libc::timeval| time.tv_sec as f64 + time.tv_usec as f64 * 1e-6;
+    seconds(usage.ru_utime) + seconds(usage.ru_stime)
 }

@@ -37,6 +37,17 @@ fn every_state_converges_without_fallback() {
     assert!(at_vss.is_err(), "node 0 at VSS was expected to leave the sources unbalanced");
     assert!(at_vdd.is_ok());
 
+    // FAx1_R at A=0 B=0 CI=1 balances only with node 0 at mid-supply
+    let bench = common::bench("FAx1_ASAP7_75t_R", "TT");
+    let fixture = bench.fixture();
+    let vdd = bench.conditions.vdd;
+    let state = common::vector("001");
+    let readings: Vec<_> = [0.0, vdd, 0.5 * vdd].iter().map(|&reference| run_state(&mut session, &fixture, &bench.conditions, state, reference).unwrap()).collect();
+    println!("FAx1_R A=0 B=0 CI=1: node 0 at VSS, VDD and mid-supply {readings:?}");
+    assert!(readings[0].is_err() && readings[1].is_err() && readings[2].is_ok());
+    let kept = measure_state(&mut session, &fixture, &bench.conditions, state).unwrap();
+    assert_eq!(Ok(kept), readings[2].clone());
+
     // FAx1_R at A=0 B=0 CI=1 converges on the whole extraction with the deck's 10 pA current
     // tolerance, and falls back to gmin stepping with the default 1 pA
     let bench = common::bench("FAx1_ASAP7_75t_R", "TT");

@@ -1,5 +1,6 @@
 // Arc and non-arc confirmation
 
+use super::nldm::{FIRST_WINDOW, LEAD};
 use super::{count_transient, Conditions, Fixture};
 use crate::discover::Discovery;
 use crate::liberty::TimingSense;
@@ -12,9 +13,7 @@ use serde::{Deserialize, Serialize};
 pub const SETTLED: f64 = 0.10;
 /// Share of the supply that an arc's output must cross and a non-arc's output must never cross.
 pub const THRESHOLD: f64 = 0.5;
-const FIRST_WINDOW: f64 = 100e-12;
 const EXTENSIONS: usize = 2;
-const LEAD: f64 = 5e-12;
 
 /// What simulation shows an output doing while one input rises and falls.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -190,14 +189,10 @@ fn run(session: &mut Session, fixture: &Fixture, conditions: &Conditions, input:
     for (k, name) in fixture.inputs.iter().enumerate() {
         let name = name.to_lowercase();
         if Some(k) == input {
-            session.command(&format!(
-                "alter @v_{name}[pwl] = [ 0 0 {rise_start:e} 0 {:e} {vdd} {fall_start:e} {vdd} {:e} 0 ]",
-                rise_start + ramp,
-                fall_start + ramp
-            ))?;
+            session.command(&format!("alter @v_{name}[pulse] = [ {} ]", super::fixture::toggled(vdd, rise_start, ramp, window)))?;
         } else {
             let level = if vector >> k & 1 == 1 { vdd } else { 0.0 };
-            session.command(&format!("alter @v_{name}[pwl] = [ 0 {level} 1 {level} ]"))?;
+            session.command(&format!("alter @v_{name}[pulse] = [ {} ]", super::fixture::held(level)))?;
         }
     }
 

@@ -62,6 +62,19 @@ pub fn seed(level: Level, vdd: f64) -> f64 {
     }
 }
 
+/// PULSE parameters of an input held at `level`, with no corner inside any run.
+pub fn held(level: f64) -> String {
+    format!("{level} {level} 0 1 1 1 4")
+}
+
+/// PULSE parameters of an input that rises over `ramp` from `lead`, stays high for `window` and
+/// falls over `ramp`. The inputs are PULSE sources because ngspice loses the corners of a PWL
+/// source changed by `alter`: XNOR2xp5_R at 20 ps and 11.52 fF then stopped with "timestep too
+/// small" at a 7.96 ps largest step, and ran with the same corners written as a PULSE.
+pub fn toggled(vdd: f64, lead: f64, ramp: f64, window: f64) -> String {
+    format!("0 {vdd} {lead:e} {ramp:e} {ramp:e} {window:e} 1")
+}
+
 /// One cell's decks and names, shared by every run of the cell.
 pub struct Fixture<'a> {
     pub discovery: &'a Discovery,
@@ -77,6 +90,8 @@ pub struct Fixture<'a> {
     pub outputs: Vec<String>,
     /// Grid points and leakage states are looked up here first when set.
     pub cache: Option<&'a Cache>,
+    /// Maximum time step rule and integration method of every transient.
+    pub step: crate::char::nldm::Step,
 }
 
 impl<'a> Fixture<'a> {
@@ -97,6 +112,7 @@ impl<'a> Fixture<'a> {
             inputs: discovery.circuit.inputs.iter().map(|(name, _)| name.clone()).collect(),
             outputs: discovery.circuit.outputs.iter().map(|(name, _)| name.clone()).collect(),
             cache: None,
+            step: crate::char::nldm::Step::Reference,
         })
     }
 
@@ -151,7 +167,7 @@ impl<'a> Fixture<'a> {
         let mut sources = Vec::new();
         for (k, input) in self.inputs.iter().enumerate() {
             let value = if vector >> k & 1 == 1 { conditions.vdd } else { 0.0 };
-            sources.push(format!("v_{0} {0} 0 pwl(0 {value} 1 {value})", input.to_lowercase()));
+            sources.push(format!("v_{0} {0} 0 pulse({1})", input.to_lowercase(), held(value)));
         }
         let mut loads = Vec::new();
         let mut saves = vec![];
@@ -188,6 +204,7 @@ impl<'a> Fixture<'a> {
                 ("netlist", self.netlist.clone()),
                 ("dc_iterations", DC_ITERATIONS.to_string()),
                 ("step_iterations", STEP_ITERATIONS.to_string()),
+                ("method", self.step.method().deck_name().to_string()),
                 ("temperature", conditions.temperature.to_string()),
                 ("vdd", conditions.vdd.to_string()),
                 ("sources", sources.join("\n")),

@@ -47,10 +47,12 @@ pub fn state_power(sources: &[(f64, f64)]) -> Result<StatePower> {
 /// away from node 0 adds round-off of about 1e-16 of its voltage over that resistance (a pmos_rvt of 14
 /// fins with every terminal at 0.7 V reads -0.22 pA). With node 0 at VSS a wide cell's high output
 /// stage sums to several pA (BUFx8_R at A=1: -3.3 pA). The state is therefore run with node 0 at VSS
-/// and, when its sources do not balance, again with node 0 at VDD; the circuit is the same, and the
-/// reading kept is one whose sources balance within the limit.
+/// and, when its sources do not balance, again with node 0 at VDD and then at mid-supply; the circuit
+/// is the same, and the reading kept is the first whose sources balance within the limit. FAx1_R at
+/// A=0 B=0 CI=1 sums to -1.72 pA at VSS and 1.41 pA at VDD, and to -0.54 pA at mid-supply, because
+/// the round-off follows the terminals' distance from node 0.
 ///
-/// With a cache on the fixture the kept reading is looked up first, under both decks.
+/// With a cache on the fixture the kept reading is looked up first, under all three decks.
 pub fn measure_state(session: &mut Session, fixture: &Fixture, conditions: &Conditions, vector: u64) -> Result<StatePower> {
     let state = fixture.vector_name(vector);
 
@@ -62,6 +64,7 @@ pub fn measure_state(session: &mut Session, fixture: &Fixture, conditions: &Cond
             // Hash the measuring code as well, so that an edit to it never serves an older result.
             let parts = [
                 state_deck(fixture, conditions, vector, conditions.vdd)?,
+                state_deck(fixture, conditions, vector, 0.5 * conditions.vdd)?,
                 format!("{conditions:?}"),
                 include_str!("leakage.rs").to_string(),
                 include_str!("../sim/session.rs").to_string(),
@@ -71,16 +74,16 @@ pub fn measure_state(session: &mut Session, fixture: &Fixture, conditions: &Cond
         None => None,
     };
 
-    // run with node 0 at VSS, then at VDD
+    // run with node 0 at VSS, then at VDD, then at mid-supply
     let mut run = || {
-        let at_ground = run_state(session, fixture, conditions, vector, 0.0).with_context(|| format!("{} leakage state {state}", fixture.cell))?;
-        match at_ground {
-            Ok(reading) => Ok(reading),
-            Err(first) => {
-                let at_supply = run_state(session, fixture, conditions, vector, conditions.vdd).with_context(|| format!("{} leakage state {state}", fixture.cell))?;
-                at_supply.map_err(|second| anyhow::anyhow!("{} leakage state {state}: node 0 at VSS: {first}; node 0 at VDD: {second}", fixture.cell))
+        let mut unbalanced = Vec::new();
+        for (place, reference) in [("VSS", 0.0), ("VDD", conditions.vdd), ("mid-supply", 0.5 * conditions.vdd)] {
+            match run_state(session, fixture, conditions, vector, reference).with_context(|| format!("{} leakage state {state}", fixture.cell))? {
+                Ok(reading) => return Ok(reading),
+                Err(reason) => unbalanced.push(format!("node 0 at {place}: {reason}")),
             }
         }
+        bail!("{} leakage state {state}: {}", fixture.cell, unbalanced.join("; "))
     };
     match lookup {
         Some((cache, key)) => cached(cache, &key, run),
@@ -88,7 +91,8 @@ pub fn measure_state(session: &mut Session, fixture: &Fixture, conditions: &Cond
     }
 }
 
-/// One operating point with every source shifted down by `reference` (node 0 at VSS for 0, at VDD for VDD). The outer error is a failed
+/// One operating point with every source shifted down by `reference` (node 0 at VSS for 0, at VDD
+/// for VDD, between them for mid-supply). The outer error is a failed
 /// run; the inner one a reading whose sources do not balance.
 pub fn run_state(session: &mut Session, fixture: &Fixture, conditions: &Conditions, vector: u64, reference: f64) -> Result<std::result::Result<StatePower, String>> {
     let level = |high: bool| if high { conditions.vdd - reference } else { -reference };

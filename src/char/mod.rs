@@ -30,9 +30,16 @@ pub fn count_transient(points: usize) {
     TIME_POINTS.fetch_add(points, Ordering::Relaxed);
 }
 
-/// Transients and time points counted so far in this process, for the budget report.
-pub fn take_stats() -> (usize, usize) {
-    (TRANSIENTS.load(Ordering::Relaxed), TIME_POINTS.load(Ordering::Relaxed))
+static RERUNS: AtomicUsize = AtomicUsize::new(0);
+
+/// Counts one grid point run again at the reference step.
+pub fn count_rerun() {
+    RERUNS.fetch_add(1, Ordering::Relaxed);
+}
+
+/// Transients, time points and reruns at the reference step counted so far in this process.
+pub fn take_stats() -> (usize, usize, usize) {
+    (TRANSIENTS.load(Ordering::Relaxed), TIME_POINTS.load(Ordering::Relaxed), RERUNS.load(Ordering::Relaxed))
 }
 
 /// Newton iterations allowed for an operating point and for one time point.
@@ -41,7 +48,7 @@ pub const STEP_ITERATIONS: usize = 20;
 
 /// Characterises one cell at one corner into a Liberty cell model. With a cache, every grid point and
 /// leakage state found there is served without a run, and every new one is stored.
-pub fn characterise(kit: &Kit, cell: &str, corner: &str, shipped: &ShippedLibrary, cache: Option<&Cache>, progress: &mut dyn FnMut(&str)) -> Result<CellModel> {
+pub fn characterise(kit: &Kit, cell: &str, corner: &str, shipped: &ShippedLibrary, cache: Option<&Cache>, step: nldm::Step, progress: &mut dyn FnMut(&str)) -> Result<CellModel> {
     let discovery = discover(kit, cell, None)?;
     let corner_target = kit.corner(corner, &discovery.target.flavour)?;
     let conditions = Conditions::from_header(&shipped.header)?;
@@ -50,6 +57,7 @@ pub fn characterise(kit: &Kit, cell: &str, corner: &str, shipped: &ShippedLibrar
     let loads: Vec<f64> = grid.index_2.iter().map(|value| value * conditions.capacitance_unit).collect();
     let mut fixture = Fixture::new(&discovery, &corner_target.name, corner_target.models.clone())?;
     fixture.cache = cache;
+    fixture.step = step;
     let mut session = Session::start(kit)?;
 
     // sweep every conditional arc, one circuit per starting state
@@ -61,9 +69,18 @@ pub fn characterise(kit: &Kit, cell: &str, corner: &str, shipped: &ShippedLibrar
     for (vector, arcs) in &groups {
         let deck_text = fixture.transient_deck(&conditions, *vector)?;
         session.load(&deck_text).with_context(|| format!("{cell} transient deck, start {}", fixture.vector_name(*vector)))?;
+        // one transient a toggle measures every output it switches
+        let mut toggles: Vec<Vec<&Arc>> = Vec::new();
         for arc in arcs {
-            progress(&format!("{cell}: {} -> {} when {}", arc.input, arc.output, fixture.vector_name(*vector)));
-            sweeps.push(nldm::sweep(&mut session, &fixture, &conditions, arc, &slews, &loads)?);
+            match toggles.iter_mut().find(|toggle| toggle[0].input == arc.input) {
+                Some(toggle) => toggle.push(arc),
+                None => toggles.push(vec![arc]),
+            }
+        }
+        for toggle in &toggles {
+            let outputs: Vec<&str> = toggle.iter().map(|arc| arc.output.as_str()).collect();
+            progress(&format!("{cell}: {} -> {} when {}", toggle[0].input, outputs.join(" "), fixture.vector_name(*vector)));
+            sweeps.extend(nldm::sweep(&mut session, &fixture, &conditions, toggle, &slews, &loads)?);
         }
         session.unload()?;
     }
@@ -86,17 +103,7 @@ pub fn characterise(kit: &Kit, cell: &str, corner: &str, shipped: &ShippedLibrar
     // pin capacitance from the charge at the first grid point, averaged over the side states
     let mut inputs = Vec::new();
     for input in &fixture.inputs {
-        let own: Vec<&ArcSweep> = sweeps.iter().filter(|sweep| sweep.arc.input == *input).collect();
-        if own.is_empty() {
-            bail!("{cell}: input {input} drives no arc, so its capacitance has no transient to come from");
-        }
-        let count = own.len() as f64;
-        let rise = own.iter().map(|sweep| sweep.points[0][0].charge_rise).sum::<f64>() / count / conditions.vdd;
-        let fall = -own.iter().map(|sweep| sweep.points[0][0].charge_fall).sum::<f64>() / count / conditions.vdd;
-        if rise <= 0.0 || fall <= 0.0 {
-            bail!("{cell}: input {input} took no charge ({rise:e} F rising, {fall:e} F falling)");
-        }
-        inputs.push(InputPin { name: input.clone(), rise_capacitance: rise / conditions.capacitance_unit, fall_capacitance: fall / conditions.capacitance_unit });
+        inputs.push(pin_capacitance(&sweeps, input, &conditions).with_context(|| cell.to_string())?);
     }
 
     // timing groups: conditional arcs, then the default arc of each pin pair
@@ -124,4 +131,27 @@ pub fn characterise(kit: &Kit, cell: &str, corner: &str, shipped: &ShippedLibrar
 
     let (width, height) = crate::lef::macro_size(&discovery.target.lef, cell)?;
     Ok(CellModel { name: cell.to_string(), area: width * height, inputs, outputs, leakage })
+}
+
+/// Rise and fall capacitance of `input`, in the library's unit, from the charge its source delivers
+/// at the first grid point of each of its arcs, averaged over the side states.
+pub fn pin_capacitance(sweeps: &[ArcSweep], input: &str, conditions: &Conditions) -> Result<InputPin> {
+    // take each side state once, because a toggle that switches two outputs gives two sweeps of one run
+    let mut firsts: Vec<(&Vec<(String, bool)>, &nldm::PointResult)> = Vec::new();
+    for sweep in sweeps.iter().filter(|sweep| sweep.arc.input == input) {
+        let first = sweep.points.first().and_then(|row| row.first()).ok_or_else(|| anyhow!("input {input}: a sweep with no grid point"))?;
+        if !firsts.iter().any(|(side, _)| **side == sweep.arc.side) {
+            firsts.push((&sweep.arc.side, first));
+        }
+    }
+    if firsts.is_empty() {
+        bail!("input {input} drives no arc, so its capacitance has no transient to come from");
+    }
+    let count = firsts.len() as f64;
+    let rise = firsts.iter().map(|(_, point)| point.charge_rise).sum::<f64>() / count / conditions.vdd;
+    let fall = -firsts.iter().map(|(_, point)| point.charge_fall).sum::<f64>() / count / conditions.vdd;
+    if !(rise > 0.0 && fall > 0.0 && rise.is_finite() && fall.is_finite()) {
+        bail!("input {input} took no charge ({rise:e} F rising, {fall:e} F falling)");
+    }
+    Ok(InputPin { name: input.to_string(), rise_capacitance: rise / conditions.capacitance_unit, fall_capacitance: fall / conditions.capacitance_unit })
 }

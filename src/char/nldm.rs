@@ -33,59 +33,181 @@ pub struct ArcSweep {
 /// Window extensions after a missed crossing or an unsettled output.
 const EXTENSIONS: usize = 2;
 pub const FIRST_WINDOW: f64 = 100e-12;
-const LEAD: f64 = 5e-12;
+pub const LEAD: f64 = 5e-12;
 /// An output counts as settled within this share of the supply of its rail.
 const SETTLED: f64 = 0.02;
+/// Bounds of the maximum time step.
+const SMALLEST_STEP: f64 = 0.05e-12;
+const REFERENCE_LARGEST_STEP: f64 = 1e-12;
+
+/// Integration method of the transient decks.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
+pub enum Method {
+    Trap,
+    Gear,
+}
+
+impl Method {
+    pub fn deck_name(self) -> &'static str {
+        match self {
+            Method::Trap => "trap",
+            Method::Gear => "gear",
+        }
+    }
+}
+
+/// How the maximum time step of a grid point is chosen.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub enum Step {
+    /// A twentieth of the input ramp, held between 0.05 and 1 ps for the whole transient.
+    Reference,
+    /// The reference step over `divisor`, to show that the reference has converged.
+    Finer { divisor: f64 },
+    /// The fastest edge that the neighbouring point measured (its output transitions, and the
+    /// input ramp when `ramp` is set) over `divisor`, with no upper bound.
+    Edges { method: Method, divisor: f64, ramp: bool },
+}
+
+impl Step {
+    /// `reference`, `reference/DIVISOR`, or `METHOD/DIVISOR` with an optional `+ramp` (`gear/20`,
+    /// `trap/10+ramp`).
+    pub fn parse(text: &str) -> Result<Step> {
+        if text == "reference" {
+            return Ok(Step::Reference);
+        }
+        if let Some(divisor) = text.strip_prefix("reference/") {
+            let divisor: f64 = divisor.parse().map_err(|_| anyhow!("step '{text}' has no number after the slash"))?;
+            if !(divisor.is_finite() && divisor >= 1.0) {
+                bail!("step '{text}' needs a divisor of at least 1");
+            }
+            return Ok(Step::Finer { divisor });
+        }
+        let (body, ramp) = match text.strip_suffix("+ramp") {
+            Some(body) => (body, true),
+            None => (text, false),
+        };
+        let Some((method, divisor)) = body.split_once('/') else {
+            bail!("step '{text}' is neither 'reference' nor METHOD/DIVISOR");
+        };
+        let method = match method {
+            "trap" => Method::Trap,
+            "gear" => Method::Gear,
+            _ => bail!("step '{text}' names method '{method}', not trap or gear"),
+        };
+        let divisor: f64 = divisor.parse().map_err(|_| anyhow!("step '{text}' has no number after the slash"))?;
+        if !(divisor.is_finite() && divisor >= 1.0) {
+            bail!("step '{text}' needs a divisor of at least 1");
+        }
+        Ok(Step::Edges { method, divisor, ramp })
+    }
+
+    pub fn method(self) -> Method {
+        match self {
+            Step::Reference | Step::Finer { .. } => Method::Trap,
+            Step::Edges { method, .. } => method,
+        }
+    }
+
+    /// Largest time step of a point with input ramp `ramp`, from its neighbour's edges. The first
+    /// point of a sweep has no neighbour and takes the reference step.
+    pub fn largest(self, ramp: f64, neighbour: Option<&[PointResult]>) -> f64 {
+        let reference = (ramp / 20.0).clamp(SMALLEST_STEP, REFERENCE_LARGEST_STEP);
+        match (self, neighbour) {
+            (Step::Finer { divisor }, _) => reference / divisor,
+            (Step::Edges { divisor, ramp: with_ramp, .. }, Some(points)) if !points.is_empty() => {
+                let mut fastest = points.iter().flat_map(|point| [point.input_rise.transition, point.input_fall.transition]).fold(f64::INFINITY, f64::min);
+                if with_ramp {
+                    fastest = fastest.min(ramp);
+                }
+                (fastest / divisor).max(SMALLEST_STEP)
+            }
+            _ => reference,
+        }
+    }
+}
 
 /// Settling time after the ramp, from a neighbour's edges, with room for the next load or slew step.
-pub fn predict_window(neighbour: &PointResult, ramp: f64) -> f64 {
+pub fn predict_window(neighbour: &[PointResult], ramp: f64) -> f64 {
     let settle = |edge: &Edge, ramp_start: f64| (edge.output_time - ramp_start - ramp).max(0.0) + 1.5 * edge.transition;
-    let rise_start = LEAD;
-    let fall_start = LEAD + ramp + neighbour.window;
-    let longest = settle(&neighbour.input_rise, rise_start).max(settle(&neighbour.input_fall, fall_start));
+    let longest = neighbour
+        .iter()
+        .map(|point| {
+            let fall_start = LEAD + ramp + point.window;
+            settle(&point.input_rise, LEAD).max(settle(&point.input_fall, fall_start))
+        })
+        .fold(0.0, f64::max);
     (2.5 * longest).max(10e-12)
 }
 
-pub fn sweep(session: &mut Session, fixture: &Fixture, conditions: &Conditions, arc: &Arc, slews: &[f64], loads: &[f64]) -> Result<ArcSweep> {
-    let mut points: Vec<Vec<PointResult>> = Vec::new();
+/// Sweeps every arc of one toggle (one input under one side vector) over the grid, one transient a
+/// point for all of them. The arcs must share input and side and differ in output.
+pub fn sweep(session: &mut Session, fixture: &Fixture, conditions: &Conditions, arcs: &[&Arc], slews: &[f64], loads: &[f64]) -> Result<Vec<ArcSweep>> {
+    check_toggle(arcs)?;
+    let mut grid: Vec<Vec<Vec<PointResult>>> = Vec::new();
     for (i, &slew) in slews.iter().enumerate() {
-        let mut row: Vec<PointResult> = Vec::new();
+        let mut row: Vec<Vec<PointResult>> = Vec::new();
         for (j, &load) in loads.iter().enumerate() {
-            let neighbour = if j > 0 { row.last() } else if i > 0 { points.last().map(|previous| &previous[0]) } else { None };
+            let neighbour = if j > 0 { row.last() } else if i > 0 { grid.last().map(|previous| &previous[0]) } else { None };
             let window = match neighbour {
-                Some(point) => predict_window(point, conditions.ramp(if j > 0 { slew } else { slews[i - 1] })),
+                Some(points) => predict_window(points, conditions.ramp(if j > 0 { slew } else { slews[i - 1] })),
                 None => FIRST_WINDOW,
             };
-            let result = measure_point(session, fixture, conditions, arc, slew, load, window).with_context(|| {
-                format!(
-                    "{} arc {}->{} when {:?} at slew {:.1} ps, load {:.2} fF",
-                    fixture.cell,
-                    arc.input,
-                    arc.output,
-                    arc.side,
-                    slew * 1e12,
-                    load * 1e15
-                )
+            let results = measure_toggle(session, fixture, conditions, arcs, slew, load, window, neighbour.map(Vec::as_slice)).with_context(|| {
+                let outputs: Vec<&str> = arcs.iter().map(|arc| arc.output.as_str()).collect();
+                format!("{} toggle {} -> {} when {:?} at slew {:.1} ps, load {:.2} fF", fixture.cell, arcs[0].input, outputs.join(" "), arcs[0].side, slew * 1e12, load * 1e15)
             })?;
-            row.push(result);
+            row.push(results);
         }
-        points.push(row);
+        grid.push(row);
     }
-    Ok(ArcSweep { arc: arc.clone(), points })
+
+    // split the grid by arc
+    Ok(arcs
+        .iter()
+        .enumerate()
+        .map(|(k, arc)| ArcSweep { arc: (*arc).clone(), points: grid.iter().map(|row| row.iter().map(|point| point[k]).collect()).collect() })
+        .collect())
 }
 
-/// Runs one grid point, lengthening a window that was too short at most twice. With a cache on the
-/// fixture the final result is looked up first, under the loaded deck and the starting window.
+fn check_toggle(arcs: &[&Arc]) -> Result<()> {
+    let Some(first) = arcs.first() else {
+        bail!("a toggle needs at least one arc");
+    };
+    for (k, arc) in arcs.iter().enumerate() {
+        if arc.input != first.input || arc.side != first.side {
+            bail!("arcs {}->{} and {}->{} are not one toggle", first.input, first.output, arc.input, arc.output);
+        }
+        if arcs[..k].iter().any(|other| other.output == arc.output) {
+            bail!("a toggle names output {} twice", arc.output);
+        }
+    }
+    Ok(())
+}
+
+/// One arc at one grid point, as `measure_toggle` runs it with no neighbour.
 pub fn measure_point(session: &mut Session, fixture: &Fixture, conditions: &Conditions, arc: &Arc, slew: f64, load: f64, window: f64) -> Result<PointResult> {
+    Ok(measure_toggle(session, fixture, conditions, &[arc], slew, load, window, None)?[0])
+}
+
+/// Runs one grid point of a toggle, lengthening a window that was too short at most twice. With a
+/// cache on the fixture the final result is looked up first, under the loaded deck, the starting
+/// window and the step the neighbour gives.
+#[allow(clippy::too_many_arguments)]
+pub fn measure_toggle(session: &mut Session, fixture: &Fixture, conditions: &Conditions, arcs: &[&Arc], slew: f64, load: f64, window: f64, neighbour: Option<&[PointResult]>) -> Result<Vec<PointResult>> {
+    check_toggle(arcs)?;
+    let largest = fixture.step.largest(conditions.ramp(slew), neighbour);
+
     // key the point
     let lookup = match fixture.cache {
         Some(cache) => {
             let deck = session.deck().ok_or_else(|| anyhow!("no circuit is loaded for the grid point"))?.to_string();
             let version = ngspice_version(session)?;
+            let described: Vec<String> = arcs.iter().map(|arc| format!("{} -> {} {:?}", arc.input, arc.output, arc.sense)).collect();
             // Hash the measuring code as well, so that an edit to it never serves an older result.
             let parts = [
-                format!("arc {} -> {} {:?}, start {:?}, outputs {:?}", arc.input, arc.output, arc.sense, fixture.start_levels(arc), fixture.outputs),
+                format!("arcs {described:?}, start {:?}, outputs {:?}", fixture.start_levels(arcs[0]), fixture.outputs),
                 format!("slew {slew:e}, ramp {:e}, load {load:e}, window {window:e}", conditions.ramp(slew)),
+                format!("step {:?}, largest {largest:e}", fixture.step),
                 format!("{conditions:?}"),
                 include_str!("nldm.rs").to_string(),
                 include_str!("../sim/measure.rs").to_string(),
@@ -97,12 +219,23 @@ pub fn measure_point(session: &mut Session, fixture: &Fixture, conditions: &Cond
     };
 
     // run, lengthening a window that was too short
+    let reference = Step::Reference.largest(conditions.ramp(slew), None);
     let mut window = window;
     let mut run = || {
         let mut last_error = None;
         for _ in 0..=EXTENSIONS {
-            match run_point(session, fixture, conditions, arc, slew, load, window)? {
-                Ok(result) => return Ok(result),
+            // Run a point again at the reference step when ngspice gives up on a larger one. Trap
+            // stalls on some points at some steps (XNOR2xp5_R at 20 ps, 11.52 fF and 7.96 ps).
+            let outcome = match run_toggle(session, fixture, conditions, arcs, slew, load, window, largest) {
+                Err(error) if largest > reference && format!("{error:#}").to_lowercase().contains("timestep too small") => {
+                    super::count_rerun();
+                    eprintln!("rerun at the reference step {reference:e} s: {error:#}");
+                    run_toggle(session, fixture, conditions, arcs, slew, load, window, reference)?
+                }
+                other => other?,
+            };
+            match outcome {
+                Ok(results) => return Ok(results),
                 Err(reason) => {
                     last_error = Some(reason);
                     window *= 3.0;
@@ -117,91 +250,161 @@ pub fn measure_point(session: &mut Session, fixture: &Fixture, conditions: &Cond
     }
 }
 
-/// One transient: the input rises, settles, falls and settles, with every other input held.
-/// The outer error is a failed run; the inner one a window too short to measure in.
-pub fn run_point(
+/// One transient of one arc with the fixture's step and no neighbour.
+pub fn run_point(session: &mut Session, fixture: &Fixture, conditions: &Conditions, arc: &Arc, slew: f64, load: f64, window: f64) -> Result<std::result::Result<PointResult, String>> {
+    let largest = fixture.step.largest(conditions.ramp(slew), None);
+    Ok(run_toggle(session, fixture, conditions, &[arc], slew, load, window, largest)?.map(|results| results[0]))
+}
+
+/// One transient: the input rises, settles, falls and settles, with every other input held, and
+/// every output of the toggle measured on both edges. The outer error is a failed run; the inner
+/// one a window too short to measure in.
+#[allow(clippy::too_many_arguments)]
+pub fn run_toggle(
     session: &mut Session,
     fixture: &Fixture,
     conditions: &Conditions,
-    arc: &Arc,
+    arcs: &[&Arc],
     slew: f64,
     load: f64,
     window: f64,
-) -> Result<std::result::Result<PointResult, String>> {
+    largest: f64,
+) -> Result<std::result::Result<Vec<PointResult>, String>> {
+    check_toggle(arcs)?;
     let vdd = conditions.vdd;
     let ramp = conditions.ramp(slew);
     let rise_start = LEAD;
     let fall_start = rise_start + ramp + window;
     let stop = fall_start + ramp + window;
-    let step = (ramp / 20.0).clamp(0.05e-12, 1e-12);
+    let toggled = &arcs[0].input;
 
     // set loads and stimulus
     for output in &fixture.outputs {
         session.command(&format!("alter cload_{} = {:e}", output.to_lowercase(), load))?;
     }
-    for (input, level) in fixture.start_levels(arc) {
+    for (input, level) in fixture.start_levels(arcs[0]) {
         let name = input.to_lowercase();
         let high = if level { vdd } else { 0.0 };
-        if input == arc.input {
-            session.command(&format!(
-                "alter @v_{name}[pwl] = [ 0 0 {rise_start:e} 0 {:e} {vdd} {fall_start:e} {vdd} {:e} 0 ]",
-                rise_start + ramp,
-                fall_start + ramp
-            ))?;
+        if input == *toggled {
+            session.command(&format!("alter @v_{name}[pulse] = [ {} ]", super::fixture::toggled(vdd, rise_start, ramp, window)))?;
         } else {
-            session.command(&format!("alter @v_{name}[pwl] = [ 0 {high} 1 {high} ]"))?;
+            session.command(&format!("alter @v_{name}[pulse] = [ {} ]", super::fixture::held(high)))?;
         }
     }
 
-    // watch the input, its source current and the output
+    // watch the input, its source current and every output of the toggle
     let levels = conditions.thresholds.levels(vdd);
-    let input = arc.input.to_lowercase();
-    let output = arc.output.to_lowercase();
-    let watches = vec![
+    let input = toggled.to_lowercase();
+    let sample_end = stop - 0.5 * largest.min(window);
+    let mut watches = vec![
         Watch { vector: input.clone(), levels: levels.clone(), ..Default::default() },
         Watch { vector: format!("v_{input}#branch"), windows: vec![(0.0, fall_start), (fall_start, stop)], ..Default::default() },
-        Watch { vector: output, levels: levels.clone(), samples: vec![fall_start, stop - 0.5 * step], ..Default::default() },
     ];
+    for arc in arcs {
+        watches.push(Watch { vector: arc.output.to_lowercase(), levels: levels.clone(), samples: vec![fall_start, sample_end], ..Default::default() });
+    }
     let mut recorder = Recorder::new(watches);
-    let max_points = (20.0 * stop / step) as usize + 20_000;
-    let points = session.run(&format!("tran {step:e} {stop:e} 0 {step:e}"), &mut recorder, Limits { max_points })?;
+    let max_points = (20.0 * stop / largest) as usize + 20_000;
+    let first_step = (ramp / 20.0).clamp(SMALLEST_STEP, largest);
+    let points = session.run(&format!("tran {first_step:e} {stop:e} 0 {largest:e}"), &mut recorder, Limits { max_points })?;
     super::count_transient(points);
     recorder.finish()?;
     if recorder.last_time < stop * (1.0 - 1e-9) {
         bail!("transient ended at {:e} s before its stop time {:e} s", recorder.last_time, stop);
     }
 
-    // measure both edges
-    let output_rises_first = arc.sense == TimingSense::PositiveUnate;
+    // measure both edges of every output
     let input_crossings = &recorder.results[0].crossings;
-    let output_crossings = &recorder.results[2].crossings;
-    let first = measure_edge(&conditions.thresholds, vdd, &levels, input_crossings, output_crossings, true, output_rises_first, 0.0, fall_start);
-    let second = measure_edge(&conditions.thresholds, vdd, &levels, input_crossings, output_crossings, false, !output_rises_first, fall_start, stop + 1.0);
-    let (first, second) = match (first, second) {
-        (Ok(first), Ok(second)) => (first, second),
-        (Err(error), _) | (_, Err(error)) => return Ok(Err(error.to_string())),
-    };
+    let integrals = &recorder.results[1].integrals;
+    let mut results = Vec::new();
+    for (k, arc) in arcs.iter().enumerate() {
+        let watched = &recorder.results[2 + k];
+        let output_rises_first = arc.sense == TimingSense::PositiveUnate;
+        let first = measure_edge(&conditions.thresholds, vdd, &levels, input_crossings, &watched.crossings, true, output_rises_first, 0.0, fall_start);
+        let second = measure_edge(&conditions.thresholds, vdd, &levels, input_crossings, &watched.crossings, false, !output_rises_first, fall_start, stop + 1.0);
+        let (first, second) = match (first, second) {
+            (Ok(first), Ok(second)) => (first, second),
+            (Err(error), _) | (_, Err(error)) => return Ok(Err(format!("{}: {error}", arc.output))),
+        };
 
-    // require a settled output before each following edge
-    let samples = &recorder.results[2].samples;
-    let after_first = if output_rises_first { vdd } else { 0.0 };
-    let after_second = vdd - after_first;
-    for (sample, rail, name) in [(samples[0], after_first, "first"), (samples[1], after_second, "second")] {
-        match sample {
-            Some(value) if (value - rail).abs() <= SETTLED * vdd => {}
-            Some(value) => return Ok(Err(format!("output at {value:.4} V after the {name} edge, not settled to {rail} V"))),
-            None => bail!("no sample of the output after the {name} edge"),
+        // require a settled output before each following edge
+        let after_first = if output_rises_first { vdd } else { 0.0 };
+        let after_second = vdd - after_first;
+        for (sample, rail, name) in [(watched.samples[0], after_first, "first"), (watched.samples[1], after_second, "second")] {
+            match sample {
+                Some(value) if (value - rail).abs() <= SETTLED * vdd => {}
+                Some(value) => return Ok(Err(format!("{} at {value:.4} V after the {name} edge, not settled to {rail} V", arc.output))),
+                None => bail!("no sample of {} after the {name} edge", arc.output),
+            }
+        }
+
+        // ngspice's branch current flows into the source's + node, so charge delivered is its negative
+        results.push(PointResult { input_rise: first, input_fall: second, charge_rise: -integrals[0], charge_fall: -integrals[1], window, points });
+    }
+    Ok(Ok(results))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn edge(transition: f64) -> Edge {
+        Edge { delay: 10e-12, transition, output_time: 20e-12 }
+    }
+
+    fn point(rise: f64, fall: f64) -> PointResult {
+        PointResult { input_rise: edge(rise), input_fall: edge(fall), charge_rise: 0.0, charge_fall: 0.0, window: 100e-12, points: 100 }
+    }
+
+    #[test]
+    fn reads_step_rules() {
+        assert_eq!(Step::parse("reference").unwrap(), Step::Reference);
+        assert_eq!(Step::parse("reference/4").unwrap(), Step::Finer { divisor: 4.0 });
+        assert!((Step::Finer { divisor: 4.0 }.largest(400e-12, None) - 0.25e-12).abs() < 1e-20);
+        assert_eq!(Step::parse("gear/20").unwrap(), Step::Edges { method: Method::Gear, divisor: 20.0, ramp: false });
+        assert_eq!(Step::parse("trap/10+ramp").unwrap(), Step::Edges { method: Method::Trap, divisor: 10.0, ramp: true });
+        for bad in ["", "gear", "euler/20", "gear/x", "gear/0.5", "gear/20+slew", "gear/inf", "reference/0", "reference/x"] {
+            assert!(Step::parse(bad).is_err(), "{bad}");
         }
     }
 
-    let integrals = &recorder.results[1].integrals;
-    // ngspice's branch current flows into the source's + node, so charge delivered is its negative
-    Ok(Ok(PointResult {
-        input_rise: first,
-        input_fall: second,
-        charge_rise: -integrals[0],
-        charge_fall: -integrals[1],
-        window,
-        points,
-    }))
+    #[test]
+    fn reference_step_follows_the_ramp_within_its_bounds() {
+        assert!((Step::Reference.largest(6.25e-12, None) - 0.3125e-12).abs() < 1e-18);
+        assert_eq!(Step::Reference.largest(400e-12, Some(&[point(30e-12, 40e-12)])), 1e-12);
+        assert_eq!(Step::Reference.largest(0.5e-12, None), 0.05e-12);
+    }
+
+    #[test]
+    fn edge_step_takes_the_fastest_edge_of_every_output() {
+        let rule = Step::parse("gear/20").unwrap();
+        let neighbour = [point(200e-12, 100e-12), point(80e-12, 300e-12)];
+        assert!((rule.largest(6.25e-12, Some(&neighbour)) - 4e-12).abs() < 1e-18);
+        let neighbour = [point(80e-12, 300e-12), point(200e-12, 100e-12)];
+        assert!((rule.largest(6.25e-12, Some(&neighbour)) - 4e-12).abs() < 1e-18, "either order");
+        let with_ramp = Step::parse("gear/20+ramp").unwrap();
+        assert!((with_ramp.largest(6.25e-12, Some(&neighbour)) - 0.3125e-12).abs() < 1e-18);
+        assert!((rule.largest(6.25e-12, None) - 0.3125e-12).abs() < 1e-18, "the first point takes the reference");
+        assert_eq!(rule.largest(6.25e-12, Some(&[point(0.5e-12, 0.5e-12)])), 0.05e-12);
+    }
+
+    #[test]
+    fn window_covers_the_slowest_output() {
+        let slow = PointResult { input_fall: Edge { delay: 0.0, transition: 50e-12, output_time: 300e-12 }, ..point(10e-12, 10e-12) };
+        let one = predict_window(&[point(10e-12, 10e-12)], 10e-12);
+        let both = predict_window(&[point(10e-12, 10e-12), slow], 10e-12);
+        assert!(both > one);
+        assert_eq!(both, predict_window(&[slow, point(10e-12, 10e-12)], 10e-12));
+    }
+
+    #[test]
+    fn a_toggle_shares_input_and_side() {
+        let arc = |input: &str, output: &str, side: bool| Arc { input: input.into(), output: output.into(), side: vec![("B".into(), side)], sense: TimingSense::PositiveUnate };
+        let (first, second) = (arc("A", "Y", true), arc("A", "Z", true));
+        assert!(check_toggle(&[&first, &second]).is_ok());
+        assert!(check_toggle(&[&first, &arc("A", "Z", false)]).is_err());
+        assert!(check_toggle(&[&first, &arc("C", "Z", true)]).is_err());
+        assert!(check_toggle(&[&first, &first]).is_err());
+        assert!(check_toggle(&[]).is_err());
+    }
 }

@@ -339,7 +339,8 @@ fn write_leakage(out: &mut String, state: &LeakageState, cell: &str) -> Result<(
     Ok(())
 }
 
-fn write_input(out: &mut String, pin: &InputPin) -> Result<()> {
+/// Appends the `pin` group of an input as the library holds it.
+pub fn write_input(out: &mut String, pin: &InputPin) -> Result<()> {
     writeln!(out, "    pin ({}) {{", pin.name)?;
     writeln!(out, "      direction : input;")?;
     writeln!(out, "      related_power_pin : VDD;")?;

@@ -134,7 +134,8 @@ currents must sum to within 1 pA of zero.
 The device models compute terminal currents through small internal resistances, so a terminal away
 from node 0 carries round-off of about 1e-16 of its voltage over that resistance. In a wide output
 stage this reaches a few pA (BUFx8_R at A=1). A state whose sources do not balance with node 0 at
-VSS is therefore run again with node 0 at VDD, and only a reading that balances is kept.
+VSS is therefore run again with node 0 at VDD, and then at mid-supply, and the first reading that
+balances is kept (FAx1_R at A=0 B=0 CI=1 balances only at mid-supply).
 
 Characterisation runs one worker process per job, each in its own folder `build/run/w<k>/` with
 its own libngspice session and one thread. Its log there holds the job's progress and its count of
@@ -147,7 +148,7 @@ it: the deck text, the content of every file the deck includes and of the kit's 
 ngspice version and the content of its library, the arc, slew, load and starting window, the corner's supply, temperature and
 thresholds, and the source of the code that measures. Another corner or flavour therefore never
 shares an entry, because its deck names other models. A grid point is stored as it ends after any
-window extension, and a leakage state after any rerun with node 0 at VDD. Only successful
+window extension, and a leakage state after any rerun with node 0 moved. Only successful
 measurements are kept, so a point that failed runs again next time. When every entry of a job hits,
 the job starts no transient, and its log gives the hits and misses next to the transients. An entry
 that cannot be read is named in the log, run again and overwritten. `make clean`, or removing
