@@ -4,13 +4,13 @@ SHELL    := bash
 IBRA     := target/release/ibra
 CORNER   ?= TT
 corner   := $(shell echo $(CORNER) | tr A-Z a-z)
-CELLS    ?= cells/slice.txt
-FLAVOURS ?= R
+CELLS    ?= cells/ci.txt
+FLAVOURS ?= R,L,SL
 JOBS     ?= $(shell nproc)
 LIBDIR   := build/lib/$(corner)
 MERGED   := $(LIBDIR)/ibra_asap7_$(corner).lib
 
-.PHONY: all build lib release test unit lint lint-report checks arcs-report signoff pending netlists clean
+.PHONY: all build lib release test unit lint lint-report checks arcs-report bench step-study signoff pending netlists clean
 
 all: lib
 
@@ -59,6 +59,14 @@ arcs-report: build
 	$(IBRA) check arcs --cells cells/ci.txt --flavours R,L,SL --corner $(CORNER) --jobs $(JOBS) \
 	    --report reports/arcs_asap7_$(corner).md \
 	    --run "make arcs-report at commit $$(git rev-parse --short HEAD) on $$(date -u +%F), $(JOBS) workers on $$(nproc) cores"
+
+# cost of the default step against the reference step, and the study that chose it
+bench: build
+	bash scripts/bench.sh
+
+step-study: build
+	@[ -d build/bench/reference/lib ] || { echo "step-study: run make bench first for the reference libraries"; exit 1; }
+	bash scripts/step_study.sh build/bench/reference/lib
 
 # keep the test output for the closing count
 unit: build

@@ -6,7 +6,7 @@
 # points and CPU seconds of both, their ratios, and the worst deviation between the two libraries.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
-ibra=$root/target/release/ibra
+ibra=${IBRA:-$root/target/release/ibra}
 report=${1:-$root/build/bench/report.md}
 cells=$root/cells/ci.txt
 jobs=$(nproc)

@@ -55,8 +55,8 @@ enum Command {
         /// Folder of the result cache, shared by every job
         #[arg(long, default_value = ibra::sim::cache::DEFAULT_ROOT)]
         cache: PathBuf,
-        /// Maximum time step rule: `reference`, or METHOD/DIVISOR[+ramp] (`gear/20`)
-        #[arg(long, default_value = "reference")]
+        /// Maximum time step rule: `reference`, `reference/N`, or METHOD/DIVISOR[+ramp] (`gear/20`)
+        #[arg(long, default_value = ibra::char::nldm::DEFAULT_STEP)]
         step: String,
     },
     /// One characterisation job, run by `char` in its own worker process
@@ -71,7 +71,7 @@ enum Command {
         /// Folder of the result cache; without it every point is run
         #[arg(long)]
         cache: Option<PathBuf>,
-        #[arg(long, default_value = "reference")]
+        #[arg(long, default_value = ibra::char::nldm::DEFAULT_STEP)]
         step: String,
     },
     /// Compare two libraries entry by entry: timing tables, pin capacitance and leakage

@@ -7,8 +7,8 @@ use crate::liberty::header::Header;
 use crate::sim::cache::Cache;
 use crate::sim::deck;
 use crate::sim::measure::Thresholds;
-use crate::switch::Level;
-use anyhow::Result;
+use crate::switch::{Level, Polarity, SwitchCircuit};
+use anyhow::{anyhow, bail, Result};
 use std::path::PathBuf;
 
 /// Supply, temperature, thresholds and units of one corner, from the shipped header.
@@ -52,14 +52,36 @@ impl Conditions {
     }
 }
 
-/// Starting value of a net for ngspice. A net that nothing drives (between two off devices) or that
-/// two drivers fight over starts at mid-supply, because leakage sets it and either rail is as far off.
-pub fn seed(level: Level, vdd: f64) -> f64 {
-    match level {
-        Level::Zero => 0.0,
-        Level::One => vdd,
-        Level::X | Level::Z => 0.5 * vdd,
+/// Starting value of every net of the switch circuit for ngspice. A driven net starts at its rail
+/// and a fight at mid-supply. A net that nothing drives starts at the rail of the devices whose
+/// channels reach it, because an off stack's inner node leaks toward the rail of its own kind (FAx1_R
+/// at A=0 B=0 CI=1 puts them at 27 mV and 0.2 uV). Seeded at mid-supply instead, FAx1_R and
+/// FAx1_L at A=B=CI=1 fail plain Newton and fall back to gmin stepping.
+pub fn seeds(circuit: &SwitchCircuit, levels: &[Level], vdd: f64) -> Result<Vec<f64>> {
+    if levels.len() != circuit.nets.len() {
+        bail!("{}: {} levels for {} nets", circuit.cell, levels.len(), circuit.nets.len());
     }
+    let mut kinds = vec![(false, false); circuit.nets.len()];
+    for switch in &circuit.switches {
+        for net in [switch.source, switch.drain] {
+            let kind = kinds.get_mut(net).ok_or_else(|| anyhow!("{}: device {} names net {net}, which the circuit lacks", circuit.cell, switch.name))?;
+            match switch.polarity {
+                Polarity::N => kind.0 = true,
+                Polarity::P => kind.1 = true,
+            }
+        }
+    }
+    Ok(levels
+        .iter()
+        .zip(&kinds)
+        .map(|(level, kind)| match (level, kind) {
+            (Level::Zero, _) => 0.0,
+            (Level::One, _) => vdd,
+            (Level::Z, (true, false)) => 0.0,
+            (Level::Z, (false, true)) => vdd,
+            _ => 0.5 * vdd,
+        })
+        .collect())
 }
 
 /// PULSE parameters of an input held at `level`, with no corner inside any run.
@@ -68,9 +90,11 @@ pub fn held(level: f64) -> String {
 }
 
 /// PULSE parameters of an input that rises over `ramp` from `lead`, stays high for `window` and
-/// falls over `ramp`. The inputs are PULSE sources because ngspice loses the corners of a PWL
-/// source changed by `alter`: XNOR2xp5_R at 20 ps and 11.52 fF then stopped with "timestep too
-/// small" at a 7.96 ps largest step, and ran with the same corners written as a PULSE.
+/// falls over `ramp`. The inputs are PULSE sources because `ngspice -b` on XNOR2xp5_R at 20 ps and
+/// 11.52 fF with a 7.96 ps largest step stopped with "timestep too small" when the same corners
+/// were a PWL, written out or set by `alter`, and ran through as a PULSE. Trap at a large step
+/// stays touchy on such points, so a grid point that stops this way is run again at the reference
+/// step (see `nldm::measure_toggle`).
 pub fn toggled(vdd: f64, lead: f64, ramp: f64, window: f64) -> String {
     format!("0 {vdd} {lead:e} {ramp:e} {ramp:e} {window:e} 1")
 }
@@ -164,6 +188,7 @@ impl<'a> Fixture<'a> {
     pub fn transient_deck(&self, conditions: &Conditions, vector: u64) -> Result<String> {
         let discovery = self.discovery;
         let levels = crate::switch::eval::evaluate(&discovery.circuit, vector)?;
+        let seeds = seeds(&discovery.circuit, &levels, conditions.vdd)?;
         let mut sources = Vec::new();
         for (k, input) in self.inputs.iter().enumerate() {
             let value = if vector >> k & 1 == 1 { conditions.vdd } else { 0.0 };
@@ -183,7 +208,7 @@ impl<'a> Fixture<'a> {
         let mut nodeset = Vec::new();
         let port_nets: Vec<usize> = discovery.flat.port_nets.clone();
         for (index, name) in discovery.flat.nets.iter().enumerate() {
-            let value = seed(levels[discovery.merge_map[index]], conditions.vdd);
+            let value = seeds[discovery.merge_map[index]];
             if let Some(port) = port_nets.iter().position(|&net| net == index) {
                 let port_name = &discovery.flat.ports[port];
                 if self.outputs.iter().any(|output| output.eq_ignore_ascii_case(port_name)) {
@@ -220,6 +245,28 @@ impl<'a> Fixture<'a> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn seeds_follow_level_and_the_kind_of_channel() {
+        use crate::switch::Switch;
+        // nets: 0 VSS, 1 VDD, 2 inside an nmos stack, 3 inside a pmos stack, 4 between both kinds, 5 output
+        let switch = |name: &str, polarity, source, drain| Switch { name: name.into(), polarity, gate: 6, source, drain };
+        let circuit = SwitchCircuit {
+            cell: "STACKx1".into(),
+            nets: ["VSS", "VDD", "n1", "p1", "np", "Y", "A"].map(String::from).to_vec(),
+            power: 1,
+            ground: 0,
+            inputs: vec![("A".into(), 6)],
+            outputs: vec![("Y".into(), 5)],
+            switches: vec![switch("MN1", Polarity::N, 0, 2), switch("MN2", Polarity::N, 2, 5), switch("MP1", Polarity::P, 1, 3), switch("MP2", Polarity::P, 3, 4), switch("MN3", Polarity::N, 4, 0)],
+        };
+        let levels = [Level::Zero, Level::One, Level::Z, Level::Z, Level::Z, Level::X, Level::One];
+        assert_eq!(seeds(&circuit, &levels, 0.7).unwrap(), [0.0, 0.7, 0.0, 0.7, 0.35, 0.35, 0.7]);
+        assert!(seeds(&circuit, &levels[..5], 0.7).is_err(), "a level a net");
+        let mut stray = circuit.clone();
+        stray.switches[0].drain = 9;
+        assert!(seeds(&stray, &levels, 0.7).is_err());
+    }
 
     #[test]
     fn ramp_spans_the_slew_thresholds() {

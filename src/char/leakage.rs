@@ -115,6 +115,7 @@ pub fn run_state(session: &mut Session, fixture: &Fixture, conditions: &Conditio
 pub fn state_deck(fixture: &Fixture, conditions: &Conditions, vector: u64, reference: f64) -> Result<String> {
     let discovery = fixture.discovery;
     let levels = crate::switch::eval::evaluate(&discovery.circuit, vector)?;
+    let seeds = super::seeds(&discovery.circuit, &levels, conditions.vdd)?;
     let level = |high: bool| if high { conditions.vdd - reference } else { -reference };
 
     // fill the leakage template
@@ -123,8 +124,8 @@ pub fn state_deck(fixture: &Fixture, conditions: &Conditions, vector: u64, refer
         sources.push(format!("v_{0} {0} 0 {1}", input.to_lowercase(), level(vector >> k & 1 == 1)));
     }
     let mut nodeset = Vec::new();
-    for (index, (net, net_level)) in fixture.merged_names.iter().zip(levels.iter()).enumerate() {
-        let value = super::seed(*net_level, conditions.vdd) - reference;
+    for (index, (net, seed)) in fixture.merged_names.iter().zip(&seeds).enumerate() {
+        let value = seed - reference;
         match discovery.merged.port_nets.iter().position(|&port| port == index) {
             Some(port) => {
                 let name = &discovery.merged.ports[port];

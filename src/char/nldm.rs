@@ -40,6 +40,10 @@ const SETTLED: f64 = 0.02;
 const SMALLEST_STEP: f64 = 0.05e-12;
 const REFERENCE_LARGEST_STEP: f64 = 1e-12;
 
+/// Step rule of `ibra char` unless another is given: chosen by the step study, see
+/// `reports/step_study.md`.
+pub const DEFAULT_STEP: &str = "trap/20";
+
 /// Integration method of the transient decks.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
 pub enum Method {

@@ -28,11 +28,11 @@ time. `make test` fails when `signoff run` ends `SIGNOFF FAIL`, and when `signof
 row under `arcs` or `reference`, or a project miss of an accuracy figure, because those may never
 stand open.
 
-Two cell lists are kept apart. `cells/ci.txt` is the delivery list: the seven cells of the
-specification with INVx1 and NAND2xp5, which ABC needs to map any design. `cells/slice.txt` holds
-the cells that `make lib` and `make test` build now (BUFx8, AOI211xp5 and TIEHIx1 in flavour R).
-`make release` builds the whole delivery list in R, L and SL and runs `signoff run --release`,
-which passes only when nothing stands open.
+`cells/ci.txt` is the delivery list: the seven cells of the specification with INVx1 and NAND2xp5,
+which ABC needs to map any design. `make lib` and `make test` build it in R, L and SL, 27 cells in
+all (`CELLS` and `FLAVOURS` select others, for example `make lib CELLS=cells/slice.txt FLAVOURS=R`
+for the first slice's BUFx8, AOI211xp5 and TIEHIx1). `make release` builds the delivery list and
+runs `signoff run --release`, which passes only when nothing stands open.
 
 ## Commands
 
@@ -40,7 +40,8 @@ which passes only when nothing stands open.
 |---|---|
 | `ibra lint CELL \| FILE.sp [--cell NAME] [--kit asap7\|sky130] [--models FILE...]` | reports source loops, undriven gates, wrong element letters and tie outputs wired to a rail |
 | `ibra discover CELL [--netlist FILE.sp] [--json]` | prints the function, every arc with its `when`, and the default arcs |
-| `ibra char --cells LIST --flavours R,L,SL --corner TT [--jobs N] [--cache DIR]` | writes `build/lib/<corner>/cells/<CELL>.lib` per cell and flavour |
+| `ibra char --cells LIST --flavours R,L,SL --corner TT [--jobs N] [--cache DIR] [--step RULE]` | writes `build/lib/<corner>/cells/<CELL>.lib` per cell and flavour |
+| `ibra compare REFERENCE.lib CANDIDATE.lib [--relative 0.005] [--picoseconds 0.2]` | compares two libraries entry by entry and lists the entries outside the tolerance |
 | `ibra check function [CELL...] [--cells LIST --flavours R,L,SL] [--corner TT] [--netlist FILE.sp]` | compares each output's function with the shipped Liberty's, vector by vector |
 | `ibra check arcs [CELL...] [--cells LIST --flavours R,L,SL] [--corner TT] [--jobs N] [--report FILE]` | simulates every single-input toggle and compares arcs, senses and non-arcs with the netlist's |
 | `ibra merge LIB... --name NAME -o OUT` | merges per-cell libraries under one header |
@@ -118,18 +119,32 @@ output values, and its `when` is the side vector.
 
 For simulation the extracted cell is written back element for element, with every M device written
 with the letter N and without `W=`, because BSIM-CMG under OSDI takes only `nfin`. This is the same
-netlist that signoff re-simulates. Each input is driven by a straight ramp whose 10 to 90% time is
-the index slew, every output carries the swept load, and both edges of an arc come from one
-transient. Operating points start from `.nodeset` values given by the switch-level solution, and
-any gmin, source-stepping or transient-op fallback is an error, never a value. The transient decks
-allow a current tolerance of 10 pA instead of 1 pA, because the device models' terminal currents
-carry round-off of a few pA on the whole extraction (FAx1_R at A=0 B=0 CI=1 falls back to gmin
-stepping at 1 pA, even with every net of the cell seeded at its converged value). Leakage keeps 1 pA on its own
-deck. A `.nodeset` cannot be
-changed by `alter`, so one circuit is loaded for each starting input state. Every run from that state
-then changes only source waveforms and loads, and its plot is destroyed once it is measured. Leakage is the DC
-power delivered by all sources, on the extraction with its resistors merged, and the sources'
-currents must sum to within 1 pA of zero.
+netlist that signoff re-simulates. Each input is a PULSE source with straight ramps whose 10 to 90%
+time is the index slew, and every output carries the swept load. A toggle of one input under one
+side vector runs once per grid point, and every output that switches in it is measured from that
+transient on both edges (A with B=1 CI=0 gives FAx1's CON and SN together).
+
+A `.nodeset` cannot be changed by `alter`, so one circuit is loaded for each starting input state.
+Every run from that state then changes only source waveforms and loads, and its plot is destroyed
+once it is measured. Operating points start from `.nodeset` values given by the switch-level
+solution. A driven net starts at its rail and a fight at mid-supply. A net that nothing drives
+starts at the rail of the devices whose channels reach it, because an off stack's inner node leaks
+toward that rail; seeded at mid-supply, FAx1_R and FAx1_L at A=B=CI=1 fail plain Newton. Any gmin,
+source-stepping or transient-op fallback is an error, never a value. The transient decks allow a
+current tolerance of 10 pA instead of 1 pA, because the device models' terminal currents carry
+round-off of a few pA on the whole extraction (FAx1_R at A=0 B=0 CI=1 falls back to gmin stepping
+at 1 pA, even with every net of the cell seeded at its converged value). Leakage keeps 1 pA on its
+own deck. Leakage is the DC power delivered by all sources, on the extraction with its resistors
+merged, and the sources' currents must sum to within 1 pA of zero.
+
+The largest time step of a grid point is a twentieth of the fastest output transition that its
+neighbour on the grid measured, under trap integration (`ibra char --step trap/20`, the default).
+The first point of each sweep has no neighbour and takes the reference step, a twentieth of the
+input ramp held between 0.05 and 1 ps for the whole transient (`--step reference` uses it for every
+point). Trap at a large step can stop with "timestep too small"; such a point is run again at the
+reference step and the rerun is counted in the job's log. The step study in
+`reports/step_study.md` chose the rule, and `make bench` measures its cost against the reference
+(`reports/char_cost.md`).
 
 The device models compute terminal currents through small internal resistances, so a terminal away
 from node 0 carries round-off of about 1e-16 of its voltage over that resistance. In a wide output
@@ -138,8 +153,8 @@ VSS is therefore run again with node 0 at VDD, and then at mid-supply, and the f
 balances is kept (FAx1_R at A=0 B=0 CI=1 balances only at mid-supply).
 
 Characterisation runs one worker process per job, each in its own folder `build/run/w<k>/` with
-its own libngspice session and one thread. Its log there holds the job's progress and its count of
-transients and time points. A failed job writes nothing and makes `ibra char` exit 1 after the
+its own libngspice session and one thread. Its log there holds the job's progress and its counts of
+transients, time points, reruns and CPU seconds. A failed job writes nothing and makes `ibra char` exit 1 after the
 other jobs finish.
 
 Every grid point and leakage state is kept in a result cache under `build/cache`, or in the folder
