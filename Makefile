@@ -20,8 +20,9 @@ build:
 # characterise the cell list and merge the per-cell files into one library
 lib: build
 	rm -rf $(LIBDIR)/cells
-	$(IBRA) char --cells $(CELLS) --flavours $(FLAVOURS) --corner $(CORNER) --jobs $(JOBS)
-	$(IBRA) merge $$(for cell in $$(grep -v '^#' $(CELLS)); do for flavour in $$(echo $(FLAVOURS) | tr , ' '); do echo $(LIBDIR)/cells/$${cell}_ASAP7_75t_$${flavour}.lib; done; done) \
+	$(IBRA) char --cells $(CELLS) --flavours $(FLAVOURS) --corner $(CORNER) --jobs $(JOBS) --pending signoff/pending
+	$(IBRA) merge $$(for cell in $$(grep -v '^#' $(CELLS)); do for flavour in $$(echo $(FLAVOURS) | tr , ' '); do \
+	    file=$(LIBDIR)/cells/$${cell}_ASAP7_75t_$${flavour}.lib; [ -f $$file ] && echo $$file; done; done) \
 	    --name ibra_asap7_$(corner) -o $(MERGED)
 
 # the whole delivery list in every flavour, signed off with nothing open

@@ -99,8 +99,9 @@ Design review of the plan
      - A 1 ns window misses FAx1_R's slowest points.
      - high
      - Windows predicted from the neighbouring point, at most two extensions.
-     - ``tests/windows.rs``: AOI211xp5_R at (5 ps, 0.36 fF) and (320 ps, 23.04 fF). FAx1 is
-       not built yet.
+     - ``tests/windows.rs``: AOI211xp5_R at (5 ps, 0.36 fF) and (320 ps, 23.04 fF), and FAx1_R's
+       slowest row at TT and SS with CON and SN from one toggle (at 320 ps and 46.08 fF, SN's
+       delay is 935 ps at TT and 1.45 ns at SS, in windows of 2.45 and 4.20 ns).
    * - 12
      - libngspice keeps every plot (146 MB after 40 FAx1 runs).
      - high
@@ -182,6 +183,23 @@ Found while building
        1 pA on the R-merged deck, where every state converges.
      - ``tests/operating_points.rs``: the state converges with the deck as written and falls
        back with the tolerance at 1 pA; ``make checks`` on FAx1 in R, L and SL.
+   * - 21
+     - With the largest time step set from the neighbour's edges, trap stops with "timestep too
+       small" on some points (AOI211xp5_R A1 at 10 ps and 11.52 fF with 5 and 8 ps, at 10 ps and
+       1.44 fF with 10 ps; XNOR2xp5_R at 20 ps and 11.52 fF with 7.96 ps). With ``ngspice -b``
+       the XNOR2xp5_R point stopped with its input as a PWL and ran with it as a PULSE.
+     - high
+     - Inputs are PULSE sources. A point that stops this way is run again at the reference step,
+       counted, and logged; any other failure stays an error.
+     - ``tests/step_rules.rs``: the three trap cases stop, the rule reruns each once and returns
+       the reference run's value; gear at 5 ps and 0.36 fF runs but its transition is 3.6% off.
+   * - 22
+     - Seeded at mid-supply, the inner nodes of off stacks make FAx1_R and FAx1_L at A=B=CI=1
+       fall back to gmin stepping on the R-merged leakage deck, with current tolerances up to 1 nA.
+     - high
+     - A net that nothing drives is seeded at the rail of the channels that reach it.
+     - ``char::fixture::tests::seeds_follow_level_and_the_kind_of_channel``; every state of
+       FAx1 in R, L and SL converges without a fallback in ``make lib``.
 
 Second reading of the plan
 --------------------------

@@ -62,9 +62,9 @@ mkdir -p "$(dirname "$report")"
         compared=$("$ibra" compare "$bench/reference/lib/$cell.lib" "$bench/default/lib/$cell.lib" 2>/dev/null | head -n 1 || true)
         [ -n "$compared" ] || { echo "bench: no comparison for $cell" >&2; exit 1; }
         outside=$(echo "$compared" | sed -E 's/.* ([0-9]+) outside.*/\1/')
-        worst=$(echo "$compared" | sed -E 's/.*worst ([0-9.]+%) at ([^(]*) \(.*/\1 (\2)/')
-        ratio_points=$(awk -v a="$points_reference" -v b="$points_default" 'BEGIN { printf "%.2f", b > 0 ? a / b : 0 }')
-        ratio_cpu=$(awk -v a="$cpu_reference" -v b="$cpu_default" 'BEGIN { printf "%.2f", b > 0 ? a / b : 0 }')
+        worst=$(echo "$compared" | sed -E 's/.*worst ([0-9.]+%) at (.*) \([-0-9.e]+ against [-0-9.e]+\)$/\1 (\2)/')
+        ratio_points=$(awk -v a="$points_reference" -v b="$points_default" 'BEGIN { printf "%.2f", (b > 0 ? a / b : 0) }')
+        ratio_cpu=$(awk -v a="$cpu_reference" -v b="$cpu_default" 'BEGIN { printf "%.2f", (b > 0 ? a / b : 0) }')
         echo "| $cell | $(figure default "$cell" transients) | $points_reference | $points_default | $ratio_points | $cpu_reference | $cpu_default | $ratio_cpu | $(figure default "$cell" reruns) | $worst | $outside |"
         total_points=($(( total_points[0] + points_reference )) $(( total_points[1] + points_default )))
         total_cpu=($(awk -v a="${total_cpu[0]}" -v b="$cpu_reference" 'BEGIN { print a + b }') $(awk -v a="${total_cpu[1]}" -v b="$cpu_default" 'BEGIN { print a + b }'))

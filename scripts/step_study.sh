@@ -54,7 +54,7 @@ summarise() {
         share=$(echo "$compared" | sed -E 's/.*worst ([0-9.]+)% at.*/\1/')
         if awk -v a="$share" -v b="$worst" 'BEGIN { exit !(a > b) }'; then
             worst=$share
-            worst_item="$base $(echo "$compared" | sed -E 's/.*worst [0-9.]+% at ([^(]*) \(.*/\1/')"
+            worst_item="$base $(echo "$compared" | sed -E 's/.*worst [0-9.]+% at (.*) \([-0-9.e]+ against [-0-9.e]+\)$/\1/')"
         fi
     done
     echo "| $step | $points | $cpu | $reruns | $entries | $outside | $worst% ($worst_item) | ${failed:-none} |"

@@ -58,6 +58,10 @@ enum Command {
         /// Maximum time step rule: `reference`, `reference/N`, or METHOD/DIVISOR[+ramp] (`gear/20`)
         #[arg(long, default_value = ibra::char::nldm::DEFAULT_STEP)]
         step: String,
+        /// Pending list: a failed cell that stands there as `KIT:liberty:CELL/CORNER/present` is
+        /// left out of the library instead of failing the run
+        #[arg(long)]
+        pending: Option<PathBuf>,
     },
     /// One characterisation job, run by `char` in its own worker process
     #[command(hide = true)]
@@ -183,7 +187,7 @@ fn run(cli: Cli) -> Result<ExitCode> {
     match cli.command {
         Command::Lint { .. } => unreachable!("lint returned above"),
         Command::Discover { cell, netlist, json } => discover(&kit, &cell, netlist.as_deref(), json),
-        Command::Char { cells, flavours, corner, jobs, out, cache, step } => char_cells(&kit, &cells, &flavours, &corner, jobs, out, &cache, &step),
+        Command::Char { cells, flavours, corner, jobs, out, cache, step, pending } => char_cells(&kit, &cells, &flavours, &corner, jobs, out, &cache, &step, pending.as_deref()),
         Command::CharJob { cell, corner, out, cache, step } => char_job(&kit, &cell, &corner, &out, cache.as_deref(), &step),
         Command::Compare { reference, candidate, relative, picoseconds } => compare(&reference, &candidate, relative, picoseconds),
         Command::Merge { libraries, output, name } => merge(&libraries, &output, &name),
@@ -283,9 +287,13 @@ fn discover(kit: &Kit, cell: &str, netlist: Option<&Path>, json: bool) -> Result
 }
 
 #[allow(clippy::too_many_arguments)]
-fn char_cells(kit: &Kit, list: &Path, flavours: &[String], corner: &str, jobs: Option<usize>, out: Option<PathBuf>, cache: &Path, step: &str) -> Result<ExitCode> {
+fn char_cells(kit: &Kit, list: &Path, flavours: &[String], corner: &str, jobs: Option<usize>, out: Option<PathBuf>, cache: &Path, step: &str, pending: Option<&Path>) -> Result<ExitCode> {
     // check every input before any work starts
     ibra::char::nldm::Step::parse(step).map_err(|error| bad(format!("{error:#}")))?;
+    let listed = match pending {
+        Some(path) => ibra::pending::read(path).map_err(|error| bad(format!("{error:#}")))?,
+        None => Vec::new(),
+    };
     let cells = read_cell_list(list).map_err(|error| bad(format!("{error:#}")))?;
     let mut targets = Vec::new();
     for base in &cells {
@@ -331,8 +339,18 @@ fn char_cells(kit: &Kit, list: &Path, flavours: &[String], corner: &str, jobs: O
         .collect();
     let total = jobs.len();
     let failed = run_workers(jobs, workers)?;
-    if !failed.is_empty() {
-        bail!("{} of {total} jobs failed: {}", failed.len(), failed.join(", "));
+
+    // leave out a failed cell that the pending list names, and fail on any other
+    let mut unlisted = Vec::new();
+    for cell in &failed {
+        let key = format!("{}:liberty:{cell}/{corner_name}/present", kit.name);
+        match listed.iter().find(|row| row.key == key) {
+            Some(row) => eprintln!("{cell}: left out of the library, listed as {key} ({})", row.reason),
+            None => unlisted.push(cell.clone()),
+        }
+    }
+    if !unlisted.is_empty() {
+        bail!("{} of {total} jobs failed: {}", unlisted.len(), unlisted.join(", "));
     }
     Ok(ExitCode::SUCCESS)
 }
@@ -382,10 +400,11 @@ fn run_workers(jobs: Vec<WorkerJob>, workers: usize) -> Result<Vec<String>> {
                 let (slot, job, _, started) = running.remove(index);
                 done += 1;
                 let seconds = started.elapsed().as_secs_f64();
+                let bar = progress_bar(done, total);
                 if status.success() {
-                    eprintln!("[{done}/{total}] done  {} in {seconds:.1} s", job.name);
+                    eprintln!("{bar} [{done}/{total}] done  {} in {seconds:.1} s", job.name);
                 } else {
-                    eprintln!("[{done}/{total}] FAIL  {} after {seconds:.1} s (log: build/run/w{slot}/{})", job.name, job.log);
+                    eprintln!("{bar} [{done}/{total}] FAIL  {} after {seconds:.1} s (log: build/run/w{slot}/{})", job.name, job.log);
                     failed.push(job.name);
                 }
                 free.push(slot);
@@ -678,4 +697,10 @@ fn cpu_seconds() -> f64 {
     }
     let seconds = |time: libc::timeval| time.tv_sec as f64 + time.tv_usec as f64 * 1e-6;
     seconds(usage.ru_utime) + seconds(usage.ru_stime)
+}
+
+/// `[#####...............]` for `done` of `total`, twenty characters wide.
+fn progress_bar(done: usize, total: usize) -> String {
+    let filled = if total == 0 { 20 } else { (20 * done / total).min(20) };
+    format!("[{}{}]", "#".repeat(filled), ".".repeat(20 - filled))
 }
