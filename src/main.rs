@@ -701,6 +701,6 @@ fn cpu_seconds() -> f64 {
 
 /// `[#####...............]` for `done` of `total`, twenty characters wide.
 fn progress_bar(done: usize, total: usize) -> String {
-    let filled = if total == 0 { 20 } else { (20 * done / total).min(20) };
+    let filled = (20 * done).checked_div(total).unwrap_or(20).min(20);
     format!("[{}{}]", "#".repeat(filled), ".".repeat(20 - filled))
 }
