@@ -93,8 +93,11 @@ Design review of the plan
    * - 10
      - The CI budget was 1.6 to 3.5 times low.
      - critical
-     - Sample sized by measured cost; stage times printed.
-     - ``reports/ci_budget.md``.
+     - Sample sized by measured cost; stage times printed. One transient a toggle and a step
+       that follows the neighbour's edges cut the cost, so the whole delivery list fits.
+     - ``reports/ci_budget.md``: the clean-clone run of 3ab21b7 characterised all 27 cells on two
+       cores in 845 s and ended green in 23 minutes; ``reports/char_cost.md`` and
+       ``reports/step_study.md`` give the gain against the reference step.
    * - 11
      - A 1 ns window misses FAx1_R's slowest points.
      - high

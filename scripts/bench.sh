@@ -1,10 +1,16 @@
 #!/usr/bin/env bash
 # Characterisation cost benchmark
-# usage: scripts/bench.sh [OUT.md]   (make bench)
+# usage: scripts/bench.sh [--tabulate] [OUT.md]   (make bench)
 # Characterises cells/ci.txt in flavour R at TT twice, with --step reference and with the default
 # step, each from an empty cache with one worker a core, and prints per cell the transients, time
 # points and CPU seconds of both, their ratios, and the worst deviation between the two libraries.
+# --tabulate reads the logs of the last run again without running anything.
 set -euo pipefail
+tabulate_only=false
+if [ "${1:-}" = "--tabulate" ]; then
+    tabulate_only=true
+    shift
+fi
 root=$(cd "$(dirname "$0")/.." && pwd)
 ibra=${IBRA:-$root/target/release/ibra}
 report=${1:-$root/build/bench/report.md}
@@ -29,8 +35,10 @@ run() {
     }
     echo "bench: $tag took $(( $(date +%s) - started )) s of wall time"
 }
-run reference --step reference
-run default
+if ! $tabulate_only; then
+    run reference --step reference
+    run default
+fi
 
 # read one figure of a cell's worker log: seconds, cpu, transients, points or reruns
 figure() {
