@@ -143,8 +143,9 @@ The first point of each sweep has no neighbour and takes the reference step, a t
 input ramp held between 0.05 and 1 ps for the whole transient (`--step reference` uses it for every
 point). Trap at a large step can stop with "timestep too small"; such a point is run again at the
 reference step and the rerun is counted in the job's log. The step study in
-`reports/step_study.md` chose the rule, and `make bench` measures its cost against the reference
-(`reports/char_cost.md`).
+`reports/step_study.md` chose the rule (`make step-study`, after `make bench`), and `make bench`
+measures its cost against the reference on the delivery list in R (`reports/char_cost.md`). Speed
+is judged by that benchmark, never by a timed test.
 
 The device models compute terminal currents through small internal resistances, so a terminal away
 from node 0 carries round-off of about 1e-16 of its voltage over that resistance. In a wide output

@@ -54,6 +54,10 @@ states A=0 CI=1 and A=1 CI=0 differ in delay by 0.01% (944.42 against 944.34 ps 
 runs and the default arc takes the other state's transition (714.4 against 721.1 ps). Every
 conditional entry of both states is within 0.03% of the reference.
 
+The signoff run of the CI run of 3ab21b7, on the default step, passed all 1,951 arcs items and
+the reference item with a kit median error of 2.26% over 26 cells, beside 2.33% for the first
+slice's three cells on the reference step.
+
 ## Estimate for three corners
 
 The CI run of 3ab21b7 characterised the delivery list in R, L and SL at TT in about 1,500 CPU

@@ -17,7 +17,8 @@ It ended green in 1,382 s of wall time (23 minutes), with 232 tests passed.
 
 The signoff run ended `SIGNOFF OPEN`: logic 29 of 29, arcs 1,951 of 1,951 and reference 1 of 1
 passed, with a kit median error of 2.26%. Liberty failed only on BUFx8_L, ss and ff, which stand
-on `signoff/pending`. BUFx8_L was left out because its A=1 leakage state does not balance.
+on `signoff/pending`. BUFx8_L was left out because its A=1 leakage state does not balance. Every
+arcs item passed, so no point was added between the kit's grid points.
 
 The whole delivery list fits, so `make test` characterises all 27 cells and no smaller CI sample
 is needed. The run leaves 22 minutes under the 45-minute target.
