@@ -10,7 +10,7 @@ JOBS     ?= $(shell nproc)
 LIBDIR   := build/lib/$(corner)
 MERGED   := $(LIBDIR)/ibra_asap7_$(corner).lib
 
-.PHONY: all build lib release test unit lint lint-report checks arcs-report bench step-study signoff pending netlists clean
+.PHONY: all build lib release test unit lint lint-report checks arcs-report leakage histogram histogram-report bench step-study signoff pending netlists clean
 
 all: lib
 
@@ -61,6 +61,20 @@ arcs-report: build
 	    --report reports/arcs_asap7_$(corner).md \
 	    --run "make arcs-report at commit $$(git rev-parse --short HEAD) on $$(date -u +%F), $(JOBS) workers on $$(nproc) cores"
 
+# every leakage state of the written library against its own ngspice -b operating point
+leakage: build
+	$(IBRA) check leakage $(MERGED) --work build/check/leakage
+
+# delay and slew errors per flavour from the last signoff run
+histogram: build
+	$(IBRA) report histogram --signoff build/signoff/asap7 --corner $(CORNER) \
+	    --out build/reports/asap7_$(corner)_error.md --plots build/reports --run "make histogram"
+
+histogram-report: build
+	$(IBRA) report histogram --signoff build/signoff/asap7 --corner $(CORNER) \
+	    --out reports/asap7_$(corner)_error.md --plots build/reports \
+	    --run "make histogram-report at commit $$(git rev-parse --short HEAD) on $$(date -u +%F), from the signoff run of that commit's make test"
+
 # cost of the default step against the reference step, and the study that chose it
 bench: build
 	bash scripts/bench.sh
@@ -85,7 +99,9 @@ test:
 	@bash .ci/stage "lint" $(MAKE) --no-print-directory lint
 	@bash .ci/stage "check function and arcs" $(MAKE) --no-print-directory checks
 	@bash .ci/stage "characterisation" $(MAKE) --no-print-directory lib
+	@bash .ci/stage "check leakage" $(MAKE) --no-print-directory leakage
 	@bash .ci/stage "signoff run" $(MAKE) --no-print-directory signoff
+	@bash .ci/stage "error histograms" $(MAKE) --no-print-directory histogram
 	@bash .ci/stage "pending list" $(MAKE) --no-print-directory pending
 
 clean:

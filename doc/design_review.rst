@@ -50,8 +50,10 @@ Design review of the plan
      - Decks write the letter N and drop ``W=``; leakage runs on a DC netlist with R merged and
        C dropped.
      - ``spice::flatten`` tests (no ``W=``, no ``M`` card, reparse of all 208 R cells);
-       ``tests/leakage.rs``. The independent ``check leakage`` is not built yet:
-       ``ibra:build:check_leakage``.
+       ``tests/leakage.rs``; ``tests/check_leakage.rs``: ``check leakage`` writes its own DC
+       netlist and reads INVx1_R at A=0 and A=1 and AOI211xp5_R at 0000, 1000, 1100, 1101 and
+       1111 within 1% of the hand-run values, and a garbled or missing bench fails;
+       ``make leakage`` on the whole library.
    * - 5
      - Deck lint cannot read ``NM0`` and never flags an ``M`` on an OSDI model.
      - medium
@@ -72,8 +74,10 @@ Design review of the plan
      - A ``when`` built in two places lets a discovery fault miss the leakage states.
      - medium
      - One writer, ``arcs::when``, for arcs and leakage states.
-     - ``char::characterise`` calls ``arcs::when`` for both. The fault is not written yet:
-       ``ibra:build:fault_when_drops_side_input``.
+     - ``char::characterise`` calls ``arcs::when`` for both. ``tests/check_leakage.rs``: a
+       ``when`` of 1100 that lost A2 also admits 1000 and fails, naming it (71.96 against
+       77.9 pW); ``check::leakage::tests`` (one state passes, the pair fails). The signoff
+       ``[[fault]]`` is not written yet: ``ibra:build:fault_when_drops_side_input``.
    * - 8
      - Lint knows only VDD and VSS, so sky130's ``conb_1`` passes.
      - medium
@@ -127,7 +131,8 @@ Design review of the plan
      - Leakage on the R-merged extraction, power from all sources, sources summing to within
        1 pA.
      - ``tests/leakage.rs`` (AOI211xp5_R 0000, 1100 and 1111 within 1% of 62.3, 77.9 and
-       11.0 pW); ``char::leakage::tests`` (a sum just past 1 pA fails).
+       11.0 pW); ``char::leakage::tests`` (a sum just past 1 pA fails); ``check leakage`` on
+       the R-merged netlist of its own (``check::leakage::tests::sources_must_balance``).
    * - 16
      - With the kit's header copied whole, its ``normalized_driver_waveform`` moved BUFx8_R's fall
        delay by 5.8%.

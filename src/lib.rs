@@ -11,6 +11,7 @@ pub mod lint;
 pub mod nets;
 pub mod liberty;
 pub mod pending;
+pub mod report;
 pub mod sim;
 pub mod spice;
 pub mod switch;

@@ -106,6 +106,11 @@ enum Command {
         #[arg(long)]
         netlist: Option<PathBuf>,
     },
+    /// Write a report from signoff's output
+    Report {
+        #[command(subcommand)]
+        report: Report,
+    },
     /// Print the pending list; exit 1 when it holds a row that an accuracy gate forbids
     Pending {
         #[arg(default_value = "signoff/pending")]
@@ -138,11 +143,43 @@ struct Selection {
 }
 
 #[derive(Subcommand)]
+enum Report {
+    /// Delay and slew errors per flavour, against the kit's tables and against signoff's ngspice runs
+    Histogram {
+        /// signoff's output folder of the run to read
+        #[arg(long, default_value = "build/signoff/asap7")]
+        signoff: PathBuf,
+        #[arg(long, default_value = "TT")]
+        corner: String,
+        /// The report, in Markdown
+        #[arg(long)]
+        out: PathBuf,
+        /// Folder of the PNG plots
+        #[arg(long, default_value = "build/reports")]
+        plots: PathBuf,
+        /// Words naming the run, for the report
+        #[arg(long, default_value = "ibra report histogram")]
+        run: String,
+    },
+}
+
+#[derive(Subcommand)]
 enum Check {
     /// The function inferred from the netlist equals the shipped Liberty's, vector by vector
     Function {
         #[command(flatten)]
         selection: Selection,
+    },
+    /// Every leakage state of a written library against an independent `ngspice -b` operating point
+    Leakage {
+        /// The written library
+        library: PathBuf,
+        /// Read the library's one cell from this netlist instead of the kit's
+        #[arg(long)]
+        netlist: Option<PathBuf>,
+        /// Folder for the decks and ngspice's output
+        #[arg(long, default_value = "build/check/leakage")]
+        work: PathBuf,
     },
     /// The arcs and senses from the netlist equal those that simulation shows, toggle by toggle
     Arcs {
@@ -193,6 +230,8 @@ fn run(cli: Cli) -> Result<ExitCode> {
         Command::Merge { libraries, output, name } => merge(&libraries, &output, &name),
         Command::Check { check: Check::Function { selection } } => check_function(&kit, &selection),
         Command::Check { check: Check::Arcs { selection, jobs, report, run } } => check_arcs(&kit, &selection, jobs, report.as_deref(), &run),
+        Command::Check { check: Check::Leakage { library, netlist, work } } => check_leakage(&kit, &library, netlist.as_deref(), &work),
+        Command::Report { report: Report::Histogram { signoff, corner, out, plots, run } } => report_histogram(&signoff, &corner, &out, &plots, &run),
         Command::ConfirmJob { cell, corner, out, netlist } => confirm_job(&kit, &cell, &corner, &out, netlist.as_deref()),
         Command::Pending { file } => pending(&file),
     }
@@ -703,4 +742,41 @@ fn cpu_seconds() -> f64 {
 fn progress_bar(done: usize, total: usize) -> String {
     let filled = (20 * done).checked_div(total).unwrap_or(20).min(20);
     format!("[{}{}]", "#".repeat(filled), ".".repeat(20 - filled))
+}
+
+fn report_histogram(signoff: &Path, corner: &str, out: &Path, plots: &Path, run: &str) -> Result<ExitCode> {
+    if !signoff.is_dir() {
+        return Err(bad(format!("signoff output {} not found", signoff.display())));
+    }
+    let text = ibra::report::histogram(signoff, &corner.to_lowercase(), plots)? + &format!("Made by {run}.\n");
+    write_atomically(out, &text)?;
+    eprintln!("report histogram: written {} and the plots in {}", out.display(), plots.display());
+    Ok(ExitCode::SUCCESS)
+}
+
+fn check_leakage(kit: &Kit, library: &Path, netlist: Option<&Path>, work: &Path) -> Result<ExitCode> {
+    if !library.is_file() {
+        return Err(bad(format!("library {} not found", library.display())));
+    }
+    if let Some(path) = netlist {
+        if !path.is_file() {
+            return Err(bad(format!("netlist {} not found", path.display())));
+        }
+    }
+    std::fs::create_dir_all(work).with_context(|| format!("creating {}", work.display()))?;
+    let cells = ibra::check::leakage::check_library(kit, library, netlist, work)?;
+    let mut failed = 0;
+    for cell in &cells {
+        if cell.differences.is_empty() {
+            println!("{}: {} states within 3% or 1 pA x VDD", cell.cell, cell.states);
+        } else {
+            println!("{}: FAIL, {} differences", cell.cell, cell.differences.len());
+            for difference in &cell.differences {
+                println!("  {difference}");
+            }
+            failed += 1;
+        }
+    }
+    eprintln!("check leakage: {} cells, {failed} failed", cells.len());
+    Ok(if failed > 0 { ExitCode::from(1) } else { ExitCode::SUCCESS })
 }

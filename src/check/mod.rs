@@ -2,3 +2,4 @@
 
 pub mod arcs;
 pub mod function;
+pub mod leakage;

@@ -1,0 +1,8 @@
+* ibra check leakage {{cell}}: state {{state}}, node 0 at {{place}}
+.include {{models}}
+{{netlist}}
+.options klu itl1={{dc_iterations}}
+.temp {{temperature}}
+{{bench}}
+{{nodeset}}
+.end

@@ -21,7 +21,7 @@ The two commands are:
 
     make lib     # characterise the cell list and merge it into build/lib/tt/ibra_asap7_tt.lib
     make test    # unit tests, lint of every ASAP7 cell, check function and arcs of the delivery list,
-                 # the cell list afresh, signoff run, then the pending list
+                 # the cell list afresh, check leakage, signoff run, error histograms, the pending list
 
 `.ci/run` installs the system packages it needs and calls `make test`. Each stage prints its wall
 time. `make test` fails when `signoff run` ends `SIGNOFF FAIL`, and when `signoff/pending` holds a
@@ -44,6 +44,8 @@ runs `signoff run --release`, which passes only when nothing stands open.
 | `ibra compare REFERENCE.lib CANDIDATE.lib [--relative 0.005] [--picoseconds 0.2]` | compares two libraries entry by entry and lists the entries outside the tolerance |
 | `ibra check function [CELL...] [--cells LIST --flavours R,L,SL] [--corner TT] [--netlist FILE.sp]` | compares each output's function with the shipped Liberty's, vector by vector |
 | `ibra check arcs [CELL...] [--cells LIST --flavours R,L,SL] [--corner TT] [--jobs N] [--report FILE]` | simulates every single-input toggle and compares arcs, senses and non-arcs with the netlist's |
+| `ibra check leakage LIB [--netlist FILE.sp] [--work DIR]` | runs every leakage state of a written library again with `ngspice -b` and compares |
+| `ibra report histogram [--signoff DIR] [--corner TT] --out FILE [--plots DIR]` | writes delay and slew error statistics per flavour from signoff's last run |
 | `ibra merge LIB... --name NAME -o OUT` | merges per-cell libraries under one header |
 | `ibra pending [FILE]` | prints the pending list and fails on a row that an accuracy gate forbids |
 
@@ -107,6 +109,22 @@ event: AOI211xp5_R with A2 toggling and A1=B=C=0 takes Y to 0.792 V and is a non
 move toward the other rail (dip) and past the own rail (overshoot) of each cell's non-arcs are
 reported. `make checks` runs both checks on the delivery list in R, L and SL, and
 `make arcs-report` writes `reports/arcs_asap7_tt.md`.
+
+`ibra check leakage` judges every `leakage_power` group of a written library against an operating
+point of its own. It writes the cell's DC netlist from the kit's `.sp` with a few lines of its own
+(nets joined by resistors merged, capacitors dropped, transistors as N cards without `W=`), one
+circuit per input state, and runs them one after another in one `ngspice -b` with KLU. Every state
+runs with node 0 at VSS first, and a state whose sources do not balance within 1 pA runs again
+with node 0 at VDD and then at mid-supply. Each state that a group's `when` admits must read within
+3% or 1 pA times VDD of the stated value, whichever is larger. Any convergence fallback, an error
+or a line that ngspice ignored fails the check. The operating points start from the switch level's
+seeds, which only move Newton's starting point. `make leakage` runs it on the merged library.
+
+`ibra report histogram` reads signoff's table of the written entries beside the kit's
+(`models/reference.tt.csv`) and the delay and slew items of its own ngspice runs (`report.json`),
+and writes per flavour the count, median, 90th percentile, worst and a binned histogram of the
+errors, with PNG bar charts under `build/reports/`. `make histogram` runs it after `make signoff`,
+and `make histogram-report` writes `reports/asap7_tt_error.md`.
 
 ## Method
 
