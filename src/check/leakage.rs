@@ -301,6 +301,7 @@ fn check_cell(kit: &Kit, cell: &StatedCell, vdd: f64, temperature: f64, netlist:
     let count = cell.inputs.len();
     let references = [("VSS", 0.0), ("VDD", vdd), ("mid-supply", 0.5 * vdd)];
     let mut steps: BTreeMap<(u64, usize), String> = BTreeMap::new();
+    let mut lint = crate::lint::DeckLint::for_kit(kit)?;
     let mut sources_of: Vec<Vec<(String, f64)>> = Vec::new();
     for vector in 0..1u64 << count {
         let levels = crate::switch::eval::evaluate(&discovery.circuit, ibra_vector(&discovery.table.inputs, &cell.inputs, vector))?;
@@ -359,6 +360,7 @@ fn check_cell(kit: &Kit, cell: &StatedCell, vdd: f64, temperature: f64, netlist:
                     ("nodeset", if nodeset.is_empty() { String::new() } else { format!(".nodeset {}", nodeset.join(" ")) }),
                 ],
             )?;
+            lint.check(&deck_text).with_context(|| format!("bench {tag}"))?;
             std::fs::write(folder.join(format!("{tag}.sp")), deck_text)?;
             let names: Vec<String> = sources.iter().map(|(name, _)| format!("{name}#branch")).collect();
             steps.insert((vector, place), format!("source {tag}.sp\nop\nprint {}\ndestroy all\nremcirc", names.join(" ")));

@@ -118,7 +118,8 @@ runs with node 0 at VSS first, and a state whose sources do not balance within 1
 with node 0 at VDD and then at mid-supply. Each state that a group's `when` admits must read within
 3% or 1 pA times VDD of the stated value, whichever is larger. Any convergence fallback, an error
 or a line that ngspice ignored fails the check. The operating points start from the switch level's
-seeds, which only move Newton's starting point. `make leakage` runs it on the merged library.
+seeds, which only move Newton's starting point, and every bench passes the deck lint first. `make leakage`
+runs it on the merged library.
 
 `ibra report histogram` reads signoff's table of the written entries beside the kit's
 (`models/reference.tt.csv`) and the delay and slew items of its own ngspice runs (`report.json`),
