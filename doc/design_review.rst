@@ -68,16 +68,18 @@ Design review of the plan
      - ``--netlist`` on discover and check; X and Z kept in the truth table.
      - ``tests/check.rs``: ``tests/faults/oai22_gate_swap.sh`` writes OAI22xp5_R with the gates
        of M0 and M2 swapped into a temporary folder, and ``ibra check function --netlist`` on it
-       exits 1 naming two X and two Z vectors; ``check::function::tests`` (X and Z rows). The
-       signoff ``[[fault]]`` is not written yet: ``ibra:build:fault_oai22_gate_swap``.
+       exits 1 naming two X and two Z vectors; ``check::function::tests`` (X and Z rows); the
+       ``[[fault]]`` ``oai22_gate_swap`` of ``signoff/asap7.toml`` writes the copy over the
+       build's cut of the cell and runs ``ibra check function --netlist`` on it.
    * - 7
      - A ``when`` built in two places lets a discovery fault miss the leakage states.
      - medium
      - One writer, ``arcs::when``, for arcs and leakage states.
      - ``char::characterise`` calls ``arcs::when`` for both. ``tests/check_leakage.rs``: a
        ``when`` of 1100 that lost A2 also admits 1000 and fails, naming it (71.96 against
-       77.9 pW); ``check::leakage::tests`` (one state passes, the pair fails). The signoff
-       ``[[fault]]`` is not written yet: ``ibra:build:fault_when_drops_side_input``.
+       77.9 pW); ``check::leakage::tests`` (one state passes, the pair fails); the ``[[fault]]``
+       ``tests/faults/when_drops_side_input.patch`` remakes the library and runs
+       ``ibra check leakage`` on it.
    * - 8
      - Lint knows only VDD and VSS, so sky130's ``conb_1`` passes.
      - medium
@@ -118,7 +120,8 @@ Design review of the plan
      - One job a cell does not fit AOI333xp33 (441 arcs).
      - medium
      - Jobs split by arc for large cells.
-     - Not built yet. The cells of the specification run one job a cell.
+     - Not built. The cells of the delivery list run one job a cell, FAx1_R in 276 s; the
+       finding stands on ``signoff/pending`` as ``ibra:miss:review_split_jobs``.
    * - 14
      - The kit's FF tables hold negative delays.
      - note

@@ -181,6 +181,19 @@ enum Check {
         #[arg(long, default_value = "build/check/leakage")]
         work: PathBuf,
     },
+    /// A chain of library cells timed by OpenSTA against the same chain in ngspice
+    Path {
+        /// The written library
+        library: PathBuf,
+        #[arg(long, default_value = "build/check/path")]
+        work: PathBuf,
+        /// Write the per-stage table here
+        #[arg(long)]
+        report: Option<PathBuf>,
+        /// Words naming the run, for the report
+        #[arg(long, default_value = "ibra check path")]
+        run: String,
+    },
     /// The arcs and senses from the netlist equal those that simulation shows, toggle by toggle
     Arcs {
         #[command(flatten)]
@@ -230,6 +243,7 @@ fn run(cli: Cli) -> Result<ExitCode> {
         Command::Merge { libraries, output, name } => merge(&libraries, &output, &name),
         Command::Check { check: Check::Function { selection } } => check_function(&kit, &selection),
         Command::Check { check: Check::Arcs { selection, jobs, report, run } } => check_arcs(&kit, &selection, jobs, report.as_deref(), &run),
+        Command::Check { check: Check::Path { library, work, report, run } } => check_path(&kit, &library, &work, report.as_deref(), &run),
         Command::Check { check: Check::Leakage { library, netlist, work } } => check_leakage(&kit, &library, netlist.as_deref(), &work),
         Command::Report { report: Report::Histogram { signoff, corner, out, plots, run } } => report_histogram(&signoff, &corner, &out, &plots, &run),
         Command::ConfirmJob { cell, corner, out, netlist } => confirm_job(&kit, &cell, &corner, &out, netlist.as_deref()),
@@ -779,4 +793,17 @@ fn check_leakage(kit: &Kit, library: &Path, netlist: Option<&Path>, work: &Path)
     }
     eprintln!("check leakage: {} cells, {failed} failed", cells.len());
     Ok(if failed > 0 { ExitCode::from(1) } else { ExitCode::SUCCESS })
+}
+
+fn check_path(kit: &Kit, library: &Path, work: &Path, report: Option<&Path>, run: &str) -> Result<ExitCode> {
+    if !library.is_file() {
+        return Err(bad(format!("library {} not found", library.display())));
+    }
+    let result = ibra::check::path::run(kit, library, work)?;
+    let text = ibra::check::path::report(&result, run);
+    print!("{text}");
+    if let Some(path) = report {
+        write_atomically(path, &text)?;
+    }
+    Ok(if result.passed() { ExitCode::SUCCESS } else { ExitCode::from(1) })
 }

@@ -18,7 +18,7 @@ use nldm::ArcSweep;
 use std::collections::BTreeMap;
 use std::sync::atomic::{AtomicUsize, Ordering};
 
-pub use fixture::{seeds, Conditions, Fixture};
+pub use fixture::{seeds, toggled as toggled_pulse, Conditions, Fixture};
 pub use timing::{slowest, timing_group};
 
 static TRANSIENTS: AtomicUsize = AtomicUsize::new(0);

@@ -3,3 +3,4 @@
 pub mod arcs;
 pub mod function;
 pub mod leakage;
+pub mod path;

@@ -23,6 +23,11 @@ The two commands are:
     make test    # unit tests, lint of every ASAP7 cell, check function and arcs of the delivery list,
                  # the cell list afresh, check leakage, signoff run, error histograms, the pending list
 
+`signoff run` also plants the three faults of `signoff/asap7.toml` in copies of the project, and
+each must fail its check: OAI22xp5_R with the gates of M0 and M2 swapped must fail
+`ibra check function`, a `when` writer that drops a side input must fail `ibra check leakage`, and
+XNOR2xp5 written as positive unate must fail signoff's liberty check.
+
 `.ci/run` installs the system packages it needs and calls `make test`. Each stage prints its wall
 time. `make test` fails when `signoff run` ends `SIGNOFF FAIL`, and when `signoff/pending` holds a
 row under `arcs` or `reference`, or a project miss of an accuracy figure, because those may never
@@ -45,6 +50,7 @@ runs `signoff run --release`, which passes only when nothing stands open.
 | `ibra check function [CELL...] [--cells LIST --flavours R,L,SL] [--corner TT] [--netlist FILE.sp]` | compares each output's function with the shipped Liberty's, vector by vector |
 | `ibra check arcs [CELL...] [--cells LIST --flavours R,L,SL] [--corner TT] [--jobs N] [--report FILE]` | simulates every single-input toggle and compares arcs, senses and non-arcs with the netlist's |
 | `ibra check leakage LIB [--netlist FILE.sp] [--work DIR]` | runs every leakage state of a written library again with `ngspice -b` and compares |
+| `ibra check path LIB [--work DIR] [--report FILE]` | times a chain of cells with OpenSTA on the library and runs it in ngspice; the path delays must agree within 10% |
 | `ibra report histogram [--signoff DIR] [--corner TT] --out FILE [--plots DIR]` | writes delay and slew error statistics per flavour from signoff's last run |
 | `ibra merge LIB... --name NAME -o OUT` | merges per-cell libraries under one header |
 | `ibra pending [FILE]` | prints the pending list and fails on a row that an accuracy gate forbids |
@@ -120,6 +126,15 @@ with node 0 at VDD and then at mid-supply. Each state that a group's `when` admi
 or a line that ngspice ignored fails the check. The operating points start from the switch level's
 seeds, which only move Newton's starting point, and every bench passes the deck lint first. `make leakage`
 runs it on the merged library.
+
+`ibra check path` times a fixed chain in flavour R at TT: BUFx8, NAND2xp5, AOI211xp5, XNOR2xp5,
+MAJx2, FAx1 (through CON) and INVx1, driven by a 20 ps slew and ending in 2.88 fF, with every side
+pin tied so that each stage switches (`sta/path.tcl` for OpenSTA, `decks/path.sp` for ngspice).
+FAx1's SN carries INVx1's input capacitance, as CON does, because characterisation loads every
+output alike. ngspice runs the kit's netlists of the same chain from a settled start. The path
+delay of OpenSTA on the written library must lie within 10% of ngspice's on both edges. This is an
+accuracy gate, so `make test` fails when it is missed. The kit's own library is timed beside it as
+a figure, and `make path-report` writes the table per stage to `reports/timed_path_tt.md`.
 
 `ibra report histogram` reads signoff's table of the written entries beside the kit's
 (`models/reference.tt.csv`) and the delay and slew items of its own ngspice runs (`report.json`),
@@ -203,7 +218,8 @@ straight ramp.
 | `tests/cases/` | test inputs written for this project |
 | `tests/fixtures/` | test inputs cut from elsewhere by a committed command that names their source |
 | `decks/` | SPICE deck templates filled per cell |
-| `tests/faults/` | scripts that write planted faults into a folder given to them |
+| `tests/faults/` | the planted faults of `signoff/asap7.toml`: a script that writes OAI22xp5_R with two gates swapped, and two patches to `src/arcs.rs` |
+| `samples/` | a Liberty sample (BUFx8, INVx1 and TIEHIx1, R, TT) from `make sample`, which signoff compares with the build |
 | `signoff/asap7.toml` | sign-off configuration; `signoff/asap7.limits.toml` is the locked part |
 | `signoff/pending` | every item of the specification that is not built or not met yet |
 | `doc/design_review.rst` | the design review's findings, each with its fix and covering test |
