@@ -153,7 +153,10 @@ impl PathResult {
 /// Times the chain in flavour R at TT with OpenSTA on `library` and on the kit's own Liberty, and
 /// runs it in ngspice with the kit's netlists.
 pub fn run(kit: &Kit, library: &Path, work: &Path) -> Result<PathResult> {
+    // name every file absolutely, because the tools run inside the work folder
     std::fs::create_dir_all(work)?;
+    let work = &std::fs::canonicalize(work)?;
+    let library = &std::fs::canonicalize(library).with_context(|| format!("library {}", library.display()))?;
     let flavour = "R";
     let suffix = kit.full_name("", flavour)?;
     let corner = kit.corner("TT", flavour)?;
