@@ -10,7 +10,7 @@ JOBS     ?= $(shell nproc)
 LIBDIR   := build/lib/$(corner)
 MERGED   := $(LIBDIR)/ibra_asap7_$(corner).lib
 
-.PHONY: all build lib sample release test unit lint lint-report checks arcs-report leakage path path-report histogram histogram-report bench step-study signoff pending netlists clean
+.PHONY: all build lib sample release test unit lint lint-report checks arcs-report leakage path path-report map sta-read histogram histogram-report bench step-study signoff pending netlists clean
 
 all: lib
 
@@ -75,6 +75,14 @@ arcs-report: build
 leakage: build
 	$(IBRA) check leakage $(MERGED) --work build/check/leakage
 
+# map the small design onto each flavour of the merged library; read every library into OpenSTA
+map:
+	bash scripts/map.sh --flavours $(FLAVOURS) --pending signoff/pending $(MERGED)
+	bash -c 'for lib in tests/cases/map/*.lib; do bash scripts/map.sh --flavours R "$$lib" | grep "R: ABC failed" || exit 1; done'
+
+sta-read:
+	bash scripts/sta_read.sh $(LIBDIR)/cells/*.lib $(MERGED)
+
 # a chain of cells timed by OpenSTA on the written library against the same chain in ngspice
 path: build
 	$(IBRA) check path $(MERGED) --work build/check/path --report build/reports/timed_path_$(corner).md --run "make path"
@@ -119,6 +127,7 @@ test:
 	@bash .ci/stage "characterisation" $(MAKE) --no-print-directory lib
 	@bash .ci/stage "check leakage" $(MAKE) --no-print-directory leakage
 	@bash .ci/stage "timed path" $(MAKE) --no-print-directory path
+	@bash .ci/stage "Yosys mapping and OpenSTA reading" $(MAKE) --no-print-directory map sta-read
 	@bash .ci/stage "Liberty sample" $(MAKE) --no-print-directory sample
 	@bash .ci/stage "signoff run" $(MAKE) --no-print-directory signoff
 	@bash .ci/stage "error histograms" $(MAKE) --no-print-directory histogram
