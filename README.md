@@ -21,7 +21,8 @@ The two commands are:
 
     make lib     # characterise the cell list and merge it into build/lib/tt/ibra_asap7_tt.lib
     make test    # unit tests, lint of every ASAP7 cell, check function and arcs of the delivery list,
-                 # the cell list afresh, check leakage, signoff run, error histograms, the pending list
+                 # the cell list afresh, check leakage, the timed path, Yosys mapping, OpenSTA reading,
+                 # the Liberty sample, signoff run with its faults, error histograms, the pending list
 
 `signoff run` also plants the three faults of `signoff/asap7.toml` in copies of the project, and
 each must fail its check: OAI22xp5_R with the gates of M0 and M2 swapped must fail
@@ -29,9 +30,9 @@ each must fail its check: OAI22xp5_R with the gates of M0 and M2 swapped must fa
 XNOR2xp5 written as positive unate must fail signoff's liberty check.
 
 `.ci/run` installs the system packages it needs and calls `make test`. Each stage prints its wall
-time. `make test` fails when `signoff run` ends `SIGNOFF FAIL`, and when `signoff/pending` holds a
-row under `arcs` or `reference`, or a project miss of an accuracy figure, because those may never
-stand open.
+time. `make test` fails when `signoff run` ends `SIGNOFF FAIL`, when the timed path misses its
+bound, and when `signoff/pending` holds a row under `arcs` or `reference`, or a project miss of an
+accuracy figure, because those may never stand open.
 
 `cells/ci.txt` is the delivery list: the seven cells of the specification with INVx1 and NAND2xp5,
 which ABC needs to map any design. `make lib` and `make test` build it in R, L and SL, 27 cells in
@@ -56,9 +57,9 @@ runs `signoff run --release`, which passes only when nothing stands open.
 | `ibra pending [FILE]` | prints the pending list and fails on a row that an accuracy gate forbids |
 
 A CELL is the full kit name (`AOI211xp5_ASAP7_75t_R`); the flavour is its suffix. LIST is a text
-file of base names, one a line (`cells/brief.txt` holds the seven cells of the specification). Exit status is 0 on success, 1 on a failed run or
-check, and 2 on bad input (an unknown cell, flavour or corner, a missing kit file, a garbled netlist
-line), with one line naming it.
+file of base names, one a line (`cells/brief.txt` holds the seven cells of the specification).
+Exit status is 0 on success, 1 on a failed run or check, and 2 on bad input (an unknown cell,
+flavour or corner, a missing kit file, a garbled netlist line), with one line naming it.
 
 ## Lint
 
