@@ -547,6 +547,9 @@ fn merge(libraries: &[PathBuf], output: &Path, name: &str) -> Result<ExitCode> {
 
 /// Writes through a temporary file and a rename, so a failed run leaves nothing half-written.
 fn write_atomically(path: &Path, text: &str) -> Result<()> {
+    if let Some(folder) = path.parent().filter(|folder| !folder.as_os_str().is_empty()) {
+        std::fs::create_dir_all(folder).with_context(|| format!("creating {}", folder.display()))?;
+    }
     let mut name = path.as_os_str().to_owned();
     name.push(".tmp");
     let temporary = PathBuf::from(name);
