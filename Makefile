@@ -89,7 +89,7 @@ path: build
 
 path-report: build
 	$(IBRA) check path $(MERGED) --work build/check/path --report reports/timed_path_$(corner).md \
-	    --run "make path-report at commit $$(git rev-parse --short HEAD) on $$(date -u +%F), on the library of make lib"
+	    --run "make path-report at commit $$(git rev-parse --short HEAD) on $$(date -u +%F), on the library of the last make lib"
 
 # delay and slew errors per flavour from the last signoff run
 histogram: build
@@ -99,7 +99,7 @@ histogram: build
 histogram-report: build
 	$(IBRA) report histogram --signoff build/signoff/asap7 --corner $(CORNER) \
 	    --out reports/asap7_$(corner)_error.md --plots build/reports \
-	    --run "make histogram-report at commit $$(git rev-parse --short HEAD) on $$(date -u +%F), from the signoff run of that commit's make test"
+	    --run "make histogram-report at commit $$(git rev-parse --short HEAD) on $$(date -u +%F), from the last signoff run in the build folder"
 
 # cost of the default step against the reference step, and the study that chose it
 bench: build

@@ -1,0 +1,55 @@
+# Delay and slew errors of asap7 at TT
+
+Signoff 1.6c checked `build/lib/tt/ibra_asap7_tt.lib` (SHA-256 8f625a146e1e), giving 42728 table entries beside the kit's and 1810 points beside its own ngspice runs.
+
+The error against the kit is (own − kit) / |kit|, which keeps the kit's negative delays at the slowest slews and lightest loads, and is how signoff takes its kit median. The error against ngspice is zero when the table lies within the range that ngspice gave over the side states, and is otherwise taken to the nearer end of that range. Median and 90th percentile are nearest-rank values of the sorted absolute errors, and the worst keeps its sign. A bin holds the absolute errors from its lower edge up to, but not including, its upper edge. The bar charts of the bins are placed in `build/reports`.
+
+## Flavour R
+
+| against | kind | count | median % | 90th % | worst % | worst at |
+|---|---|---:|---:|---:|---:|---|
+| kit | delay | 7154 | 2.85 | 5.76 | +30.56 | `NAND2xp5_ASAP7_75t_R A-Y cell_fall 6 0` |
+| kit | slew | 7154 | 2.33 | 6.01 | -72.02 | `XNOR2xp5_ASAP7_75t_R B-Y rise_transition 6 0` |
+| ngspice | delay | 301 | 0.26 | 1.57 | -5.80 | `FAx1_ASAP7_75t_R/tt/delay/CI-SN@(A&B)/rise/between` |
+| ngspice | slew | 301 | 0.24 | 1.02 | -2.80 | `NAND2xp5_ASAP7_75t_R/tt/slew/A-Y/rise/between` |
+
+| against | kind | 0–0.5 | 0.5–1 | 1–2 | 2–3 | 3–5 | 5–10 | ≥ 10 | plot |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---|
+| kit | delay | 579 | 513 | 1199 | 1542 | 2061 | 950 | 310 | `asap7_tt_R_delay_kit.png` |
+| kit | slew | 466 | 463 | 1292 | 1879 | 2164 | 509 | 381 | `asap7_tt_R_slew_kit.png` |
+| ngspice | delay | 219 | 34 | 30 | 13 | 4 | 1 | 0 | `asap7_tt_R_delay_ngspice.png` |
+| ngspice | slew | 208 | 62 | 22 | 9 | 0 | 0 | 0 | `asap7_tt_R_slew_ngspice.png` |
+
+## Flavour L
+
+| against | kind | count | median % | 90th % | worst % | worst at |
+|---|---|---:|---:|---:|---:|---|
+| kit | delay | 7056 | 2.43 | 6.92 | +224.27 | `NAND2xp5_ASAP7_75t_L A-Y cell_fall 6 0` |
+| kit | slew | 7056 | 1.75 | 4.70 | -70.10 | `XNOR2xp5_ASAP7_75t_L A-Y fall_transition 6 0` |
+| ngspice | delay | 300 | 0.26 | 1.55 | -3.28 | `FAx1_ASAP7_75t_L/tt/delay/A-SN@(!B&!CI)/rise` |
+| ngspice | slew | 300 | 0.25 | 1.06 | -2.79 | `NAND2xp5_ASAP7_75t_L/tt/slew/B-Y@A/rise/between` |
+
+| against | kind | 0–0.5 | 0.5–1 | 1–2 | 2–3 | 3–5 | 5–10 | ≥ 10 | plot |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---|
+| kit | delay | 778 | 610 | 1487 | 1259 | 1991 | 465 | 466 | `asap7_tt_L_delay_kit.png` |
+| kit | slew | 779 | 732 | 2299 | 1441 | 1176 | 260 | 369 | `asap7_tt_L_slew_kit.png` |
+| ngspice | delay | 218 | 33 | 34 | 14 | 1 | 0 | 0 | `asap7_tt_L_delay_ngspice.png` |
+| ngspice | slew | 203 | 63 | 27 | 7 | 0 | 0 | 0 | `asap7_tt_L_slew_ngspice.png` |
+
+## Flavour SL
+
+| against | kind | count | median % | 90th % | worst % | worst at |
+|---|---|---:|---:|---:|---:|---|
+| kit | delay | 7154 | 2.43 | 7.18 | +6525.30 | `XNOR2xp5_ASAP7_75t_SL A-Y@!B cell_fall 6 0` |
+| kit | slew | 7154 | 1.58 | 6.30 | -78.54 | `XNOR2xp5_ASAP7_75t_SL A-Y fall_transition 6 0` |
+| ngspice | delay | 304 | 0.23 | 1.38 | -6.61 | `NAND2xp5_ASAP7_75t_SL/tt/delay/A-Y@B/fall/between` |
+| ngspice | slew | 304 | 0.24 | 0.86 | -2.11 | `AOI211xp5_ASAP7_75t_SL/tt/slew/B-Y@(!A1&A2&!C)/fall/between` |
+
+| against | kind | 0–0.5 | 0.5–1 | 1–2 | 2–3 | 3–5 | 5–10 | ≥ 10 | plot |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---|
+| kit | delay | 597 | 680 | 1670 | 1589 | 1617 | 493 | 508 | `asap7_tt_SL_delay_kit.png` |
+| kit | slew | 855 | 1109 | 2259 | 1215 | 722 | 581 | 413 | `asap7_tt_SL_slew_kit.png` |
+| ngspice | delay | 220 | 40 | 32 | 7 | 4 | 1 | 0 | `asap7_tt_SL_delay_ngspice.png` |
+| ngspice | slew | 230 | 56 | 17 | 1 | 0 | 0 | 0 | `asap7_tt_SL_slew_ngspice.png` |
+
+Made by make histogram-report at commit f1a6bd2 on 2026-12-21, from the last signoff run in the build folder.
