@@ -2,26 +2,35 @@
 
 ## Run
 
-`.ci/run` ran on a clean clone of commit 3ab21b7 on 2026-12-21 (started 01:46:48 UTC), under
-`taskset -c 0,1` with an empty HOME and `CI=true`, while a step study ran on the other six cores.
-It ended green in 1,382 s of wall time (23 minutes), with 232 tests passed.
+`.ci/run` ran on a clean clone of commit f1a6bd2 on 2026-12-21 (started 04:02:01 UTC), under
+`taskset -c 0,1` with an empty HOME and `CI=true`. It ended green in 1,460 s of wall time
+(24 minutes), with 253 tests passed.
 
 | stage | wall time |
 |---|---|
-| toolchain, crate build and unit tests (`cargo test`, all test binaries) | 319 s |
-| lint of the 624 ASAP7 cells, one file each (`make lint`) | 11 s |
-| `check function` and `check arcs` on the 27 cells of the delivery list (`make checks`) | 86 s |
-| characterisation of the delivery list in R, L and SL (two workers) and merge | 845 s |
-| `signoff run signoff/asap7.toml` | 121 s |
-| pending list | 0 s |
+| toolchain, crate build and unit tests (`cargo test`, all test binaries) | 315 s |
+| lint of the 624 ASAP7 cells, one file each (`make lint`) | 8 s |
+| `check function` and `check arcs` on the 27 cells of the delivery list (`make checks`) | 75 s |
+| characterisation of the delivery list in R, L and SL (two workers) and merge | 791 s |
+| `check leakage` on the merged library | 16 s |
+| timed path (`make path`) | 9 s |
+| Yosys mapping and OpenSTA reading (`make map sta-read`) | 4 s |
+| Liberty sample | 0 s |
+| `signoff run signoff/asap7.toml`, its three faults included (144 s) | 242 s |
+| error histograms and the pending list | 0 s |
 
-The signoff run ended `SIGNOFF OPEN`: logic 29 of 29, arcs 1,951 of 1,951 and reference 1 of 1
-passed, with a kit median error of 2.26%. Liberty failed only on BUFx8_L, ss and ff, which stand
-on `signoff/pending`. BUFx8_L was left out because its A=1 leakage state does not balance. Every
-arcs item passed, so no point was added between the kit's grid points.
+The signoff run ended `SIGNOFF OPEN`: logic 29 of 29, arcs 1,951 of 1,951, reference 1 of 1,
+rebuilt 1 of 1 and faults 3 of 3 passed, with a kit median error of 2.26%. Liberty failed only on
+BUFx8_L, ss and ff, which stand on `signoff/pending`. BUFx8_L was left out because its A=1 leakage
+state does not balance. Every arcs item passed, so no point was added between the kit's grid
+points. Each fault rebuilds ibra in its copy and remakes the library from the copied cache.
 
 The whole delivery list fits, so `make test` characterises all 27 cells and no smaller CI sample
-is needed. The run leaves 22 minutes under the 45-minute target.
+is needed. The run leaves 21 minutes under the 45-minute target.
+
+The per-cell figures below come from the earlier clean-clone run of commit 3ab21b7 (2026-12-21,
+1,382 s in all, characterisation 845 s), whose jobs ran the same characterisation code; the jobs of
+f1a6bd2 took 1,398 CPU seconds in all.
 
 ## Cost per cell
 
@@ -57,12 +66,12 @@ small" and that ran again at the reference step.
 | NAND2xp5 | SL | 98 | 30,678 | 6.7 | 0 |
 
 BUFx8_L ran all its transients and then failed on leakage, so it has no row. The cells sum to
-about 1,500 CPU seconds, of which FAx1 takes 800. A job is one cell, so the two workers finish
-unevenly, and the stage took 845 s for 750 s of work a core.
+about 1,500 CPU seconds, of which FAx1 takes 800. A job is one cell, so the two workers finished
+unevenly, and that run's stage took 845 s for 750 s of work a core.
 
 ## Against the plan
 
 The plan's section on budgets put the conditional arcs of `cells/ci.txt` at 62 to 82 core-minutes
-at TT in three flavours. With one transient a toggle and the default step this run needed about
-25 core-minutes. The step study (`reports/step_study.md`) and the benchmark
+at TT in three flavours. With one transient a toggle and the default step the run of 3ab21b7
+needed about 25 core-minutes, and that of f1a6bd2 about 23. The step study (`reports/step_study.md`) and the benchmark
 (`reports/char_cost.md`) give the gain per cell against the reference step.
