@@ -174,9 +174,12 @@ enum Check {
     Leakage {
         /// The written library
         library: PathBuf,
-        /// Read the library's one cell from this netlist instead of the kit's
+        /// Read the cells that this netlist defines from it instead of the kit's
         #[arg(long)]
         netlist: Option<PathBuf>,
+        /// The library's corner, whose models are run
+        #[arg(long, default_value = "TT")]
+        corner: String,
         /// Folder for the decks and ngspice's output
         #[arg(long, default_value = "build/check/leakage")]
         work: PathBuf,
@@ -244,7 +247,7 @@ fn run(cli: Cli) -> Result<ExitCode> {
         Command::Check { check: Check::Function { selection } } => check_function(&kit, &selection),
         Command::Check { check: Check::Arcs { selection, jobs, report, run } } => check_arcs(&kit, &selection, jobs, report.as_deref(), &run),
         Command::Check { check: Check::Path { library, work, report, run } } => check_path(&kit, &library, &work, report.as_deref(), &run),
-        Command::Check { check: Check::Leakage { library, netlist, work } } => check_leakage(&kit, &library, netlist.as_deref(), &work),
+        Command::Check { check: Check::Leakage { library, netlist, corner, work } } => check_leakage(&kit, &library, &corner, netlist.as_deref(), &work),
         Command::Report { report: Report::Histogram { signoff, corner, out, plots, run } } => report_histogram(&signoff, &corner, &out, &plots, &run),
         Command::ConfirmJob { cell, corner, out, netlist } => confirm_job(&kit, &cell, &corner, &out, netlist.as_deref()),
         Command::Pending { file } => pending(&file),
@@ -395,10 +398,15 @@ fn char_cells(kit: &Kit, list: &Path, flavours: &[String], corner: &str, jobs: O
 
     // leave out a failed cell that the pending list names, and fail on any other
     let mut unlisted = Vec::new();
-    for cell in &failed {
+    for (cell, log) in &failed {
         let key = format!("{}:liberty:{cell}/{corner_name}/present", kit.name);
         match listed.iter().find(|row| row.key == key) {
-            Some(row) => eprintln!("{cell}: left out of the library, listed as {key} ({})", row.reason),
+            Some(row) => {
+                // name the job's own error next to the listed reason, so that another cause shows
+                let text = std::fs::read_to_string(log).unwrap_or_else(|error| format!("ibra: its log {} cannot be read ({error})", log.display()));
+                let cause = text.lines().rev().find(|line| line.starts_with("ibra: ")).unwrap_or("ibra: no error line in the log");
+                eprintln!("{cell}: left out of the library, listed as {key} ({}); the job said: {cause}", row.reason);
+            }
             None => unlisted.push(cell.clone()),
         }
     }
@@ -420,8 +428,8 @@ struct WorkerJob {
 }
 
 /// Runs the jobs in their order on `workers` processes, each in its own folder `build/run/w<k>/`
-/// with its log there, and returns the names of the jobs that failed.
-fn run_workers(jobs: Vec<WorkerJob>, workers: usize) -> Result<Vec<String>> {
+/// with its log there, and returns the name and log of each job that failed.
+fn run_workers(jobs: Vec<WorkerJob>, workers: usize) -> Result<Vec<(String, PathBuf)>> {
     let exe = std::env::current_exe()?;
     let total = jobs.len();
     let mut pending: std::collections::VecDeque<WorkerJob> = jobs.into_iter().collect();
@@ -458,7 +466,7 @@ fn run_workers(jobs: Vec<WorkerJob>, workers: usize) -> Result<Vec<String>> {
                     eprintln!("{bar} [{done}/{total}] done  {} in {seconds:.1} s", job.name);
                 } else {
                     eprintln!("{bar} [{done}/{total}] FAIL  {} after {seconds:.1} s (log: build/run/w{slot}/{})", job.name, job.log);
-                    failed.push(job.name);
+                    failed.push((job.name, PathBuf::from("build/run").join(format!("w{slot}")).join(&job.log)));
                 }
                 free.push(slot);
             } else {
@@ -662,7 +670,7 @@ fn check_arcs(kit: &Kit, selection: &Selection, jobs: Option<usize>, report: Opt
     let mut results = Vec::new();
     let mut failed = failed_jobs.len();
     for cell in &cells {
-        if failed_jobs.contains(cell) {
+        if failed_jobs.iter().any(|(name, _)| name == cell) {
             println!("{cell}: FAIL, its simulation did not finish");
             continue;
         }
@@ -771,7 +779,7 @@ fn report_histogram(signoff: &Path, corner: &str, out: &Path, plots: &Path, run:
     Ok(ExitCode::SUCCESS)
 }
 
-fn check_leakage(kit: &Kit, library: &Path, netlist: Option<&Path>, work: &Path) -> Result<ExitCode> {
+fn check_leakage(kit: &Kit, library: &Path, corner: &str, netlist: Option<&Path>, work: &Path) -> Result<ExitCode> {
     if !library.is_file() {
         return Err(bad(format!("library {} not found", library.display())));
     }
@@ -781,7 +789,9 @@ fn check_leakage(kit: &Kit, library: &Path, netlist: Option<&Path>, work: &Path)
         }
     }
     std::fs::create_dir_all(work).with_context(|| format!("creating {}", work.display()))?;
-    let cells = ibra::check::leakage::check_library(kit, library, netlist, work)?;
+    let flavour = kit.flavours.keys().next().ok_or_else(|| bad(format!("kit {} names no flavour", kit.name)))?;
+    kit.corner(corner, flavour).map_err(|error| bad(format!("{error:#}")))?;
+    let cells = ibra::check::leakage::check_library(kit, library, corner, netlist, work)?;
     let mut failed = 0;
     for cell in &cells {
         if cell.differences.is_empty() {

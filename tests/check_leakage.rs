@@ -19,7 +19,7 @@ fn case(name: &str) -> PathBuf {
 fn hand_run_states_agree() {
     let kit = Kit::named("asap7").unwrap();
     let work = scratch("hand");
-    let cells = check_library(&kit, &case("leakage_hand.lib"), None, &work).unwrap();
+    let cells = check_library(&kit, &case("leakage_hand.lib"), "TT", None, &work).unwrap();
 
     // the check's own readings against the hand-run values, within 1%
     let hand = [
@@ -51,7 +51,7 @@ fn a_when_that_lost_a_side_input_fails() {
     let text = std::fs::read_to_string(case("leakage_hand.lib")).unwrap().replace("when : \"(A1 * A2 * !B * !C)\";", "when : \"(A1 * !B * !C)\";");
     let library = work.join("lost.lib");
     std::fs::write(&library, text).unwrap();
-    let cells = check_library(&kit, &library, None, &work).unwrap();
+    let cells = check_library(&kit, &library, "TT", None, &work).unwrap();
     let aoi = cells.iter().find(|result| result.cell == "AOI211xp5_ASAP7_75t_R").unwrap();
     println!("{:?}", aoi.differences);
     assert_eq!(aoi.differences.len(), 1);
@@ -78,7 +78,22 @@ fn a_deck_ngspice_cannot_read_fails() {
     let text = std::fs::read_to_string(case("leakage_hand.lib")).unwrap();
     let inverter_only = format!("{}}}\n", &text[..text.find("  cell (AOI211xp5_ASAP7_75t_R)").unwrap()]);
     std::fs::write(&library, inverter_only).unwrap();
-    let error = check_library(&kit, &library, Some(&netlist), &work).unwrap_err();
+    let error = check_library(&kit, &library, "TT", Some(&netlist), &work).unwrap_err();
     println!("nokit model: {error:#}");
+
+    // a netlist that can't be read, or that defines none of the cells, fails instead of falling back
+    let error = check_library(&kit, &library, "TT", Some(&work.join("absent.sp")), &work).unwrap_err();
+    println!("absent netlist: {error:#}");
+    assert!(format!("{error:#}").contains("absent.sp"));
+    let error = check_library(&kit, &library, "TT", Some(&work.join("missing.sp")), &work).unwrap_err();
+    println!("netlist of no cell: {error:#}");
+    assert!(format!("{error:#}").contains("defines none of the cells"));
+
+    // a library at another corner's supply fails, because the check runs the corner's models
+    let other = work.join("other.lib");
+    std::fs::write(&other, std::fs::read_to_string(&library).unwrap().replace("nom_voltage : 0.7;", "nom_voltage : 0.63;")).unwrap();
+    let error = check_library(&kit, &other, "TT", None, &work).unwrap_err();
+    println!("other supply: {error:#}");
+    assert!(format!("{error:#}").contains("corner TT"));
     std::fs::remove_dir_all(&work).unwrap();
 }

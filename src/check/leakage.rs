@@ -264,24 +264,57 @@ pub fn dc_netlist(text: &str, cell: &str) -> Result<(String, String, BTreeMap<St
 }
 
 /// Checks every cell of a written library. `netlist` replaces the kit's netlist for the cells it holds.
-pub fn check_library(kit: &Kit, library: &Path, netlist: Option<&Path>, work: &Path) -> Result<Vec<CellLeakage>> {
+/// Checks every cell of a written library at `corner`. `netlist` replaces the kit's netlist for the
+/// cells it defines.
+pub fn check_library(kit: &Kit, library: &Path, corner: &str, netlist: Option<&Path>, work: &Path) -> Result<Vec<CellLeakage>> {
     let (cells, vdd, temperature) = read_library(library)?;
+
+    // read the replacement netlist once; a file that can't be read fails rather than falls back
+    let defined: Vec<String> = match netlist {
+        Some(path) => {
+            let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+            text.lines().filter_map(|line| line.split_whitespace().collect::<Vec<_>>().get(..2).filter(|words| words[0].eq_ignore_ascii_case(".subckt")).map(|words| words[1].to_string())).collect()
+        }
+        None => Vec::new(),
+    };
+    if let Some(path) = netlist {
+        if !cells.iter().any(|cell| defined.contains(&cell.name)) {
+            bail!("{} defines none of the cells of {}", path.display(), library.display());
+        }
+    }
+
+    // the library must state the corner's supply and temperature, which its models are run at
+    let mut checked_flavours: Vec<String> = Vec::new();
     let mut results = Vec::new();
     for cell in &cells {
-        results.push(check_cell(kit, cell, vdd, temperature, netlist, work).with_context(|| format!("check leakage of {}", cell.name))?);
+        let flavour = kit.target(&cell.name)?.flavour;
+        if !checked_flavours.contains(&flavour) {
+            let shipped = crate::liberty::header::read_shipped(&kit.corner(corner, &flavour)?.liberty)?;
+            if shipped.header.nom_voltage != vdd || shipped.header.nom_temperature != temperature {
+                bail!(
+                    "{} states {vdd} V and {temperature} C, but corner {corner} of flavour {flavour} is {} V and {} C",
+                    library.display(),
+                    shipped.header.nom_voltage,
+                    shipped.header.nom_temperature
+                );
+            }
+            checked_flavours.push(flavour);
+        }
+        let source = match netlist {
+            Some(path) if defined.contains(&cell.name) => Some(path),
+            _ => None,
+        };
+        results.push(check_cell(kit, cell, vdd, temperature, corner, source, work).with_context(|| format!("check leakage of {}", cell.name))?);
     }
     Ok(results)
 }
 
-fn check_cell(kit: &Kit, cell: &StatedCell, vdd: f64, temperature: f64, netlist: Option<&Path>, work: &Path) -> Result<CellLeakage> {
+fn check_cell(kit: &Kit, cell: &StatedCell, vdd: f64, temperature: f64, corner: &str, netlist: Option<&Path>, work: &Path) -> Result<CellLeakage> {
     let target = kit.target(&cell.name)?;
-    let source: PathBuf = match netlist {
-        Some(path) if std::fs::read_to_string(path).map(|text| text.contains(&cell.name)).unwrap_or(false) => path.to_path_buf(),
-        _ => target.netlist.clone(),
-    };
+    let source: PathBuf = netlist.map(Path::to_path_buf).unwrap_or_else(|| target.netlist.clone());
     let text = std::fs::read_to_string(&source).with_context(|| format!("reading {}", source.display()))?;
     let (subckt, check_name, groups) = dc_netlist(&text, &cell.name)?;
-    let corner = kit.corner("TT", &target.flavour)?;
+    let corner = kit.corner(corner, &target.flavour)?;
 
     // seed every merged net from the switch level, which starts Newton near the answer
     let discovery = crate::discover::discover(kit, &cell.name, Some(&source))?;
