@@ -2,28 +2,52 @@
 
 SHELL    := bash
 IBRA     := target/release/ibra
+# make lib characterises CELLS in FLAVOURS at each of CORNERS; the single-corner targets take CORNER
+CORNERS  ?= TT
 CORNER   ?= TT
 corner   := $(shell echo $(CORNER) | tr A-Z a-z)
+corners  := $(shell echo $(CORNERS) | tr A-Z, a-z' ')
 CELLS    ?= cells/ci.txt
 FLAVOURS ?= R,L,SL
 JOBS     ?= $(shell nproc)
 LIBDIR   := build/lib/$(corner)
 MERGED   := $(LIBDIR)/ibra_asap7_$(corner).lib
+# the sign-off set: signoff/sets/ci.toml (CI's sample) or signoff/sets/release.toml (the whole list)
+SET      ?= ci
 
-.PHONY: all build lib sample release test unit lint lint-report checks arcs-report leakage path path-report map sta-read histogram histogram-report bench step-study signoff pending netlists clean
+.PHONY: all build lib signoff-libs sample release release-report test unit lint lint-report checks arcs-report leakage path path-report map sta-read histogram histogram-report bench step-study signoff pending netlists clean
 
 all: lib
 
 build:
 	cargo build --release --locked
 
-# characterise the cell list and merge the per-cell files into one library
+# characterise the cell list at each corner, every corner of a cell in one worker, and merge each
+# corner's per-cell files into build/lib/CORNER/ibra_asap7_CORNER.lib
 lib: build
-	rm -rf $(LIBDIR)/cells
-	$(IBRA) char --cells $(CELLS) --flavours $(FLAVOURS) --corner $(CORNER) --jobs $(JOBS) --pending signoff/pending
-	$(IBRA) merge $$(for cell in $$(grep -v '^#' $(CELLS)); do for flavour in $$(echo $(FLAVOURS) | tr , ' '); do \
-	    file=$(LIBDIR)/cells/$${cell}_ASAP7_75t_$${flavour}.lib; [ -f $$file ] && echo $$file; done; done) \
-	    --name ibra_asap7_$(corner) -o $(MERGED)
+	for c in $(corners); do rm -rf build/lib/$$c/cells; done
+	$(IBRA) char --cells $(CELLS) --flavours $(FLAVOURS) --corner $(CORNERS) --jobs $(JOBS) --pending signoff/pending
+	for c in $(corners); do \
+	    $(IBRA) merge build/lib/$$c/cells/*.lib --name ibra_asap7_$$c -o build/lib/$$c/ibra_asap7_$$c.lib || exit 1; \
+	done
+
+# the libraries that signoff/sets/$(SET).toml reads. release: the whole list at three corners.
+# ci: the whole list at TT, which the leakage, path and mapping stages read, and cells/ci_sample.txt
+# at SS and FF; the sample's files at each corner are merged into build/lib/CORNER/ibra_asap7_CORNER_ci.lib.
+SAMPLE_LIST := cells/ci_sample.txt
+signoff-libs:
+ifeq ($(SET),release)
+	$(MAKE) --no-print-directory lib CORNERS=TT,SS,FF CELLS=cells/ci.txt FLAVOURS=R,L,SL
+else ifeq ($(SET),ci)
+	$(MAKE) --no-print-directory lib CORNERS=TT CELLS=cells/ci.txt FLAVOURS=R,L,SL
+	$(MAKE) --no-print-directory lib CORNERS=SS,FF CELLS=$(SAMPLE_LIST)
+	for c in tt ss ff; do \
+	    files=$$(for cell in $$(grep -v '^#' $(SAMPLE_LIST)); do file=build/lib/$$c/cells/$$cell.lib; [ -f $$file ] && echo $$file; done); \
+	    $(IBRA) merge $$files --name ibra_asap7_$$c -o build/lib/$$c/ibra_asap7_$${c}_ci.lib || exit 1; \
+	done
+else
+	@echo "signoff-libs: SET must be ci or release, not $(SET)"; exit 2
+endif
 
 # a small Liberty sample from the library just built, committed under samples/
 SAMPLE_CELLS := BUFx8 INVx1 TIEHIx1
@@ -35,10 +59,16 @@ sample: build
 	  cat build/samples/body.lib; } > build/samples/ibra_asap7_$(corner)_sample.lib
 	rm build/samples/body.lib
 
-# the whole delivery list in every flavour, signed off with nothing open
-release:
-	$(MAKE) --no-print-directory lib CELLS=cells/ci.txt FLAVOURS=R,L,SL
-	signoff run signoff/asap7.toml --release
+# the whole delivery list in every flavour at three corners, signed off with nothing open; the
+# report of the run is written whatever its verdict, and the verdict is make's exit status
+release: build
+	$(MAKE) --no-print-directory signoff-libs SET=release
+	status=0; signoff run signoff/asap7.toml -D set=release --release || status=$$?; \
+	$(MAKE) --no-print-directory release-report; exit $$status
+
+release-report: build
+	$(IBRA) report release --signoff build/signoff/asap7-release --out reports/release_run.md \
+	    --run "make release at commit $$(git rev-parse --short HEAD) on $$(date -u +%F), $(JOBS) workers on $$(nproc) cores of $$(uname -n)"
 
 # one file per kit cell, for lint by file name
 netlists:
@@ -73,7 +103,7 @@ arcs-report: build
 
 # every leakage state of the written library against its own ngspice -b operating point
 leakage: build
-	$(IBRA) check leakage $(MERGED) --work build/check/leakage
+	$(IBRA) check leakage $(MERGED) --corner $(CORNER) --work build/check/leakage/$(corner)
 
 # map the small design onto each flavour of the merged library; read every library into OpenSTA
 map:
@@ -93,13 +123,13 @@ path-report: build
 
 # delay and slew errors per flavour from the last signoff run
 histogram: build
-	$(IBRA) report histogram --signoff build/signoff/asap7 --corner $(CORNER) \
+	$(IBRA) report histogram --signoff build/signoff/asap7-$(SET) --corner $(CORNER) \
 	    --out build/reports/asap7_$(corner)_error.md --plots build/reports --run "make histogram"
 
 histogram-report: build
-	$(IBRA) report histogram --signoff build/signoff/asap7 --corner $(CORNER) \
+	$(IBRA) report histogram --signoff build/signoff/asap7-$(SET) --corner $(CORNER) \
 	    --out reports/asap7_$(corner)_error.md --plots build/reports \
-	    --run "make histogram-report at commit $$(git rev-parse --short HEAD) on $$(date -u +%F), from the last signoff run in the build folder"
+	    --run "make histogram-report SET=$(SET) CORNER=$(CORNER) at commit $$(git rev-parse --short HEAD) on $$(date -u +%F), from the last signoff run of set $(SET) in the build folder"
 
 # cost of the default step against the reference step, and the study that chose it
 bench: build
@@ -114,8 +144,8 @@ unit: build
 	mkdir -p build
 	set -o pipefail; cargo test --release --locked --lib --bins --tests -- --test-threads=$(JOBS) 2>&1 | tee build/unit.log
 
-signoff: $(MERGED)
-	signoff run signoff/asap7.toml
+signoff:
+	signoff run signoff/asap7.toml -D set=$(SET)
 
 pending: build
 	$(IBRA) pending signoff/pending
@@ -124,13 +154,13 @@ test:
 	@bash .ci/stage "unit tests" $(MAKE) --no-print-directory unit
 	@bash .ci/stage "lint" $(MAKE) --no-print-directory lint
 	@bash .ci/stage "check function and arcs" $(MAKE) --no-print-directory checks
-	@bash .ci/stage "characterisation" $(MAKE) --no-print-directory lib
-	@bash .ci/stage "check leakage" $(MAKE) --no-print-directory leakage
+	@bash .ci/stage "characterisation" $(MAKE) --no-print-directory signoff-libs SET=ci
+	@bash .ci/stage "check leakage" bash -c 'for c in TT SS FF; do $(MAKE) --no-print-directory leakage CORNER=$$c || exit 1; done'
 	@bash .ci/stage "timed path" $(MAKE) --no-print-directory path
 	@bash .ci/stage "Yosys mapping and OpenSTA reading" $(MAKE) --no-print-directory map sta-read
 	@bash .ci/stage "Liberty sample" $(MAKE) --no-print-directory sample
-	@bash .ci/stage "signoff run" $(MAKE) --no-print-directory signoff
-	@bash .ci/stage "error histograms" $(MAKE) --no-print-directory histogram
+	@bash .ci/stage "signoff run" $(MAKE) --no-print-directory signoff SET=ci
+	@bash .ci/stage "error histograms" $(MAKE) --no-print-directory histogram SET=ci
 	@bash .ci/stage "pending list" $(MAKE) --no-print-directory pending
 
 clean:

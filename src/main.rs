@@ -39,19 +39,23 @@ enum Command {
         #[arg(long)]
         json: bool,
     },
-    /// Characterise cells into one Liberty file per cell and flavour
+    /// Characterise cells into one Liberty file per cell, flavour and corner
     Char {
+        /// Cell list: base names, each taken in every flavour of --flavours, or full names
+        /// (AOI211xp5_ASAP7_75t_L), each taken as it is
         #[arg(long)]
         cells: PathBuf,
         #[arg(long, value_delimiter = ',', default_value = "R")]
         flavours: Vec<String>,
-        #[arg(long, default_value = "TT")]
-        corner: String,
+        /// Corners, comma-separated (`TT,SS,FF`); each worker runs every corner of its cell
+        #[arg(long, value_delimiter = ',', default_value = "TT")]
+        corner: Vec<String>,
         #[arg(long)]
         jobs: Option<usize>,
-        /// Folder of the per-cell libraries (default build/lib/CORNER/cells)
+        /// Folder of the per-cell libraries, where `{corner}` stands for the corner in lower case
+        /// (default build/lib/{corner}/cells); with more than one corner it must hold `{corner}`
         #[arg(long)]
-        out: Option<PathBuf>,
+        out: Option<String>,
         /// Folder of the result cache, shared by every job
         #[arg(long, default_value = ibra::sim::cache::DEFAULT_ROOT)]
         cache: PathBuf,
@@ -68,10 +72,11 @@ enum Command {
     CharJob {
         #[arg(long)]
         cell: String,
+        #[arg(long, value_delimiter = ',')]
+        corner: Vec<String>,
+        /// The cell's library, where `{corner}` stands for the corner in lower case
         #[arg(long)]
-        corner: String,
-        #[arg(long)]
-        out: PathBuf,
+        out: String,
         /// Folder of the result cache; without it every point is run
         #[arg(long)]
         cache: Option<PathBuf>,
@@ -240,7 +245,7 @@ fn run(cli: Cli) -> Result<ExitCode> {
     match cli.command {
         Command::Lint { .. } => unreachable!("lint returned above"),
         Command::Discover { cell, netlist, json } => discover(&kit, &cell, netlist.as_deref(), json),
-        Command::Char { cells, flavours, corner, jobs, out, cache, step, pending } => char_cells(&kit, &cells, &flavours, &corner, jobs, out, &cache, &step, pending.as_deref()),
+        Command::Char { cells, flavours, corner, jobs, out, cache, step, pending } => char_cells(&kit, &cells, &flavours, &corner, jobs, out.as_deref(), &cache, &step, pending.as_deref()),
         Command::CharJob { cell, corner, out, cache, step } => char_job(&kit, &cell, &corner, &out, cache.as_deref(), &step),
         Command::Compare { reference, candidate, relative, picoseconds } => compare(&reference, &candidate, relative, picoseconds),
         Command::Merge { libraries, output, name } => merge(&libraries, &output, &name),
@@ -342,39 +347,76 @@ fn discover(kit: &Kit, cell: &str, netlist: Option<&Path>, json: bool) -> Result
     Ok(ExitCode::SUCCESS)
 }
 
+/// Fills `{corner}` of an output path with the corner's name in lower case.
+fn corner_path(pattern: &str, corner: &str) -> PathBuf {
+    PathBuf::from(pattern.replace("{corner}", &corner.to_lowercase()))
+}
+
 #[allow(clippy::too_many_arguments)]
-fn char_cells(kit: &Kit, list: &Path, flavours: &[String], corner: &str, jobs: Option<usize>, out: Option<PathBuf>, cache: &Path, step: &str, pending: Option<&Path>) -> Result<ExitCode> {
+fn char_cells(kit: &Kit, list: &Path, flavours: &[String], corners: &[String], jobs: Option<usize>, out: Option<&str>, cache: &Path, step: &str, pending: Option<&Path>) -> Result<ExitCode> {
     // check every input before any work starts
     ibra::char::nldm::Step::parse(step).map_err(|error| bad(format!("{error:#}")))?;
     let listed = match pending {
         Some(path) => ibra::pending::read(path).map_err(|error| bad(format!("{error:#}")))?,
         None => Vec::new(),
     };
+    let mut seen = std::collections::BTreeSet::new();
+    for corner in corners {
+        if !seen.insert(corner.to_uppercase()) {
+            return Err(bad(format!("corner {corner} is named twice")));
+        }
+    }
     let cells = read_cell_list(list).map_err(|error| bad(format!("{error:#}")))?;
     let mut targets = Vec::new();
-    for base in &cells {
-        for flavour in flavours {
-            let full = kit.full_name(base, flavour).map_err(|error| bad(format!("{error:#}")))?;
-            kit.target(&full).map_err(|error| bad(format!("{error:#}")))?;
-            kit.corner(corner, flavour).map_err(|error| bad(format!("{error:#}")))?;
+    for entry in &cells {
+        // a full name (AOI211xp5_ASAP7_75t_L) is taken as it is; a base name in every flavour
+        let names = match kit.split(entry) {
+            Ok(_) => vec![entry.clone()],
+            Err(_) => flavours.iter().map(|flavour| kit.full_name(entry, flavour)).collect::<Result<Vec<_>>>().map_err(|error| bad(format!("{error:#}")))?,
+        };
+        for full in names {
+            let target = kit.target(&full).map_err(|error| bad(format!("{error:#}")))?;
+            for corner in corners {
+                kit.corner(corner, &target.flavour).map_err(|error| bad(format!("{error:#}")))?;
+            }
+            if targets.contains(&full) {
+                return Err(bad(format!("{full} is listed twice")));
+            }
             targets.push(full);
         }
     }
-    let corner_name = corner.to_lowercase();
-    let out = out.unwrap_or_else(|| PathBuf::from("build/lib").join(&corner_name).join("cells"));
-    std::fs::create_dir_all(&out).with_context(|| format!("creating {}", out.display()))?;
+    let pattern = out.unwrap_or("build/lib/{corner}/cells");
+    if corners.len() > 1 && !pattern.contains("{corner}") {
+        return Err(bad(format!("--out {pattern} must hold {{corner}} when more than one corner is characterised")));
+    }
+    let mut folders = Vec::new();
+    for corner in corners {
+        let folder = corner_path(pattern, corner);
+        std::fs::create_dir_all(&folder).with_context(|| format!("creating {}", folder.display()))?;
+        // a library left by an earlier run would pass for this run's
+        for cell in &targets {
+            let stale = folder.join(format!("{cell}.lib"));
+            if stale.exists() {
+                std::fs::remove_file(&stale).with_context(|| format!("removing {}", stale.display()))?;
+            }
+        }
+        folders.push(std::fs::canonicalize(&folder)?);
+    }
     let workers = worker_count(jobs);
 
     // give the workers the cache by its absolute path, because each runs in its own folder
     std::fs::create_dir_all(cache).with_context(|| format!("creating {}", cache.display()))?;
     let cache = std::fs::canonicalize(cache)?;
 
-    // run the jobs in a fixed order, one worker process and run folder each
-    let output_folder = std::fs::canonicalize(&out)?;
+    // run the jobs in a fixed order, one worker process and run folder a cell, every corner in it
+    let corner_list = corners.join(",");
+    let corner_tag = corners.iter().map(|corner| corner.to_lowercase()).collect::<Vec<_>>().join("_");
+    // workers run in their own folders, so they get the pattern as an absolute path
+    let output_pattern = std::path::absolute(pattern).with_context(|| format!("making {pattern} absolute"))?.to_string_lossy().into_owned();
     let jobs: Vec<WorkerJob> = targets
-        .into_iter()
+        .iter()
         .map(|cell| {
-            let output = output_folder.join(format!("{cell}.lib"));
+            let output = format!("{output_pattern}/{cell}.lib");
             let args = vec![
                 "--kit".into(),
                 kit.name.clone().into(),
@@ -382,36 +424,47 @@ fn char_cells(kit: &Kit, list: &Path, flavours: &[String], corner: &str, jobs: O
                 "--cell".into(),
                 cell.clone().into(),
                 "--corner".into(),
-                corner.into(),
+                corner_list.clone().into(),
                 "--out".into(),
-                output.into_os_string(),
+                output.into(),
                 "--cache".into(),
                 cache.clone().into_os_string(),
                 "--step".into(),
                 step.into(),
             ];
-            WorkerJob { log: format!("{cell}.{corner_name}.log"), name: cell, args }
+            WorkerJob { log: format!("{cell}.{corner_tag}.log"), name: cell.clone(), args }
         })
         .collect();
-    let total = jobs.len();
+    let total = jobs.len() * corners.len();
     let failed = run_workers(jobs, workers)?;
 
-    // leave out a failed cell that the pending list names, and fail on any other
+    // leave out a failed cell and corner that the pending list names, and fail on any other
     let mut unlisted = Vec::new();
     for (cell, log) in &failed {
-        let key = format!("{}:liberty:{cell}/{corner_name}/present", kit.name);
-        match listed.iter().find(|row| row.key == key) {
-            Some(row) => {
-                // name the job's own error next to the listed reason, so that another cause shows
-                let text = std::fs::read_to_string(log).unwrap_or_else(|error| format!("ibra: its log {} cannot be read ({error})", log.display()));
-                let cause = text.lines().rev().find(|line| line.starts_with("ibra: ")).unwrap_or("ibra: no error line in the log");
-                eprintln!("{cell}: left out of the library, listed as {key} ({}); the job said: {cause}", row.reason);
+        let text = std::fs::read_to_string(log).unwrap_or_else(|error| format!("ibra: its log {} cannot be read ({error})", log.display()));
+        for (corner, folder) in corners.iter().zip(&folders) {
+            if folder.join(format!("{cell}.lib")).is_file() {
+                continue;
             }
-            None => unlisted.push(cell.clone()),
+            let corner_name = corner.to_lowercase();
+            let key = format!("{}:liberty:{cell}/{corner_name}/present", kit.name);
+            match listed.iter().find(|row| ibra::pending::covers(row, &key)) {
+                Some(row) => {
+                    // name the job's own error next to the listed reason, so that another cause shows
+                    let own = format!("ibra: {cell} at {corner}: ");
+                    let cause = text
+                        .lines()
+                        .find(|line| line.starts_with(&own))
+                        .or_else(|| text.lines().rev().find(|line| line.starts_with("ibra: ")))
+                        .unwrap_or("ibra: no error line in the log");
+                    eprintln!("{cell} at {corner}: left out of the library, listed as {key} ({}); the job said: {cause}", row.reason);
+                }
+                None => unlisted.push(format!("{cell} at {corner}")),
+            }
         }
     }
     if !unlisted.is_empty() {
-        bail!("{} of {total} jobs failed: {}", unlisted.len(), unlisted.join(", "));
+        bail!("{} of {total} cells and corners failed: {}", unlisted.len(), unlisted.join(", "));
     }
     Ok(ExitCode::SUCCESS)
 }
@@ -477,12 +530,15 @@ fn run_workers(jobs: Vec<WorkerJob>, workers: usize) -> Result<Vec<(String, Path
     Ok(failed)
 }
 
-fn char_job(kit: &Kit, cell: &str, corner: &str, out: &Path, cache: Option<&Path>, step: &str) -> Result<ExitCode> {
+fn char_job(kit: &Kit, cell: &str, corners: &[String], out: &str, cache: Option<&Path>, step: &str) -> Result<ExitCode> {
     let step = ibra::char::nldm::Step::parse(step)?;
     let started = std::time::Instant::now();
-    let target = kit.target(cell)?;
-    let corner_target = kit.corner(corner, &target.flavour)?;
-    let shipped = ibra::liberty::header::read_shipped(&corner_target.liberty)?;
+    if corners.is_empty() {
+        bail!("char-job needs at least one corner");
+    }
+    if corners.len() > 1 && !out.contains("{corner}") {
+        bail!("--out {out} must hold {{corner}} when more than one corner is characterised");
+    }
     let cache = match cache {
         Some(root) => Some(ibra::sim::cache::Cache::open(root, &[kit.osdi()?])?),
         None => None,
@@ -490,15 +546,41 @@ fn char_job(kit: &Kit, cell: &str, corner: &str, out: &Path, cache: Option<&Path
     let mut progress = |line: &str| {
         eprintln!("{:8.1} s  {line}", started.elapsed().as_secs_f64());
     };
-    let model = ibra::char::characterise(kit, cell, corner, &shipped, cache.as_ref(), step, &mut progress)?;
-    let text = ibra::liberty::write::write_cell_library(&shipped.header, &model)?;
 
-    // write atomically so that a failed job leaves nothing behind
-    let temporary = out.with_extension("lib.tmp");
-    let mut file = std::fs::File::create(&temporary).with_context(|| format!("creating {}", temporary.display()))?;
-    file.write_all(text.as_bytes())?;
-    file.sync_all()?;
-    std::fs::rename(&temporary, out)?;
+    // one session serves every corner: the OSDI file is loaded once, each model file read once
+    let mut session = ibra::sim::session::Session::start(kit)?;
+    let mut failed = Vec::new();
+    for corner in corners {
+        let corner_started = std::time::Instant::now();
+        let before = (ibra::char::take_stats(), cpu_seconds());
+        let output = corner_path(out, corner);
+        let result = (|| -> Result<()> {
+            let target = kit.target(cell)?;
+            let corner_target = kit.corner(corner, &target.flavour)?;
+            let shipped = ibra::liberty::header::read_shipped(&corner_target.liberty)?;
+            let model = ibra::char::characterise(kit, cell, corner, &shipped, cache.as_ref(), step, &mut session, &mut progress)?;
+            let text = ibra::liberty::write::write_cell_library(&shipped.header, &model)?;
+            // written through a temporary file, so a failed corner leaves nothing behind
+            write_atomically(&output, &text)
+        })();
+        if let Err(error) = result {
+            // the next corner starts from an empty session
+            let _ = session.unload();
+            eprintln!("ibra: {cell} at {corner}: {error:#}");
+            failed.push(corner.clone());
+            continue;
+        }
+        let (stats, cpu) = (ibra::char::take_stats(), cpu_seconds());
+        eprintln!(
+            "{cell} at {corner}: written {} in {:.1} s, cpu {:.1} s, {} transients, {} time points, {} reruns at the reference step",
+            output.display(),
+            corner_started.elapsed().as_secs_f64(),
+            cpu - before.1,
+            stats.0 - before.0 .0,
+            stats.1 - before.0 .1,
+            stats.2 - before.0 .2
+        );
+    }
     let stats = ibra::char::take_stats();
     let cached = match &cache {
         Some(cache) => {
@@ -508,14 +590,19 @@ fn char_job(kit: &Kit, cell: &str, corner: &str, out: &Path, cache: Option<&Path
         None => ", no cache".to_string(),
     };
     eprintln!(
-        "{cell}: written {} in {:.1} s, cpu {:.1} s, {} transients, {} time points, {} reruns at the reference step{cached}",
-        out.display(),
+        "{cell}: {} of {} corners in {:.1} s, cpu {:.1} s, {} transients, {} time points, {} reruns at the reference step, {} model files read{cached}",
+        corners.len() - failed.len(),
+        corners.len(),
         started.elapsed().as_secs_f64(),
         cpu_seconds(),
         stats.0,
         stats.1,
-        stats.2
+        stats.2,
+        session.files_read()
     );
+    if !failed.is_empty() {
+        bail!("{cell} failed at {}", failed.join(", "));
+    }
     Ok(ExitCode::SUCCESS)
 }
 

@@ -43,6 +43,14 @@ pub fn parse(text: &str, path: &Path) -> Result<Vec<Row>> {
     Ok(rows)
 }
 
+/// True when `row` stands for `key` (NAME:CHECK:ITEM): its NAME is the key's or one of its
+/// variants (`asap7-release` for `asap7`), as signoff reads a configuration's name.
+pub fn covers(row: &Row, key: &str) -> bool {
+    let Some((name, rest)) = key.split_once(':') else { return false };
+    let Some((row_name, row_rest)) = row.key.split_once(':') else { return false };
+    row_rest == rest && (row_name == name || row_name.strip_prefix(name).is_some_and(|variant| variant.len() > 1 && variant.starts_with('-')))
+}
+
 /// Rows that must fail CI: a signoff row under an accuracy check, or a project miss of an accuracy figure.
 pub fn gated(rows: &[Row]) -> Vec<&Row> {
     rows.iter()
@@ -71,6 +79,17 @@ mod tests {
         assert_eq!(found.len(), 1);
         assert_eq!(found[0].reason, "not yet characterised");
         assert!(gated(&found).is_empty());
+    }
+
+    #[test]
+    fn a_row_covers_its_name_and_variants() {
+        let found = rows("asap7:liberty:A/ss/present   r\nasap7-release:liberty:B/ff/present   r\nasap7x:liberty:C/tt/present   r\nasap7-:liberty:D/tt/present   r\n").unwrap();
+        assert!(covers(&found[0], "asap7:liberty:A/ss/present"));
+        assert!(!covers(&found[0], "asap7:liberty:A/ff/present"), "another corner");
+        assert!(covers(&found[1], "asap7:liberty:B/ff/present"), "a variant's row");
+        assert!(!covers(&found[2], "asap7:liberty:C/tt/present"), "another name that starts alike");
+        assert!(!covers(&found[3], "asap7:liberty:D/tt/present"), "an empty variant");
+        assert!(!covers(&found[0], "garbled"));
     }
 
     #[test]

@@ -46,9 +46,11 @@ pub fn take_stats() -> (usize, usize, usize) {
 pub const DC_ITERATIONS: usize = 100;
 pub const STEP_ITERATIONS: usize = 20;
 
-/// Characterises one cell at one corner into a Liberty cell model. With a cache, every grid point and
+/// Characterises one cell at one corner into a Liberty cell model, in a session that may serve
+/// other corners before and after. With a cache, every grid point and
 /// leakage state found there is served without a run, and every new one is stored.
-pub fn characterise(kit: &Kit, cell: &str, corner: &str, shipped: &ShippedLibrary, cache: Option<&Cache>, step: nldm::Step, progress: &mut dyn FnMut(&str)) -> Result<CellModel> {
+#[allow(clippy::too_many_arguments)]
+pub fn characterise(kit: &Kit, cell: &str, corner: &str, shipped: &ShippedLibrary, cache: Option<&Cache>, step: nldm::Step, session: &mut Session, progress: &mut dyn FnMut(&str)) -> Result<CellModel> {
     let discovery = discover(kit, cell, None)?;
     let corner_target = kit.corner(corner, &discovery.target.flavour)?;
     let conditions = Conditions::from_header(&shipped.header)?;
@@ -58,7 +60,6 @@ pub fn characterise(kit: &Kit, cell: &str, corner: &str, shipped: &ShippedLibrar
     let mut fixture = Fixture::new(&discovery, &corner_target.name, corner_target.models.clone())?;
     fixture.cache = cache;
     fixture.step = step;
-    let mut session = Session::start(kit)?;
 
     // sweep every conditional arc, one circuit per starting state
     let mut groups: BTreeMap<u64, Vec<&Arc>> = BTreeMap::new();
@@ -80,7 +81,7 @@ pub fn characterise(kit: &Kit, cell: &str, corner: &str, shipped: &ShippedLibrar
         for toggle in &toggles {
             let outputs: Vec<&str> = toggle.iter().map(|arc| arc.output.as_str()).collect();
             progress(&format!("{cell}: {} -> {} when {}", toggle[0].input, outputs.join(" "), fixture.vector_name(*vector)));
-            sweeps.extend(nldm::sweep(&mut session, &fixture, &conditions, toggle, &slews, &loads)?);
+            sweeps.extend(nldm::sweep(session, &fixture, &conditions, toggle, &slews, &loads)?);
         }
         session.unload()?;
     }
@@ -89,7 +90,7 @@ pub fn characterise(kit: &Kit, cell: &str, corner: &str, shipped: &ShippedLibrar
     let mut leakage = Vec::new();
     let states = 1u64 << fixture.inputs.len();
     for vector in 0..states {
-        let state = leakage::measure_state(&mut session, &fixture, &conditions, vector)?;
+        let state = leakage::measure_state(session, &fixture, &conditions, vector)?;
         let when = if fixture.inputs.is_empty() {
             String::new()
         } else {

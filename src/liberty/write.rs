@@ -69,6 +69,17 @@ fn check_name(kind: &str, name: &str) -> Result<()> {
     Ok(())
 }
 
+/// A name as Liberty takes it: a plain identifier bare, any other name quoted. The kit's FF corner
+/// names its operating conditions `FF_0.77_0`; written bare, the dots would end the token in some
+/// readers, so such a name is quoted in the group and in `default_operating_conditions` alike.
+fn liberty_name(kind: &str, name: &str) -> Result<String> {
+    if check_name(kind, name).is_ok() {
+        return Ok(name.to_string());
+    }
+    check_quoted(&format!("{kind} name"), name)?;
+    Ok(format!("\"{name}\""))
+}
+
 fn check_quoted(what: &str, text: &str) -> Result<()> {
     if text.trim().is_empty() || text.contains(['"', '\\', '\n']) {
         bail!("{what} `{text}` cannot be written as a quoted Liberty string");
@@ -134,7 +145,7 @@ pub(crate) fn library_text(name: &str, header: &Header, cells: &[String]) -> Res
         check_quoted(what, text)?;
     }
     check_name("capacitive load unit", &header.capacitive_load_unit.1)?;
-    check_name("operating conditions", &header.operating_conditions.name)?;
+    let conditions_name = liberty_name("operating conditions", &header.operating_conditions.name)?;
     if header.default_operating_conditions != header.operating_conditions.name {
         bail!(
             "default_operating_conditions `{}` does not name `{}`",
@@ -217,7 +228,7 @@ pub(crate) fn library_text(name: &str, header: &Header, cells: &[String]) -> Res
         number(voltage(header, "VSS")?)?
     )?;
     let conditions = &header.operating_conditions;
-    writeln!(out, "  operating_conditions ({}) {{", conditions.name)?;
+    writeln!(out, "  operating_conditions ({conditions_name}) {{")?;
     writeln!(out, "    process : {};", number(conditions.process)?)?;
     writeln!(
         out,
@@ -226,7 +237,7 @@ pub(crate) fn library_text(name: &str, header: &Header, cells: &[String]) -> Res
     )?;
     writeln!(out, "    voltage : {};", number(conditions.voltage)?)?;
     writeln!(out, "  }}")?;
-    writeln!(out, "  default_operating_conditions : {};", conditions.name)?;
+    writeln!(out, "  default_operating_conditions : {conditions_name};")?;
 
     // write delay templates
     for template in delay_templates(header).values() {
@@ -797,13 +808,41 @@ mod tests {
         assert!(write_library("ibra_test", &header, &[tie(), tie()]).is_err());
     }
 
+    /// The small header under the operating-conditions name of the kit's FF corner.
+    fn dotted_conditions() -> Header {
+        let mut header = small_header();
+        header.operating_conditions.name = "FF_0.77_0".into();
+        header.default_operating_conditions = "FF_0.77_0".into();
+        header
+    }
+
+    #[test]
+    fn a_dotted_conditions_name_is_quoted_and_reads_back() {
+        let directory = Scratch::new("dotted");
+        let text = write_library("ibra_test", &dotted_conditions(), &[tie()]).unwrap();
+        assert!(text.contains("  operating_conditions (\"FF_0.77_0\") {\n"), "{text}");
+        assert!(text.contains("  default_operating_conditions : \"FF_0.77_0\";\n"), "{text}");
+        let library = directory.join("dotted.lib");
+        std::fs::write(&library, &text).unwrap();
+        let again = super::super::header::read_shipped(&[library]).unwrap().header;
+        assert_eq!(again.operating_conditions.name, "FF_0.77_0");
+        assert_eq!(again.default_operating_conditions, "FF_0.77_0");
+
+        // a plain name stays bare, and a name that no quoting can hold fails
+        assert!(write_library("ibra_test", &small_header(), &[tie()]).unwrap().contains("operating_conditions (PVT_0P7V_25C) {"));
+        let mut broken = dotted_conditions();
+        broken.operating_conditions.name = "FF\"0.77".into();
+        broken.default_operating_conditions = broken.operating_conditions.name.clone();
+        assert!(write_library("ibra_test", &broken, &[tie()]).is_err());
+    }
+
     #[test]
     fn opensta_reads_without_warning() {
         let directory = Scratch::new("opensta");
         let library = directory.join("two_cells.lib");
         std::fs::write(
             &library,
-            write_library("ibra_test", &small_header(), &[nand(), tie()]).unwrap(),
+            write_library("ibra_test", &dotted_conditions(), &[nand(), tie()]).unwrap(),
         )
         .unwrap();
         let script = directory.join("read.tcl");
@@ -835,7 +874,7 @@ mod tests {
         let library = directory.join("two_cells.lib");
         std::fs::write(
             &library,
-            write_library("ibra_test", &small_header(), &[nand(), tie()]).unwrap(),
+            write_library("ibra_test", &dotted_conditions(), &[nand(), tie()]).unwrap(),
         )
         .unwrap();
 

@@ -4,7 +4,9 @@ use super::ffi;
 use crate::kit::Kit;
 use crate::lint::DeckLint;
 use anyhow::{anyhow, bail, Result};
+use std::collections::HashMap;
 use std::ffi::{CStr, CString};
+use std::path::{Path, PathBuf};
 use std::os::raw::{c_char, c_int, c_void};
 use std::sync::atomic::{AtomicBool, Ordering};
 
@@ -60,6 +62,9 @@ pub struct Session {
     runs: usize,
     lint: DeckLint,
     deck: Option<String>,
+    /// Text of every file the decks `.include`, read once in the life of the session: a worker
+    /// serves every corner of its cell, and each corner's model file is then read once.
+    included: HashMap<PathBuf, String>,
 }
 
 extern "C" fn on_char(text: *mut c_char, _id: c_int, user: *mut c_void) -> c_int {
@@ -134,7 +139,7 @@ impl Session {
                 user,
             );
         }
-        let mut session = Session { shared, circuits: 0, runs: 0, lint, deck: None };
+        let mut session = Session { shared, circuits: 0, runs: 0, lint, deck: None, included: HashMap::new() };
         session.command("set num_threads=1")?;
         session.command("set ngbehavior=hs")?;
         if !osdi.is_file() {
@@ -163,7 +168,8 @@ impl Session {
         self.lint.check(deck)?;
         self.deck = None;
         self.shared.output.clear();
-        let lines: Vec<CString> = deck
+        let spliced = splice_includes(deck, &mut self.included, &mut |path| std::fs::read_to_string(path))?;
+        let lines: Vec<CString> = spliced
             .lines()
             .map(|line| CString::new(line).map_err(|_| anyhow!("deck line holds a NUL byte")))
             .collect::<Result<_>>()?;
@@ -186,6 +192,11 @@ impl Session {
         self.command("destroy all")?;
         self.command("remcirc")?;
         Ok(())
+    }
+
+    /// Files read for `.include` lines so far; each is read once a session.
+    pub fn files_read(&self) -> usize {
+        self.included.len()
     }
 
     /// Text of the current circuit as it was loaded.
@@ -266,6 +277,46 @@ impl Session {
 }
 
 /// Fails on any line that shows an error or a convergence fallback.
+/// Puts the text of each file named on a `.include` line in place of the line, reading a file only
+/// the first time a deck names it. A relative path is taken from the working folder, as ngspice
+/// would. The deck as written, with its `.include` lines, is what the cache key hashes together with
+/// the included files' content, so splicing changes no key.
+pub fn splice_includes(deck: &str, read: &mut HashMap<PathBuf, String>, reader: &mut dyn FnMut(&Path) -> std::io::Result<String>) -> Result<String> {
+    let mut out = String::with_capacity(deck.len());
+    for line in deck.lines() {
+        let trimmed = line.trim_start();
+        let is_include = trimmed.len() >= 8 && trimmed[..8].eq_ignore_ascii_case(".include") && trimmed.as_bytes().get(8).is_none_or(|c| c.is_ascii_whitespace());
+        if !is_include {
+            out.push_str(line);
+            out.push('\n');
+            continue;
+        }
+        let name = trimmed[8..].trim().trim_matches(|c| c == '"' || c == '\'');
+        if name.is_empty() {
+            bail!("deck line '{line}' names no file");
+        }
+        let path = PathBuf::from(name);
+        if !read.contains_key(&path) {
+            let text = reader(&path).map_err(|error| anyhow!("cannot read {}, included by the deck: {error}", path.display()))?;
+            read.insert(path.clone(), text);
+        }
+        out.push_str(&format!("* {line}\n"));
+        for included in read[&path].lines() {
+            // a nested include would be read by ngspice on every load; none of the kit's model files has one
+            let inner = included.trim_start();
+            if inner.len() >= 8 && inner[..8].eq_ignore_ascii_case(".include") || inner.len() >= 4 && inner[..4].eq_ignore_ascii_case(".lib") && inner.as_bytes().get(4).is_none_or(|c| c.is_ascii_whitespace()) {
+                bail!("{} includes another file ('{included}'), which the session does not splice", path.display());
+            }
+            if inner.len() >= 4 && inner[..4].eq_ignore_ascii_case(".end") && inner.as_bytes().get(4).is_none_or(|c| c.is_ascii_whitespace()) {
+                bail!("{} holds '.end', which would end the deck that includes it", path.display());
+            }
+            out.push_str(included);
+            out.push('\n');
+        }
+    }
+    Ok(out)
+}
+
 pub fn check_output(context: &str, lines: &[String]) -> Result<()> {
     for line in lines {
         let lower = line.to_lowercase();
@@ -281,4 +332,48 @@ pub fn check_output(context: &str, lines: &[String]) -> Result<()> {
         }
     }
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn reader(calls: &mut Vec<PathBuf>) -> impl FnMut(&Path) -> std::io::Result<String> + '_ {
+        move |path: &Path| {
+            calls.push(path.to_path_buf());
+            match path.to_str() {
+                Some("/m/tt.pm") => Ok(".model nmos_rvt nmos level=72\n+ l=1".into()),
+                Some("/m/nested.pm") => Ok(".include /m/tt.pm".into()),
+                Some("/m/ended.pm") => Ok(".model a nmos\n.end".into()),
+                _ => Err(std::io::Error::new(std::io::ErrorKind::NotFound, "no such file")),
+            }
+        }
+    }
+
+    #[test]
+    fn includes_are_spliced_and_read_once() {
+        let mut calls = Vec::new();
+        let mut read = HashMap::new();
+        let deck = "* title\n.include /m/tt.pm\nx1 a b inv\n.end\n";
+        let first = splice_includes(deck, &mut read, &mut reader(&mut calls)).unwrap();
+        assert_eq!(first, "* title\n* .include /m/tt.pm\n.model nmos_rvt nmos level=72\n+ l=1\nx1 a b inv\n.end\n");
+        let second = splice_includes(".INCLUDE '/m/tt.pm'\n.end", &mut read, &mut reader(&mut calls)).unwrap();
+        assert!(second.contains("+ l=1"));
+        assert_eq!(calls, [PathBuf::from("/m/tt.pm")], "the second deck takes the text already read");
+    }
+
+    #[test]
+    fn a_missing_nested_or_ending_include_fails() {
+        let mut calls = Vec::new();
+        let mut read = HashMap::new();
+        for (deck, says) in [
+            (".include /m/none.pm\n.end", "cannot read /m/none.pm"),
+            (".include /m/nested.pm\n.end", "includes another file"),
+            (".include /m/ended.pm\n.end", "holds '.end'"),
+            (".include\n.end", "names no file"),
+        ] {
+            let error = splice_includes(deck, &mut read, &mut reader(&mut calls)).unwrap_err().to_string();
+            assert!(error.contains(says), "{deck}: {error}");
+        }
+    }
 }
