@@ -166,6 +166,18 @@ enum Report {
         #[arg(long, default_value = "ibra report histogram")]
         run: String,
     },
+    /// Verdict, worst arcs item and kit median of every cell, flavour and corner of a release run
+    Release {
+        /// signoff's output folder of the release run
+        #[arg(long, default_value = "build/signoff/asap7-release")]
+        signoff: PathBuf,
+        /// The report, in Markdown
+        #[arg(long)]
+        out: PathBuf,
+        /// Words naming the run, for the report
+        #[arg(long, default_value = "ibra report release")]
+        run: String,
+    },
 }
 
 #[derive(Subcommand)]
@@ -254,6 +266,12 @@ fn run(cli: Cli) -> Result<ExitCode> {
         Command::Check { check: Check::Path { library, work, report, run } } => check_path(&kit, &library, &work, report.as_deref(), &run),
         Command::Check { check: Check::Leakage { library, netlist, corner, work } } => check_leakage(&kit, &library, &corner, netlist.as_deref(), &work),
         Command::Report { report: Report::Histogram { signoff, corner, out, plots, run } } => report_histogram(&signoff, &corner, &out, &plots, &run),
+        Command::Report { report: Report::Release { signoff, out, run } } => {
+            let release = ibra::report::release::read(&signoff)?;
+            write_atomically(&out, &ibra::report::release::report(&release, &run)?)?;
+            eprintln!("wrote {}", out.display());
+            Ok(ExitCode::SUCCESS)
+        }
         Command::ConfirmJob { cell, corner, out, netlist } => confirm_job(&kit, &cell, &corner, &out, netlist.as_deref()),
         Command::Pending { file } => pending(&file),
     }

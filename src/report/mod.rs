@@ -1,5 +1,7 @@
 // Error histograms from signoff's output
 
+pub mod release;
+
 use crate::input_error;
 use anyhow::{Context, Result};
 use serde_json::Value;
@@ -8,7 +10,7 @@ use std::fmt::Write as _;
 use std::io::BufWriter;
 use std::path::Path;
 
-const HEADER: &str = "cell,arc,timing_type,table,index,own_ps,kit_ps";
+pub(crate) const HEADER: &str = "cell,arc,timing_type,table,index,own_ps,kit_ps";
 const EDGES: [f64; 6] = [0.5, 1.0, 2.0, 3.0, 5.0, 10.0];
 const BINS: [&str; 7] = ["0–0.5", "0.5–1", "1–2", "2–3", "3–5", "5–10", "≥ 10"];
 
@@ -95,6 +97,8 @@ pub struct Run {
     pub groups: BTreeMap<(Flavour, Against, Kind), Vec<Entry>>,
     /// Kit entries of exactly zero, which have no relative error
     pub zero_kit: Vec<String>,
+    /// signoff's own kit median of the corner, when its report gives one
+    pub kit_median: Option<f64>,
 }
 
 /// Reads signoff's reference table and arcs items of `corner` under `signoff`, writes the plots into
@@ -125,6 +129,14 @@ pub fn histogram(signoff: &Path, corner: &str, plots: &Path) -> Result<String> {
          The bar charts of the bins are placed in `{}`.\n",
         plots.display()
     )?;
+    let every: Vec<Entry> = run.groups.iter().filter(|(key, _)| key.1 == Against::Kit).flat_map(|(_, entries)| entries.iter().cloned()).collect();
+    if let Some(all) = summarise(&every) {
+        let figure = match run.kit_median {
+            Some(value) => format!("signoff's figure `kit_median_error_{corner}_plain_pct` is {value:.2}%"),
+            None => format!("signoff's report holds no figure `kit_median_error_{corner}_plain_pct`"),
+        };
+        writeln!(text, "The kit median at {}, every flavour, delay and slew together, is {:.2}% by this report's nearest rank, and {figure}.\n", corner.to_uppercase(), all.median)?;
+    }
     if !run.zero_kit.is_empty() {
         writeln!(text, "{} kit entries of exactly zero have no relative error and are left out (the first is {}).\n", run.zero_kit.len(), run.zero_kit[0])?;
     }
@@ -136,6 +148,10 @@ pub fn histogram(signoff: &Path, corner: &str, plots: &Path) -> Result<String> {
         let summaries: Vec<Option<Summary>> = keys.iter().map(|&(against, kind)| run.groups.get(&(flavour, against, kind)).and_then(|entries| summarise(entries))).collect();
 
         writeln!(text, "## Flavour {}\n", flavour.name())?;
+        let kit_entries: Vec<Entry> = [Kind::Delay, Kind::Slew].iter().flat_map(|kind| run.groups.get(&(flavour, Against::Kit, *kind)).cloned().unwrap_or_default()).collect();
+        if let Some(both) = summarise(&kit_entries) {
+            writeln!(text, "The kit median of flavour {} at {}, delays and slews together, is {:.2}% over {} entries.\n", flavour.name(), corner.to_uppercase(), both.median, both.count)?;
+        }
         text.push_str("| against | kind | count | median % | 90th % | worst % | worst at |\n|---|---|---:|---:|---:|---:|---|\n");
         for (&(against, kind), summary) in keys.iter().zip(&summaries) {
             match summary {
@@ -181,12 +197,14 @@ pub fn kit_error(own: f64, kit: f64) -> f64 {
     100.0 * (own - kit) / kit.abs()
 }
 
-/// Relative error of a table value against ngspice's range from `low` to `high`, in %
+/// Relative error of a table value against ngspice's range from `low` to `high`, in %. The size of
+/// the nearer end divides, because FF delays at the slowest slews are negative and the sign of the
+/// error must still say whether the table is early or late.
 pub fn ngspice_error(table: f64, low: f64, high: f64) -> f64 {
     if table < low {
-        100.0 * (table - low) / low
+        100.0 * (table - low) / low.abs()
     } else if table > high {
-        100.0 * (table - high) / high
+        100.0 * (table - high) / high.abs()
     } else {
         0.0
     }
@@ -269,7 +287,8 @@ pub fn read(signoff: &Path, corner: &str) -> Result<Run> {
     };
     let (version, name) = (field("version")?, field("name")?);
     let (library, digest) = library(&report, corner).map_err(|problem| input_error(format!("{}: {problem}", path.display())))?;
-    Ok(Run { version, name, library, digest, groups, zero_kit })
+    let kit_median = report.pointer(&format!("/figures/kit_median_error_{corner}_plain_pct")).and_then(Value::as_f64);
+    Ok(Run { version, name, library, digest, groups, zero_kit, kit_median })
 }
 
 fn parse_row(line: &str) -> Result<(Flavour, Kind, f64, f64, String), String> {
@@ -309,8 +328,8 @@ fn parse_item(item: &Value, corner: &str) -> Result<Option<(Flavour, Kind, Entry
     let table = item.get("table_ps").and_then(Value::as_f64).filter(|value| value.is_finite()).ok_or_else(|| format!("{name} has no number table_ps"))?;
     let range: Option<Vec<f64>> = item.get("ngspice_ps").and_then(Value::as_array).and_then(|values| values.iter().map(Value::as_f64).collect());
     let (low, high) = match range.as_deref() {
-        Some(&[low, high]) if low > 0.0 && low <= high && high.is_finite() => (low, high),
-        _ => return Err(format!("{name} has ngspice_ps {}, not two positive numbers, low first", item.get("ngspice_ps").unwrap_or(&Value::Null))),
+        Some(&[low, high]) if low.is_finite() && high.is_finite() && low <= high && low != 0.0 && high != 0.0 => (low, high),
+        _ => return Err(format!("{name} has ngspice_ps {}, not two non-zero numbers, low first", item.get("ngspice_ps").unwrap_or(&Value::Null))),
     };
     Ok(Some((flavour, kind, Entry { percent: ngspice_error(table, low, high), place: name.to_string() })))
 }
@@ -319,9 +338,9 @@ fn parse_item(item: &Value, corner: &str) -> Result<Option<(Flavour, Kind, Entry
 fn library(report: &Value, corner: &str) -> Result<(String, String), String> {
     let inputs = report.get("inputs").and_then(Value::as_object).ok_or("there is no map `inputs`")?;
     let mut libraries: Vec<(&String, &Value)> = inputs.iter().filter(|(path, _)| path.ends_with(".lib")).collect();
-    if libraries.len() > 1 {
-        libraries.retain(|(path, _)| path.ends_with(&format!("_{corner}.lib")));
-    }
+    // take the library in the corner's own folder (build/lib/ss/ibra_asap7_ss_ci.lib), because the
+    // Liberty sample of [[rebuilt]] is an input too
+    libraries.retain(|(path, _)| Path::new(path.as_str()).parent().and_then(Path::file_name).is_some_and(|folder| folder == corner));
     let [(path, digest)] = libraries[..] else {
         return Err(format!("`inputs` names {} libraries of corner {corner} where exactly one is expected", libraries.len()));
     };
@@ -470,12 +489,34 @@ mod tests {
         assert_eq!(ngspice_error(12.0, 10.0, 12.0), 0.0);
         assert!(near(ngspice_error(9.0, 10.0, 12.0), -10.0));
         assert!(near(ngspice_error(15.0, 10.0, 12.0), 25.0));
+
+        // a negative FF delay: early stays negative, late stays positive
+        assert!(near(ngspice_error(-12.0, -10.0, -8.0), -20.0));
+        assert!(near(ngspice_error(-6.0, -10.0, -8.0), 25.0));
+        assert_eq!(ngspice_error(-9.0, -10.0, -8.0), 0.0);
+    }
+
+    #[test]
+    fn the_corner_library_is_picked_by_a_word_of_its_name() {
+        let digest = "0".repeat(64);
+        let report = |paths: &[&str]| -> Value {
+            let inputs: serde_json::Map<String, Value> = paths.iter().map(|path| (path.to_string(), Value::String(digest.clone()))).collect();
+            serde_json::json!({ "inputs": inputs })
+        };
+        let set = report(&["build/lib/ss/ibra_asap7_ss_ci.lib", "build/lib/tt/ibra_asap7_tt_ci.lib", "samples/ibra_asap7_tt_sample.lib", "build/samples/ibra_asap7_tt_sample.lib", "signoff/pending"]);
+        for corner in ["tt", "ss"] {
+            assert_eq!(library(&set, corner).unwrap().0, format!("build/lib/{corner}/ibra_asap7_{corner}_ci.lib"));
+        }
+        assert!(library(&set, "ff").is_err(), "no library of ff");
+        assert!(library(&report(&["lib/tt/ibra_asap7_tt.lib", "lib/tt/ibra_asap7_tt_ci.lib", "lib/ss/ibra_asap7_ss.lib"]), "tt").is_err(), "two of tt");
+        assert!(library(&report(&["lib/stt/ibra_asap7_tt.lib", "lib/ss/ibra_asap7_ss.lib"]), "tt").is_err(), "a folder, not a part of one");
+        assert!(library(&report(&["lib/tt/only.lib"]), "ff").is_err(), "a single library of another corner");
     }
 
     #[test]
     fn garbled_inputs_fail() {
         type Edit = fn(&str, &str) -> (String, String);
-        let edits: [(&str, Edit, &str); 9] = [
+        let edits: [(&str, Edit, &str); 11] = [
             ("wrong header", |csv, json| (csv.replace("own_ps", "own"), json.into()), "reference.tt.csv: the header"),
             ("unparsable number", |csv, json| (csv.replace(",10.07,", ",10.O7,"), json.into()), "reference.tt.csv line 4: own_ps"),
             ("short line", |csv, json| (csv.replace(",0 1,19.92", ""), json.into()), "reference.tt.csv line 3: 5 fields"),
@@ -484,6 +525,8 @@ mod tests {
             ("missing items", |csv, json| (csv.into(), json.replace("\"items\"", "\"entries\"")), "report.json: there is no list checks.arcs.items"),
             ("missing table_ps", |csv, json| (csv.into(), json.replacen("\"table_ps\"", "\"table\"", 1)), "has no number table_ps"),
             ("one ngspice_ps", |csv, json| (csv.into(), json.replace("[15.3, 15.3]", "[15.3]")), "ngspice_ps [15.3], not two"),
+            ("zero ngspice_ps", |csv, json| (csv.into(), json.replace("[15.3, 15.3]", "[0.0, 15.3]")), "ngspice_ps [0.0,15.3], not two"),
+            ("reversed ngspice_ps", |csv, json| (csv.into(), json.replace("[28.0, 32.0]", "[32.0, 28.0]")), "ngspice_ps [32.0,28.0], not two"),
             ("text ngspice_ps", |csv, json| (csv.into(), json.replace("[28.0, 32.0]", "\"28 to 32\"")), "ngspice_ps \"28 to 32\", not two"),
         ];
         for (name, edit, expected) in edits {

@@ -20,9 +20,11 @@ that everything that failed stands on `signoff/pending`.
 The two commands are:
 
     make lib     # characterise the cell list and merge it into build/lib/tt/ibra_asap7_tt.lib
+                 # (CORNERS=TT,SS,FF writes build/lib/<corner>/ibra_asap7_<corner>.lib for each)
     make test    # unit tests, lint of every ASAP7 cell, check function and arcs of the delivery list,
-                 # the cell list afresh, check leakage, the timed path, Yosys mapping, OpenSTA reading,
-                 # the Liberty sample, signoff run with its faults, error histograms, the pending list
+                 # the delivery list at TT and CI's sample at SS and FF, check leakage at each corner,
+                 # the timed path, Yosys mapping, OpenSTA reading, the Liberty sample, signoff run of
+                 # the sample at three corners with its faults, error histograms, the pending list
 
 `signoff run` also plants the three faults of `signoff/asap7.toml` in copies of the project, and
 each must fail its check: OAI22xp5_R with the gates of M0 and M2 swapped must fail
@@ -35,10 +37,35 @@ bound, and when `signoff/pending` holds a row under `arcs` or `reference`, or a 
 accuracy figure, because those may never stand open.
 
 `cells/ci.txt` is the delivery list: the seven cells of the specification with INVx1 and NAND2xp5,
-which ABC needs to map any design. `make lib` and `make test` build it in R, L and SL, 27 cells in
-all (`CELLS` and `FLAVOURS` select others, for example `make lib CELLS=cells/slice.txt FLAVOURS=R`
-for the first slice's BUFx8, AOI211xp5 and TIEHIx1). `make release` builds the delivery list and
-runs `signoff run --release`, which passes only when nothing stands open.
+which ABC needs to map any design. `make lib` builds it in R, L and SL, 27 cells in all (`CELLS`,
+`FLAVOURS` and `CORNERS` select others, for example `make lib CELLS=cells/slice.txt FLAVOURS=R`
+for the first slice's BUFx8, AOI211xp5 and TIEHIx1).
+
+## Corners and sign-off sets
+
+The kit ships TT (0.7 V, 25 C), SS (0.63 V, 100 C) and FF (0.77 V, 0 C), each with its own model
+file and Liberty. `ibra char --corner TT,SS,FF` runs every corner of a cell in one worker. Its
+libngspice session loads the OSDI file once, and each corner's model file is read once and placed
+in every deck that includes it. Supply, temperature, thresholds, units and each cell's grid come
+from the shipped header of that corner. The first point of each sweep starts from the same window
+at every corner and is lengthened until the edge settles, and every later window is predicted from
+the corner's own neighbouring point. The FF header names its operating conditions `FF_0.77_0`,
+which the writer quotes because the dots are not part of a plain Liberty identifier.
+
+signoff judges every cell of a configuration at every corner, so `signoff/asap7.toml` takes a set
+by `-D set=NAME` and names the run `asap7-NAME`:
+
+| set | cells | made by | run by |
+|---|---|---|---|
+| `ci` | `cells/ci_sample.txt`: each cell of the delivery list once, its flavour turning R, L, SL, at TT, SS and FF | `make signoff-libs SET=ci`, which also builds the whole list at TT for the other stages | `make test` on every landing |
+| `release` | the whole delivery list in R, L and SL at TT, SS and FF | `make signoff-libs SET=release` | `make release` |
+
+Both sets include `signoff/asap7.limits.toml` and fail on the same limits. CI carries the sample
+rather than the whole list because the whole list at three corners does not fit CI's time on two
+cores (`reports/ci_budget.md`). `make release` builds the whole list at three corners, runs
+`signoff run --release`, which passes only when nothing stands open, and writes
+`reports/release_run.md` with each cell's verdict, worst arcs item and kit median per flavour and
+corner, whatever the verdict.
 
 ## Commands
 
@@ -46,18 +73,20 @@ runs `signoff run --release`, which passes only when nothing stands open.
 |---|---|
 | `ibra lint CELL \| FILE.sp [--cell NAME] [--kit asap7\|sky130] [--models FILE...]` | reports source loops, undriven gates, wrong element letters and tie outputs wired to a rail |
 | `ibra discover CELL [--netlist FILE.sp] [--json]` | prints the function, every arc with its `when`, and the default arcs |
-| `ibra char --cells LIST --flavours R,L,SL --corner TT [--jobs N] [--cache DIR] [--step RULE]` | writes `build/lib/<corner>/cells/<CELL>.lib` per cell and flavour |
+| `ibra char --cells LIST --flavours R,L,SL --corner TT,SS,FF [--out DIR] [--jobs N] [--cache DIR] [--step RULE] [--pending FILE]` | writes `build/lib/<corner>/cells/<CELL>.lib` per cell, flavour and corner (`{corner}` in `--out` stands for the corner) |
 | `ibra compare REFERENCE.lib CANDIDATE.lib [--relative 0.005] [--picoseconds 0.2]` | compares two libraries entry by entry and lists the entries outside the tolerance |
 | `ibra check function [CELL...] [--cells LIST --flavours R,L,SL] [--corner TT] [--netlist FILE.sp]` | compares each output's function with the shipped Liberty's, vector by vector |
 | `ibra check arcs [CELL...] [--cells LIST --flavours R,L,SL] [--corner TT] [--jobs N] [--report FILE]` | simulates every single-input toggle and compares arcs, senses and non-arcs with the netlist's |
 | `ibra check leakage LIB [--corner TT] [--netlist FILE.sp] [--work DIR]` | runs every leakage state of a written library again with `ngspice -b` and compares |
 | `ibra check path LIB [--work DIR] [--report FILE]` | times a chain of cells with OpenSTA on the library and runs it in ngspice; the path delays must agree within 10% |
-| `ibra report histogram [--signoff DIR] [--corner TT] --out FILE [--plots DIR]` | writes delay and slew error statistics per flavour from signoff's last run |
+| `ibra report histogram [--signoff DIR] [--corner TT] --out FILE [--plots DIR]` | writes delay and slew error statistics and the kit median per flavour from signoff's last run |
+| `ibra report release [--signoff DIR] --out FILE` | writes each cell's verdict, worst arcs item and kit median per flavour and corner from a release run |
 | `ibra merge LIB... --name NAME -o OUT` | merges per-cell libraries under one header |
 | `ibra pending [FILE]` | prints the pending list and fails on a row that an accuracy gate forbids |
 
 A CELL is the full kit name (`AOI211xp5_ASAP7_75t_R`); the flavour is its suffix. LIST is a text
-file of base names, one a line (`cells/brief.txt` holds the seven cells of the specification).
+file of cells, one a line (`cells/brief.txt` holds the seven cells of the specification). A base
+name is taken in every flavour of `--flavours`, and a full name as it is.
 Exit status is 0 on success, 1 on a failed run or check, and 2 on bad input (an unknown cell,
 flavour or corner, a missing kit file, a garbled netlist line), with one line naming it.
 
@@ -147,7 +176,8 @@ flavour L, whose BUFx8 is left out, stands on `signoff/pending` as a listed miss
 (`models/reference.tt.csv`) and the delay and slew items of its own ngspice runs (`report.json`),
 and writes per flavour the count, median, 90th percentile, worst and a binned histogram of the
 errors, with PNG bar charts under `build/reports/`. `make histogram` runs it after `make signoff`,
-and `make histogram-report` writes `reports/asap7_tt_error.md`.
+and `make histogram-report SET=release CORNER=SS` writes `reports/asap7_ss_error.md` from the last
+release run.
 
 ## Method
 
@@ -225,9 +255,10 @@ straight ramp.
 | `tests/cases/` | test inputs written for this project |
 | `tests/fixtures/` | test inputs cut from elsewhere by a committed command that names their source |
 | `decks/` | SPICE deck templates filled per cell |
-| `tests/faults/` | the planted faults of `signoff/asap7.toml`: a script that writes OAI22xp5_R with two gates swapped, and two patches to `src/arcs.rs` |
+| `tests/faults/` | the planted faults of `signoff/asap7.toml`: a script that writes OAI22xp5_R with two gates swapped, a patch to `src/arcs.rs` and one to `src/liberty/write.rs` |
 | `samples/` | a Liberty sample (BUFx8, INVx1 and TIEHIx1, R, TT) from `make sample`, which signoff compares with the build |
-| `signoff/asap7.toml` | sign-off configuration; `signoff/asap7.limits.toml` is the locked part |
+| `signoff/asap7.toml` | sign-off configuration; `signoff/asap7.limits.toml` is the locked part, and `signoff/sets/` holds the libraries and cells of the sets `ci` and `release` |
+| `cells/` | cell lists: the delivery list `ci.txt`, CI's sample `ci_sample.txt`, and smaller lists for work |
 | `signoff/pending` | every item of the specification that is not built or not met yet |
 | `doc/design_review.rst` | the design review's findings, each with its fix and covering test |
 | `reports/` | short reports, each naming the run that made it |
