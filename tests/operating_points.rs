@@ -2,7 +2,7 @@
 
 mod common;
 
-use ibra::char::leakage::{measure_state, run_state};
+use ibra::char::leakage::{measure_state, run_state, TOLERANCES};
 use ibra::sim::session::Session;
 
 #[test]
@@ -31,8 +31,10 @@ fn every_state_converges_without_fallback() {
     let bench = common::bench("BUFx8_ASAP7_75t_R", "TT");
     let fixture = bench.fixture();
     let vdd = bench.conditions.vdd;
-    let at_vss = run_state(&mut session, &fixture, &bench.conditions, 1, 0.0).unwrap();
-    let at_vdd = run_state(&mut session, &fixture, &bench.conditions, 1, vdd).unwrap();
+    let ngspice_default = TOLERANCES[TOLERANCES.len() - 1];
+    assert_eq!(ngspice_default, 1e-12);
+    let at_vss = run_state(&mut session, &fixture, &bench.conditions, 1, 0.0, ngspice_default).unwrap();
+    let at_vdd = run_state(&mut session, &fixture, &bench.conditions, 1, vdd, ngspice_default).unwrap();
     println!("BUFx8_R A=1: node 0 at VSS {at_vss:?}; node 0 at VDD {at_vdd:?}");
     assert!(at_vss.is_err(), "node 0 at VSS was expected to leave the sources unbalanced");
     assert!(at_vdd.is_ok());
@@ -42,11 +44,21 @@ fn every_state_converges_without_fallback() {
     let fixture = bench.fixture();
     let vdd = bench.conditions.vdd;
     let state = common::vector("001");
-    let readings: Vec<_> = [0.0, vdd, 0.5 * vdd].iter().map(|&reference| run_state(&mut session, &fixture, &bench.conditions, state, reference).unwrap()).collect();
+    let readings: Vec<_> = [0.0, vdd, 0.5 * vdd].iter().map(|&reference| run_state(&mut session, &fixture, &bench.conditions, state, reference, ngspice_default).unwrap()).collect();
     println!("FAx1_R A=0 B=0 CI=1: node 0 at VSS, VDD and mid-supply {readings:?}");
     assert!(readings[0].is_err() && readings[1].is_err() && readings[2].is_ok());
+
+    // the kept reading is the first that balances, by placing and then by tolerance
+    let mut ladder = Vec::new();
+    for reference in [0.0, vdd, 0.5 * vdd] {
+        for tolerance in TOLERANCES {
+            let reading = run_state(&mut session, &fixture, &bench.conditions, state, reference, tolerance).unwrap_or_else(|error| Err(format!("{error:#}")));
+            println!("  node 0 at {reference} V, abstol {tolerance:e}: {reading:?}");
+            ladder.push(reading);
+        }
+    }
     let kept = measure_state(&mut session, &fixture, &bench.conditions, state).unwrap();
-    assert_eq!(Ok(kept), readings[2].clone());
+    assert_eq!(Some(&Ok(kept)), ladder.iter().find(|reading| reading.is_ok()));
 
     // FAx1_R at A=0 B=0 CI=1 converges on the whole extraction with the deck's 10 pA current
     // tolerance, and falls back to gmin stepping with the default 1 pA

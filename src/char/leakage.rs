@@ -41,6 +41,13 @@ pub fn state_power(sources: &[(f64, f64)]) -> Result<StatePower> {
     Ok(StatePower { power, imbalance })
 }
 
+/// Current tolerances of the operating point, tightest first. Newton stops once every current has
+/// settled within abstol, and a state draws only tens of pA, so ngspice's 1 pA leaves readings 1.5%
+/// off (AOI211xp5_R at A1=A2=B=C=1 reads 11.08 pW at 1 pA and 10.92 pW at 0.01 pA). Where the models'
+/// round-off keeps Newton from 0.01 pA (BUFx8_R at A=0 at FF falls back to gmin stepping), the state is
+/// run again at 1 pA.
+pub const TOLERANCES: [f64; 2] = [1e-14, 1e-12];
+
 /// Operating point of one input state on the R-merged extraction.
 ///
 /// The device models compute terminal currents through small internal resistances, so every terminal
@@ -52,23 +59,25 @@ pub fn state_power(sources: &[(f64, f64)]) -> Result<StatePower> {
 /// A=0 B=0 CI=1 sums to -1.72 pA at VSS and 1.41 pA at VDD, and to -0.54 pA at mid-supply, because
 /// the round-off follows the terminals' distance from node 0.
 ///
-/// With a cache on the fixture the kept reading is looked up first, under all three decks.
+/// At each placing the tighter tolerance is run first.
+///
+/// With a cache on the fixture the kept reading is looked up first, under all six decks.
 pub fn measure_state(session: &mut Session, fixture: &Fixture, conditions: &Conditions, vector: u64) -> Result<StatePower> {
     let state = fixture.vector_name(vector);
 
     // key the state
     let lookup = match fixture.cache {
         Some(cache) => {
-            let at_ground = state_deck(fixture, conditions, vector, 0.0)?;
+            let at_ground = state_deck(fixture, conditions, vector, 0.0, TOLERANCES[0])?;
             let version = ngspice_version(session)?;
             // Hash the measuring code as well, so that an edit to it never serves an older result.
-            let parts = [
-                state_deck(fixture, conditions, vector, conditions.vdd)?,
-                state_deck(fixture, conditions, vector, 0.5 * conditions.vdd)?,
-                format!("{conditions:?}"),
-                include_str!("leakage.rs").to_string(),
-                include_str!("../sim/session.rs").to_string(),
-            ];
+            let mut parts = Vec::new();
+            for reference in [0.0, conditions.vdd, 0.5 * conditions.vdd] {
+                for tolerance in TOLERANCES {
+                    parts.push(state_deck(fixture, conditions, vector, reference, tolerance)?);
+                }
+            }
+            parts.extend([format!("{conditions:?}"), include_str!("leakage.rs").to_string(), include_str!("../sim/session.rs").to_string()]);
             Some((cache, cache.key("leakage state", &at_ground, None, &version, &parts)?))
         }
         None => None,
@@ -78,9 +87,15 @@ pub fn measure_state(session: &mut Session, fixture: &Fixture, conditions: &Cond
     let mut run = || {
         let mut unbalanced = Vec::new();
         for (place, reference) in [("VSS", 0.0), ("VDD", conditions.vdd), ("mid-supply", 0.5 * conditions.vdd)] {
-            match run_state(session, fixture, conditions, vector, reference).with_context(|| format!("{} leakage state {state}", fixture.cell))? {
-                Ok(reading) => return Ok(reading),
-                Err(reason) => unbalanced.push(format!("node 0 at {place}: {reason}")),
+            for (attempt, tolerance) in TOLERANCES.into_iter().enumerate() {
+                let outcome = run_state(session, fixture, conditions, vector, reference, tolerance).with_context(|| format!("{} leakage state {state}", fixture.cell));
+                match outcome {
+                    Ok(Ok(reading)) => return Ok(reading),
+                    Ok(Err(reason)) => unbalanced.push(format!("node 0 at {place}, abstol {tolerance:e}: {reason}")),
+                    // a run that does not converge at the tighter tolerance is run again at the next
+                    Err(error) if attempt + 1 < TOLERANCES.len() => unbalanced.push(format!("node 0 at {place}, abstol {tolerance:e}: {error:#}")),
+                    Err(error) => return Err(error),
+                }
             }
         }
         bail!("{} leakage state {state}: {}", fixture.cell, unbalanced.join("; "))
@@ -94,11 +109,11 @@ pub fn measure_state(session: &mut Session, fixture: &Fixture, conditions: &Cond
 /// One operating point with every source shifted down by `reference` (node 0 at VSS for 0, at VDD
 /// for VDD, between them for mid-supply). The outer error is a failed
 /// run; the inner one a reading whose sources do not balance.
-pub fn run_state(session: &mut Session, fixture: &Fixture, conditions: &Conditions, vector: u64, reference: f64) -> Result<std::result::Result<StatePower, String>> {
+pub fn run_state(session: &mut Session, fixture: &Fixture, conditions: &Conditions, vector: u64, reference: f64, tolerance: f64) -> Result<std::result::Result<StatePower, String>> {
     let level = |high: bool| if high { conditions.vdd - reference } else { -reference };
 
     // run the operating point and read every source
-    session.load(&state_deck(fixture, conditions, vector, reference)?)?;
+    session.load(&state_deck(fixture, conditions, vector, reference, tolerance)?)?;
     let mut names = vec!["vvdd#branch".to_string(), "vvss#branch".to_string()];
     let mut voltages = vec![level(true), level(false)];
     for (k, input) in fixture.inputs.iter().enumerate() {
@@ -112,7 +127,7 @@ pub fn run_state(session: &mut Session, fixture: &Fixture, conditions: &Conditio
 }
 
 /// The leakage deck of one input state with every source shifted down by `reference`.
-pub fn state_deck(fixture: &Fixture, conditions: &Conditions, vector: u64, reference: f64) -> Result<String> {
+pub fn state_deck(fixture: &Fixture, conditions: &Conditions, vector: u64, reference: f64, tolerance: f64) -> Result<String> {
     let discovery = fixture.discovery;
     let levels = crate::switch::eval::evaluate(&discovery.circuit, vector)?;
     let seeds = super::seeds(&discovery.circuit, &levels, conditions.vdd)?;
@@ -145,6 +160,7 @@ pub fn state_deck(fixture: &Fixture, conditions: &Conditions, vector: u64, refer
             ("models", fixture.models.display().to_string()),
             ("netlist", fixture.merged_netlist.clone()),
             ("dc_iterations", super::DC_ITERATIONS.to_string()),
+            ("abstol", format!("{tolerance:e}")),
             ("temperature", conditions.temperature.to_string()),
             ("vdd", level(true).to_string()),
             ("vss", level(false).to_string()),
