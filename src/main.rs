@@ -475,7 +475,7 @@ fn char_cells(kit: &Kit, list: &Path, flavours: &[String], corners: &[String], j
                         .find(|line| line.starts_with(&own))
                         .or_else(|| text.lines().rev().find(|line| line.starts_with("ibra: ")))
                         .unwrap_or("ibra: no error line in the log");
-                    eprintln!("{cell} at {corner}: left out of the library, listed as {key} ({}); the job said: {cause}", row.reason);
+                    eprintln!("{cell} at {corner}: left out of the library, listed as {} ({}); the job said: {cause}", row.key, row.reason);
                 }
                 None => unlisted.push(format!("{cell} at {corner}")),
             }
