@@ -10,6 +10,26 @@ use super::header::Header;
 use super::syntax::parse;
 use super::write::library_text;
 
+/// `other` with the first library's operating-conditions name and template indices where only
+/// those differ. The kit's FF headers disagree between flavours: SIMPLE RVT names its conditions
+/// `FF_0.77_0` and starts its 7x7 delay template at 1.44 fF, where every other FF file says
+/// `PVT_0P77V_0C` and 0.72 fF. Both name the same process, voltage and temperature, and every written
+/// table carries its own indices, so the merged library takes the first header. Any other
+/// difference still fails.
+fn alike(first: &Header, other: &Header) -> Header {
+    let mut other = other.clone();
+    let (mine, theirs) = (&first.operating_conditions, &other.operating_conditions);
+    if (mine.process, mine.temperature, mine.voltage) == (theirs.process, theirs.temperature, theirs.voltage) && other.default_operating_conditions == theirs.name {
+        other.operating_conditions.name = mine.name.clone();
+        other.default_operating_conditions = first.default_operating_conditions.clone();
+    }
+    let shape = |template: &super::header::TableTemplate| (template.name.clone(), template.variables.clone(), template.indices.iter().map(Vec::len).collect::<Vec<_>>());
+    if first.templates.len() == other.templates.len() && first.templates.iter().zip(&other.templates).all(|(mine, theirs)| shape(mine) == shape(theirs)) {
+        other.templates = first.templates.clone();
+    }
+    other
+}
+
 /// One library named `name` holding the cells of every per-cell library in `paths`, in order.
 pub fn merge(paths: &[PathBuf], name: &str) -> Result<String> {
     if paths.is_empty() {
@@ -29,7 +49,7 @@ pub fn merge(paths: &[PathBuf], name: &str) -> Result<String> {
         match &first {
             None => first = Some((header, path)),
             Some((expected, expected_path)) => {
-                let differences = expected.differences(&header);
+                let differences = expected.differences(&alike(expected, &header));
                 if !differences.is_empty() {
                     let names: Vec<&str> = differences.iter().map(|(field, _, _)| *field).collect();
                     bail!(
@@ -144,6 +164,40 @@ mod tests {
                     && message.contains(&*pair[1].to_string_lossy())
             );
         }
+    }
+
+    #[test]
+    fn a_corner_named_two_ways_merges_under_the_first_header() {
+        let plain = small_header();
+        let mut dotted = small_header();
+        dotted.operating_conditions.name = "FF_0.77_0".into();
+        dotted.default_operating_conditions = "FF_0.77_0".into();
+        // the loads of every template start elsewhere, as SIMPLE RVT's do at FF
+        for template in dotted.templates.iter_mut().filter(|template| template.indices.len() == 2) {
+            template.indices[1].iter_mut().for_each(|value| *value *= 2.0);
+        }
+        let (_plain_scratch, plain_paths) = cell_files("merge-plain", &plain);
+        let (_dotted_scratch, dotted_paths) = cell_files("merge-dotted", &dotted);
+
+        // merge in both orders; the first header is written
+        let forward = merge(&[plain_paths[0].clone(), dotted_paths[1].clone()], "ibra_test").unwrap();
+        assert_eq!(forward, write_library("ibra_test", &plain, &[nand(), tie()]).unwrap());
+        let backward = merge(&[dotted_paths[0].clone(), plain_paths[1].clone()], "ibra_test").unwrap();
+        assert_eq!(backward, write_library("ibra_test", &dotted, &[nand(), tie()]).unwrap());
+
+        // other conditions under another name, or another template shape, still fail
+        let mut hotter = dotted.clone();
+        hotter.operating_conditions.temperature += 1.0;
+        let (_hotter_scratch, hotter_paths) = cell_files("merge-hotter", &hotter);
+        let message = format!("{:#}", merge(&[plain_paths[0].clone(), hotter_paths[1].clone()], "ibra_test").unwrap_err());
+        assert!(message.contains("operating_conditions"), "{message}");
+        let mut reshaped = small_header();
+        let mut wider = reshaped.templates[0].clone();
+        wider.indices[0].push(640.0);
+        reshaped.templates.push(wider);
+        let (_reshaped_scratch, reshaped_paths) = cell_files("merge-reshaped", &reshaped);
+        let message = format!("{:#}", merge(&[plain_paths[0].clone(), reshaped_paths[1].clone()], "ibra_test").unwrap_err());
+        assert!(message.contains("lu_table_template"), "{message}");
     }
 
     #[test]
