@@ -63,6 +63,7 @@ sample: build
 # report of the run is written whatever its verdict, and the verdict is make's exit status
 release: build
 	$(MAKE) --no-print-directory signoff-libs SET=release
+	$(MAKE) --no-print-directory sample
 	status=0; signoff run signoff/asap7.toml -D set=release --release || status=$$?; \
 	$(MAKE) --no-print-directory release-report; exit $$status
 

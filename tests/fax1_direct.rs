@@ -222,7 +222,7 @@ fn fax1_sn_matches_ngspice_with_con_loaded() {
     let folder = std::env::temp_dir().join(format!("ibra-fax1-direct-{}", std::process::id()));
     std::fs::remove_dir_all(&folder).ok();
     std::fs::create_dir_all(&folder).unwrap();
-    std::fs::write(folder.join(".spiceinit"), format!("osdi {}\nset num_threads=1\n", bench.kit.osdi().unwrap().display())).unwrap();
+    std::fs::write(folder.join(".spiceinit"), format!("osdi {}\nset num_threads=1\nset ngbehavior=hs\n", bench.kit.osdi().unwrap().display())).unwrap();
     println!("running ngspice -b in {}", folder.display());
     let direct = simulate(&folder, "heavy.sp", &run.deck(&base));
     let light_con = simulate(&folder, "light.sp", &Run { other_load: light, ..run }.deck(&base));

@@ -222,7 +222,12 @@ The device models compute terminal currents through small internal resistances, 
 from node 0 carries round-off of about 1e-16 of its voltage over that resistance. In a wide output
 stage this reaches a few pA (BUFx8_R at A=1). A state whose sources do not balance with node 0 at
 VSS is therefore run again with node 0 at VDD, and then at mid-supply, and the first reading that
-balances is kept (FAx1_R at A=0 B=0 CI=1 balances only at mid-supply).
+balances is kept (FAx1_R at A=0 B=0 CI=1 balances only at mid-supply). Each placing is run first
+with a current tolerance of 0.01 pA, because ngspice's 1 pA leaves a state of tens of pA up to 1.5%
+off (AOI211xp5_R at A1=A2=B=C=1 reads 11.08 pW at 1 pA and 10.92 pW at 0.01 pA), and again at 1 pA
+when the models' round-off keeps Newton from converging that far. A state that balances at no
+placing leaves its cell and corner out of the library (BUFx8 at some corners, FAx1_L at FF), and
+the cell stands on `signoff/pending` with its sums.
 
 Characterisation runs one worker process per job, each in its own folder `build/run/w<k>/` with
 its own libngspice session and one thread. Its log there holds the job's progress and its counts of
@@ -242,7 +247,11 @@ that cannot be read is named in the log, run again and overwritten. `make clean`
 `build/cache`, empties the cache.
 
 Thresholds, units, `nom_voltage`, `nom_temperature` and each cell's index grid are read from the
-kit's shipped Liberty of the same flavour and corner. Their values are never read. The Liberty
+kit's shipped Liberty of the same flavour and corner. Their values are never read. At FF the kit's
+SIMPLE RVT file names its conditions `FF_0.77_0` and starts its delay template at 1.44 fF, where the
+other FF files say `PVT_0P77V_0C` and 0.72 fF. `ibra merge` therefore takes the first file's header
+when the others differ from it only in that name and in template indices, with the same process,
+voltage and temperature, and fails on any other difference. The Liberty
 header is written attribute by attribute and holds no driver waveform, so signoff drives the same
 straight ramp.
 
