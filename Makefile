@@ -59,11 +59,12 @@ sample: build
 	  cat build/samples/body.lib; } > build/samples/ibra_asap7_$(corner)_sample.lib
 	rm build/samples/body.lib
 
-# the whole delivery list in every flavour at three corners, signed off with nothing open; the
-# report of the run is written whatever its verdict, and the verdict is make's exit status
+# the whole delivery list in every flavour at three corners, signed off with nothing open, with the
+# Liberty sample that signoff compares and the cut netlists that a fault reads; the report of the
+# run is written whatever its verdict, and the verdict is make's exit status
 release: build
 	$(MAKE) --no-print-directory signoff-libs SET=release
-	$(MAKE) --no-print-directory sample
+	$(MAKE) --no-print-directory sample netlists
 	status=0; signoff run signoff/asap7.toml -D set=release --release || status=$$?; \
 	$(MAKE) --no-print-directory release-report; exit $$status
 
