@@ -33,9 +33,9 @@ fn slowest_points_measure_both_edges() {
     }
     session.unload().unwrap();
 
-    // FAx1_R's slowest row at TT and SS: A with B=1 CI=0 switches CON and SN, and the window at
-    // 320 ps and 46.08 fF comes from the neighbour's edges
-    for corner in ["TT", "SS"] {
+    // FAx1_R's slowest row at each corner: A with B=1 CI=0 switches CON and SN, and the window at
+    // 320 ps and the heaviest load comes from the corner's own neighbouring point
+    for corner in ["TT", "SS", "FF"] {
         let bench = common::bench("FAx1_ASAP7_75t_R", corner);
         let mut fixture = bench.fixture();
         fixture.step = Step::parse(DEFAULT_STEP).unwrap();
