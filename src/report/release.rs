@@ -67,7 +67,8 @@ pub struct Release {
     pub version: String,
     pub name: String,
     pub verdict: String,
-    pub checks: Vec<(String, String)>,
+    /// Each check's name, status and, when it did not pass, its first note
+    pub checks: Vec<(String, String, String)>,
     pub kit_medians: BTreeMap<String, f64>,
     pub corner_failures: Vec<String>,
     pub cells: BTreeMap<(String, String), CellCorner>,
@@ -131,7 +132,11 @@ pub fn read(signoff: &Path) -> Result<Release> {
     let mut corner_failures = Vec::new();
     for (check, body) in checks_map {
         let status = body.get("status").and_then(Value::as_str).ok_or_else(|| input_error(format!("{}: check {check} has no status", path.display())))?;
-        checks.push((check.clone(), status.to_string()));
+        let note = match status {
+            "pass" => String::new(),
+            _ => body.get("notes").and_then(Value::as_array).and_then(|notes| notes.first()).and_then(Value::as_str).unwrap_or("").to_string(),
+        };
+        checks.push((check.clone(), status.to_string(), note));
         let items = body.get("items").and_then(Value::as_array).ok_or_else(|| input_error(format!("{}: check {check} has no list of items", path.display())))?;
         for (number, item) in items.iter().enumerate() {
             let place = || format!("{}: checks.{check}.items[{number}]", path.display());
@@ -215,9 +220,9 @@ pub fn report(release: &Release, run: &str) -> Result<String> {
     writeln!(text, "Made by {run}. signoff {} gave the verdict {} on the whole delivery list.\n", release.version, release.verdict)?;
 
     // Checks and corners
-    text.push_str("| check | status |\n|---|---|\n");
-    for (check, status) in &release.checks {
-        writeln!(text, "| {check} | {status} |")?;
+    text.push_str("| check | status | signoff's first note where it did not pass |\n|---|---|---|\n");
+    for (check, status, note) in &release.checks {
+        writeln!(text, "| {check} | {status} | {} |", note.replace('|', "\\|"))?;
     }
     text.push_str("\n| corner | kit median % (signoff) | cells judged | pass | open | absent | fail |\n|---|---:|---:|---:|---:|---:|---:|\n");
     for corner in CORNERS {
@@ -336,6 +341,8 @@ mod tests {
         assert!(text.contains("| TT | 2.50 | 2 | 1 | 0 | 1 | 0 |"), "{text}");
         assert!(text.contains("| SS | none | 1 | 0 | 1 | 0 | 0 |"), "{text}");
         assert_eq!(release.corner_failures, ["ff/opensta (not listed)"]);
+        assert!(text.contains("| liberty | fail | a liberty note |"), "{text}");
+        assert!(text.contains("| reference | pass |  |"), "{text}");
 
         // a kit entry of zero has no relative error: |−16 + 14| / 14 alone
         assert!((median(&row("INVx1_ASAP7_75t_R", "ff").kit_errors).unwrap() - 100.0 * 2.0 / 14.0).abs() < 1e-9);
