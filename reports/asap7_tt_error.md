@@ -1,10 +1,14 @@
-# Delay and slew errors of asap7 at TT
+# Delay and slew errors of asap7-release at TT
 
-Signoff 1.6c checked `build/lib/tt/ibra_asap7_tt.lib` (SHA-256 8f625a146e1e), giving 42728 table entries beside the kit's and 1810 points beside its own ngspice runs.
+Signoff 1.6c checked `build/lib/tt/ibra_asap7_tt.lib` (SHA-256 badf41df5891), giving 42728 table entries beside the kit's and 1810 points beside its own ngspice runs.
 
 The error against the kit is (own − kit) / |kit|, which keeps the kit's negative delays at the slowest slews and lightest loads, and is how signoff takes its kit median. The error against ngspice is zero when the table lies within the range that ngspice gave over the side states, and is otherwise taken to the nearer end of that range. Median and 90th percentile are nearest-rank values of the sorted absolute errors, and the worst keeps its sign. A bin holds the absolute errors from its lower edge up to, but not including, its upper edge. The bar charts of the bins are placed in `build/reports`.
 
+The kit median at TT, every flavour, delay and slew together, is 2.26% by this report's nearest rank, and signoff's figure `kit_median_error_tt_plain_pct` is 2.26%.
+
 ## Flavour R
+
+The kit median of flavour R at TT, delays and slews together, is 2.66% over 14308 entries.
 
 | against | kind | count | median % | 90th % | worst % | worst at |
 |---|---|---:|---:|---:|---:|---|
@@ -15,12 +19,14 @@ The error against the kit is (own − kit) / |kit|, which keeps the kit's negati
 
 | against | kind | 0–0.5 | 0.5–1 | 1–2 | 2–3 | 3–5 | 5–10 | ≥ 10 | plot |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---|
-| kit | delay | 579 | 513 | 1199 | 1542 | 2061 | 950 | 310 | `asap7_tt_R_delay_kit.png` |
-| kit | slew | 466 | 463 | 1292 | 1879 | 2164 | 509 | 381 | `asap7_tt_R_slew_kit.png` |
-| ngspice | delay | 219 | 34 | 30 | 13 | 4 | 1 | 0 | `asap7_tt_R_delay_ngspice.png` |
-| ngspice | slew | 208 | 62 | 22 | 9 | 0 | 0 | 0 | `asap7_tt_R_slew_ngspice.png` |
+| kit | delay | 579 | 513 | 1199 | 1542 | 2061 | 950 | 310 | `asap7-release_tt_R_delay_kit.png` |
+| kit | slew | 466 | 463 | 1292 | 1879 | 2164 | 509 | 381 | `asap7-release_tt_R_slew_kit.png` |
+| ngspice | delay | 219 | 34 | 30 | 13 | 4 | 1 | 0 | `asap7-release_tt_R_delay_ngspice.png` |
+| ngspice | slew | 208 | 62 | 22 | 9 | 0 | 0 | 0 | `asap7-release_tt_R_slew_ngspice.png` |
 
 ## Flavour L
+
+The kit median of flavour L at TT, delays and slews together, is 2.14% over 14112 entries.
 
 | against | kind | count | median % | 90th % | worst % | worst at |
 |---|---|---:|---:|---:|---:|---|
@@ -31,12 +37,14 @@ The error against the kit is (own − kit) / |kit|, which keeps the kit's negati
 
 | against | kind | 0–0.5 | 0.5–1 | 1–2 | 2–3 | 3–5 | 5–10 | ≥ 10 | plot |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---|
-| kit | delay | 778 | 610 | 1487 | 1259 | 1991 | 465 | 466 | `asap7_tt_L_delay_kit.png` |
-| kit | slew | 779 | 732 | 2299 | 1441 | 1176 | 260 | 369 | `asap7_tt_L_slew_kit.png` |
-| ngspice | delay | 218 | 33 | 34 | 14 | 1 | 0 | 0 | `asap7_tt_L_delay_ngspice.png` |
-| ngspice | slew | 203 | 63 | 27 | 7 | 0 | 0 | 0 | `asap7_tt_L_slew_ngspice.png` |
+| kit | delay | 778 | 610 | 1487 | 1259 | 1991 | 465 | 466 | `asap7-release_tt_L_delay_kit.png` |
+| kit | slew | 779 | 732 | 2299 | 1441 | 1176 | 260 | 369 | `asap7-release_tt_L_slew_kit.png` |
+| ngspice | delay | 218 | 33 | 34 | 14 | 1 | 0 | 0 | `asap7-release_tt_L_delay_ngspice.png` |
+| ngspice | slew | 203 | 63 | 27 | 7 | 0 | 0 | 0 | `asap7-release_tt_L_slew_ngspice.png` |
 
 ## Flavour SL
+
+The kit median of flavour SL at TT, delays and slews together, is 1.99% over 14308 entries.
 
 | against | kind | count | median % | 90th % | worst % | worst at |
 |---|---|---:|---:|---:|---:|---|
@@ -47,9 +55,9 @@ The error against the kit is (own − kit) / |kit|, which keeps the kit's negati
 
 | against | kind | 0–0.5 | 0.5–1 | 1–2 | 2–3 | 3–5 | 5–10 | ≥ 10 | plot |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---|
-| kit | delay | 597 | 680 | 1670 | 1589 | 1617 | 493 | 508 | `asap7_tt_SL_delay_kit.png` |
-| kit | slew | 855 | 1109 | 2259 | 1215 | 722 | 581 | 413 | `asap7_tt_SL_slew_kit.png` |
-| ngspice | delay | 220 | 40 | 32 | 7 | 4 | 1 | 0 | `asap7_tt_SL_delay_ngspice.png` |
-| ngspice | slew | 230 | 56 | 17 | 1 | 0 | 0 | 0 | `asap7_tt_SL_slew_ngspice.png` |
+| kit | delay | 597 | 680 | 1670 | 1589 | 1617 | 493 | 508 | `asap7-release_tt_SL_delay_kit.png` |
+| kit | slew | 855 | 1109 | 2259 | 1215 | 722 | 581 | 413 | `asap7-release_tt_SL_slew_kit.png` |
+| ngspice | delay | 220 | 40 | 32 | 7 | 4 | 1 | 0 | `asap7-release_tt_SL_delay_ngspice.png` |
+| ngspice | slew | 230 | 56 | 17 | 1 | 0 | 0 | 0 | `asap7-release_tt_SL_slew_ngspice.png` |
 
-Made by make histogram-report at commit f1a6bd2 on 2026-12-21, from the last signoff run in the build folder.
+Made by the signoff run of make release at commit ac70c5e on 2026-12-21 (6 workers on cores 2 to 7 of the 8-core machine vm), read by ibra at commit d019f06.
