@@ -81,3 +81,17 @@ fn several_corners_need_a_corner_folder_and_distinct_names() {
 
     assert!(!out.exists(), "bad input must write nothing, found {}", out.display());
 }
+
+#[test]
+fn a_cell_listed_twice_exits_2() {
+    let out = scratch("twice");
+    std::fs::create_dir_all(&out).unwrap();
+    let list = out.join("list.txt");
+
+    // name INVx1 by base and by full name, which the flavour R makes the same cell
+    std::fs::write(&list, "INVx1\nINVx1_ASAP7_75t_R\n").unwrap();
+    let cells = out.join("cells").to_str().expect("temporary path is text").to_string();
+    assert_bad_input(&ibra(&["char", "--cells", list.to_str().unwrap(), "--flavours", "R", "--out", &cells]), "INVx1_ASAP7_75t_R is listed twice");
+    assert!(!out.join("cells").exists(), "bad input must write nothing");
+    std::fs::remove_dir_all(&out).unwrap();
+}
