@@ -93,4 +93,28 @@ fn every_state_converges_without_fallback() {
     let error = result.expect_err("a fallback must be an error");
     println!("forced fallback: {error:#}");
     assert!(format!("{error:#}").contains("fell back"), "{error:#}");
+
+    // BUFx8_R at A=0 at FF falls back to gmin stepping at 0.01 pA with node 0 away from VSS, and
+    // the ladder goes on to 1 pA there instead of stopping
+    let bench = common::bench("BUFx8_ASAP7_75t_R", "FF");
+    let fixture = bench.fixture();
+    let vdd = bench.conditions.vdd;
+    let mut ladder = Vec::new();
+    let mut fell_back = false;
+    for reference in [0.0, vdd, 0.5 * vdd] {
+        for tolerance in TOLERANCES {
+            let reading = match run_state(&mut session, &fixture, &bench.conditions, 0, reference, tolerance) {
+                Ok(reading) => reading,
+                Err(error) => {
+                    fell_back |= tolerance == TOLERANCES[0] && format!("{error:#}").contains("fell back");
+                    Err(format!("{error:#}"))
+                }
+            };
+            println!("  BUFx8_R A=0 at FF, node 0 at {reference} V, abstol {tolerance:e}: {reading:?}");
+            ladder.push(reading);
+        }
+    }
+    assert!(fell_back, "a run at {:e} was expected to fall back", TOLERANCES[0]);
+    let kept = measure_state(&mut session, &fixture, &bench.conditions, 0).unwrap();
+    assert_eq!(Some(&Ok(kept)), ladder.iter().find(|reading| reading.is_ok()));
 }

@@ -44,8 +44,8 @@ pub fn state_power(sources: &[(f64, f64)]) -> Result<StatePower> {
 /// Current tolerances of the operating point, tightest first. Newton stops once every current has
 /// settled within abstol, and a state draws only tens of pA, so ngspice's 1 pA leaves readings 1.5%
 /// off (AOI211xp5_R at A1=A2=B=C=1 reads 11.08 pW at 1 pA and 10.92 pW at 0.01 pA). Where the models'
-/// round-off keeps Newton from 0.01 pA (BUFx8_R at A=0 at FF falls back to gmin stepping), the state is
-/// run again at 1 pA.
+/// round-off keeps Newton from 0.01 pA (BUFx8_R at A=0 at FF with node 0 at VDD falls back to gmin
+/// stepping), the placing is run again at 1 pA.
 pub const TOLERANCES: [f64; 2] = [1e-14, 1e-12];
 
 /// Operating point of one input state on the R-merged extraction.
