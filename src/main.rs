@@ -582,10 +582,12 @@ fn char_job(kit: &Kit, cell: &str, corners: &[String], out: &str, cache: Option<
             write_atomically(&output, &text)
         })();
         if let Err(error) = result {
-            // the next corner starts from an empty session
-            let _ = session.unload();
             eprintln!("ibra: {cell} at {corner}: {error:#}");
             failed.push(corner.clone());
+            // the next corner starts from an empty session; a session that cannot be emptied ends the job
+            if session.deck().is_some() {
+                session.unload().with_context(|| format!("{cell}: emptying the session after {corner} failed"))?;
+            }
             continue;
         }
         let (stats, cpu) = (ibra::char::take_stats(), cpu_seconds());

@@ -9,15 +9,6 @@ use ibra::liberty::write::write_input;
 use ibra::sim::session::Session;
 use std::process::Command;
 
-/// Reads `name = value` from ngspice's batch output.
-fn measured(output: &str, name: &str) -> f64 {
-    let line = output
-        .lines()
-        .find(|line| line.trim_start().starts_with(name) && line.contains('='))
-        .unwrap_or_else(|| panic!("ngspice printed no {name}:\n{output}"));
-    line.split('=').nth(1).unwrap().split_whitespace().next().unwrap().parse().unwrap()
-}
-
 /// Allowed distance from each reference value. A quarter of the reference's rise-fall gap keeps
 /// a swapped pair at least three tolerances away on both edges.
 fn tolerance(reference: (f64, f64)) -> f64 {
@@ -107,7 +98,7 @@ fn a1_capacitance_matches_meas_integ() {
     let output = Command::new("ngspice").args(["-b", "capacitance.sp"]).current_dir(&folder).output().expect("ngspice -b runs");
     let log = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
     assert!(output.status.success(), "ngspice -b failed:\n{log}");
-    let reference = (-measured(&log, "qrise") / conditions.vdd * 1e15, measured(&log, "qfall") / conditions.vdd * 1e15);
+    let reference = (-common::measured(&log, "qrise") / conditions.vdd * 1e15, common::measured(&log, "qfall") / conditions.vdd * 1e15);
     std::fs::remove_dir_all(&folder).ok();
 
     // compare the written pair, then the same pair swapped

@@ -2,21 +2,8 @@
 
 mod common;
 
+use common::{assert_bad_input, ibra};
 use std::path::PathBuf;
-use std::process::{Command, Output};
-
-fn ibra(args: &[&str]) -> Output {
-    println!("running ibra {}", args.join(" "));
-    Command::new(env!("CARGO_BIN_EXE_ibra")).args(args).output().expect("ibra runs")
-}
-
-fn assert_bad_input(output: &Output, names: &str) {
-    let stderr = String::from_utf8_lossy(&output.stderr);
-    assert_eq!(output.status.code(), Some(2), "stderr: {stderr}");
-    assert_eq!(stderr.trim().lines().count(), 1, "one line: {stderr}");
-    assert!(stderr.contains(names), "'{names}' not named in: {stderr}");
-    println!("  exit 2: {}", stderr.trim());
-}
 
 fn scratch(tag: &str) -> PathBuf {
     let folder = std::env::temp_dir().join(format!("ibra-corners-{tag}-{}", std::process::id()));

@@ -134,21 +134,11 @@ fn simulate(folder: &Path, name: &str, deck: &str) -> Figures {
         }
     }
     Figures {
-        rise_delay: measured(&text, "delay_rise"),
-        rise_transition: measured(&text, "transition_rise"),
-        fall_delay: measured(&text, "delay_fall"),
-        fall_transition: measured(&text, "transition_fall"),
+        rise_delay: common::measured(&text, "delay_rise"),
+        rise_transition: common::measured(&text, "transition_rise"),
+        fall_delay: common::measured(&text, "delay_fall"),
+        fall_transition: common::measured(&text, "transition_fall"),
     }
-}
-
-/// Reads `name = value` from ngspice's batch output.
-fn measured(output: &str, name: &str) -> f64 {
-    let line = output
-        .lines()
-        .find(|line| line.split(|c: char| c.is_whitespace() || c == '=').next() == Some(name) && line.contains('='))
-        .unwrap_or_else(|| panic!("ngspice printed no {name}:\n{output}"));
-    let value = line.split('=').nth(1).and_then(|value| value.split_whitespace().next()).unwrap_or("");
-    value.parse().unwrap_or_else(|_| panic!("{name} is not a number: {}", line.trim()))
 }
 
 fn show(source: &str, figures: &Figures) {

@@ -25,16 +25,6 @@ fn fill(template: &str, values: &[(&str, String)]) -> String {
     text
 }
 
-/// Reads `name = value` from ngspice's batch output.
-fn measured(output: &str, name: &str) -> f64 {
-    let line = output
-        .lines()
-        .find(|line| line.split(|c: char| c.is_whitespace() || c == '=').next() == Some(name) && line.contains('='))
-        .unwrap_or_else(|| panic!("ngspice printed no {name}:\n{output}"));
-    let value = line.split('=').nth(1).and_then(|value| value.split_whitespace().next()).unwrap_or("");
-    value.parse().unwrap_or_else(|_| panic!("{name} is not a number: {}", line.trim()))
-}
-
 /// Runs the deck in `ngspice -b` and returns its whole output, failing on any error line.
 fn simulate(folder: &Path, name: &str, deck: &str) -> String {
     std::fs::write(folder.join(name), deck).unwrap();
@@ -124,8 +114,8 @@ fn nand2_sl_a_fall_is_negative_in_ibra_and_ngspice() {
     std::fs::write(folder.join(".spiceinit"), format!("osdi {}\nset num_threads=1\nset ngbehavior=hs\n", bench.kit.osdi().unwrap().display())).unwrap();
     println!("running ngspice -b in {}", folder.display());
     let log = simulate(&folder, "nand2_sl_a_fall.sp", &deck);
-    let direct = measured(&log, "delay_a_y");
-    let direct_input = measured(&log, "input_mid");
+    let direct = common::measured(&log, "delay_a_y");
+    let direct_input = common::measured(&log, "input_mid");
     println!("ngspice -b: delay {:.3} ps, A at 50% {:.3} ps", direct * 1e12, direct_input * 1e12);
 
     // compare

@@ -46,3 +46,28 @@ impl Bench {
 pub fn vector(levels: &str) -> u64 {
     levels.chars().enumerate().fold(0, |vector, (k, level)| vector | ((level == '1') as u64) << k)
 }
+
+/// Reads `name = value` from ngspice's batch output; a missing or unparsed figure fails the test.
+pub fn measured(output: &str, name: &str) -> f64 {
+    let line = output
+        .lines()
+        .find(|line| line.split(|c: char| c.is_whitespace() || c == '=').next() == Some(name) && line.contains('='))
+        .unwrap_or_else(|| panic!("ngspice printed no {name}:\n{output}"));
+    let value = line.split('=').nth(1).and_then(|value| value.split_whitespace().next()).unwrap_or("");
+    value.parse().unwrap_or_else(|_| panic!("{name} is not a number: {}", line.trim()))
+}
+
+/// Runs the ibra binary of this build.
+pub fn ibra(args: &[&str]) -> std::process::Output {
+    println!("running ibra {}", args.join(" "));
+    std::process::Command::new(env!("CARGO_BIN_EXE_ibra")).args(args).output().expect("ibra runs")
+}
+
+/// Bad input: exit 2 with one line on stderr that names `names`.
+pub fn assert_bad_input(output: &std::process::Output, names: &str) {
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(output.status.code(), Some(2), "stderr: {stderr}");
+    assert_eq!(stderr.trim().lines().count(), 1, "one line: {stderr}");
+    assert!(stderr.contains(names), "'{names}' not named in: {stderr}");
+    println!("  exit 2: {}", stderr.trim());
+}
