@@ -60,4 +60,4 @@ The kit median of flavour SL at FF, delays and slews together, is 1.57% over 143
 | ngspice | delay | 217 | 37 | 41 | 6 | 2 | 1 | 0 | `asap7-release_ff_SL_delay_ngspice.png` |
 | ngspice | slew | 230 | 58 | 16 | 0 | 0 | 0 | 0 | `asap7-release_ff_SL_slew_ngspice.png` |
 
-Made by the signoff run of make release at commit ac70c5e on 2026-12-21 (6 workers on cores 2 to 7 of the 8-core machine vm), read by ibra at commit d019f06.
+Made by make histogram-report SET=release CORNER=FF at commit 8341319 on 2026-12-21, from the last signoff run of set release in the build folder.

@@ -60,4 +60,4 @@ The kit median of flavour SL at TT, delays and slews together, is 1.99% over 143
 | ngspice | delay | 220 | 40 | 32 | 7 | 4 | 1 | 0 | `asap7-release_tt_SL_delay_ngspice.png` |
 | ngspice | slew | 230 | 56 | 17 | 1 | 0 | 0 | 0 | `asap7-release_tt_SL_slew_ngspice.png` |
 
-Made by the signoff run of make release at commit ac70c5e on 2026-12-21 (6 workers on cores 2 to 7 of the 8-core machine vm), read by ibra at commit d019f06.
+Made by make histogram-report SET=release CORNER=TT at commit 8341319 on 2026-12-21, from the last signoff run of set release in the build folder.

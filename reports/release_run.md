@@ -1,6 +1,6 @@
 # Release run of asap7-release
 
-Made by the signoff run of make release at commit ac70c5e on 2026-12-21 (6 workers on cores 2 to 7 of the 8-core machine vm), read by ibra at commit d019f06. signoff 1.6c gave the verdict OPEN on the whole delivery list.
+Made by make release at commit 8341319 on 2026-12-21, 8 workers on 8 cores of vm. signoff 1.6c gave the verdict OPEN on the whole delivery list.
 
 | check | status | signoff's first note where it did not pass |
 |---|---|---|
@@ -8,7 +8,7 @@ Made by the signoff run of make release at commit ac70c5e on 2026-12-21 (6 worke
 | faults | pass |  |
 | goals | n/a | no [[goal]] has a bound |
 | liberty | open |  |
-| lock | n/a | there is no ../shared/lock, so nothing was compared |
+| lock | pass |  |
 | logic | pass |  |
 | rebuilt | pass |  |
 | reference | pass |  |
