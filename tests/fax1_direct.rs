@@ -8,7 +8,6 @@ use ibra::char::Conditions;
 use ibra::liberty::TimingSense;
 use ibra::sim::session::Session;
 use std::path::Path;
-use std::process::Command;
 
 /// Quiet time before the input's first ramp, as in `char::nldm`.
 const LEAD: f64 = 5e-12;
@@ -123,16 +122,7 @@ impl Run<'_> {
 
 /// Runs one deck in `ngspice -b` and returns its four measurements.
 fn simulate(folder: &Path, name: &str, deck: &str) -> Figures {
-    std::fs::write(folder.join(name), deck).unwrap();
-    let output = Command::new("ngspice").args(["-b", name]).current_dir(folder).output().expect("ngspice -b runs");
-    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
-    assert!(output.status.success(), "ngspice -b {name} exited with {}:\n{text}", output.status);
-    for line in text.lines() {
-        let lower = line.to_lowercase();
-        for word in ["error", "failed", "gmin stepping"] {
-            assert!(!lower.contains(word), "ngspice -b {name} printed '{}'", line.trim());
-        }
-    }
+    let text = common::batch(folder, name, deck);
     Figures {
         rise_delay: common::measured(&text, "delay_rise"),
         rise_transition: common::measured(&text, "transition_rise"),

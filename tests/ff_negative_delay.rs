@@ -6,7 +6,6 @@ use ibra::char::nldm::{run_point, FIRST_WINDOW, LEAD};
 use ibra::liberty::TimingSense;
 use ibra::sim::session::Session;
 use std::path::Path;
-use std::process::Command;
 use std::time::Instant;
 
 const CELL: &str = "NAND2xp5_ASAP7_75t_SL";
@@ -22,21 +21,6 @@ fn fill(template: &str, values: &[(&str, String)]) -> String {
         text = text.replace(&key, value);
     }
     assert!(!text.contains("{{"), "{DECK} has a placeholder the test does not fill:\n{text}");
-    text
-}
-
-/// Runs the deck in `ngspice -b` and returns its whole output, failing on any error line.
-fn simulate(folder: &Path, name: &str, deck: &str) -> String {
-    std::fs::write(folder.join(name), deck).unwrap();
-    let output = Command::new("ngspice").args(["-b", name]).current_dir(folder).output().expect("ngspice -b runs");
-    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
-    assert!(output.status.success(), "ngspice -b {name} exited with {}:\n{text}", output.status);
-    for line in text.lines() {
-        let lower = line.to_lowercase();
-        for word in ["error", "failed", "gmin stepping", "timestep too small"] {
-            assert!(!lower.contains(word), "ngspice -b {name} printed '{}'", line.trim());
-        }
-    }
     text
 }
 
@@ -113,7 +97,7 @@ fn nand2_sl_a_fall_is_negative_in_ibra_and_ngspice() {
     std::fs::create_dir_all(&folder).unwrap();
     std::fs::write(folder.join(".spiceinit"), format!("osdi {}\nset num_threads=1\nset ngbehavior=hs\n", bench.kit.osdi().unwrap().display())).unwrap();
     println!("running ngspice -b in {}", folder.display());
-    let log = simulate(&folder, "nand2_sl_a_fall.sp", &deck);
+    let log = common::batch(&folder, "nand2_sl_a_fall.sp", &deck);
     let direct = common::measured(&log, "delay_a_y");
     let direct_input = common::measured(&log, "input_mid");
     println!("ngspice -b: delay {:.3} ps, A at 50% {:.3} ps", direct * 1e12, direct_input * 1e12);

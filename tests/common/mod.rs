@@ -71,3 +71,19 @@ pub fn assert_bad_input(output: &std::process::Output, names: &str) {
     assert!(stderr.contains(names), "'{names}' not named in: {stderr}");
     println!("  exit 2: {}", stderr.trim());
 }
+
+/// Runs `deck` as `name` in `ngspice -b` in `folder` and returns its whole output; an exit status
+/// other than 0, an error, a failed measure, a gmin fallback or a step too small fails the test.
+pub fn batch(folder: &std::path::Path, name: &str, deck: &str) -> String {
+    std::fs::write(folder.join(name), deck).unwrap();
+    let output = std::process::Command::new("ngspice").args(["-b", name]).current_dir(folder).output().expect("ngspice -b runs");
+    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+    assert!(output.status.success(), "ngspice -b {name} exited with {}:\n{text}", output.status);
+    for line in text.lines() {
+        let lower = line.to_lowercase();
+        for word in ["error", "failed", "gmin stepping", "timestep too small"] {
+            assert!(!lower.contains(word), "ngspice -b {name} printed '{}'", line.trim());
+        }
+    }
+    text
+}
