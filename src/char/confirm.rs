@@ -1,6 +1,7 @@
 // Arc and non-arc confirmation
 
 use super::nldm::{FIRST_WINDOW, LEAD};
+use super::step::point_limit;
 use super::{count_transient, Conditions, Fixture};
 use crate::discover::Discovery;
 use crate::liberty::TimingSense;
@@ -209,8 +210,7 @@ fn run(session: &mut Session, fixture: &Fixture, conditions: &Conditions, input:
         })
         .collect();
     let mut recorder = Recorder::new(watches);
-    let max_points = (20.0 * stop / step) as usize + 20_000;
-    let points = session.run(&format!("tran {step:e} {stop:e} 0 {step:e}"), &mut recorder, Limits { max_points })?;
+    let points = session.run(&format!("tran {step:e} {stop:e} 0 {step:e}"), &mut recorder, Limits { max_points: point_limit(stop, step) })?;
     count_transient(points);
     recorder.finish()?;
     if recorder.last_time < stop * (1.0 - 1e-9) {

@@ -1,5 +1,6 @@
 // Cell fixture and transient deck
 
+use super::step::Step;
 use super::{DC_ITERATIONS, STEP_ITERATIONS};
 use crate::arcs::Arc;
 use crate::discover::Discovery;
@@ -115,7 +116,7 @@ pub struct Fixture<'a> {
     /// Grid points and leakage states are looked up here first when set.
     pub cache: Option<&'a Cache>,
     /// Maximum time step rule and integration method of every transient.
-    pub step: crate::char::nldm::Step,
+    pub step: Step,
 }
 
 impl<'a> Fixture<'a> {
@@ -136,7 +137,7 @@ impl<'a> Fixture<'a> {
             inputs: discovery.circuit.inputs.iter().map(|(name, _)| name.clone()).collect(),
             outputs: discovery.circuit.outputs.iter().map(|(name, _)| name.clone()).collect(),
             cache: None,
-            step: crate::char::nldm::Step::Reference,
+            step: Step::Reference,
         })
     }
 

@@ -2,8 +2,10 @@
 
 pub mod confirm;
 mod fixture;
+pub mod job;
 pub mod leakage;
 pub mod nldm;
+pub mod step;
 mod timing;
 
 use crate::arcs::{self, Arc};

@@ -1,5 +1,6 @@
 // NLDM delay and slew sweeps
 
+use super::step::{point_limit, SMALLEST_STEP};
 use super::{Conditions, Fixture};
 use crate::arcs::Arc;
 use crate::sim::cache::{cached, ngspice_version};
@@ -8,6 +9,9 @@ use crate::sim::session::{Limits, Session};
 use crate::liberty::TimingSense;
 use anyhow::{anyhow, bail, Context, Result};
 use serde::{Deserialize, Serialize};
+
+// re-export the step rules for callers that name them through this module
+pub use super::step::{Method, Step, DEFAULT_STEP};
 
 /// Both edges of one arc at one grid point, and the input's charge over each swing.
 #[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
@@ -36,100 +40,6 @@ pub const FIRST_WINDOW: f64 = 100e-12;
 pub const LEAD: f64 = 5e-12;
 /// An output counts as settled within this share of the supply of its rail.
 const SETTLED: f64 = 0.02;
-/// Bounds of the maximum time step.
-const SMALLEST_STEP: f64 = 0.05e-12;
-const REFERENCE_LARGEST_STEP: f64 = 1e-12;
-
-/// Step rule of `ibra char` unless another is given: chosen by the step study, see
-/// `reports/step_study.md`.
-pub const DEFAULT_STEP: &str = "trap/20";
-
-/// Integration method of the transient decks.
-#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
-pub enum Method {
-    Trap,
-    Gear,
-}
-
-impl Method {
-    pub fn deck_name(self) -> &'static str {
-        match self {
-            Method::Trap => "trap",
-            Method::Gear => "gear",
-        }
-    }
-}
-
-/// How the maximum time step of a grid point is chosen.
-#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
-pub enum Step {
-    /// A twentieth of the input ramp, held between 0.05 and 1 ps for the whole transient.
-    Reference,
-    /// The reference step over `divisor`, to show that the reference has converged.
-    Finer { divisor: f64 },
-    /// The fastest edge that the neighbouring point measured (its output transitions, and the
-    /// input ramp when `ramp` is set) over `divisor`, with no upper bound.
-    Edges { method: Method, divisor: f64, ramp: bool },
-}
-
-impl Step {
-    /// `reference`, `reference/DIVISOR`, or `METHOD/DIVISOR` with an optional `+ramp` (`gear/20`,
-    /// `trap/10+ramp`).
-    pub fn parse(text: &str) -> Result<Step> {
-        if text == "reference" {
-            return Ok(Step::Reference);
-        }
-        if let Some(divisor) = text.strip_prefix("reference/") {
-            let divisor: f64 = divisor.parse().map_err(|_| anyhow!("step '{text}' has no number after the slash"))?;
-            if !(divisor.is_finite() && divisor >= 1.0) {
-                bail!("step '{text}' needs a divisor of at least 1");
-            }
-            return Ok(Step::Finer { divisor });
-        }
-        let (body, ramp) = match text.strip_suffix("+ramp") {
-            Some(body) => (body, true),
-            None => (text, false),
-        };
-        let Some((method, divisor)) = body.split_once('/') else {
-            bail!("step '{text}' is neither 'reference' nor METHOD/DIVISOR");
-        };
-        let method = match method {
-            "trap" => Method::Trap,
-            "gear" => Method::Gear,
-            _ => bail!("step '{text}' names method '{method}', not trap or gear"),
-        };
-        let divisor: f64 = divisor.parse().map_err(|_| anyhow!("step '{text}' has no number after the slash"))?;
-        if !(divisor.is_finite() && divisor >= 1.0) {
-            bail!("step '{text}' needs a divisor of at least 1");
-        }
-        Ok(Step::Edges { method, divisor, ramp })
-    }
-
-    pub fn method(self) -> Method {
-        match self {
-            Step::Reference | Step::Finer { .. } => Method::Trap,
-            Step::Edges { method, .. } => method,
-        }
-    }
-
-    /// Largest time step of a point with input ramp `ramp`, from its neighbour's edges. The first
-    /// point of a sweep has no neighbour and takes the reference step.
-    pub fn largest(self, ramp: f64, neighbour: Option<&[PointResult]>) -> f64 {
-        let reference = (ramp / 20.0).clamp(SMALLEST_STEP, REFERENCE_LARGEST_STEP);
-        match (self, neighbour) {
-            (Step::Finer { divisor }, _) => reference / divisor,
-            (Step::Edges { divisor, ramp: with_ramp, .. }, Some(points)) if !points.is_empty() => {
-                let mut fastest = points.iter().flat_map(|point| [point.input_rise.transition, point.input_fall.transition]).fold(f64::INFINITY, f64::min);
-                if with_ramp {
-                    fastest = fastest.min(ramp);
-                }
-                (fastest / divisor).max(SMALLEST_STEP)
-            }
-            _ => reference,
-        }
-    }
-}
-
 /// Settling time after the ramp, from a neighbour's edges, with room for the next load or slew step.
 pub fn predict_window(neighbour: &[PointResult], ramp: f64) -> f64 {
     let settle = |edge: &Edge, ramp_start: f64| (edge.output_time - ramp_start - ramp).max(0.0) + 1.5 * edge.transition;
@@ -193,13 +103,19 @@ pub fn measure_point(session: &mut Session, fixture: &Fixture, conditions: &Cond
     Ok(measure_toggle(session, fixture, conditions, &[arc], slew, load, window, None)?[0])
 }
 
+/// Output transition times of a neighbouring point, both edges of every output.
+fn transitions(points: &[PointResult]) -> Vec<f64> {
+    points.iter().flat_map(|point| [point.input_rise.transition, point.input_fall.transition]).collect()
+}
+
 /// Runs one grid point of a toggle, lengthening a window that was too short at most twice. With a
 /// cache on the fixture the final result is looked up first, under the loaded deck, the starting
 /// window and the step the neighbour gives.
 #[allow(clippy::too_many_arguments)]
 pub fn measure_toggle(session: &mut Session, fixture: &Fixture, conditions: &Conditions, arcs: &[&Arc], slew: f64, load: f64, window: f64, neighbour: Option<&[PointResult]>) -> Result<Vec<PointResult>> {
     check_toggle(arcs)?;
-    let largest = fixture.step.largest(conditions.ramp(slew), neighbour);
+    let edges = neighbour.map(transitions);
+    let largest = fixture.step.largest(conditions.ramp(slew), edges.as_deref());
 
     // key the point
     let lookup = match fixture.cache {
@@ -214,6 +130,9 @@ pub fn measure_toggle(session: &mut Session, fixture: &Fixture, conditions: &Con
                 format!("step {:?}, largest {largest:e}", fixture.step),
                 format!("{conditions:?}"),
                 include_str!("nldm.rs").to_string(),
+                include_str!("step.rs").to_string(),
+                // the input waveforms reach the circuit through `alter`, never through the deck text
+                include_str!("fixture.rs").to_string(),
                 include_str!("../sim/measure.rs").to_string(),
                 include_str!("../sim/session.rs").to_string(),
             ];
@@ -308,7 +227,7 @@ pub fn run_toggle(
         watches.push(Watch { vector: arc.output.to_lowercase(), levels: levels.clone(), samples: vec![fall_start, sample_end], ..Default::default() });
     }
     let mut recorder = Recorder::new(watches);
-    let max_points = (20.0 * stop / largest) as usize + 20_000;
+    let max_points = point_limit(stop, largest);
     let first_step = (ramp / 20.0).clamp(SMALLEST_STEP, largest);
     let points = session.run(&format!("tran {first_step:e} {stop:e} 0 {largest:e}"), &mut recorder, Limits { max_points })?;
     super::count_transient(points);
@@ -358,38 +277,6 @@ mod tests {
 
     fn point(rise: f64, fall: f64) -> PointResult {
         PointResult { input_rise: edge(rise), input_fall: edge(fall), charge_rise: 0.0, charge_fall: 0.0, window: 100e-12, points: 100 }
-    }
-
-    #[test]
-    fn reads_step_rules() {
-        assert_eq!(Step::parse("reference").unwrap(), Step::Reference);
-        assert_eq!(Step::parse("reference/4").unwrap(), Step::Finer { divisor: 4.0 });
-        assert!((Step::Finer { divisor: 4.0 }.largest(400e-12, None) - 0.25e-12).abs() < 1e-20);
-        assert_eq!(Step::parse("gear/20").unwrap(), Step::Edges { method: Method::Gear, divisor: 20.0, ramp: false });
-        assert_eq!(Step::parse("trap/10+ramp").unwrap(), Step::Edges { method: Method::Trap, divisor: 10.0, ramp: true });
-        for bad in ["", "gear", "euler/20", "gear/x", "gear/0.5", "gear/20+slew", "gear/inf", "reference/0", "reference/x"] {
-            assert!(Step::parse(bad).is_err(), "{bad}");
-        }
-    }
-
-    #[test]
-    fn reference_step_follows_the_ramp_within_its_bounds() {
-        assert!((Step::Reference.largest(6.25e-12, None) - 0.3125e-12).abs() < 1e-18);
-        assert_eq!(Step::Reference.largest(400e-12, Some(&[point(30e-12, 40e-12)])), 1e-12);
-        assert_eq!(Step::Reference.largest(0.5e-12, None), 0.05e-12);
-    }
-
-    #[test]
-    fn edge_step_takes_the_fastest_edge_of_every_output() {
-        let rule = Step::parse("gear/20").unwrap();
-        let neighbour = [point(200e-12, 100e-12), point(80e-12, 300e-12)];
-        assert!((rule.largest(6.25e-12, Some(&neighbour)) - 4e-12).abs() < 1e-18);
-        let neighbour = [point(80e-12, 300e-12), point(200e-12, 100e-12)];
-        assert!((rule.largest(6.25e-12, Some(&neighbour)) - 4e-12).abs() < 1e-18, "either order");
-        let with_ramp = Step::parse("gear/20+ramp").unwrap();
-        assert!((with_ramp.largest(6.25e-12, Some(&neighbour)) - 0.3125e-12).abs() < 1e-18);
-        assert!((rule.largest(6.25e-12, None) - 0.3125e-12).abs() < 1e-18, "the first point takes the reference");
-        assert_eq!(rule.largest(6.25e-12, Some(&[point(0.5e-12, 0.5e-12)])), 0.05e-12);
     }
 
     #[test]

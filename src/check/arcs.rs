@@ -36,6 +36,27 @@ impl CellArcs {
     pub fn passed(&self) -> bool {
         self.differences.is_empty()
     }
+
+    /// The cell's lines of `ibra check arcs`: its counts and worst dip, or each difference.
+    pub fn summary(&self) -> String {
+        if !self.passed() {
+            let mut text = format!("{}: FAIL, {} differences", self.cell, self.differences.len());
+            for difference in &self.differences {
+                text.push_str(&format!("\n  {difference}"));
+            }
+            return text;
+        }
+        let dip = self.worst_dip.as_ref().map(|worst| format!(", worst dip {:.1} mV", 1e3 * worst.volts)).unwrap_or_default();
+        format!(
+            "{}: {}/{} arcs, {}/{} non-arcs{} confirmed{dip}",
+            self.cell,
+            self.arcs_confirmed,
+            self.arcs_found,
+            self.non_arcs_confirmed + self.held_confirmed,
+            self.non_arcs_found + self.held_found,
+            if self.held_found > 0 { " and held outputs" } else { "" }
+        )
+    }
 }
 
 fn describe(behaviour: &Behaviour) -> String {
@@ -338,6 +359,39 @@ mod tests {
         let mut run = simulated(0.01, 0.02);
         run.toggles[0].responses[0].output = "Q".into();
         assert!(judge(&run).is_err());
+    }
+
+    #[test]
+    fn summary_adds_held_outputs_to_non_arcs() {
+        let result = judge(&simulated(0.01, 0.02)).unwrap();
+        assert_eq!(result.summary(), "AND2x2: 2/2 arcs, 2/2 non-arcs confirmed, worst dip 20.0 mV");
+
+        // give unequal counts in both orders, so that a subtracted or swapped count shows
+        let counts = |non_arcs: usize, held: usize| CellArcs {
+            arcs_found: 7,
+            arcs_confirmed: 6,
+            non_arcs_found: non_arcs + 2,
+            non_arcs_confirmed: non_arcs,
+            held_found: held + 1,
+            held_confirmed: held,
+            ..result.clone()
+        };
+        assert_eq!(counts(3, 1).summary(), "AND2x2: 6/7 arcs, 4/7 non-arcs and held outputs confirmed, worst dip 20.0 mV");
+        assert_eq!(counts(1, 3).summary(), "AND2x2: 6/7 arcs, 4/7 non-arcs and held outputs confirmed, worst dip 20.0 mV");
+        let quiet = CellArcs { worst_dip: None, ..counts(0, 0) };
+        assert_eq!(quiet.summary(), "AND2x2: 6/7 arcs, 0/3 non-arcs and held outputs confirmed");
+    }
+
+    #[test]
+    fn summary_lists_each_difference() {
+        let mut run = simulated(0.01, 0.02);
+        run.toggles[2].responses[0].behaviour = Behaviour::Arc { sense: TimingSense::NegativeUnate };
+        run.toggles[1].responses[0].start = 0.7;
+        let result = judge(&run).unwrap();
+        assert_eq!(
+            result.summary(),
+            "AND2x2: FAIL, 2 differences\n  A -> Y with B=1: netlist arc positive_unate, simulation arc negative_unate\n  B -> Y with A=0: holds at 0.7000 V, the netlist gives 0"
+        );
     }
 
     #[test]

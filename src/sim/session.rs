@@ -23,6 +23,13 @@ pub struct Limits {
     pub max_points: usize,
 }
 
+impl Limits {
+    /// True when a run of `points` accepted points stays within the limit.
+    pub fn admits(&self, points: usize) -> bool {
+        points <= self.max_points
+    }
+}
+
 #[derive(Default)]
 struct Shared {
     output: Vec<String>,
@@ -222,7 +229,7 @@ impl Session {
         let destroyed = self.command("destroy all");
         result?;
         destroyed?;
-        if points > limits.max_points {
+        if !limits.admits(points) {
             bail!("{points} accepted points, over the limit of {}", limits.max_points);
         }
         if points == 0 {
