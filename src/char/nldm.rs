@@ -150,7 +150,7 @@ pub fn measure_toggle(session: &mut Session, fixture: &Fixture, conditions: &Con
             // Run a point again at the reference step when ngspice gives up on a larger one. Trap
             // stalls on some points at some steps (XNOR2xp5_R at 20 ps, 11.52 fF and 7.96 ps).
             let outcome = match run_toggle(session, fixture, conditions, arcs, slew, load, window, largest) {
-                Err(error) if largest > reference && format!("{error:#}").to_lowercase().contains("timestep too small") => {
+                Err(error) if reruns_at_reference(&format!("{error:#}"), largest, reference) => {
                     super::count_rerun();
                     eprintln!("rerun at the reference step {reference:e} s: {error:#}");
                     run_toggle(session, fixture, conditions, arcs, slew, load, window, reference)?
@@ -171,6 +171,20 @@ pub fn measure_toggle(session: &mut Session, fixture: &Fixture, conditions: &Con
         Some((cache, key)) => cached(cache, &key, run),
         None => run(),
     }
+}
+
+/// Messages of a transient that gave up on its step. At a large trap step inside the input ramp,
+/// Newton can run off to tens of volts and beyond on a stack's inner node until BSIM-CMG returns NaN and
+/// KLU reports a singular matrix. ngspice retries every shorter step from that iterate and stops
+/// with "timestep too small", but the session reports the singular matrix, which comes first
+/// (XOR2xp5_SL at SS, 10 ps and 23.04 fF with an 8.02 ps step).
+const REFUSED_STEP: [&str; 2] = ["timestep too small", "singular matrix"];
+
+/// Whether a run that failed with `error` at step `largest` is run again at the reference step.
+/// Only a step refused by ngspice qualifies, and only when it was larger than the reference.
+pub fn reruns_at_reference(error: &str, largest: f64, reference: f64) -> bool {
+    let lower = error.to_lowercase();
+    largest > reference && REFUSED_STEP.iter().any(|message| lower.contains(message))
 }
 
 /// One transient of one arc with the fixture's step and no neighbour.
@@ -297,5 +311,22 @@ mod tests {
         assert!(check_toggle(&[&first, &arc("C", "Z", true)]).is_err());
         assert!(check_toggle(&[&first, &first]).is_err());
         assert!(check_toggle(&[]).is_err());
+    }
+
+    #[test]
+    fn only_a_refused_larger_step_is_run_again() {
+        let reference = 0.625e-12;
+        let singular = "tran 6.25e-13 2.25e-9 0 8.02e-12: stderr Warning: singular matrix:  check node n.x1.nm3#t";
+        let too_small = "doAnalyses: TRAN:  Timestep too small; time = 9.8e-12, timestep = 1.00277e-23";
+        for message in [singular, too_small] {
+            assert!(reruns_at_reference(message, 8.02e-12, reference), "{message}");
+            assert!(reruns_at_reference(message, reference * (1.0 + 1e-12), reference), "just above the reference");
+            assert!(!reruns_at_reference(message, reference, reference), "at the reference step itself");
+            assert!(!reruns_at_reference(message, 0.5 * reference, reference));
+        }
+        for other in ["circuit load: Error: unknown subckt", "tran: ngspice fell back to gmin stepping", "singular", "matrix singular", ""] {
+            assert!(!reruns_at_reference(other, 8.02e-12, reference), "'{other}'");
+        }
+        assert!(!reruns_at_reference(singular, f64::NAN, reference), "a garbled step");
     }
 }
