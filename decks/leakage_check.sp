@@ -1,7 +1,7 @@
 * ibra check leakage {{cell}}: state {{state}}, node 0 at {{place}}
 .include {{models}}
 {{netlist}}
-.options klu itl1={{dc_iterations}}
+.options klu itl1={{dc_iterations}} reltol={{reltol}}
 .temp {{temperature}}
 {{bench}}
 {{nodeset}}

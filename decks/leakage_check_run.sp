@@ -1,5 +1,6 @@
-* ibra check leakage {{cell}}: node 0 at {{place}}, one circuit after another
+* ibra check leakage {{header}}, one circuit after another
 .control
+set numdgt=12
 {{steps}}
 .endc
 .end

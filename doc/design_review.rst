@@ -1,8 +1,8 @@
 Design review
 =============
 
-The tables hold the findings of the plan's design review, two cases from a second reading of the
-plan and the specification, and one case found while building the first slice. Each row gives the
+The tables hold the findings of the plan's design review and of its second round, the cases found
+while building, and two cases from a second reading of the plan and the specification. Each row gives the
 failing case, its severity, the fix, and the test or run of this project that covers it. A row whose
 part is not built yet names the pending row that holds it open.
 
@@ -131,11 +131,11 @@ Design review of the plan
      - On the whole extraction the supply's branch current is round-off in the parasitic
        resistors.
      - critical
-     - Leakage on the R-merged extraction, power from all sources, sources summing to within
-       1 pA.
-     - ``tests/leakage.rs`` (AOI211xp5_R 0000, 1100 and 1111 within 1% of 62.3, 77.9 and
-       11.0 pW); ``char::leakage::tests`` (a sum just past 1 pA fails); ``check leakage`` on
-       the R-merged netlist of its own (``check::leakage::tests::sources_must_balance``).
+     - Leakage on the R-merged extraction, as the power that all sources deliver, read from the
+       devices' own currents (row 2-19).
+     - ``tests/leakage.rs`` (AOI211xp5_R 0000, 1000, 1100, 1101 and 1111 within 1% of 62.3,
+       71.7, 77.9, 16.4 and 11.0 pW); ``check leakage`` on the R-merged netlist of its own
+       (``tests/check_leakage.rs``, the same states and INVx1_R).
    * - 16
      - With the kit's header copied whole, its ``normalized_driver_waveform`` moved BUFx8_R's fall
        delay by 5.8%.
@@ -162,13 +162,14 @@ Found while building
        its voltage over that resistance (a 14-fin pmos_rvt with every terminal at 0.7 V reads
        -0.22 pA; at 0 V it reads nothing). Solver options do not move it.
      - high
-     - A state whose sources do not balance is run again with node 0 at VDD, then at
-       mid-supply. The circuit is the same, and only a reading whose sources balance within 1 pA
-       is kept. The limit is not changed. FAx1_R at A=0 B=0 CI=1 sums to -1.72 pA at VSS and
-       1.41 pA at VDD, and to -0.54 pA at mid-supply.
-     - ``tests/operating_points.rs``: BUFx8_R at A=1 fails the limit with node 0 at VSS and
-       passes with node 0 at VDD; FAx1_R at A=0 B=0 CI=1 fails at VSS and at VDD and passes at
-       mid-supply; both BUFx8_R states and all AOI211xp5_R states balance.
+     - A state that does not balance is run again with node 0 at VDD, then at mid-supply, and
+       only a balanced reading is kept. The limit is not changed. Since row 2-19 the balance is
+       judged on the devices' own currents at each net that no source fixes, which carries the
+       same round-off of the models' internal nodes (BUFx8_R at A=1: Y sums to -4.07 pA with node
+       0 at VSS).
+     - ``tests/operating_points.rs``: BUFx8_R at A=1 leaves Y off balance with node 0 at VSS and
+       balances with node 0 at VDD; FAx1_R at A=0 B=0 CI=1 balances at every placing within
+       0.5%; both BUFx8_R states and all AOI211xp5_R states balance.
    * - 18
      - Lint counted any transistor channel as a driver of its net. sky130's
        ``lpflow_decapkapwr_3`` with its KAPWR port cut leaves the nmos gate on a net whose only
@@ -211,6 +212,61 @@ Found while building
      - A net that nothing drives is seeded at the rail of the channels that reach it.
      - ``char::fixture::tests::seeds_follow_level_and_the_kind_of_channel``; every state of
        FAx1 in R, L and SL converges without a fallback in ``make lib``.
+
+Second round of the design review
+----------------------------------
+
+The second round read the plan with its sequential cells and the new leakage reading. Its findings
+keep the review's numbers, marked 2- here. The rows of the sequential cells name the pending rows
+that hold them open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 2-17
+     - The pushout criterion has no clock-to-output delay for a latch (DHLx1_R: Q follows D by
+       22.3 ps whatever the setup), and ICGx1 with GCLK held low and removal have no output edge.
+     - critical
+     - The criterion is chosen from the state machine.
+     - Not built: ``ibra:build:seq_constraints``.
+   * - 2-18
+     - Stored states of DFFHQNx1_R miss their operating point with nodesets on driven nets only
+       (four of eight fall back to gmin stepping, three settle in the other state).
+     - critical
+     - Every net gets a nodeset, and ``check leakage`` writes the state with a short transient.
+     - Not built: ``ibra:build:seq_leakage``.
+   * - 2-19
+     - The sources' 1 pA balance cannot hold on wide cells (BUFx8_L at A=1: -4.98 pA with node 0
+       at VSS, 1.11 pA at VDD, -1.49 pA at mid-supply), which left BUFx8_L at TT and FF, BUFx8_R at
+       SS and FAx1_L at FF out of the library. Reading the devices' values instead counts the body
+       current twice with ``isub`` and misplaces currents when the channel runs reversed.
+     - high
+     - Leakage in ``ibra char`` and in ``check leakage`` is read from the devices' own ``ids``,
+       ``igd``, ``igcd``, ``igs``, ``igcs``, ``iii``, ``igidl`` and ``igisl``, placed on the
+       terminals by the sign of V(d) - V(s) as the kit file lists them, without ``isub``. The
+       guard is a 1 pA balance at each net that no source fixes.
+     - ``tests/device_currents.rs`` (one ``nmos_lvt`` in both orientations, every terminal within
+       0.2 pA of its source; a swapped sign, ``isub`` counted and the card's frame each miss by
+       over 1 pA); ``tests/leakage.rs`` (BUFx8_L at A=1 at TT and FF accepted);
+       ``char::leakage::tests`` and ``check::leakage::tests`` (a net just past 1 pA and a swapped
+       sign fail); ``make release`` with no cell left out.
+   * - 2-20
+     - The clock rule finds no clock in a master-slave flip-flop, whose master follows D while
+       CLK is low.
+     - high
+     - Pins are classified on the reduced machine.
+     - Not built: ``ibra:build:seq_recognition``.
+   * - 2-21
+     - Setup search from 10 ps away needs more than 10 trials (DFFHQNx1_R loses capture below 8 ps).
+     - medium
+     - Start from two neighbours' extrapolation, at most 14 trials.
+     - Not built: ``ibra:build:seq_constraints``.
 
 Second reading of the plan
 --------------------------

@@ -18,6 +18,28 @@ pub struct CornerSpec {
     pub liberty: Vec<String>,
 }
 
+/// A terminal of a device card (`d`, `g`, `s`, `b`), or an end of its channel as the model sees it
+/// (`drain`, `source`): the card's d and s when the channel runs forward, swapped when it runs reversed.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum Terminal {
+    D,
+    G,
+    S,
+    B,
+    Drain,
+    Source,
+}
+
+/// One operating-point value of the device model, a current into the device at `into` and out at `out`.
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct DeviceCurrent {
+    pub value: String,
+    pub into: Terminal,
+    pub out: Terminal,
+}
+
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Kit {
@@ -42,6 +64,9 @@ pub struct Kit {
     /// Model files whose `.model` and `.subckt` names lint resolves device references against.
     #[serde(default)]
     pub lint_models: Vec<String>,
+    /// Operating-point values that make up the devices' terminal currents, for leakage.
+    #[serde(default)]
+    pub device_currents: Vec<DeviceCurrent>,
     #[serde(default)]
     pub flavours: BTreeMap<String, FlavourSpec>,
     #[serde(default)]
@@ -218,6 +243,28 @@ impl Kit {
             files.push(path);
         }
         Ok(files)
+    }
+
+    /// The device currents of the kit file, each a plain name placed on two different terminals.
+    pub fn device_currents(&self) -> Result<&[DeviceCurrent]> {
+        if self.device_currents.is_empty() {
+            bail!("kit {} names no device currents, so leakage cannot be read from the devices", self.name);
+        }
+        let mut seen = Vec::new();
+        for current in &self.device_currents {
+            let name = current.value.as_str();
+            if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+                bail!("kit {}: device current '{name}' is not a plain operating-point name", self.name);
+            }
+            if current.into == current.out {
+                bail!("kit {}: device current {name} flows into and out of the same terminal", self.name);
+            }
+            if seen.contains(&name.to_lowercase()) {
+                bail!("kit {}: device current {name} is named twice", self.name);
+            }
+            seen.push(name.to_lowercase());
+        }
+        Ok(&self.device_currents)
     }
 
     /// Supply names, power first.

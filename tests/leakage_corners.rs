@@ -193,13 +193,14 @@ fn aoi211_inputs_low_match_a_plain_operating_point_at_each_corner() {
         assert_eq!(fixture.inputs, ["A1", "A2", "B", "C"]);
 
         // measure through ibra, then through the plain deck
-        let state = measure_state(&mut session, &fixture, &bench.conditions, common::vector("0000")).unwrap();
+        let state = measure_state(&mut session, &fixture, &bench.kit, &bench.conditions, common::vector("0000")).unwrap();
         let (own, imbalance) = own_leakage(&folder, corner, &bench);
         let difference = (state.power - own) / own;
         println!(
-            "{corner} A1A2BC=0000: ibra {:.2} pW (sources off by {:.3} pA), plain ngspice {:.2} pW (off by {:.3} pA), {:+.2}%",
+            "{corner} A1A2BC=0000: ibra {:.2} pW (net {} off by {:.3} pA), plain ngspice {:.2} pW (sources off by {:.3} pA), {:+.2}%",
             state.power * 1e12,
-            state.imbalance * 1e12,
+            state.net,
+            state.residual * 1e12,
             own * 1e12,
             imbalance * 1e12,
             100.0 * difference

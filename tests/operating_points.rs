@@ -2,7 +2,7 @@
 
 mod common;
 
-use ibra::char::leakage::{measure_state, run_state, TOLERANCES};
+use ibra::char::leakage::{attempts, measure_state, run_state, Tolerance};
 use ibra::sim::session::Session;
 
 #[test]
@@ -21,44 +21,40 @@ fn every_state_converges_without_fallback() {
             result.unwrap_or_else(|error| panic!("{cell} state {}: {error:#}", fixture.vector_name(vector)));
 
             // R-merged extraction, as leakage runs
-            let state = measure_state(&mut session, &fixture, &bench.conditions, vector)
+            let state = measure_state(&mut session, &fixture, &bench.kit, &bench.conditions, vector)
                 .unwrap_or_else(|error| panic!("{cell} leakage state {}: {error:#}", fixture.vector_name(vector)));
             println!("{cell} {}: converged, leakage {:.2} pW", fixture.vector_name(vector), state.power * 1e12);
         }
     }
 
-    // the wide output stage's round-off unbalances the sources with node 0 at VSS, not at VDD
+    // the round-off of the wide output stage's internal nodes leaves Y off balance with node 0 at
+    // VSS, where Y sits at 0.7 V, and not at VDD, where it sits at 0 V
     let bench = common::bench("BUFx8_ASAP7_75t_R", "TT");
     let fixture = bench.fixture();
     let vdd = bench.conditions.vdd;
-    let ngspice_default = TOLERANCES[TOLERANCES.len() - 1];
-    assert_eq!(ngspice_default, 1e-12);
-    let at_vss = run_state(&mut session, &fixture, &bench.conditions, 1, 0.0, ngspice_default).unwrap();
-    let at_vdd = run_state(&mut session, &fixture, &bench.conditions, 1, vdd, ngspice_default).unwrap();
+    let ngspice_default = Tolerance { relative: 1e-3, current: 1e-12 };
+    let at_vss = run_state(&mut session, &fixture, &bench.kit, &bench.conditions, 1, 0.0, ngspice_default).unwrap();
+    let at_vdd = run_state(&mut session, &fixture, &bench.kit, &bench.conditions, 1, vdd, ngspice_default).unwrap();
     println!("BUFx8_R A=1: node 0 at VSS {at_vss:?}; node 0 at VDD {at_vdd:?}");
-    assert!(at_vss.is_err(), "node 0 at VSS was expected to leave the sources unbalanced");
+    assert!(at_vss.as_ref().is_err_and(|reason| reason.contains("net y")), "node 0 at VSS was expected to leave Y off balance");
     assert!(at_vdd.is_ok());
 
-    // FAx1_R at A=0 B=0 CI=1 balances only with node 0 at mid-supply
+    // FAx1_R at A=0 B=0 CI=1, whose sources balanced only with node 0 at mid-supply, balances at
+    // every placing, and the three readings agree within 0.5%
     let bench = common::bench("FAx1_ASAP7_75t_R", "TT");
     let fixture = bench.fixture();
     let vdd = bench.conditions.vdd;
     let state = common::vector("001");
-    let readings: Vec<_> = [0.0, vdd, 0.5 * vdd].iter().map(|&reference| run_state(&mut session, &fixture, &bench.conditions, state, reference, ngspice_default).unwrap()).collect();
+    let readings: Vec<_> = [0.0, vdd, 0.5 * vdd].iter().map(|&reference| run_state(&mut session, &fixture, &bench.kit, &bench.conditions, state, reference, ngspice_default).unwrap()).collect();
     println!("FAx1_R A=0 B=0 CI=1: node 0 at VSS, VDD and mid-supply {readings:?}");
-    assert!(readings[0].is_err() && readings[1].is_err() && readings[2].is_ok());
-
-    // the kept reading is the first that balances, by placing and then by tolerance
-    let mut ladder = Vec::new();
-    for reference in [0.0, vdd, 0.5 * vdd] {
-        for tolerance in TOLERANCES {
-            let reading = run_state(&mut session, &fixture, &bench.conditions, state, reference, tolerance).unwrap_or_else(|error| Err(format!("{error:#}")));
-            println!("  node 0 at {reference} V, abstol {tolerance:e}: {reading:?}");
-            ladder.push(reading);
-        }
+    let powers: Vec<f64> = readings.iter().map(|reading| reading.as_ref().expect("a balanced reading").power).collect();
+    for power in &powers {
+        assert!((power / powers[0] - 1.0).abs() < 0.005, "{powers:?}");
     }
-    let kept = measure_state(&mut session, &fixture, &bench.conditions, state).unwrap();
-    assert_eq!(Some(&Ok(kept)), ladder.iter().find(|reading| reading.is_ok()));
+
+    // the kept reading is the first of the attempts that balances
+    let kept = measure_state(&mut session, &fixture, &bench.kit, &bench.conditions, state).unwrap();
+    assert_eq!(Ok(kept), ladder(&mut session, &bench, state).into_iter().find(|reading| reading.is_ok()).expect("a balanced attempt"));
 
     // FAx1_R at A=0 B=0 CI=1 converges on the whole extraction with the deck's 10 pA current
     // tolerance, and falls back to gmin stepping with the default 1 pA
@@ -94,27 +90,38 @@ fn every_state_converges_without_fallback() {
     println!("forced fallback: {error:#}");
     assert!(format!("{error:#}").contains("fell back"), "{error:#}");
 
-    // BUFx8_R at A=0 at FF falls back to gmin stepping at 0.01 pA with node 0 away from VSS, and
-    // the ladder goes on to 1 pA there instead of stopping
-    let bench = common::bench("BUFx8_ASAP7_75t_R", "FF");
+    // AOI211xp5_R at A1=0 A2=1 B=1 C=1 at FF falls back to gmin stepping at abstol 0.01 pA, and the
+    // attempts go on to 1 pA instead of stopping
+    let bench = common::bench("AOI211xp5_ASAP7_75t_R", "FF");
+    let state = common::vector("0111");
+    let readings = ladder(&mut session, &bench, state);
+    assert!(readings[0].as_ref().is_err_and(|reason| reason.contains("fell back")), "{:?}", readings[0]);
+    assert!(readings[1].is_ok());
+    let kept = measure_state(&mut session, &bench.fixture(), &bench.kit, &bench.conditions, state).unwrap();
+    assert_eq!(Ok(kept), readings[1]);
+
+    // BUFx8_L at A=0 at SS leaves Y off balance at every placing at reltol 1e-3, and balances at 1e-6
+    let bench = common::bench("BUFx8_ASAP7_75t_L", "SS");
+    let readings = ladder(&mut session, &bench, 0);
+    assert!(readings[..6].iter().all(|reading| reading.as_ref().is_err_and(|reason| reason.contains("net y"))), "{readings:?}");
+    assert_eq!(attempts(bench.conditions.vdd)[6].2, Tolerance { relative: 1e-6, current: 1e-14 });
+    let kept = measure_state(&mut session, &bench.fixture(), &bench.kit, &bench.conditions, 0).unwrap();
+    assert_eq!(Ok(kept), readings[6]);
+}
+
+/// Every attempt of one state, in the order that `measure_state` takes them, up to and with the first
+/// that balances.
+fn ladder(session: &mut Session, bench: &common::Bench, state: u64) -> Vec<Result<ibra::char::leakage::StatePower, String>> {
     let fixture = bench.fixture();
-    let vdd = bench.conditions.vdd;
-    let mut ladder = Vec::new();
-    let mut fell_back = false;
-    for reference in [0.0, vdd, 0.5 * vdd] {
-        for tolerance in TOLERANCES {
-            let reading = match run_state(&mut session, &fixture, &bench.conditions, 0, reference, tolerance) {
-                Ok(reading) => reading,
-                Err(error) => {
-                    fell_back |= tolerance == TOLERANCES[0] && format!("{error:#}").contains("fell back");
-                    Err(format!("{error:#}"))
-                }
-            };
-            println!("  BUFx8_R A=0 at FF, node 0 at {reference} V, abstol {tolerance:e}: {reading:?}");
-            ladder.push(reading);
+    let mut readings = Vec::new();
+    for (place, reference, tolerance) in attempts(bench.conditions.vdd) {
+        let reading = run_state(session, &fixture, &bench.kit, &bench.conditions, state, reference, tolerance).unwrap_or_else(|error| Err(format!("{error:#}")));
+        println!("  {} state {state}, node 0 at {place}, {tolerance}: {reading:?}", fixture.cell);
+        let balanced = reading.is_ok();
+        readings.push(reading);
+        if balanced {
+            break;
         }
     }
-    assert!(fell_back, "a run at {:e} was expected to fall back", TOLERANCES[0]);
-    let kept = measure_state(&mut session, &fixture, &bench.conditions, 0).unwrap();
-    assert_eq!(Some(&Ok(kept)), ladder.iter().find(|reading| reading.is_ok()));
+    readings
 }

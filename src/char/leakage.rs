@@ -1,83 +1,191 @@
 // Leakage by DC operating point
 
 use super::{Conditions, Fixture};
+use crate::kit::{DeviceCurrent, Kit, Terminal};
 use crate::sim::cache::{cached, ngspice_version};
 use crate::sim::deck;
 use crate::sim::session::Session;
-use anyhow::{bail, Context, Result};
+use crate::switch::Polarity;
+use anyhow::{anyhow, bail, Context, Result};
 use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
 
-/// Sources' currents must sum to zero within this, in ampere.
+/// The devices' own currents must sum to zero within this at every net that no source fixes, in ampere.
 pub const KCL_LIMIT: f64 = 1e-12;
 
-/// Power and current balance of one state.
+/// Power of one state and the worst current balance at the nets that no source fixes.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct StatePower {
     /// Power delivered by all sources, in watt.
     pub power: f64,
-    /// Sum of every source's current, in ampere.
-    pub imbalance: f64,
+    /// Sum of the devices' currents at the worst net that no source fixes, in ampere, and that net.
+    pub residual: f64,
+    pub net: String,
 }
 
-/// Power delivered by all sources from their voltages and branch currents; fails when the currents
-/// do not sum to zero, because then the reading is round-off and not the devices' leakage.
-pub fn state_power(sources: &[(f64, f64)]) -> Result<StatePower> {
-    if sources.is_empty() {
-        bail!("no source currents to sum");
+/// A transistor of the leakage deck: its instance as ngspice names it, the deck node of each
+/// terminal (d, g, s, b) and its channel type.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Device {
+    pub instance: String,
+    pub nodes: [String; 4],
+    pub polarity: Polarity,
+}
+
+/// The transistors of the fixture's R-merged subcircuit, with their nodes as instance `x1` places them.
+pub fn devices(kit: &Kit, fixture: &Fixture) -> Result<Vec<Device>> {
+    let mut lines = fixture.merged_netlist.lines();
+    let header: Vec<&str> = lines.next().unwrap_or("").split_whitespace().collect();
+    if header.first().is_none_or(|word| !word.eq_ignore_ascii_case(".subckt")) || header.len() < 2 {
+        bail!("{}: the merged subcircuit does not open with a .subckt line", fixture.cell);
     }
-    let mut power = 0.0;
-    let mut imbalance = 0.0;
-    for &(voltage, current) in sources {
-        if !voltage.is_finite() || !current.is_finite() {
-            bail!("source reading is not a number");
+    let ports = &header[2..];
+    let port_nodes = fixture.port_nodes(true);
+    if ports.len() != port_nodes.len() {
+        bail!("{}: the merged subcircuit has {} ports and its instance {}", fixture.cell, ports.len(), port_nodes.len());
+    }
+    let node = |net: &str| match ports.iter().position(|port| port.eq_ignore_ascii_case(net)) {
+        Some(k) => port_nodes[k].to_lowercase(),
+        None => format!("x1.{}", net.to_lowercase()),
+    };
+    let mut devices = Vec::new();
+    for line in lines {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.first() {
+            Some(word) if word.eq_ignore_ascii_case(".ends") => break,
+            Some(word) if word.starts_with(['N', 'n']) && words.len() >= 6 => {
+                let polarity = kit.polarity(words[5]).ok_or_else(|| anyhow!("{}: device {} has model {}, which the kit does not list", fixture.cell, words[0], words[5]))?;
+                devices.push(Device { instance: format!("n.x1.{}", words[0].to_lowercase()), nodes: [node(words[1]), node(words[2]), node(words[3]), node(words[4])], polarity });
+            }
+            _ => bail!("{}: the merged subcircuit holds `{line}`, which is no device card", fixture.cell),
         }
-        // a branch current flows into the + node, so a source delivering power has a negative one
-        power -= voltage * current;
-        imbalance += current;
     }
-    if imbalance.abs() > KCL_LIMIT {
-        bail!("source currents sum to {:.3} pA, over the {:.0} pA limit", imbalance * 1e12, KCL_LIMIT * 1e12);
+    if devices.is_empty() {
+        bail!("{}: the merged subcircuit holds no device", fixture.cell);
     }
-    Ok(StatePower { power, imbalance })
+    Ok(devices)
 }
 
-/// Current tolerances of the operating point, tightest first. Newton stops once every current has
-/// settled within abstol, and a state draws only tens of pA, so ngspice's 1 pA leaves readings 1.5%
-/// off (AOI211xp5_R at A1=A2=B=C=1 reads 11.08 pW at 1 pA and 10.92 pW at 0.01 pA). Where the models'
-/// round-off keeps Newton from 0.01 pA (BUFx8_R at A=0 at FF with node 0 at VDD falls back to gmin
-/// stepping), the placing is run again at 1 pA.
-pub const TOLERANCES: [f64; 2] = [1e-14, 1e-12];
+/// Current into each terminal (d, g, s, b) of one device from its operating-point values, one a
+/// kit current in the kit's order. The values of ids, the gate currents and iii follow the model's
+/// own frame, so their drain is the card's s while the channel runs reversed.
+pub fn terminal_currents(currents: &[DeviceCurrent], values: &[f64], polarity: Polarity, drain_voltage: f64, source_voltage: f64) -> Result<[f64; 4]> {
+    if values.len() != currents.len() {
+        bail!("{} values for {} device currents", values.len(), currents.len());
+    }
+    let forward = match polarity {
+        Polarity::N => drain_voltage >= source_voltage,
+        Polarity::P => drain_voltage <= source_voltage,
+    };
+    let index = |terminal: Terminal| match (terminal, forward) {
+        (Terminal::D, _) | (Terminal::Drain, true) | (Terminal::Source, false) => 0,
+        (Terminal::G, _) => 1,
+        (Terminal::S, _) | (Terminal::Source, true) | (Terminal::Drain, false) => 2,
+        (Terminal::B, _) => 3,
+    };
+    let mut into = [0.0; 4];
+    for (current, &value) in currents.iter().zip(values) {
+        if !value.is_finite() {
+            bail!("operating-point value {} is not a number", current.value);
+        }
+        into[index(current.into)] += value;
+        into[index(current.out)] -= value;
+    }
+    Ok(into)
+}
 
-/// Operating point of one input state on the R-merged extraction.
+/// Power delivered at the nets that sources fix, from the current that flows into the devices at
+/// each net (`fixed` gives each such net's level). Every other net must balance within the limit.
 ///
-/// The device models compute terminal currents through small internal resistances, so every terminal
-/// away from node 0 adds round-off of about 1e-16 of its voltage over that resistance (a pmos_rvt of 14
-/// fins with every terminal at 0.7 V reads -0.22 pA). With node 0 at VSS a wide cell's high output
-/// stage sums to several pA (BUFx8_R at A=1: -3.3 pA). The state is therefore run with node 0 at VSS
-/// and, when its sources do not balance, again with node 0 at VDD and then at mid-supply; the circuit
-/// is the same, and the reading kept is the first whose sources balance within the limit. FAx1_R at
-/// A=0 B=0 CI=1 sums to -1.72 pA at VSS and 1.41 pA at VDD, and to -0.54 pA at mid-supply, because
-/// the round-off follows the terminals' distance from node 0.
+/// Summed over the whole cell the devices' values balance by construction, so a whole-cell sum would
+/// check nothing. The guard therefore sits at each net that no source fixes, where the sum is
+/// Newton's true residual. The sources' own branch currents are not used, because each is the small
+/// difference of terms near G*V across the models' 1 mOhm series resistors and carries a round-off
+/// that grows with the device count (BUFx8_L at A=1 sums to -4.98 pA).
+pub fn state_power(nets: &BTreeMap<String, f64>, fixed: &BTreeMap<String, f64>) -> std::result::Result<StatePower, String> {
+    if nets.is_empty() || fixed.is_empty() {
+        return Err("no device currents to sum".to_string());
+    }
+    if let Some((name, _)) = nets.iter().find(|(_, current)| !current.is_finite()) {
+        return Err(format!("the current at net {name} is not a number"));
+    }
+    if let Some(name) = fixed.keys().find(|name| !nets.contains_key(*name)) {
+        return Err(format!("no device reaches net {name}, which a source fixes"));
+    }
+
+    // sum the power at the fixed nets
+    let power = fixed.iter().map(|(name, level)| level * nets[name]).sum();
+
+    // find the worst residual elsewhere
+    let mut worst = StatePower { power, residual: 0.0, net: String::new() };
+    for (name, current) in nets.iter().filter(|(name, _)| !fixed.contains_key(*name)) {
+        if current.abs() > worst.residual.abs() || worst.net.is_empty() {
+            worst.residual = *current;
+            worst.net = name.clone();
+        }
+    }
+    if worst.residual.abs() > KCL_LIMIT {
+        return Err(format!("the devices' currents at net {} sum to {:.3} pA, over the {:.0} pA limit", worst.net, worst.residual * 1e12, KCL_LIMIT * 1e12));
+    }
+    Ok(worst)
+}
+
+/// Newton's relative tolerance (`reltol`) and current tolerance (`abstol`) of one operating point.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Tolerance {
+    pub relative: f64,
+    pub current: f64,
+}
+
+impl std::fmt::Display for Tolerance {
+    fn fmt(&self, formatter: &mut std::fmt::Formatter) -> std::fmt::Result {
+        write!(formatter, "reltol {:e}, abstol {:e}", self.relative, self.current)
+    }
+}
+
+/// Every run of a state in the order tried: (placing of node 0, its level, tolerances). ngspice's
+/// reltol of 1e-3 comes first at every placing, because most states balance there and a run at
+/// 1e-6 often falls back to gmin stepping at a cost of seconds (FAx1_R at A=0 B=0 CI=1 with node 0
+/// at VDD). At 1e-3 Newton can still stop with a net a few pA off balance (BUFx8_L at SS, A=0: Y at
+/// -1.81 pA at every placing, 0.75 pA at reltol 1e-6), so such a state runs again at 1e-6. Each run
+/// takes an abstol of 0.01 pA first, which brings a state of tens of pA within 0.2% (AOI211xp5_R at
+/// A1=A2=B=C=1 reads 11.08 pW at ngspice's 1 pA and 10.92 pW at 0.01 pA), and 1 pA where the models'
+/// round-off keeps Newton from meeting 0.01 pA.
+pub fn attempts(vdd: f64) -> Vec<(&'static str, f64, Tolerance)> {
+    let mut list = Vec::new();
+    for relative in [1e-3, 1e-6] {
+        for (place, reference) in [("VSS", 0.0), ("VDD", vdd), ("mid-supply", 0.5 * vdd)] {
+            for current in [1e-14, 1e-12] {
+                list.push((place, reference, Tolerance { relative, current }));
+            }
+        }
+    }
+    list
+}
+
+/// Operating point of one input state on the R-merged extraction, read from the devices' own currents.
 ///
-/// At each placing the tighter tolerance is run first.
+/// The state runs with node 0 at VSS and, when a net that no source fixes does not balance, again with
+/// node 0 at VDD and then at mid-supply, over the tolerances of `attempts`. The circuit is the same,
+/// and the reading kept is the first that balances within the limit. Node voltages near node 0 are
+/// held in finer steps, so the placing moves the round-off of the models' internal nodes.
 ///
-/// With a cache on the fixture the kept reading is looked up first, under all six decks.
-pub fn measure_state(session: &mut Session, fixture: &Fixture, conditions: &Conditions, vector: u64) -> Result<StatePower> {
+/// With a cache on the fixture the kept reading is looked up first, under the decks of every attempt.
+pub fn measure_state(session: &mut Session, fixture: &Fixture, kit: &Kit, conditions: &Conditions, vector: u64) -> Result<StatePower> {
     let state = fixture.vector_name(vector);
+    let currents = kit.device_currents()?;
 
     // key the state
     let lookup = match fixture.cache {
         Some(cache) => {
-            let at_ground = state_deck(fixture, conditions, vector, 0.0, TOLERANCES[0])?;
-            let version = ngspice_version(session)?;
-            // Hash the measuring code as well, so that an edit to it never serves an older result.
             let mut parts = Vec::new();
-            for reference in [0.0, conditions.vdd, 0.5 * conditions.vdd] {
-                for tolerance in TOLERANCES {
-                    parts.push(state_deck(fixture, conditions, vector, reference, tolerance)?);
-                }
+            for (_, reference, tolerance) in attempts(conditions.vdd) {
+                parts.push(state_deck(fixture, conditions, vector, reference, tolerance)?);
             }
-            parts.extend([format!("{conditions:?}"), include_str!("leakage.rs").to_string(), include_str!("../sim/session.rs").to_string()]);
+            let at_ground = parts[0].clone();
+            let version = ngspice_version(session)?;
+            // Hash the measuring code and the kit's currents as well, so that an edit to either never serves an older result.
+            parts.extend([format!("{conditions:?}"), format!("{currents:?}"), include_str!("leakage.rs").to_string(), include_str!("../sim/session.rs").to_string()]);
             Some((cache, cache.key("leakage state", &at_ground, None, &version, &parts)?))
         }
         None => None,
@@ -86,16 +194,12 @@ pub fn measure_state(session: &mut Session, fixture: &Fixture, conditions: &Cond
     // run with node 0 at VSS, then at VDD, then at mid-supply
     let mut run = || {
         let mut unbalanced = Vec::new();
-        for (place, reference) in [("VSS", 0.0), ("VDD", conditions.vdd), ("mid-supply", 0.5 * conditions.vdd)] {
-            for (attempt, tolerance) in TOLERANCES.into_iter().enumerate() {
-                let outcome = run_state(session, fixture, conditions, vector, reference, tolerance).with_context(|| format!("{} leakage state {state}", fixture.cell));
-                match outcome {
-                    Ok(Ok(reading)) => return Ok(reading),
-                    Ok(Err(reason)) => unbalanced.push(format!("node 0 at {place}, abstol {tolerance:e}: {reason}")),
-                    // a run that does not converge at the tighter tolerance is run again at the next
-                    Err(error) if attempt + 1 < TOLERANCES.len() => unbalanced.push(format!("node 0 at {place}, abstol {tolerance:e}: {error:#}")),
-                    Err(error) => return Err(error),
-                }
+        for (place, reference, tolerance) in attempts(conditions.vdd) {
+            match run_state(session, fixture, kit, conditions, vector, reference, tolerance) {
+                Ok(Ok(reading)) => return Ok(reading),
+                Ok(Err(reason)) => unbalanced.push(format!("node 0 at {place}, {tolerance}: {reason}")),
+                // a run that falls back is left for the next attempt, and named if none balances
+                Err(error) => unbalanced.push(format!("node 0 at {place}, {tolerance}: {error:#}")),
             }
         }
         bail!("{} leakage state {state}: {}", fixture.cell, unbalanced.join("; "))
@@ -107,27 +211,49 @@ pub fn measure_state(session: &mut Session, fixture: &Fixture, conditions: &Cond
 }
 
 /// One operating point with every source shifted down by `reference` (node 0 at VSS for 0, at VDD
-/// for VDD, between them for mid-supply). The outer error is a failed
-/// run; the inner one a reading whose sources do not balance.
-pub fn run_state(session: &mut Session, fixture: &Fixture, conditions: &Conditions, vector: u64, reference: f64, tolerance: f64) -> Result<std::result::Result<StatePower, String>> {
-    let level = |high: bool| if high { conditions.vdd - reference } else { -reference };
+/// for VDD, between them for mid-supply). The outer error is a failed run, the inner one a reading
+/// whose devices' currents do not balance at some net.
+pub fn run_state(session: &mut Session, fixture: &Fixture, kit: &Kit, conditions: &Conditions, vector: u64, reference: f64, tolerance: Tolerance) -> Result<std::result::Result<StatePower, String>> {
+    let currents = kit.device_currents()?;
+    let devices = devices(kit, fixture)?;
 
-    // run the operating point and read every source
-    session.load(&state_deck(fixture, conditions, vector, reference, tolerance)?)?;
-    let mut names = vec!["vvdd#branch".to_string(), "vvss#branch".to_string()];
-    let mut voltages = vec![level(true), level(false)];
-    for (k, input) in fixture.inputs.iter().enumerate() {
-        names.push(format!("v_{}#branch", input.to_lowercase()));
-        voltages.push(level(vector >> k & 1 == 1));
+    // name every node voltage and device value to read
+    let mut nodes: Vec<String> = devices.iter().flat_map(|device| device.nodes.iter().cloned()).collect();
+    nodes.sort();
+    nodes.dedup();
+    let mut names: Vec<String> = nodes.iter().map(|node| format!("v({node})")).collect();
+    for device in &devices {
+        names.extend(currents.iter().map(|current| format!("@{}[{}]", device.instance, current.value)));
     }
-    let currents = session.operating_point(&names);
+
+    // run the operating point
+    session.load(&state_deck(fixture, conditions, vector, reference, tolerance)?)?;
+    let values = session.operating_point(&names);
     session.unload()?;
-    let readings: Vec<(f64, f64)> = voltages.into_iter().zip(currents?).collect();
-    Ok(state_power(&readings).map_err(|error| error.to_string()))
+    let values = values?;
+
+    // place each device's values on its nets
+    let voltage: BTreeMap<&str, f64> = nodes.iter().map(String::as_str).zip(values.iter().copied()).collect();
+    let mut nets: BTreeMap<String, f64> = BTreeMap::new();
+    for (k, device) in devices.iter().enumerate() {
+        let start = nodes.len() + k * currents.len();
+        let own = &values[start..start + currents.len()];
+        let into = terminal_currents(currents, own, device.polarity, voltage[device.nodes[0].as_str()], voltage[device.nodes[2].as_str()]).with_context(|| format!("device {}", device.instance))?;
+        for (node, current) in device.nodes.iter().zip(into) {
+            *nets.entry(node.clone()).or_default() += current;
+        }
+    }
+
+    // the sources fix the rails and inputs at their levels
+    let mut fixed = BTreeMap::from([("vdd".to_string(), conditions.vdd), ("vss".to_string(), 0.0)]);
+    for (k, input) in fixture.inputs.iter().enumerate() {
+        fixed.insert(input.to_lowercase(), if vector >> k & 1 == 1 { conditions.vdd } else { 0.0 });
+    }
+    Ok(state_power(&nets, &fixed))
 }
 
 /// The leakage deck of one input state with every source shifted down by `reference`.
-pub fn state_deck(fixture: &Fixture, conditions: &Conditions, vector: u64, reference: f64, tolerance: f64) -> Result<String> {
+pub fn state_deck(fixture: &Fixture, conditions: &Conditions, vector: u64, reference: f64, tolerance: Tolerance) -> Result<String> {
     let discovery = fixture.discovery;
     let levels = crate::switch::eval::evaluate(&discovery.circuit, vector)?;
     let seeds = super::seeds(&discovery.circuit, &levels, conditions.vdd)?;
@@ -160,7 +286,8 @@ pub fn state_deck(fixture: &Fixture, conditions: &Conditions, vector: u64, refer
             ("models", fixture.models.display().to_string()),
             ("netlist", fixture.merged_netlist.clone()),
             ("dc_iterations", super::DC_ITERATIONS.to_string()),
-            ("abstol", format!("{tolerance:e}")),
+            ("reltol", format!("{:e}", tolerance.relative)),
+            ("abstol", format!("{:e}", tolerance.current)),
             ("temperature", conditions.temperature.to_string()),
             ("vdd", level(true).to_string()),
             ("vss", level(false).to_string()),
@@ -176,23 +303,107 @@ pub fn state_deck(fixture: &Fixture, conditions: &Conditions, vector: u64, refer
 mod tests {
     use super::*;
 
-    #[test]
-    fn sums_power_from_all_sources() {
-        // supply delivers 100 pA at 0.7 V; it returns through ground and one input
-        let state = state_power(&[(0.7, -100e-12), (0.0, 90e-12), (0.7, 10e-12)]).unwrap();
-        assert!((state.power - 0.7 * 90e-12).abs() < 1e-18, "{state:?}");
+    fn kit_currents() -> Vec<DeviceCurrent> {
+        crate::kit::Kit::named("asap7").unwrap().device_currents().unwrap().to_vec()
+    }
+
+    /// Values in the kit's order (ids, igd, igcd, igs, igcs, iii, igidl, igisl), in pA.
+    fn picoamperes(values: [f64; 8]) -> Vec<f64> {
+        values.iter().map(|value| value * 1e-12).collect()
+    }
+
+    fn close(found: [f64; 4], expected: [f64; 4]) -> bool {
+        found.iter().zip(expected).all(|(found, expected)| (found * 1e12 - expected).abs() < 1e-6)
     }
 
     #[test]
-    fn imbalance_just_past_the_limit_fails() {
-        assert!(state_power(&[(0.7, -100e-12), (0.0, 100.9e-12)]).is_ok());
-        assert!(state_power(&[(0.7, -100e-12), (0.0, 101.1e-12)]).is_err());
-        assert!(state_power(&[(0.7, -101.1e-12), (0.0, 100e-12)]).is_err());
+    fn places_values_by_the_channel_direction() {
+        let currents = kit_currents();
+        assert_eq!(currents.iter().map(|current| current.value.as_str()).collect::<Vec<_>>(), ["ids", "igd", "igcd", "igs", "igcs", "iii", "igidl", "igisl"]);
+
+        // an off nmos_lvt with d at 0.7 V: d takes ids + igidl - igd, the gate gives up igd
+        let forward = picoamperes([398.2276, -0.8186, 0.0, 0.0, 0.0, 0.0, 16.2797, 0.0]);
+        let into = terminal_currents(&currents, &forward, Polarity::N, 0.7, 0.0).unwrap();
+        assert!(close(into, [415.3259, -0.8186, -398.2276, -16.2797]), "{into:?}");
+
+        // the same device with s at 0.7 V reports ids and igd alike, and GIDL as igisl
+        let reversed = picoamperes([398.2276, -0.8186, 0.0, 0.0, 0.0, 0.0, 0.0, 16.2797]);
+        let into = terminal_currents(&currents, &reversed, Polarity::N, 0.0, 0.7).unwrap();
+        assert!(close(into, [-398.2276, -0.8186, 415.3259, -16.2797]), "{into:?}");
+
+        // a p device runs forward with its d below its s, and reports a negative ids
+        let pmos = picoamperes([-547.948, 0.0551, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]);
+        let into = terminal_currents(&currents, &pmos, Polarity::P, 0.0, 0.7).unwrap();
+        assert!(close(into, [-548.0031, 0.0551, 547.948, 0.0]), "{into:?}");
+        let into = terminal_currents(&currents, &pmos, Polarity::P, 0.7, 0.0).unwrap();
+        assert!(close(into, [547.948, 0.0551, -548.0031, 0.0]), "{into:?}");
     }
 
     #[test]
-    fn empty_or_garbled_readings_fail() {
-        assert!(state_power(&[]).is_err());
-        assert!(state_power(&[(0.7, f64::NAN)]).is_err());
+    fn garbled_values_fail() {
+        let currents = kit_currents();
+        assert!(terminal_currents(&currents, &[1e-12; 7], Polarity::N, 0.7, 0.0).is_err(), "one value short");
+        let mut values = vec![0.0; 8];
+        values[3] = f64::NAN;
+        assert!(terminal_currents(&currents, &values, Polarity::N, 0.7, 0.0).is_err());
+    }
+
+    /// An inverter at A=1: the nmos (on) holds Y near VSS against the off pmos's leakage.
+    fn inverter(nmos_ids: f64, pmos: Polarity) -> BTreeMap<String, f64> {
+        let currents = kit_currents();
+        let mut nets = BTreeMap::new();
+        let devices = [
+            (["y", "a", "vss", "vss"], Polarity::N, 1e-6, 0.0, picoamperes([nmos_ids, 0.2, 0.0, 0.3, 0.0, 0.0, 0.0, 0.0])),
+            (["y", "a", "vdd", "vdd"], pmos, 1e-6, 0.7, picoamperes([-100.0, -0.1, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0])),
+        ];
+        for (nodes, polarity, drain, source, values) in devices {
+            let into = terminal_currents(&currents, &values, polarity, drain, source).unwrap();
+            for (node, current) in nodes.iter().zip(into) {
+                *nets.entry(node.to_string()).or_default() += current;
+            }
+        }
+        nets
+    }
+
+    fn levels() -> BTreeMap<String, f64> {
+        BTreeMap::from([("vdd".to_string(), 0.7), ("vss".to_string(), 0.0), ("a".to_string(), 0.7)])
+    }
+
+    #[test]
+    fn sums_power_at_the_fixed_nets() {
+        // Y balances when the nmos carries the pmos's 100 pA less the two gate currents at Y
+        let state = state_power(&inverter(100.1, Polarity::P), &levels()).unwrap();
+        // by hand: VDD gives 100 pA to the pmos's source, and A gives 0.2 + 0.3 - 0.1 pA to the gates
+        assert!((state.power * 1e12 - 0.7 * (100.0 + 0.4)).abs() < 1e-9, "{state:?}");
+        assert!(state.residual.abs() < 1e-15 && state.net == "y", "{state:?}");
+    }
+
+    #[test]
+    fn residual_just_past_the_limit_fails() {
+        for (ids, passes) in [(100.1 + 0.99, true), (100.1 + 1.01, false), (100.1 - 0.99, true), (100.1 - 1.01, false)] {
+            let result = state_power(&inverter(ids, Polarity::P), &levels());
+            assert_eq!(result.is_ok(), passes, "nmos ids {ids} pA: {result:?}");
+        }
+    }
+
+    #[test]
+    fn a_swapped_sign_fails() {
+        assert!(state_power(&inverter(100.1, Polarity::P), &levels()).is_ok());
+        // the pmos taken as an n device puts its ids on the wrong end
+        let error = state_power(&inverter(100.1, Polarity::N), &levels()).unwrap_err();
+        assert!(error.contains("net y"), "{error}");
+        // the nmos's ids read with the wrong sign
+        assert!(state_power(&inverter(-100.1, Polarity::P), &levels()).is_err());
+    }
+
+    #[test]
+    fn missing_or_garbled_nets_fail() {
+        assert!(state_power(&BTreeMap::new(), &levels()).is_err());
+        let mut nets = inverter(100.1, Polarity::P);
+        nets.insert("x1.n1".into(), f64::NAN);
+        assert!(state_power(&nets, &levels()).is_err());
+        let mut nets = inverter(100.1, Polarity::P);
+        nets.remove("a");
+        assert!(state_power(&nets, &levels()).unwrap_err().contains("net a"));
     }
 }

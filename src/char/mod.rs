@@ -92,7 +92,7 @@ pub fn characterise(kit: &Kit, cell: &str, corner: &str, shipped: &ShippedLibrar
     let mut leakage = Vec::new();
     let states = 1u64 << fixture.inputs.len();
     for vector in 0..states {
-        let state = leakage::measure_state(session, &fixture, &conditions, vector)?;
+        let state = leakage::measure_state(session, &fixture, kit, &conditions, vector)?;
         let when = if fixture.inputs.is_empty() {
             String::new()
         } else {

@@ -1,7 +1,7 @@
 // Leakage states against an independent operating point
 
 use crate::expr;
-use crate::kit::Kit;
+use crate::kit::{DeviceCurrent, Kit, Terminal};
 use crate::liberty::header::unit_scale;
 use crate::liberty::syntax::{parse, Group};
 use crate::sim::deck;
@@ -9,7 +9,7 @@ use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-/// The sources of one state must sum to within this, in ampere.
+/// The devices' own currents must sum to within this at every net that no source fixes, in ampere.
 pub const BALANCE: f64 = 1e-12;
 /// A stated value may stand this share, or `FLOOR_CURRENT` times VDD, from each state it admits.
 pub const SHARE: f64 = 0.03;
@@ -18,6 +18,13 @@ pub const FLOOR_CURRENT: f64 = 1e-12;
 const BENCH: &str = include_str!("../../decks/leakage_check.sp");
 const RUN: &str = include_str!("../../decks/leakage_check_run.sp");
 const FALLBACKS: [&str; 4] = ["gmin stepping", "source stepping", "transient op", "optran"];
+/// What ngspice prints when an operating point found no solution at all.
+const NO_SOLUTION: [&str; 2] = ["dc solution failed", "no convergence"];
+/// Newton's relative tolerances. At ngspice's 1e-3 Newton can stop with a net a few pA off balance
+/// (BUFx8_L at SS, A=0: Y at -1.81 pA), so such a state runs again at 1e-6. That is not the first
+/// rung, because at 1e-6 some states find no plain Newton solution (AOI211xp5_R at A1=0 A2=1 B=0
+/// C=0), and every such state then runs alone.
+const RELATIVE_TOLERANCES: [f64; 2] = [1e-3, 1e-6];
 
 /// One cell's states checked, and what disagreed.
 #[derive(Debug, Clone, PartialEq)]
@@ -99,17 +106,84 @@ pub fn admitted(when: &str, inputs: &[String]) -> Result<Vec<u64>> {
     Ok(vectors)
 }
 
-/// Power delivered by sources given as (voltage, branch current), when their currents balance.
-pub fn reading(sources: &[(f64, f64)]) -> std::result::Result<f64, String> {
-    if sources.is_empty() || sources.iter().any(|(voltage, current)| !voltage.is_finite() || !current.is_finite()) {
-        return Err("no readable source currents".to_string());
+/// A transistor of the check's DC netlist: its instance inside `x1`, its bench node at d, g, s and b,
+/// and whether it is a p device.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Transistor {
+    pub instance: String,
+    pub nodes: [String; 4],
+    pub p_type: bool,
+}
+
+/// The transistors of the DC netlist, each terminal named as the bench's instance `x1` places it.
+pub fn transistors(kit: &Kit, subckt: &str) -> Result<Vec<Transistor>> {
+    let mut lines = subckt.lines();
+    let header: Vec<&str> = lines.next().unwrap_or("").split_whitespace().collect();
+    if header.len() < 2 || !header[0].eq_ignore_ascii_case(".subckt") {
+        bail!("the DC netlist does not open with a .subckt line");
     }
-    let sum: f64 = sources.iter().map(|(_, current)| current).sum();
-    if sum.abs() > BALANCE {
-        return Err(format!("sources sum to {:.3} pA", sum * 1e12));
+    let ports = &header[2..];
+    let node = |net: &str| if ports.contains(&net) { net.to_lowercase() } else { format!("x1.{}", net.to_lowercase()) };
+    let mut found = Vec::new();
+    for line in lines.take_while(|line| !line.eq_ignore_ascii_case(".ends")) {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.len() < 6 || !words[0].starts_with('N') {
+            bail!("the DC netlist holds `{line}`, which is no transistor");
+        }
+        let p_type = if kit.p_models.iter().any(|model| model.eq_ignore_ascii_case(words[5])) {
+            true
+        } else if kit.n_models.iter().any(|model| model.eq_ignore_ascii_case(words[5])) {
+            false
+        } else {
+            bail!("transistor {} has model {}, which kit {} does not list", words[0], words[5], kit.name);
+        };
+        found.push(Transistor { instance: format!("n.x1.{}", words[0].to_lowercase()), nodes: [node(words[1]), node(words[2]), node(words[3]), node(words[4])], p_type });
     }
-    // a branch current flows into the + node, so a source that delivers power reads negative
-    Ok(-sources.iter().map(|(voltage, current)| voltage * current).sum::<f64>())
+    if found.is_empty() {
+        bail!("the DC netlist holds no transistor");
+    }
+    Ok(found)
+}
+
+/// Current into each terminal (d, g, s, b) from a transistor's printed values, one a kit current.
+/// ids, the gate currents and iii are printed in the model's own frame, whose drain is the card's s
+/// when the channel runs reversed, so the terminals `drain` and `source` follow V(d) - V(s).
+pub fn place_values(currents: &[DeviceCurrent], values: &[f64], p_type: bool, drain: f64, source: f64) -> Result<[f64; 4], String> {
+    if values.len() != currents.len() || values.iter().any(|value| !value.is_finite()) {
+        return Err(format!("{} readable values for {} device currents", values.iter().filter(|value| value.is_finite()).count(), currents.len()));
+    }
+    let reversed = if p_type { drain > source } else { drain < source };
+    let slot = |terminal: Terminal| match terminal {
+        Terminal::D => 0,
+        Terminal::G => 1,
+        Terminal::S => 2,
+        Terminal::B => 3,
+        Terminal::Drain => if reversed { 2 } else { 0 },
+        Terminal::Source => if reversed { 0 } else { 2 },
+    };
+    let mut into = [0.0; 4];
+    for (current, value) in currents.iter().zip(values) {
+        into[slot(current.into)] += value;
+        into[slot(current.out)] -= value;
+    }
+    Ok(into)
+}
+
+/// Power delivered at the nets that sources fix (`fixed`, each with its level), from the current
+/// that flows into the devices at every net. Each other net must balance within 1 pA.
+pub fn reading(nets: &BTreeMap<String, f64>, fixed: &BTreeMap<String, f64>) -> std::result::Result<f64, String> {
+    if fixed.is_empty() || fixed.keys().any(|net| !nets.contains_key(net)) || nets.values().any(|current| !current.is_finite()) {
+        return Err("no readable device currents".to_string());
+    }
+    // Summed over the cell the devices' values balance by construction, so only a net that no
+    // source fixes can show that Newton stopped short. The sources' branch currents are not read,
+    // because their sum is the round-off of the models' 1 mOhm series resistors.
+    for (net, current) in nets {
+        if !fixed.contains_key(net) && current.abs() > BALANCE {
+            return Err(format!("the devices' currents at net {net} sum to {:.3} pA", current * 1e12));
+        }
+    }
+    Ok(fixed.iter().map(|(net, level)| level * nets[net]).sum())
 }
 
 /// Whether a stated value stands within 3% or 1 pA x VDD of a state's own reading.
@@ -333,18 +407,28 @@ fn check_cell(kit: &Kit, cell: &StatedCell, vdd: f64, temperature: f64, corner: 
     std::fs::write(folder.join(".spiceinit"), format!("osdi {}\nset num_threads=1\n", kit.osdi()?.display()))?;
     let count = cell.inputs.len();
     let references = [("VSS", 0.0), ("VDD", vdd), ("mid-supply", 0.5 * vdd)];
-    let mut steps: BTreeMap<(u64, usize), String> = BTreeMap::new();
+    let mut steps: BTreeMap<String, String> = BTreeMap::new();
     let mut lint = crate::lint::DeckLint::for_kit(kit)?;
-    let mut sources_of: Vec<Vec<(String, f64)>> = Vec::new();
+    let mut levels_of: Vec<BTreeMap<String, f64>> = Vec::new();
+    let currents = kit.device_currents()?;
+    let devices = transistors(kit, &subckt)?;
+    let mut nodes: Vec<String> = devices.iter().flat_map(|device| device.nodes.iter().cloned()).collect();
+    nodes.sort();
+    nodes.dedup();
+    let mut prints = vec![format!("print {}", nodes.iter().map(|node| format!("v({node})")).collect::<Vec<_>>().join(" "))];
+    for device in &devices {
+        prints.push(format!("print {}", currents.iter().map(|current| format!("@{}[{}]", device.instance, current.value)).collect::<Vec<_>>().join(" ")));
+    }
+    let prints = prints.join("\n");
     for vector in 0..1u64 << count {
         let levels = crate::switch::eval::evaluate(&discovery.circuit, ibra_vector(&discovery.table.inputs, &cell.inputs, vector))?;
         let seeds = crate::char::seeds(&discovery.circuit, &levels, vdd)?;
         for (place, (place_name, reference)) in references.iter().enumerate() {
             let tag = format!("s{vector}p{place}");
+            levels_of.push(BTreeMap::new());
 
             // sources on every rail and input, shifted down by the reference
             let mut bench = String::new();
-            let mut sources = Vec::new();
             let mut nodes = Vec::new();
             for port in &ports {
                 let node = port.to_lowercase();
@@ -358,7 +442,7 @@ fn check_cell(kit: &Kit, cell: &StatedCell, vdd: f64, temperature: f64, corner: 
                 if let Some(level) = level {
                     let name = format!("v{node}_{tag}");
                     bench.push_str(&format!("{name} {node} 0 {}\n", level - reference));
-                    sources.push((name, level - reference));
+                    levels_of.last_mut().expect("pushed above").insert(node.clone(), level);
                 }
                 nodes.push(node);
             }
@@ -379,52 +463,71 @@ fn check_cell(kit: &Kit, cell: &StatedCell, vdd: f64, temperature: f64, corner: 
                 }
             }
 
-            let deck_text = deck::fill(
-                BENCH,
-                &[
-                    ("cell", cell.name.clone()),
-                    ("state", state_name(&cell.inputs, vector)),
-                    ("place", place_name.to_string()),
-                    ("models", corner.models.display().to_string()),
-                    ("netlist", subckt.clone()),
-                    ("dc_iterations", crate::char::DC_ITERATIONS.to_string()),
-                    ("temperature", temperature.to_string()),
-                    ("bench", bench),
-                    ("nodeset", if nodeset.is_empty() { String::new() } else { format!(".nodeset {}", nodeset.join(" ")) }),
-                ],
-            )?;
-            lint.check(&deck_text).with_context(|| format!("bench {tag}"))?;
-            std::fs::write(folder.join(format!("{tag}.sp")), deck_text)?;
-            let names: Vec<String> = sources.iter().map(|(name, _)| format!("{name}#branch")).collect();
-            steps.insert((vector, place), format!("source {tag}.sp\nop\nprint {}\ndestroy all\nremcirc", names.join(" ")));
-            sources_of.push(sources);
+            for (rung, relative) in RELATIVE_TOLERANCES.iter().enumerate() {
+                let name = format!("{tag}r{rung}");
+                let deck_text = deck::fill(
+                    BENCH,
+                    &[
+                        ("cell", cell.name.clone()),
+                        ("state", state_name(&cell.inputs, vector)),
+                        ("place", place_name.to_string()),
+                        ("models", corner.models.display().to_string()),
+                        ("netlist", subckt.clone()),
+                        ("dc_iterations", crate::char::DC_ITERATIONS.to_string()),
+                        ("reltol", format!("{relative:e}")),
+                        ("temperature", temperature.to_string()),
+                        ("bench", bench.replace(&format!("_{tag} "), &format!("_{name} "))),
+                        ("nodeset", if nodeset.is_empty() { String::new() } else { format!(".nodeset {}", nodeset.join(" ")) }),
+                    ],
+                )?;
+                lint.check(&deck_text).with_context(|| format!("bench {name}"))?;
+                std::fs::write(folder.join(format!("{name}.sp")), deck_text)?;
+                steps.insert(name.clone(), format!("source {name}.sp\nop\necho state {name}\n{prints}\ndestroy all\nremcirc"));
+            }
         }
     }
 
-    // Run every state with node 0 at VSS in one ngspice run, then the states whose sources do not
-    // balance with node 0 at VDD, then at mid-supply. The other placings start Newton further from
-    // the answer (XNOR2xp5_R at A=B=1 falls back to gmin stepping at VDD), so only those that need
-    // them are run.
+    // Run every state with node 0 at VSS in one ngspice run, then the states that do not balance
+    // with node 0 at VDD, then at mid-supply, each placing at ngspice's reltol and then at 1e-6. The other
+    // placings start Newton further from the answer (XNOR2xp5_R at A=B=1 falls back to gmin
+    // stepping at VDD), so only those that need them are run. A net's sum carries the round-off of
+    // the models' internal nodes, which is finer the nearer the net lies to node 0 (BUFx8_L at A=1:
+    // Y sums to -3.0 pA with node 0 at VSS).
     let mut own: BTreeMap<u64, f64> = BTreeMap::new();
     let mut unbalanced: BTreeMap<u64, Vec<String>> = BTreeMap::new();
     for (place, (place_name, _)) in references.iter().enumerate() {
-        let open: Vec<u64> = (0..1u64 << count).filter(|vector| !own.contains_key(vector)).collect();
-        if open.is_empty() {
-            break;
-        }
-        let chosen: Vec<String> = open.iter().map(|vector| steps[&(*vector, place)].clone()).collect();
-        let log = run_ngspice(&folder, &format!("leakage_{place}"), &deck::fill(RUN, &[("cell", cell.name.clone()), ("place", place_name.to_string()), ("steps", chosen.join("\n"))])?)?;
-        let currents = read_currents(&log)?;
-        for vector in open {
-            let sources: Vec<(f64, f64)> = sources_of[vector as usize * references.len() + place]
-                .iter()
-                .map(|(name, voltage)| Ok((*voltage, *currents.get(&format!("{name}#branch")).ok_or_else(|| anyhow!("ngspice printed no {name}#branch"))?)))
-                .collect::<Result<_>>()?;
-            match reading(&sources) {
-                Ok(power) => {
-                    own.insert(vector, power);
+        for (rung, relative) in RELATIVE_TOLERANCES.iter().enumerate() {
+            let open: Vec<u64> = (0..1u64 << count).filter(|vector| !own.contains_key(vector)).collect();
+            if open.is_empty() {
+                break;
+            }
+            let names: Vec<String> = open.iter().map(|vector| format!("s{vector}p{place}r{rung}")).collect();
+            let header = format!("{}: node 0 at {place_name}, reltol {relative:e}", cell.name);
+            let printed = run_states(&folder, &format!("leakage_{place}_{rung}"), &header, &names, &steps)?;
+            for (vector, name) in open.into_iter().zip(&names) {
+                let attempt = format!("node 0 at {place_name}, reltol {relative:e}");
+                let values = match &printed[name] {
+                    Ok(values) => values,
+                    Err(fallback) => {
+                        unbalanced.entry(vector).or_default().push(format!("{attempt}: no plain Newton solution ({fallback})"));
+                        continue;
+                    }
+                };
+                let value = |key: &str| values.get(key).copied().ok_or_else(|| anyhow!("ngspice printed no {key} for state {name}"));
+                let mut nets: BTreeMap<String, f64> = BTreeMap::new();
+                for device in &devices {
+                    let own_values = currents.iter().map(|current| value(&format!("@{}[{}]", device.instance, current.value))).collect::<Result<Vec<f64>>>()?;
+                    let into = place_values(currents, &own_values, device.p_type, value(&format!("v({})", device.nodes[0]))?, value(&format!("v({})", device.nodes[2]))?).map_err(|reason| anyhow!("{}, state {name}: {reason}", device.instance))?;
+                    for (node, current) in device.nodes.iter().zip(into) {
+                        *nets.entry(node.clone()).or_default() += current;
+                    }
                 }
-                Err(reason) => unbalanced.entry(vector).or_default().push(format!("node 0 at {place_name}: {reason}")),
+                match reading(&nets, &levels_of[vector as usize * references.len() + place]) {
+                    Ok(power) => {
+                        own.insert(vector, power);
+                    }
+                    Err(reason) => unbalanced.entry(vector).or_default().push(format!("{attempt}: {reason}")),
+                }
             }
         }
     }
@@ -457,21 +560,59 @@ fn check_cell(kit: &Kit, cell: &StatedCell, vdd: f64, temperature: f64, corner: 
     Ok(CellLeakage { cell: cell.name.clone(), states: 1 << count, readings, differences })
 }
 
-/// Runs one control deck with `ngspice -b` in `folder` and returns its output; a failed run or any
-/// convergence fallback fails.
-pub fn run_ngspice(folder: &Path, name: &str, text: &str) -> Result<String> {
+/// Runs the named states one after another in one `ngspice -b` and returns what each printed, or the
+/// fallback that its operating point took. ngspice writes a fallback's note to stderr, apart from the
+/// printed values, so when the run shows one, or an operating point with no solution, every state
+/// runs again alone to lay it on its own state.
+pub fn run_states(folder: &Path, name: &str, header: &str, states: &[String], steps: &BTreeMap<String, String>) -> Result<BTreeMap<String, std::result::Result<BTreeMap<String, f64>, String>>> {
+    let control = |chosen: &[String]| deck::fill(RUN, &[("header", header.to_string()), ("steps", chosen.iter().map(|state| steps[state].clone()).collect::<Vec<_>>().join("\n"))]);
+    let (log, fallback) = run_log(folder, name, &control(states)?)?;
+    let mut printed = BTreeMap::new();
+    if fallback.is_none() {
+        refuse_ignored_lines(&log, &folder.join(format!("{name}.log")))?;
+        let mut sections = read_sections(&log)?;
+        for state in states {
+            let values = sections.remove(state).ok_or_else(|| anyhow!("ngspice printed nothing for state {state} (log {})", folder.join(format!("{name}.log")).display()))?;
+            printed.insert(state.clone(), Ok(values));
+        }
+        return Ok(printed);
+    }
+    for state in states {
+        let alone = format!("{name}_{state}");
+        let (log, fallback) = run_log(folder, &alone, &control(std::slice::from_ref(state))?)?;
+        match fallback {
+            Some(found) => {
+                printed.insert(state.clone(), Err(format!("{found} (log {})", folder.join(format!("{alone}.log")).display())));
+            }
+            None => {
+                refuse_ignored_lines(&log, &folder.join(format!("{alone}.log")))?;
+                let values = read_sections(&log)?.remove(state).ok_or_else(|| anyhow!("ngspice printed nothing for state {state} (log {})", folder.join(format!("{alone}.log")).display()))?;
+                printed.insert(state.clone(), Ok(values));
+            }
+        }
+    }
+    Ok(printed)
+}
+
+/// Runs one control deck with `ngspice -b` in `folder` and returns its output and the first
+/// convergence fallback, or operating point with no solution, that it shows. A run that ends badly
+/// for any other reason fails.
+fn run_log(folder: &Path, name: &str, text: &str) -> Result<(String, Option<&'static str>)> {
     std::fs::write(folder.join(format!("{name}.sp")), text)?;
     let output = std::process::Command::new("ngspice").args(["-b", &format!("{name}.sp")]).current_dir(folder).output().context("running ngspice -b")?;
     let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
     let log_path = folder.join(format!("{name}.log"));
     std::fs::write(&log_path, &log)?;
-    if !output.status.success() {
+    let lower = log.to_lowercase();
+    let unconverged = FALLBACKS.iter().chain(&NO_SOLUTION).find(|word| lower.contains(**word)).copied();
+    if !output.status.success() && unconverged.is_none() {
         bail!("ngspice -b exited with {} (log {})", output.status, log_path.display());
     }
-    if let Some(found) = FALLBACKS.iter().find(|word| log.to_lowercase().contains(*word)) {
-        bail!("an operating point fell back to {found} (log {})", log_path.display());
-    }
-    // a line ngspice could not read is ignored with a warning, which the check takes as a failure
+    Ok((log, unconverged))
+}
+
+/// Fails on an error, or on a line that ngspice could not read and ignored with a warning.
+fn refuse_ignored_lines(log: &str, log_path: &Path) -> Result<()> {
     let refused = |line: &&str| {
         let lower = line.to_lowercase();
         lower.contains("error") || (lower.contains("ignored") && !lower.contains("unrecognized parameter"))
@@ -479,6 +620,17 @@ pub fn run_ngspice(folder: &Path, name: &str, text: &str) -> Result<String> {
     if let Some(line) = log.lines().find(refused) {
         bail!("ngspice: {} (log {})", line.trim(), log_path.display());
     }
+    Ok(())
+}
+
+/// Runs one control deck with `ngspice -b` in `folder` and returns its output; a failed run, any
+/// convergence fallback, an error or an ignored line fails.
+pub fn run_ngspice(folder: &Path, name: &str, text: &str) -> Result<String> {
+    let (log, fallback) = run_log(folder, name, text)?;
+    if let Some(found) = fallback {
+        bail!("an operating point did not converge on plain Newton ({found}, log {})", folder.join(format!("{name}.log")).display());
+    }
+    refuse_ignored_lines(&log, &folder.join(format!("{name}.log")))?;
     Ok(log)
 }
 
@@ -494,22 +646,30 @@ fn state_name(inputs: &[String], vector: u64) -> String {
     inputs.iter().enumerate().map(|(k, input)| format!("{input}={}", vector >> k & 1)).collect::<Vec<_>>().join(" ")
 }
 
-/// `name = value` lines of ngspice's output.
-fn read_currents(log: &str) -> Result<BTreeMap<String, f64>> {
-    let mut currents = BTreeMap::new();
+/// The `name = value` lines that ngspice printed after each `state TAG` line, by tag.
+fn read_sections(log: &str) -> Result<BTreeMap<String, BTreeMap<String, f64>>> {
+    let mut sections: BTreeMap<String, BTreeMap<String, f64>> = BTreeMap::new();
+    let mut current: Option<String> = None;
     for line in log.lines() {
-        if let Some((name, value)) = line.split_once(" = ") {
-            let name = name.trim().to_lowercase();
-            if name.ends_with("#branch") {
-                let value: f64 = value.trim().parse().map_err(|_| anyhow!("ngspice printed `{}`, which is no current", line.trim()))?;
-                currents.insert(name, value);
-            }
+        if let Some(tag) = line.trim().strip_prefix("state ") {
+            sections.insert(tag.trim().to_string(), BTreeMap::new());
+            current = Some(tag.trim().to_string());
+            continue;
         }
+        let Some((name, value)) = line.split_once(" = ") else { continue };
+        let name = name.trim().to_lowercase();
+        // ngspice's own notes (`Doing analysis at TEMP = ...`) are not vectors
+        if name.contains(char::is_whitespace) {
+            continue;
+        }
+        let Some(tag) = &current else { continue };
+        let value: f64 = value.trim().parse().map_err(|_| anyhow!("ngspice printed `{}`, which is no number", line.trim()))?;
+        sections.get_mut(tag).expect("opened above").insert(name, value);
     }
-    if currents.is_empty() {
-        bail!("ngspice printed no source current");
+    if sections.values().all(BTreeMap::is_empty) {
+        bail!("ngspice printed no operating-point value");
     }
-    Ok(currents)
+    Ok(sections)
 }
 
 #[cfg(test)]
@@ -552,14 +712,76 @@ mod tests {
         assert!(agrees(9.31e-12, 10e-12, vdd) && !agrees(9.29e-12, 10e-12, vdd));
     }
 
+    fn kit_currents() -> Vec<DeviceCurrent> {
+        Kit::named("asap7").unwrap().device_currents().unwrap().to_vec()
+    }
+
+    /// Values in pA in the kit's order: ids, igd, igcd, igs, igcs, iii, igidl, igisl.
+    fn values(picoamperes: [f64; 8]) -> Vec<f64> {
+        picoamperes.iter().map(|value| value * 1e-12).collect()
+    }
+
     #[test]
-    fn sources_must_balance() {
-        // 0.7 V supply delivering 100 pA, returned through ground and an input
-        assert!((reading(&[(0.7, -100e-12), (0.0, 99.5e-12), (0.0, 0.5e-12)]).unwrap() - 70e-12).abs() < 1e-18);
-        assert!(reading(&[(0.7, -100e-12), (0.0, 98.9e-12)]).is_err(), "1.1 pA short");
-        assert!(reading(&[(0.7, -100e-12), (0.0, 99.1e-12)]).is_ok(), "0.9 pA short");
-        assert!(reading(&[]).is_err());
-        assert!(reading(&[(0.7, f64::NAN)]).is_err());
+    fn places_values_in_the_model_frame() {
+        let currents = kit_currents();
+        let into = |values: &[f64], p_type, drain, source| place_values(&currents, values, p_type, drain, source).unwrap().map(|current| (current * 1e16).round() / 1e4);
+        // an off nmos_lvt as ngspice -b printed it, drain high and then source high
+        assert_eq!(into(&values([398.2276, -0.8186, 0.0, 0.0, 0.0, 0.0, 16.2797, 0.0]), false, 0.7, 0.0), [415.3259, -0.8186, -398.2276, -16.2797]);
+        assert_eq!(into(&values([398.2276, -0.8186, 0.0, 0.0, 0.0, 0.0, 0.0, 16.2797]), false, 0.0, 0.7), [-398.2276, -0.8186, 415.3259, -16.2797]);
+        // a p device runs forward with d below s
+        assert_eq!(into(&values([-547.948, 0.0551, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]), true, 0.0, 0.7), [-548.0031, 0.0551, 547.948, 0.0]);
+        assert_eq!(into(&values([-547.948, 0.0551, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]), true, 0.7, 0.0), [547.948, 0.0551, -548.0031, 0.0]);
+        assert!(place_values(&currents, &values([1.0; 8])[..7], false, 0.7, 0.0).is_err(), "a value short");
+        assert!(place_values(&currents, &[f64::NAN; 8], false, 0.7, 0.0).is_err());
+    }
+
+    /// An inverter at A=0: the pmos holds Y at VDD against the off nmos, whose ids is `nmos_ids` pA.
+    fn inverter(nmos_ids: f64, pmos_ids: f64) -> BTreeMap<String, f64> {
+        let currents = kit_currents();
+        let mut nets = BTreeMap::new();
+        for (nodes, p_type, drain, source, picoamperes) in [
+            (["y", "a", "vss", "vss"], false, 0.7, 0.0, [nmos_ids, -0.8, 0.0, 0.0, 0.0, 0.0, 16.0, 0.0]),
+            (["y", "a", "vdd", "vdd"], true, 0.7, 0.7, [pmos_ids, 0.0, 0.0, 0.3, 0.0, 0.0, 0.0, 0.0]),
+        ] {
+            for (node, current) in nodes.iter().zip(place_values(&currents, &values(picoamperes), p_type, drain, source).unwrap()) {
+                *nets.entry(node.to_string()).or_default() += current;
+            }
+        }
+        nets
+    }
+
+    fn levels() -> BTreeMap<String, f64> {
+        BTreeMap::from([("vdd".to_string(), 0.7), ("vss".to_string(), 0.0), ("a".to_string(), 0.0)])
+    }
+
+    #[test]
+    fn power_comes_from_the_fixed_nets() {
+        // Y balances when the pmos delivers what the nmos takes there (ids + igidl - igd = 416.8 pA)
+        let power = reading(&inverter(400.0, -416.8), &levels()).unwrap();
+        // by hand: VDD gives the pmos 416.8 pA less the 0.3 pA that leaves through its gate to A
+        assert!((power * 1e12 - 0.7 * (416.8 - 0.3)).abs() < 1e-9, "{power:e}");
+    }
+
+    #[test]
+    fn a_net_off_balance_by_just_over_a_picoampere_fails() {
+        for (pmos_ids, passes) in [(-416.8 + 0.99, true), (-416.8 + 1.01, false), (-416.8 - 0.99, true), (-416.8 - 1.01, false)] {
+            let result = reading(&inverter(400.0, pmos_ids), &levels());
+            assert_eq!(result.is_ok(), passes, "pmos ids {pmos_ids} pA: {result:?}");
+        }
+        // the nmos's ids with its sign swapped leaves Y 800 pA off
+        let error = reading(&inverter(-400.0, -416.8), &levels()).unwrap_err();
+        assert!(error.contains("net y"), "{error}");
+    }
+
+    #[test]
+    fn missing_or_garbled_currents_fail() {
+        assert!(reading(&BTreeMap::new(), &levels()).is_err());
+        let mut nets = inverter(400.0, -416.8);
+        nets.remove("a");
+        assert!(reading(&nets, &levels()).is_err(), "a fixed net with no device");
+        let mut nets = inverter(400.0, -416.8);
+        nets.insert("x1.n1".into(), f64::NAN);
+        assert!(reading(&nets, &levels()).is_err());
     }
 
     #[test]
@@ -609,10 +831,25 @@ c9 A VSS 0.1f
     }
 
     #[test]
-    fn reads_printed_currents() {
-        let currents = read_currents("vvdd_s0p0#branch = -3.54e-11\nother = 2\nv_a#branch = 1e-13\n").unwrap();
-        assert_eq!(currents.len(), 2);
-        assert!(read_currents("vvdd#branch = garbage\n").is_err());
-        assert!(read_currents("nothing here\n").is_err());
+    fn reads_printed_values_by_state() {
+        let log = "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\nstate s0p0\nv(y) = 7.0e-01\n@n.x1.nm0[ids] = 3.98e-10\nstate s1p0\nv(y) = 1.0e-06\n";
+        let sections = read_sections(log).unwrap();
+        assert_eq!(sections.len(), 2);
+        assert_eq!(sections["s0p0"]["@n.x1.nm0[ids]"], 3.98e-10);
+        assert_eq!(sections["s1p0"]["v(y)"], 1.0e-06);
+        assert!(read_sections("state s0p0\nv(y) = garbage\n").is_err());
+        assert!(read_sections("nothing here\n").is_err());
+    }
+
+    #[test]
+    fn finds_the_transistors_of_the_dc_netlist() {
+        let kit = Kit::named("asap7").unwrap();
+        let found = transistors(&kit, ".subckt INVq_dc VSS VDD A Y\nNM0 Y A VSS VSS nmos_rvt L=2e-08 nfin=3\nNM1 Y A n1 VDD pmos_rvt\n.ends\n").unwrap();
+        assert_eq!(found[0], Transistor { instance: "n.x1.nm0".into(), nodes: ["y", "a", "vss", "vss"].map(String::from), p_type: false });
+        assert_eq!(found[1].nodes[2], "x1.n1");
+        assert!(found[1].p_type);
+        assert!(transistors(&kit, ".subckt X A\nNM0 A A A A pmos_nokit\n.ends\n").is_err());
+        assert!(transistors(&kit, ".subckt X A\nR1 A A 1\n.ends\n").is_err());
+        assert!(transistors(&kit, "NM0 A A A A nmos_rvt\n").is_err());
     }
 }

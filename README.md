@@ -149,11 +149,15 @@ reported. `make checks` runs both checks on the delivery list in R, L and SL, an
 `ibra check leakage` judges every `leakage_power` group of a written library against an operating
 point of its own. It writes the cell's DC netlist from the kit's `.sp` with a few lines of its own
 (nets joined by resistors merged, capacitors dropped, transistors as N cards without `W=`), one
-circuit per input state, and runs them one after another in one `ngspice -b` with KLU. Every state
-runs with node 0 at VSS first, and a state whose sources do not balance within 1 pA runs again
-with node 0 at VDD and then at mid-supply. Each state that a group's `when` admits must read within
-3% or 1 pA times VDD of the stated value, whichever is larger. Any convergence fallback, an error
-or a line that ngspice ignored fails the check. The operating points start from the switch level's
+circuit per input state, and runs them one after another in one `ngspice -b` with KLU. Its deck
+prints every node voltage and every device's operating-point values, and its own code places them on
+the terminals and sums them, as characterisation does (see Method). Every state runs with node 0 at
+VSS first, and a state with a net off balance by more than 1 pA runs again with node 0 at VDD and
+then at mid-supply. Each placing runs at ngspice's reltol of 1e-3 and then, for the states still
+open, at 1e-6. When a run shows a convergence fallback, each of its states runs again alone, and a
+state that falls back goes on to the next rung with no reading. Each state that a group's `when`
+admits must read within 3% or 1 pA times VDD of the stated value, whichever is larger. A state with
+no balanced reading, an error or a line that ngspice ignored fails the check. The operating points start from the switch level's
 seeds, which only move Newton's starting point, and every bench passes the deck lint first. `make leakage`
 runs it on the merged library.
 
@@ -206,28 +210,49 @@ current tolerance of 10 pA instead of 1 pA, because the device models' terminal 
 round-off of a few pA on the whole extraction (FAx1_R at A=0 B=0 CI=1 falls back to gmin stepping
 at 1 pA, even with every net of the cell seeded at its converged value). Leakage keeps 1 pA on its
 own deck. Leakage is the DC power delivered by all sources, on the extraction with its resistors
-merged, and the sources' currents must sum to within 1 pA of zero.
+merged.
 
 The largest time step of a grid point is a twentieth of the fastest output transition that its
 neighbour on the grid measured, under trap integration (`ibra char --step trap/20`, the default).
 The first point of each sweep has no neighbour and takes the reference step, a twentieth of the
 input ramp held between 0.05 and 1 ps for the whole transient (`--step reference` uses it for every
-point). Trap at a large step can stop with "timestep too small"; such a point is run again at the
-reference step and the rerun is counted in the job's log. The step study in
+point). Trap at a large step can stop with "timestep too small" or with a singular matrix. Such a
+point is run again at the reference step, the rerun is counted in the job's log, and the point's
+value comes from that run only when it ends clean. ngspice names the internal nodes of a BSIM-CMG
+device by their place in the model's node list after the unused thermal node `t` is removed
+(shmod = 0), so `#t` is the internal drain and `#di` the internal source. A singular matrix at
+`n.x1.nm3#t` is therefore at the internal drain of NM3. The step study in
 `reports/step_study.md` chose the rule (`make step-study`, after `make bench`), and `make bench`
 measures its cost against the reference on the delivery list in R (`reports/char_cost.md`). Speed
 is judged by that benchmark, never by a timed test.
 
-The device models compute terminal currents through small internal resistances, so a terminal away
-from node 0 carries round-off of about 1e-16 of its voltage over that resistance. In a wide output
-stage this reaches a few pA (BUFx8_R at A=1). A state whose sources do not balance with node 0 at
-VSS is therefore run again with node 0 at VDD, and then at mid-supply, and the first reading that
-balances is kept (FAx1_R at A=0 B=0 CI=1 balances only at mid-supply). Each placing is run first
-with a current tolerance of 0.01 pA, because ngspice's 1 pA leaves a state of tens of pA up to 1.5%
-off (AOI211xp5_R at A1=A2=B=C=1 reads 11.08 pW at 1 pA and 10.92 pW at 0.01 pA), and again at 1 pA
-when the models' round-off keeps Newton from converging that far. A state that balances at no
-placing leaves its cell and corner out of the library (BUFx8 at some corners, FAx1_L at FF), and
-the cell stands on `signoff/pending` with its sums.
+Leakage power is read from the devices' own terminal currents, not from the sources' branch
+currents. BSIM-CMG places 1 mOhm resistors in series with every drain and source, so each device
+stamps conductances near 1000 S and a source's branch current is the small difference of terms near
+G·V. Their sum carries a round-off that grows with the device count (one `nmos_lvt` sums to
+−0.11 pA and BUFx8_L at A=1 to −4.98 pA) and that no solver option moves. After the operating
+point, every device's `ids`, `igd`, `igcd`, `igs`, `igcs`, `iii`, `igidl` and `igisl` are read and
+placed on its terminals as `kits/asap7.toml` lists them, and the power is the sum over the rails and
+inputs of each level times the current that the devices draw there. `isub` is not read, because it
+equals −(`igidl` + `igisl` + `iii`). The model reports `ids`, the gate currents and `iii` in its
+own frame, whose drain is the card's source while the channel runs reversed, and keeps GIDL on the
+card's drain and GISL on its source. Each terminal of one `nmos_lvt` agrees with its own source
+within 0.11 pA in both orientations (`tests/device_currents.rs`).
+
+Summed over the whole cell these currents balance by construction, so the guard sits at each net
+that no source fixes, where the devices' currents must sum to within 1 pA. That sum still carries
+the round-off of the models' internal nodes, which is finer the nearer the net lies to node 0
+(BUFx8_L at A=1: Y sums to −3.00 pA with node 0 at VSS, −1.85 pA at mid-supply, and within 1 pA
+with node 0 at VDD). A state that does not balance with node 0 at VSS is therefore run again with
+node 0 at VDD, and then at mid-supply, and the first reading that balances is kept. Each placing
+runs a ladder of Newton tolerances, tightest first: reltol 1e-6 with abstol 0.01 pA and 1 pA, then
+ngspice's reltol of 1e-3 with the same two. At reltol 1e-3 Newton can stop with a net a few pA off
+balance (BUFx8_L at SS and A=0: Y at −1.81 pA at every placing, 0.75 pA at reltol 1e-6), and
+ngspice's abstol of 1 pA leaves a state of tens of pA up to 1.5% off (AOI211xp5_R at A1=A2=B=C=1
+reads 11.08 pW at 1 pA and 10.92 pW at 0.01 pA). A rung at which Newton falls back to gmin stepping
+is left for the next, because the models' round-off can keep Newton from meeting it. A state that
+balances at no placing leaves its cell and corner out of the library, and the cell stands on
+`signoff/pending` with its sums.
 
 Characterisation runs one worker process per job, each in its own folder `build/run/w<k>/` with
 its own libngspice session and one thread. Its log there holds the job's progress and its counts of
