@@ -173,8 +173,8 @@ a figure, and `make path-report` writes the table per stage to `reports/timed_pa
 `make map` maps `tests/cases/small.v` (a majority, an XNOR and a 4-bit adder) with Yosys and
 `abc -liberty` onto each flavour's cells of the merged library and fails when ABC fails or leaves a
 cell that is not in the library; `make sta-read` reads every written Liberty file into OpenSTA and
-fails on any error or warning. ABC cannot map onto a library without an inverter and a buffer, so
-flavour L, whose BUFx8 is left out, stands on `signoff/pending` as a listed miss.
+fails on any error or warning. ABC cannot map onto a library without an inverter and a buffer, so a
+flavour that lacks either fails `make map` unless `signoff/pending` lists it as `ibra:miss:map_FLAVOUR`.
 
 `ibra report histogram` reads signoff's table of the written entries beside the kit's
 (`models/reference.tt.csv`) and the delay and slew items of its own ngspice runs (`report.json`),
