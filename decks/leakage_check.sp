@@ -1,7 +1,7 @@
 * ibra check leakage {{cell}}: state {{state}}, node 0 at {{place}}
 .include {{models}}
 {{netlist}}
-.options klu itl1={{dc_iterations}} reltol={{reltol}}
+.options klu itl1={{dc_iterations}} reltol={{reltol}} abstol={{abstol}}
 .temp {{temperature}}
 {{bench}}
 {{nodeset}}

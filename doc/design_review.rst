@@ -250,7 +250,9 @@ that hold them open.
      - Leakage in ``ibra char`` and in ``check leakage`` is read from the devices' own ``ids``,
        ``igd``, ``igcd``, ``igs``, ``igcs``, ``iii``, ``igidl`` and ``igisl``, placed on the
        terminals by the sign of V(d) - V(s) as the kit file lists them, without ``isub``. The
-       guard is a 1 pA balance at each net that no source fixes.
+       guard is a 1 pA balance at each net that no source fixes. Newton's reltol of 1e-3 can stop
+       with such a net a few pA off (BUFx8_L at SS, A=0: -1.81 pA at every placing), so a state
+       runs again at 1e-6 before it is given up.
      - ``tests/device_currents.rs`` (one ``nmos_lvt`` in both orientations, every terminal within
        0.2 pA of its source; a swapped sign, ``isub`` counted and the card's frame each miss by
        over 1 pA); ``tests/leakage.rs`` (BUFx8_L at A=1 at TT and FF accepted);
@@ -267,6 +269,23 @@ that hold them open.
      - medium
      - Start from two neighbours' extrapolation, at most 14 trials.
      - Not built: ``ibra:build:seq_constraints``.
+   * - 2-22
+     - Found at review before the round: a review run stopped two cells outside the delivery list
+       with ``Warning: singular matrix: check node n.x1.nm3#t`` (XOR2xp5_SL at SS, A to Y with
+       B=1, at 10 ps and 23.04 fF; OA211x2_L at FF, C to Y with A1=1 A2=0 B=1, at 10 ps and
+       92.16 fF). ``#t`` is not the thermal node: with shmod = 0 the model collapses ``t`` to
+       ground, and ngspice names the remaining internal nodes one place off, so ``#t`` is the
+       internal drain. At the sweep's large trap step inside the input ramp, Newton runs off to
+       tens of volts and beyond, BSIM-CMG returns NaN, KLU finds no pivot, and every shorter retry
+       starts from the same iterate until "timestep too small". The session reported only the
+       first line, so the rerun rule for that message never fired.
+     - high
+     - None of the deck options and instance parameters tried (a fifth terminal on node 0, Sparse
+       instead of KLU) lets the point run at its step, so a point that stops with a singular matrix at a step above the reference
+       is run again at the reference step, counted and logged, and its value comes only from a
+       run that ends clean.
+     - ``tests/singular_matrix.rs`` (each point fails at its large step and is rerun once, and
+       the kept value equals the reference run's); ``char::nldm::tests::only_a_refused_larger_step_is_run_again``.
 
 Second reading of the plan
 --------------------------

@@ -99,9 +99,10 @@ pub fn terminal_currents(currents: &[DeviceCurrent], values: &[f64], polarity: P
 ///
 /// Summed over the whole cell the devices' values balance by construction, so a whole-cell sum would
 /// check nothing. The guard therefore sits at each net that no source fixes, where the sum is
-/// Newton's true residual. The sources' own branch currents are not used, because each is the small
-/// difference of terms near G*V across the models' 1 mOhm series resistors and carries a round-off
-/// that grows with the device count (BUFx8_L at A=1 sums to -4.98 pA).
+/// Newton's residual with the round-off of the models' internal nodes. The sources' own branch
+/// currents are not used, because each is the small difference of terms near G*V across the models'
+/// 1 mOhm series resistors and carries a round-off that grows with the device count (BUFx8_L at A=1
+/// sums to -4.98 pA).
 pub fn state_power(nets: &BTreeMap<String, f64>, fixed: &BTreeMap<String, f64>) -> std::result::Result<StatePower, String> {
     if nets.is_empty() || fixed.is_empty() {
         return Err("no device currents to sum".to_string());

@@ -20,11 +20,27 @@ const RUN: &str = include_str!("../../decks/leakage_check_run.sp");
 const FALLBACKS: [&str; 4] = ["gmin stepping", "source stepping", "transient op", "optran"];
 /// What ngspice prints when an operating point found no solution at all.
 const NO_SOLUTION: [&str; 2] = ["dc solution failed", "no convergence"];
-/// Newton's relative tolerances. At ngspice's 1e-3 Newton can stop with a net a few pA off balance
-/// (BUFx8_L at SS, A=0: Y at -1.81 pA), so such a state runs again at 1e-6. That is not the first
+/// Newton's tolerances (reltol, abstol) of each placing of node 0, in the order run. At ngspice's 1 pA
+/// Newton can stop with a net a few pA off balance (NAND2xp5_SL at SS, A=B=1: 9.9 pA at every
+/// placing), so 0.01 pA comes first. At reltol 1e-3 it can stop short as well (BUFx8_L at SS, A=0:
+/// Y at -1.81 pA), so a state that balances at no placing runs again at 1e-6. That is not the first
 /// rung, because at 1e-6 some states find no plain Newton solution (AOI211xp5_R at A1=0 A2=1 B=0
 /// C=0), and every such state then runs alone.
-const RELATIVE_TOLERANCES: [f64; 2] = [1e-3, 1e-6];
+const TOLERANCES: [(f64, f64); 4] = [(1e-3, 1e-14), (1e-3, 1e-12), (1e-6, 1e-14), (1e-6, 1e-12)];
+
+/// The attempts at a state in the order run: each tolerance at node 0 at VSS, VDD and mid-supply,
+/// as (placing, tolerance) indices.
+fn attempts() -> Vec<(usize, usize)> {
+    let mut list = Vec::new();
+    for relative in [1e-3, 1e-6] {
+        for place in 0..3 {
+            for (rung, _) in TOLERANCES.iter().enumerate().filter(|(_, (reltol, _))| *reltol == relative) {
+                list.push((place, rung));
+            }
+        }
+    }
+    list
+}
 
 /// One cell's states checked, and what disagreed.
 #[derive(Debug, Clone, PartialEq)]
@@ -463,7 +479,7 @@ fn check_cell(kit: &Kit, cell: &StatedCell, vdd: f64, temperature: f64, corner: 
                 }
             }
 
-            for (rung, relative) in RELATIVE_TOLERANCES.iter().enumerate() {
+            for (rung, (relative, absolute)) in TOLERANCES.iter().enumerate() {
                 let name = format!("{tag}r{rung}");
                 let deck_text = deck::fill(
                     BENCH,
@@ -475,6 +491,7 @@ fn check_cell(kit: &Kit, cell: &StatedCell, vdd: f64, temperature: f64, corner: 
                         ("netlist", subckt.clone()),
                         ("dc_iterations", crate::char::DC_ITERATIONS.to_string()),
                         ("reltol", format!("{relative:e}")),
+                        ("abstol", format!("{absolute:e}")),
                         ("temperature", temperature.to_string()),
                         ("bench", bench.replace(&format!("_{tag} "), &format!("_{name} "))),
                         ("nodeset", if nodeset.is_empty() { String::new() } else { format!(".nodeset {}", nodeset.join(" ")) }),
@@ -488,46 +505,45 @@ fn check_cell(kit: &Kit, cell: &StatedCell, vdd: f64, temperature: f64, corner: 
     }
 
     // Run every state with node 0 at VSS in one ngspice run, then the states that do not balance
-    // with node 0 at VDD, then at mid-supply, each placing at ngspice's reltol and then at 1e-6. The other
-    // placings start Newton further from the answer (XNOR2xp5_R at A=B=1 falls back to gmin
+    // with node 0 at VDD, then at mid-supply, over the tolerances in the order of `attempts`. The
+    // other placings start Newton further from the answer (XNOR2xp5_R at A=B=1 falls back to gmin
     // stepping at VDD), so only those that need them are run. A net's sum carries the round-off of
     // the models' internal nodes, which is finer the nearer the net lies to node 0 (BUFx8_L at A=1:
     // Y sums to -3.0 pA with node 0 at VSS).
     let mut own: BTreeMap<u64, f64> = BTreeMap::new();
     let mut unbalanced: BTreeMap<u64, Vec<String>> = BTreeMap::new();
-    for (place, (place_name, _)) in references.iter().enumerate() {
-        for (rung, relative) in RELATIVE_TOLERANCES.iter().enumerate() {
-            let open: Vec<u64> = (0..1u64 << count).filter(|vector| !own.contains_key(vector)).collect();
-            if open.is_empty() {
-                break;
+    for (place, rung) in attempts() {
+        let (place_name, _) = references[place];
+        let (relative, absolute) = TOLERANCES[rung];
+        let open: Vec<u64> = (0..1u64 << count).filter(|vector| !own.contains_key(vector)).collect();
+        if open.is_empty() {
+            break;
+        }
+        let names: Vec<String> = open.iter().map(|vector| format!("s{vector}p{place}r{rung}")).collect();
+        let attempt = format!("node 0 at {place_name}, reltol {relative:e}, abstol {absolute:e}");
+        let printed = run_states(&folder, &format!("leakage_{place}_{rung}"), &format!("{}: {attempt}", cell.name), &names, &steps)?;
+        for (vector, name) in open.into_iter().zip(&names) {
+            let values = match &printed[name] {
+                Ok(values) => values,
+                Err(fallback) => {
+                    unbalanced.entry(vector).or_default().push(format!("{attempt}: no plain Newton solution ({fallback})"));
+                    continue;
+                }
+            };
+            let value = |key: &str| values.get(key).copied().ok_or_else(|| anyhow!("ngspice printed no {key} for state {name}"));
+            let mut nets: BTreeMap<String, f64> = BTreeMap::new();
+            for device in &devices {
+                let own_values = currents.iter().map(|current| value(&format!("@{}[{}]", device.instance, current.value))).collect::<Result<Vec<f64>>>()?;
+                let into = place_values(currents, &own_values, device.p_type, value(&format!("v({})", device.nodes[0]))?, value(&format!("v({})", device.nodes[2]))?).map_err(|reason| anyhow!("{}, state {name}: {reason}", device.instance))?;
+                for (node, current) in device.nodes.iter().zip(into) {
+                    *nets.entry(node.clone()).or_default() += current;
+                }
             }
-            let names: Vec<String> = open.iter().map(|vector| format!("s{vector}p{place}r{rung}")).collect();
-            let header = format!("{}: node 0 at {place_name}, reltol {relative:e}", cell.name);
-            let printed = run_states(&folder, &format!("leakage_{place}_{rung}"), &header, &names, &steps)?;
-            for (vector, name) in open.into_iter().zip(&names) {
-                let attempt = format!("node 0 at {place_name}, reltol {relative:e}");
-                let values = match &printed[name] {
-                    Ok(values) => values,
-                    Err(fallback) => {
-                        unbalanced.entry(vector).or_default().push(format!("{attempt}: no plain Newton solution ({fallback})"));
-                        continue;
-                    }
-                };
-                let value = |key: &str| values.get(key).copied().ok_or_else(|| anyhow!("ngspice printed no {key} for state {name}"));
-                let mut nets: BTreeMap<String, f64> = BTreeMap::new();
-                for device in &devices {
-                    let own_values = currents.iter().map(|current| value(&format!("@{}[{}]", device.instance, current.value))).collect::<Result<Vec<f64>>>()?;
-                    let into = place_values(currents, &own_values, device.p_type, value(&format!("v({})", device.nodes[0]))?, value(&format!("v({})", device.nodes[2]))?).map_err(|reason| anyhow!("{}, state {name}: {reason}", device.instance))?;
-                    for (node, current) in device.nodes.iter().zip(into) {
-                        *nets.entry(node.clone()).or_default() += current;
-                    }
+            match reading(&nets, &levels_of[vector as usize * references.len() + place]) {
+                Ok(power) => {
+                    own.insert(vector, power);
                 }
-                match reading(&nets, &levels_of[vector as usize * references.len() + place]) {
-                    Ok(power) => {
-                        own.insert(vector, power);
-                    }
-                    Err(reason) => unbalanced.entry(vector).or_default().push(format!("{attempt}: {reason}")),
-                }
+                Err(reason) => unbalanced.entry(vector).or_default().push(format!("{attempt}: {reason}")),
             }
         }
     }
@@ -828,6 +844,16 @@ c9 A VSS 0.1f
         assert!(read_library(&path).is_err(), "a value that is no number");
         assert!(read_library(&folder.join("missing.lib")).is_err());
         std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn attempts_take_the_placings_at_reltol_1e3_first() {
+        let list = attempts();
+        assert_eq!(list.len(), 12);
+        assert_eq!(list[..4], [(0, 0), (0, 1), (1, 0), (1, 1)]);
+        assert_eq!(list[6], (0, 2));
+        assert_eq!(TOLERANCES[list[6].1], (1e-6, 1e-14));
+        assert!(list.iter().all(|&(place, rung)| place < 3 && rung < TOLERANCES.len()));
     }
 
     #[test]

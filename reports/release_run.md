@@ -1,24 +1,24 @@
 # Release run of asap7-release
 
-Made by make release at commit 8341319 on 2026-12-21, 8 workers on 8 cores of vm. signoff 1.6c gave the verdict OPEN on the whole delivery list.
+Made by make release at commit 8fb807e on 2026-12-21, 8 workers on 8 cores of vm. signoff 1.6c gave the verdict FAIL on the whole delivery list.
 
 | check | status | signoff's first note where it did not pass |
 |---|---|---|
 | arcs | pass |  |
 | faults | pass |  |
 | goals | n/a | no [[goal]] has a bound |
-| liberty | open |  |
+| liberty | pass |  |
 | lock | pass |  |
 | logic | pass |  |
-| rebuilt | pass |  |
+| rebuilt | fail |  |
 | reference | pass |  |
 | spec | n/a | the configuration has no [[spec]] row or [[bench]] |
 
 | corner | kit median % (signoff) | cells judged | pass | open | absent | fail |
 |---|---:|---:|---:|---:|---:|---:|
-| TT | 2.26 | 27 | 26 | 0 | 1 | 0 |
-| SS | 3.41 | 27 | 26 | 0 | 1 | 0 |
-| FF | 1.69 | 27 | 25 | 0 | 2 | 0 |
+| TT | 2.26 | 27 | 27 | 0 | 0 | 0 |
+| SS | 3.41 | 27 | 27 | 0 | 0 | 0 |
+| FF | 1.69 | 27 | 27 | 0 | 0 | 0 |
 
 The worst arcs item of a cell and corner is the delay or slew entry that uses the largest share of the bound of 5% or 2 ps against ngspice's range over the side states. The kit median is the median of |own − kit| / |kit| over the cell's entries beside the kit's table at that corner.
 
@@ -34,11 +34,11 @@ The worst arcs item of a cell and corner is the delay or slew entry that uses th
 | AOI211xp5 | SL | SS | pass | `slew/B-Y@(A1&!A2&!C)/fall/between` | 42.93 | 43.79 | -0.85 ps (-1.95%) | 2.51 |
 | AOI211xp5 | SL | FF | pass | `slew/B-Y/fall/between` | 38.80 | 39.34 to 41.25 | -0.54 ps (-1.38%) | 1.64 |
 | BUFx8 | R | TT | pass | `slew/A-Y/fall` | 19.80 | 19.95 | -0.16 ps (-0.78%) | 2.56 |
-| BUFx8 | R | SS | absent, listed: leakage state A=0: the sources sum to 1.48 pA with node 0 at VSS, -4.03 pA at VDD and -4.91 pA at mid-supply, at abstol 1e-14 and 1e-12 alike, over the 1 pA balance limit | none | – | – | – | – |
+| BUFx8 | R | SS | pass | `slew/A-Y/fall/between` | 33.60 | 34.27 | -0.67 ps (-1.96%) | 4.05 |
 | BUFx8 | R | FF | pass | `delay/A-Y/rise` | 148.43 | 149.36 | -0.94 ps (-0.63%) | 1.68 |
-| BUFx8 | L | TT | absent, listed: leakage state A=1 (2846 pW): the sources sum to -4.98 pA with node 0 at VSS, 1.11 pA at VDD and -1.49 pA at mid-supply, at abstol 1e-14 and 1e-12 alike, over the 1 pA balance limit | none | – | – | – | – |
+| BUFx8 | L | TT | pass | `delay/A-Y/fall/between` | 128.77 | 129.44 | -0.67 ps (-0.52%) | 1.95 |
 | BUFx8 | L | SS | pass | `slew/A-Y/fall/between` | 38.96 | 39.61 | -0.66 ps (-1.66%) | 3.30 |
-| BUFx8 | L | FF | absent, listed: leakage state A=1: the sources sum to 7.50 pA with node 0 at VSS, -1.99 pA at VDD and 3.27 pA at mid-supply, at abstol 1e-14 and 1e-12 alike, over the 1 pA balance limit | none | – | – | – | – |
+| BUFx8 | L | FF | pass | `delay/A-Y/fall` | 70.09 | 70.30 | -0.20 ps (-0.29%) | 1.20 |
 | BUFx8 | SL | TT | pass | `delay/A-Y/fall/between` | 119.28 | 120.12 | -0.85 ps (-0.71%) | 1.58 |
 | BUFx8 | SL | SS | pass | `delay/A-Y/fall/between` | 43.49 | 43.83 | -0.33 ps (-0.76%) | 2.65 |
 | BUFx8 | SL | FF | pass | `slew/A-Y/rise` | 133.72 | 133.09 | +0.63 ps (+0.47%) | 0.93 |
@@ -47,7 +47,7 @@ The worst arcs item of a cell and corner is the delay or slew entry that uses th
 | FAx1 | R | FF | pass | `delay/A-SN@(!B&!CI)/rise` | 24.98 | 26.13 | -1.15 ps (-4.41%) | 2.04 |
 | FAx1 | L | TT | pass | `delay/A-SN@(!B&!CI)/rise` | 40.00 | 41.36 | -1.36 ps (-3.28%) | 2.49 |
 | FAx1 | L | SS | pass | `delay/A-SN@(!B&!CI)/rise` | 33.15 | 34.52 | -1.37 ps (-3.97%) | 3.67 |
-| FAx1 | L | FF | absent, listed: leakage state A=1 B=0 CI=0: the sources sum to -1.06 pA with node 0 at VSS, -2.77 pA at VDD and -1.46 pA at mid-supply, at abstol 1e-14 and 1e-12 alike, over the 1 pA balance limit | none | – | – | – | – |
+| FAx1 | L | FF | pass | `delay/A-SN@(!B&!CI)/rise` | 28.24 | 29.38 | -1.14 ps (-3.87%) | 1.68 |
 | FAx1 | SL | TT | pass | `delay/A-SN@(!B&!CI)/fall/between` | 31.58 | 32.32 | -0.74 ps (-2.28%) | 2.05 |
 | FAx1 | SL | SS | pass | `delay/A-CON@(!B&CI)/fall/between` | 37.40 | 38.12 | -0.73 ps (-1.90%) | 3.08 |
 | FAx1 | SL | FF | pass | `delay/A-SN@(!B&!CI)/rise/between` | 58.06 | 59.13 | -1.07 ps (-1.81%) | 1.52 |
