@@ -153,9 +153,10 @@ circuit per input state, and runs them one after another in one `ngspice -b` wit
 prints every node voltage and every device's operating-point values, and its own code places them on
 the terminals and sums them, as characterisation does (see Method). Every state runs with node 0 at
 VSS first, and a state with a net off balance by more than 1 pA runs again with node 0 at VDD and
-then at mid-supply. Each placing runs at ngspice's reltol of 1e-3 and then, for the states still
-open, at 1e-6. When a run shows a convergence fallback, each of its states runs again alone, and a
-state that falls back goes on to the next rung with no reading. Each state that a group's `when`
+then at mid-supply. Each placing runs with abstol 0.01 pA and then 1 pA at ngspice's reltol of
+1e-3, and a state that balances at no placing runs them all again at reltol 1e-6, as in
+characterisation. When a run shows a convergence fallback, each of its states runs again alone, and
+a state that falls back goes on to the next attempt with no reading. Each state that a group's `when`
 admits must read within 3% or 1 pA times VDD of the stated value, whichever is larger. A state with
 no balanced reading, an error or a line that ngspice ignored fails the check. The operating points start from the switch level's
 seeds, which only move Newton's starting point, and every bench passes the deck lint first. `make leakage`

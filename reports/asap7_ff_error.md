@@ -1,6 +1,6 @@
 # Delay and slew errors of asap7-release at FF
 
-Signoff 1.6c checked `build/lib/ff/ibra_asap7_ff.lib` (SHA-256 762bed084a26), giving 38024 table entries beside the kit's and 1612 points beside its own ngspice runs.
+Signoff 1.6c checked `build/lib/ff/ibra_asap7_ff.lib` (SHA-256 e4a590adc7a1), giving 42924 table entries beside the kit's and 1824 points beside its own ngspice runs.
 
 The error against the kit is (own − kit) / |kit|, which keeps the kit's negative delays at the slowest slews and lightest loads, and is how signoff takes its kit median. The error against ngspice is zero when the table lies within the range that ngspice gave over the side states, and is otherwise taken to the nearer end of that range. Median and 90th percentile are nearest-rank values of the sorted absolute errors, and the worst keeps its sign. A bin holds the absolute errors from its lower edge up to, but not including, its upper edge. The bar charts of the bins are placed in `build/reports`.
 
@@ -26,21 +26,21 @@ The kit median of flavour R at FF, delays and slews together, is 1.90% over 1430
 
 ## Flavour L
 
-The kit median of flavour L at FF, delays and slews together, is 1.57% over 9408 entries.
+The kit median of flavour L at FF, delays and slews together, is 1.60% over 14308 entries.
 
 | against | kind | count | median % | 90th % | worst % | worst at |
 |---|---|---:|---:|---:|---:|---|
-| kit | delay | 4704 | 1.75 | 8.05 | +824.82 | `OAI22xp5_ASAP7_75t_L B2-Y cell_fall 6 0` |
-| kit | slew | 4704 | 1.40 | 5.04 | -76.24 | `XNOR2xp5_ASAP7_75t_L A-Y fall_transition 6 0` |
-| ngspice | delay | 198 | 0.31 | 1.35 | -4.27 | `NAND2xp5_ASAP7_75t_L/ff/delay/A-Y/fall/between` |
-| ngspice | slew | 198 | 0.25 | 1.14 | -2.13 | `OAI22xp5_ASAP7_75t_L/ff/slew/A2-Y@(!A1&!B1&B2)/rise/between` |
+| kit | delay | 7154 | 1.85 | 6.82 | +824.82 | `OAI22xp5_ASAP7_75t_L B2-Y cell_fall 6 0` |
+| kit | slew | 7154 | 1.40 | 5.46 | -76.24 | `XNOR2xp5_ASAP7_75t_L A-Y fall_transition 6 0` |
+| ngspice | delay | 304 | 0.27 | 1.32 | -4.34 | `FAx1_ASAP7_75t_L/ff/delay/CI-SN@(!A&!B)/fall/between` |
+| ngspice | slew | 304 | 0.21 | 0.91 | -2.13 | `OAI22xp5_ASAP7_75t_L/ff/slew/A2-Y@(!A1&!B1&B2)/rise/between` |
 
 | against | kind | 0–0.5 | 0.5–1 | 1–2 | 2–3 | 3–5 | 5–10 | ≥ 10 | plot |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---|
-| kit | delay | 595 | 654 | 1451 | 816 | 499 | 315 | 374 | `asap7-release_ff_L_delay_kit.png` |
-| kit | slew | 787 | 1169 | 1188 | 384 | 696 | 369 | 111 | `asap7-release_ff_L_slew_kit.png` |
-| ngspice | delay | 136 | 27 | 29 | 4 | 2 | 0 | 0 | `asap7-release_ff_L_delay_ngspice.png` |
-| ngspice | slew | 140 | 33 | 23 | 2 | 0 | 0 | 0 | `asap7-release_ff_L_slew_ngspice.png` |
+| kit | delay | 861 | 927 | 2063 | 1533 | 852 | 454 | 464 | `asap7-release_ff_L_delay_kit.png` |
+| kit | slew | 1168 | 1766 | 1934 | 517 | 909 | 468 | 392 | `asap7-release_ff_L_slew_kit.png` |
+| ngspice | delay | 212 | 43 | 39 | 5 | 5 | 0 | 0 | `asap7-release_ff_L_delay_ngspice.png` |
+| ngspice | slew | 233 | 44 | 25 | 2 | 0 | 0 | 0 | `asap7-release_ff_L_slew_ngspice.png` |
 
 ## Flavour SL
 
@@ -60,4 +60,4 @@ The kit median of flavour SL at FF, delays and slews together, is 1.57% over 143
 | ngspice | delay | 217 | 37 | 41 | 6 | 2 | 1 | 0 | `asap7-release_ff_SL_delay_ngspice.png` |
 | ngspice | slew | 230 | 58 | 16 | 0 | 0 | 0 | 0 | `asap7-release_ff_SL_slew_ngspice.png` |
 
-Made by make histogram-report SET=release CORNER=FF at commit 8341319 on 2026-12-21, from the last signoff run of set release in the build folder.
+Made by make histogram-report SET=release CORNER=FF at commit a0394a4 on 2026-12-21, from the last signoff run of set release in the build folder.

@@ -1,6 +1,6 @@
 # Delay and slew errors of asap7-release at SS
 
-Signoff 1.6c checked `build/lib/ss/ibra_asap7_ss.lib` (SHA-256 f972dd239aea), giving 42728 table entries beside the kit's and 1804 points beside its own ngspice runs.
+Signoff 1.6c checked `build/lib/ss/ibra_asap7_ss.lib` (SHA-256 7f8e74be9435), giving 42924 table entries beside the kit's and 1812 points beside its own ngspice runs.
 
 The error against the kit is (own − kit) / |kit|, which keeps the kit's negative delays at the slowest slews and lightest loads, and is how signoff takes its kit median. The error against ngspice is zero when the table lies within the range that ngspice gave over the side states, and is otherwise taken to the nearer end of that range. Median and 90th percentile are nearest-rank values of the sorted absolute errors, and the worst keeps its sign. A bin holds the absolute errors from its lower edge up to, but not including, its upper edge. The bar charts of the bins are placed in `build/reports`.
 
@@ -8,21 +8,21 @@ The kit median at SS, every flavour, delay and slew together, is 3.41% by this r
 
 ## Flavour R
 
-The kit median of flavour R at SS, delays and slews together, is 3.89% over 14112 entries.
+The kit median of flavour R at SS, delays and slews together, is 3.89% over 14308 entries.
 
 | against | kind | count | median % | 90th % | worst % | worst at |
 |---|---|---:|---:|---:|---:|---|
-| kit | delay | 7056 | 4.25 | 8.22 | +24.64 | `NAND2xp5_ASAP7_75t_R A-Y cell_fall 6 0` |
-| kit | slew | 7056 | 3.69 | 7.29 | -70.29 | `XNOR2xp5_ASAP7_75t_R B-Y rise_transition 6 1` |
-| ngspice | delay | 300 | 0.23 | 1.10 | -2.66 | `NAND2xp5_ASAP7_75t_R/ss/delay/A-Y/rise/between` |
-| ngspice | slew | 300 | 0.25 | 0.86 | -2.88 | `NAND2xp5_ASAP7_75t_R/ss/slew/A-Y@B/rise/between` |
+| kit | delay | 7154 | 4.25 | 8.20 | +24.64 | `NAND2xp5_ASAP7_75t_R A-Y cell_fall 6 0` |
+| kit | slew | 7154 | 3.69 | 7.29 | -70.29 | `XNOR2xp5_ASAP7_75t_R B-Y rise_transition 6 1` |
+| ngspice | delay | 304 | 0.23 | 1.17 | -2.66 | `NAND2xp5_ASAP7_75t_R/ss/delay/A-Y/rise/between` |
+| ngspice | slew | 304 | 0.25 | 0.86 | -2.88 | `NAND2xp5_ASAP7_75t_R/ss/slew/A-Y@B/rise/between` |
 
 | against | kind | 0–0.5 | 0.5–1 | 1–2 | 2–3 | 3–5 | 5–10 | ≥ 10 | plot |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---|
-| kit | delay | 399 | 344 | 767 | 716 | 1970 | 2649 | 211 | `asap7-release_ss_R_delay_kit.png` |
-| kit | slew | 272 | 238 | 638 | 759 | 2442 | 2435 | 272 | `asap7-release_ss_R_slew_kit.png` |
-| ngspice | delay | 238 | 27 | 26 | 9 | 0 | 0 | 0 | `asap7-release_ss_R_delay_ngspice.png` |
-| ngspice | slew | 219 | 62 | 14 | 5 | 0 | 0 | 0 | `asap7-release_ss_R_slew_ngspice.png` |
+| kit | delay | 400 | 349 | 776 | 722 | 2011 | 2685 | 211 | `asap7-release_ss_R_delay_kit.png` |
+| kit | slew | 274 | 242 | 641 | 768 | 2484 | 2473 | 272 | `asap7-release_ss_R_slew_kit.png` |
+| ngspice | delay | 240 | 28 | 27 | 9 | 0 | 0 | 0 | `asap7-release_ss_R_delay_ngspice.png` |
+| ngspice | slew | 221 | 63 | 15 | 5 | 0 | 0 | 0 | `asap7-release_ss_R_slew_ngspice.png` |
 
 ## Flavour L
 
@@ -60,4 +60,4 @@ The kit median of flavour SL at SS, delays and slews together, is 2.83% over 143
 | ngspice | delay | 233 | 40 | 28 | 2 | 0 | 1 | 0 | `asap7-release_ss_SL_delay_ngspice.png` |
 | ngspice | slew | 224 | 56 | 22 | 2 | 0 | 0 | 0 | `asap7-release_ss_SL_slew_ngspice.png` |
 
-Made by make histogram-report SET=release CORNER=SS at commit 8341319 on 2026-12-21, from the last signoff run of set release in the build folder.
+Made by make histogram-report SET=release CORNER=SS at commit a0394a4 on 2026-12-21, from the last signoff run of set release in the build folder.

@@ -1,6 +1,6 @@
 # Delay and slew errors of asap7-release at TT
 
-Signoff 1.6c checked `build/lib/tt/ibra_asap7_tt.lib` (SHA-256 badf41df5891), giving 42728 table entries beside the kit's and 1810 points beside its own ngspice runs.
+Signoff 1.6c checked `build/lib/tt/ibra_asap7_tt.lib` (SHA-256 9b1feb378c5b), giving 42924 table entries beside the kit's and 1818 points beside its own ngspice runs.
 
 The error against the kit is (own − kit) / |kit|, which keeps the kit's negative delays at the slowest slews and lightest loads, and is how signoff takes its kit median. The error against ngspice is zero when the table lies within the range that ngspice gave over the side states, and is otherwise taken to the nearer end of that range. Median and 90th percentile are nearest-rank values of the sorted absolute errors, and the worst keeps its sign. A bin holds the absolute errors from its lower edge up to, but not including, its upper edge. The bar charts of the bins are placed in `build/reports`.
 
@@ -26,21 +26,21 @@ The kit median of flavour R at TT, delays and slews together, is 2.66% over 1430
 
 ## Flavour L
 
-The kit median of flavour L at TT, delays and slews together, is 2.14% over 14112 entries.
+The kit median of flavour L at TT, delays and slews together, is 2.13% over 14308 entries.
 
 | against | kind | count | median % | 90th % | worst % | worst at |
 |---|---|---:|---:|---:|---:|---|
-| kit | delay | 7056 | 2.43 | 6.92 | +224.27 | `NAND2xp5_ASAP7_75t_L A-Y cell_fall 6 0` |
-| kit | slew | 7056 | 1.75 | 4.70 | -70.10 | `XNOR2xp5_ASAP7_75t_L A-Y fall_transition 6 0` |
-| ngspice | delay | 300 | 0.26 | 1.55 | -3.28 | `FAx1_ASAP7_75t_L/tt/delay/A-SN@(!B&!CI)/rise` |
-| ngspice | slew | 300 | 0.25 | 1.06 | -2.79 | `NAND2xp5_ASAP7_75t_L/tt/slew/B-Y@A/rise/between` |
+| kit | delay | 7154 | 2.42 | 6.92 | +224.27 | `NAND2xp5_ASAP7_75t_L A-Y cell_fall 6 0` |
+| kit | slew | 7154 | 1.75 | 4.68 | -70.10 | `XNOR2xp5_ASAP7_75t_L A-Y fall_transition 6 0` |
+| ngspice | delay | 304 | 0.26 | 1.55 | -3.28 | `FAx1_ASAP7_75t_L/tt/delay/A-SN@(!B&!CI)/rise` |
+| ngspice | slew | 304 | 0.25 | 1.06 | -2.79 | `NAND2xp5_ASAP7_75t_L/tt/slew/B-Y@A/rise/between` |
 
 | against | kind | 0–0.5 | 0.5–1 | 1–2 | 2–3 | 3–5 | 5–10 | ≥ 10 | plot |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---|
-| kit | delay | 778 | 610 | 1487 | 1259 | 1991 | 465 | 466 | `asap7-release_tt_L_delay_kit.png` |
-| kit | slew | 779 | 732 | 2299 | 1441 | 1176 | 260 | 369 | `asap7-release_tt_L_slew_kit.png` |
-| ngspice | delay | 218 | 33 | 34 | 14 | 1 | 0 | 0 | `asap7-release_tt_L_delay_ngspice.png` |
-| ngspice | slew | 203 | 63 | 27 | 7 | 0 | 0 | 0 | `asap7-release_tt_L_slew_ngspice.png` |
+| kit | delay | 781 | 617 | 1517 | 1288 | 2009 | 473 | 469 | `asap7-release_tt_L_delay_kit.png` |
+| kit | slew | 790 | 740 | 2342 | 1470 | 1181 | 262 | 369 | `asap7-release_tt_L_slew_kit.png` |
+| ngspice | delay | 221 | 34 | 34 | 14 | 1 | 0 | 0 | `asap7-release_tt_L_delay_ngspice.png` |
+| ngspice | slew | 207 | 63 | 27 | 7 | 0 | 0 | 0 | `asap7-release_tt_L_slew_ngspice.png` |
 
 ## Flavour SL
 
@@ -60,4 +60,4 @@ The kit median of flavour SL at TT, delays and slews together, is 1.99% over 143
 | ngspice | delay | 220 | 40 | 32 | 7 | 4 | 1 | 0 | `asap7-release_tt_SL_delay_ngspice.png` |
 | ngspice | slew | 230 | 56 | 17 | 1 | 0 | 0 | 0 | `asap7-release_tt_SL_slew_ngspice.png` |
 
-Made by make histogram-report SET=release CORNER=TT at commit 8341319 on 2026-12-21, from the last signoff run of set release in the build folder.
+Made by make histogram-report SET=release CORNER=TT at commit a0394a4 on 2026-12-21, from the last signoff run of set release in the build folder.

@@ -1,6 +1,6 @@
 # Release run of asap7-release
 
-Made by make release at commit 8fb807e on 2026-12-21, 8 workers on 8 cores of vm. signoff 1.6c gave the verdict FAIL on the whole delivery list.
+Made by make release at commit a0394a4 on 2026-12-21, 8 workers on 8 cores of vm. Its grid points came from the result cache of the make release run at 8fb807e, whose measuring code (nldm, step, fixture, measure, session) is the same; its leakage states were measured again, and the Liberty sample was remade between the two runs. signoff 1.6c gave the verdict PASS on the whole delivery list.
 
 | check | status | signoff's first note where it did not pass |
 |---|---|---|
@@ -10,7 +10,7 @@ Made by make release at commit 8fb807e on 2026-12-21, 8 workers on 8 cores of vm
 | liberty | pass |  |
 | lock | pass |  |
 | logic | pass |  |
-| rebuilt | fail |  |
+| rebuilt | pass |  |
 | reference | pass |  |
 | spec | n/a | the configuration has no [[spec]] row or [[bench]] |
 
