@@ -385,6 +385,28 @@ mod tests {
     }
 
     #[test]
+    fn garbled_device_currents_fail() {
+        let mut kit = Kit::named("asap7").unwrap();
+        assert_eq!(kit.device_currents().unwrap().len(), 8);
+        let good = kit.device_currents.clone();
+        let current = |value: &str, into, out| DeviceCurrent { value: value.into(), into, out };
+        for (list, says) in [
+            (vec![], "names no device currents"),
+            (vec![current("ids", Terminal::Drain, Terminal::Drain)], "same terminal"),
+            (vec![current("ids", Terminal::Drain, Terminal::Source), current("IDS", Terminal::G, Terminal::S)], "named twice"),
+            (vec![current("ids]", Terminal::Drain, Terminal::Source)], "not a plain"),
+            (vec![current("", Terminal::Drain, Terminal::Source)], "not a plain"),
+        ] {
+            kit.device_currents = list;
+            let error = kit.device_currents().unwrap_err().to_string();
+            assert!(error.contains(says), "{error}");
+        }
+        kit.device_currents = good;
+        assert!(kit.device_currents().is_ok());
+        assert!(toml::from_str::<DeviceCurrent>("value = \"ids\"\ninto = \"gate\"\nout = \"s\"\n").is_err(), "an unknown terminal");
+    }
+
+    #[test]
     fn resolves_kit_files() {
         let kit = Kit::named("asap7").unwrap();
         let target = kit.target("INVx1_ASAP7_75t_L").unwrap();

@@ -198,9 +198,9 @@ pub fn measure_state(session: &mut Session, fixture: &Fixture, kit: &Kit, condit
         for (place, reference, tolerance) in attempts(conditions.vdd) {
             match run_state(session, fixture, kit, conditions, vector, reference, tolerance) {
                 Ok(Ok(reading)) => return Ok(reading),
+                // a run that falls back or does not balance is left for the next attempt, and named if none balances
                 Ok(Err(reason)) => unbalanced.push(format!("node 0 at {place}, {tolerance}: {reason}")),
-                // a run that falls back is left for the next attempt, and named if none balances
-                Err(error) => unbalanced.push(format!("node 0 at {place}, {tolerance}: {error:#}")),
+                Err(error) => return Err(error.context(format!("{} leakage state {state}, node 0 at {place}, {tolerance}", fixture.cell))),
             }
         }
         bail!("{} leakage state {state}: {}", fixture.cell, unbalanced.join("; "))
@@ -213,7 +213,7 @@ pub fn measure_state(session: &mut Session, fixture: &Fixture, kit: &Kit, condit
 
 /// One operating point with every source shifted down by `reference` (node 0 at VSS for 0, at VDD
 /// for VDD, between them for mid-supply). The outer error is a failed run, the inner one a reading
-/// whose devices' currents do not balance at some net.
+/// whose devices' currents do not balance at some net or whose Newton did not converge.
 pub fn run_state(session: &mut Session, fixture: &Fixture, kit: &Kit, conditions: &Conditions, vector: u64, reference: f64, tolerance: Tolerance) -> Result<std::result::Result<StatePower, String>> {
     let currents = kit.device_currents()?;
     let devices = devices(kit, fixture)?;
@@ -227,11 +227,15 @@ pub fn run_state(session: &mut Session, fixture: &Fixture, kit: &Kit, conditions
         names.extend(currents.iter().map(|current| format!("@{}[{}]", device.instance, current.value)));
     }
 
-    // run the operating point
+    // run the operating point; a Newton that does not converge is an outcome of this attempt, any other failure an error
     session.load(&state_deck(fixture, conditions, vector, reference, tolerance)?)?;
     let values = session.operating_point(&names);
     session.unload()?;
-    let values = values?;
+    let values = match values {
+        Ok(values) => values,
+        Err(error) if unconverged(&format!("{error:#}")) => return Ok(Err(format!("{error:#}"))),
+        Err(error) => return Err(error),
+    };
 
     // place each device's values on its nets
     let voltage: BTreeMap<&str, f64> = nodes.iter().map(String::as_str).zip(values.iter().copied()).collect();
@@ -251,6 +255,13 @@ pub fn run_state(session: &mut Session, fixture: &Fixture, kit: &Kit, conditions
         fixed.insert(input.to_lowercase(), if vector >> k & 1 == 1 { conditions.vdd } else { 0.0 });
     }
     Ok(state_power(&nets, &fixed))
+}
+
+/// Whether an operating point's error says that Newton left for a fallback, found no solution or met
+/// a matrix with no pivot, which the next attempt may mend, rather than that the deck or a reading is bad.
+pub fn unconverged(error: &str) -> bool {
+    let lower = error.to_lowercase();
+    ["fell back to", "no convergence", "singular matrix"].iter().any(|message| lower.contains(message))
 }
 
 /// The leakage deck of one input state with every source shifted down by `reference`.
@@ -377,6 +388,27 @@ mod tests {
         // by hand: VDD gives 100 pA to the pmos's source, and A gives 0.2 + 0.3 - 0.1 pA to the gates
         assert!((state.power * 1e12 - 0.7 * (100.0 + 0.4)).abs() < 1e-9, "{state:?}");
         assert!(state.residual.abs() < 1e-15 && state.net == "y", "{state:?}");
+    }
+
+    #[test]
+    fn names_the_worst_net_in_either_order() {
+        let levels = BTreeMap::from([("vdd".to_string(), 0.7), ("vss".to_string(), 0.0)]);
+        for (first, second, worst) in [(0.2e-12, -0.6e-12, "x1.n2"), (-0.6e-12, 0.2e-12, "x1.n1")] {
+            let nets = BTreeMap::from([("vdd".to_string(), 1e-10), ("vss".to_string(), -1e-10), ("x1.n1".to_string(), first), ("x1.n2".to_string(), second)]);
+            let state = state_power(&nets, &levels).unwrap();
+            assert_eq!(state.net, worst, "{state:?}");
+            assert_eq!(state.residual, -0.6e-12);
+        }
+    }
+
+    #[test]
+    fn tells_a_newton_failure_from_a_bad_run() {
+        assert!(unconverged("op: ngspice fell back to gmin stepping: stderr Note: Starting dynamic gmin stepping"));
+        assert!(unconverged("op: Error: no convergence in DC operating point"));
+        assert!(unconverged("op: Warning: singular matrix:  check node x1.n_4_1"));
+        assert!(!unconverged("operating point has no vector @n.x1.nm0[ids]"));
+        assert!(!unconverged("circuit load: Error: unknown subckt"));
+        assert!(!unconverged(""));
     }
 
     #[test]
