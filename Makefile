@@ -15,7 +15,7 @@ MERGED   := $(LIBDIR)/ibra_asap7_$(corner).lib
 # the sign-off set: signoff/sets/ci.toml (CI's sample) or signoff/sets/release.toml (the whole list)
 SET      ?= ci
 
-.PHONY: all build lib signoff-libs sample release release-report test unit lint lint-report checks arcs-report leakage path path-report map sta-read histogram histogram-report bench step-study signoff pending netlists clean
+.PHONY: all build lib signoff-libs sample release release-report sweep sweep-libs kit-cells sweep-report test unit lint lint-report checks arcs-report leakage path path-report map sta-read histogram histogram-report bench step-study signoff pending netlists clean
 
 all: lib
 
@@ -32,6 +32,7 @@ lib: build
 	done
 
 # the libraries that signoff/sets/$(SET).toml reads. release: the whole list at three corners.
+# sweep: the kit's combinational cells in R at three corners, and the whole list at TT for the faults.
 # ci: the whole list at TT, which the leakage, path and mapping stages read, and cells/ci_sample.txt
 # at SS and FF; the sample's files at each corner are merged into build/lib/CORNER/ibra_asap7_CORNER_ci.lib.
 SAMPLE_LIST := cells/ci_sample.txt
@@ -45,8 +46,11 @@ else ifeq ($(SET),ci)
 	    files=$$(for cell in $$(grep -v '^#' $(SAMPLE_LIST)); do file=build/lib/$$c/cells/$$cell.lib; [ -f $$file ] && echo $$file; done); \
 	    $(IBRA) merge $$files --name ibra_asap7_$$c -o build/lib/$$c/ibra_asap7_$${c}_ci.lib || exit 1; \
 	done
+else ifeq ($(SET),sweep)
+	$(MAKE) --no-print-directory lib CORNERS=TT CELLS=cells/ci.txt FLAVOURS=R,L,SL
+	$(MAKE) --no-print-directory sweep-libs FLAVOURS=R CORNERS=TT,SS,FF
 else
-	@echo "signoff-libs: SET must be ci or release, not $(SET)"; exit 2
+	@echo "signoff-libs: SET must be ci, release or sweep, not $(SET)"; exit 2
 endif
 
 # a small Liberty sample from the library just built, committed under samples/
@@ -71,6 +75,44 @@ release: build
 release-report: build
 	$(IBRA) report release --signoff build/signoff/asap7-release --out reports/release_run.md \
 	    --run "make release at commit $$(git rev-parse --short HEAD) on $$(date -u +%F), $(JOBS) workers on $$(nproc) cores of $$(uname -n)"
+
+# every combinational cell of the kit (cells/kit_combinational.txt) in FLAVOURS at CORNERS, one run a
+# flavour and corner, each with its record and merged library under build/sweep/FLAVOUR/CORNER/; R at
+# TT, SS and FF ends with signoff's verdict on the set sweep, any other choice characterises only
+SWEEP_CELLS    := cells/kit_combinational.txt
+sweep_flavours := $(shell echo $(FLAVOURS) | tr , ' ')
+sweep: sweep-libs
+	@if [ "$(FLAVOURS)" = R ] && [ "$(corners)" = "tt ss ff" ]; then \
+	    signoff run signoff/asap7.toml -D set=sweep; \
+	else \
+	    echo "sweep: only R at TT, SS and FF is the signoff set sweep, so this run ends without signoff"; \
+	fi
+
+# each run goes on after another fails, so that one failure does not hide the next
+sweep-libs: build
+	status=0; \
+	for flavour in $(sweep_flavours); do for c in $(corners); do \
+	    dir=build/sweep/$$(echo $$flavour | tr A-Z a-z)/$$c; name=ibra_asap7_$$(echo $$flavour | tr A-Z a-z)_$$c; \
+	    rm -rf $$dir/cells; mkdir -p $$dir; \
+	    echo "sweep: $$flavour at $$c into $$dir"; \
+	    $(IBRA) char --cells $(SWEEP_CELLS) --flavours $$flavour --corner $$c --jobs $(JOBS) --out $$dir/cells \
+	        --pending signoff/pending --record $$dir/run.json || status=1; \
+	    $(IBRA) merge $$dir/cells/*.lib --name $$name -o $$dir/$$name.lib || status=1; \
+	done; done; \
+	exit $$status
+
+# the kit's combinational cells and the sign-off set of the sweep, both generated
+kit-cells: build
+	bash scripts/kit_combinational.sh --jobs $(JOBS) --out $(SWEEP_CELLS)
+	bash scripts/sweep_set.sh $(SWEEP_CELLS) > signoff/sets/sweep.toml
+
+# the sweep report from the records of every run under build/sweep, the one-job run of AOI333xp33_R
+# at TT when it is there (build/sweep/before/run.json), and the sign-off of the set when it ran
+sweep-report: build
+	before=$$([ -f build/sweep/before/run.json ] && echo --before build/sweep/before/run.json); \
+	signed=$$([ -f build/signoff/asap7-sweep/report.json ] && echo --signoff build/signoff/asap7-sweep); \
+	$(IBRA) report sweep build/sweep/*/*/run.json $$before $$signed --out reports/kit_sweep.md \
+	    --run "make sweep-report at commit $$(git rev-parse --short HEAD) on $$(date -u +%F), from the records under build/sweep"
 
 # one file per kit cell, for lint by file name
 netlists:

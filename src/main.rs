@@ -2,7 +2,7 @@
 
 use anyhow::{bail, Context, Result};
 use clap::{Parser, Subcommand};
-use ibra::char::job::{char_cells, char_job, run_workers, worker_count, write_atomically, WorkerJob};
+use ibra::char::job::{char_cells, char_job, run_workers, worker_count, write_atomically, CharOptions, WorkerJob};
 use ibra::kit::{read_cell_list, Kit};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
@@ -66,6 +66,13 @@ enum Command {
         /// left out of the library instead of failing the run
         #[arg(long)]
         pending: Option<PathBuf>,
+        /// Transients a job may plan, over all its corners, before its cell is split into jobs of
+        /// whole toggles that are joined before the Liberty is written
+        #[arg(long, default_value_t = ibra::char::job::SPLIT_LIMIT)]
+        split: usize,
+        /// Write a JSON record of the run: each job's wall and processor time, each cell and corner's outcome
+        #[arg(long)]
+        record: Option<PathBuf>,
     },
     /// One characterisation job, run by `char` in its own worker process
     #[command(hide = true)]
@@ -82,6 +89,12 @@ enum Command {
         cache: Option<PathBuf>,
         #[arg(long, default_value = ibra::char::step::DEFAULT_STEP)]
         step: String,
+        /// Measure part K of N of the cell's toggles (`K/N`) into the cache and write nothing
+        #[arg(long, value_parser = parse_part)]
+        part: Option<(usize, usize)>,
+        /// Write the cell from grid points its parts stored in the cache; a point missing there fails
+        #[arg(long)]
+        join: bool,
     },
     /// Compare two libraries entry by entry: timing tables, pin capacitance and leakage
     Compare {
@@ -178,6 +191,24 @@ enum Report {
         #[arg(long, default_value = "ibra report release")]
         run: String,
     },
+    /// Cells written and left out, time and longest job of each sweep run, and the sign-off of its set
+    Sweep {
+        /// Records of the runs, written by `ibra char --record`
+        #[arg(required = true)]
+        records: Vec<PathBuf>,
+        /// Records of runs of cells as one job each, set beside the same cells split in the sweep
+        #[arg(long)]
+        before: Vec<PathBuf>,
+        /// signoff's output folder of the set's run, when the runs were signed off
+        #[arg(long)]
+        signoff: Option<PathBuf>,
+        /// The report, in Markdown
+        #[arg(long)]
+        out: PathBuf,
+        /// Words naming the run, for the report
+        #[arg(long, default_value = "ibra report sweep")]
+        run: String,
+    },
 }
 
 #[derive(Subcommand)]
@@ -257,12 +288,13 @@ fn run(cli: Cli) -> Result<ExitCode> {
     match cli.command {
         Command::Lint { .. } => unreachable!("lint returned above"),
         Command::Discover { cell, netlist, json } => discover(&kit, &cell, netlist.as_deref(), json),
-        Command::Char { cells, flavours, corner, jobs, out, cache, step, pending } => {
-            char_cells(&kit, &cells, &flavours, &corner, jobs, out.as_deref(), &cache, &step, pending.as_deref())?;
+        Command::Char { cells, flavours, corner, jobs, out, cache, step, pending, split, record } => {
+            let options = CharOptions { jobs, out: out.as_deref(), cache: &cache, step: &step, pending: pending.as_deref(), split, record: record.as_deref() };
+            char_cells(&kit, &cells, &flavours, &corner, &options)?;
             Ok(ExitCode::SUCCESS)
         }
-        Command::CharJob { cell, corner, out, cache, step } => {
-            char_job(&kit, &cell, &corner, &out, cache.as_deref(), &step)?;
+        Command::CharJob { cell, corner, out, cache, step, part, join } => {
+            char_job(&kit, &cell, &corner, &out, cache.as_deref(), &step, part, join)?;
             Ok(ExitCode::SUCCESS)
         }
         Command::Compare { reference, candidate, relative, picoseconds } => compare(&reference, &candidate, relative, picoseconds),
@@ -275,6 +307,11 @@ fn run(cli: Cli) -> Result<ExitCode> {
         Command::Report { report: Report::Release { signoff, out, run } } => {
             let release = ibra::report::release::read(&signoff)?;
             write_atomically(&out, &ibra::report::release::report(&release, &run)?)?;
+            eprintln!("wrote {}", out.display());
+            Ok(ExitCode::SUCCESS)
+        }
+        Command::Report { report: Report::Sweep { records, before, signoff, out, run } } => {
+            ibra::report::sweep::write(&records, &before, signoff.as_deref(), &out, &run)?;
             eprintln!("wrote {}", out.display());
             Ok(ExitCode::SUCCESS)
         }
@@ -626,4 +663,15 @@ fn check_path(kit: &Kit, library: &Path, work: &Path, report: Option<&Path>, run
         write_atomically(path, &text)?;
     }
     Ok(if result.passed() { ExitCode::SUCCESS } else { ExitCode::from(1) })
+}
+
+/// `K/N` of `--part`: part K (from 1) of N.
+fn parse_part(text: &str) -> Result<(usize, usize), String> {
+    let (k, n) = text.split_once('/').ok_or_else(|| format!("part '{text}' is not K/N"))?;
+    let k: usize = k.trim().parse().map_err(|_| format!("part '{text}' is not K/N"))?;
+    let n: usize = n.trim().parse().map_err(|_| format!("part '{text}' is not K/N"))?;
+    if k == 0 || k > n {
+        return Err(format!("part {k} of {n} does not exist"));
+    }
+    Ok((k, n))
 }

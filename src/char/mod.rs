@@ -48,51 +48,133 @@ pub fn take_stats() -> (usize, usize, usize) {
 pub const DC_ITERATIONS: usize = 100;
 pub const STEP_ITERATIONS: usize = 20;
 
+/// One transient a toggle: one input under one side vector, measuring every output it switches.
+pub struct Toggle<'a> {
+    pub vector: u64,
+    pub arcs: Vec<&'a Arc>,
+}
+
+/// The cell's toggles in their fixed order: by starting state, and within one state by input in
+/// the order of the arcs. Split jobs take consecutive runs of this list.
+pub fn toggles<'a>(fixture: &Fixture, arcs: &'a [Arc]) -> Vec<Toggle<'a>> {
+    let mut groups: BTreeMap<u64, Vec<&Arc>> = BTreeMap::new();
+    for arc in arcs {
+        groups.entry(fixture.start_vector(arc)).or_default().push(arc);
+    }
+    let mut toggles: Vec<Toggle> = Vec::new();
+    for (vector, arcs) in groups {
+        let first = toggles.len();
+        for arc in arcs {
+            match toggles[first..].iter_mut().find(|toggle| toggle.arcs[0].input == arc.input) {
+                Some(toggle) => toggle.arcs.push(arc),
+                None => toggles.push(Toggle { vector, arcs: vec![arc] }),
+            }
+        }
+    }
+    toggles
+}
+
+/// Toggles of a cell's arcs: one for each input and side vector, whatever the outputs.
+pub fn toggle_count(arcs: &[Arc]) -> usize {
+    let mut seen = std::collections::BTreeSet::new();
+    arcs.iter().filter(|arc| seen.insert((&arc.input, &arc.side))).count()
+}
+
+/// What every job of one cell at one corner starts from: discovery, conditions, grid and fixture inputs.
+struct Setup {
+    discovery: crate::discover::Discovery,
+    conditions: Conditions,
+    index_1: Vec<f64>,
+    index_2: Vec<f64>,
+    slews: Vec<f64>,
+    loads: Vec<f64>,
+    models: std::path::PathBuf,
+    corner: String,
+}
+
+impl Setup {
+    fn new(kit: &Kit, cell: &str, corner: &str, shipped: &ShippedLibrary) -> Result<Setup> {
+        let discovery = discover(kit, cell, None)?;
+        let corner_target = kit.corner(corner, &discovery.target.flavour)?;
+        let conditions = Conditions::from_header(&shipped.header)?;
+        let grid = shipped.cell(cell).ok_or_else(|| anyhow!("{cell} is not in the shipped Liberty of corner {corner}; its grid is unknown"))?;
+        let slews = grid.index_1.iter().map(|value| value * conditions.time_unit).collect();
+        let loads = grid.index_2.iter().map(|value| value * conditions.capacitance_unit).collect();
+        Ok(Setup { conditions, index_1: grid.index_1.clone(), index_2: grid.index_2.clone(), slews, loads, models: corner_target.models.clone(), corner: corner_target.name.clone(), discovery })
+    }
+
+    fn fixture<'a>(&'a self, cache: Option<&'a Cache>, step: nldm::Step) -> Result<Fixture<'a>> {
+        let mut fixture = Fixture::new(&self.discovery, &self.corner, self.models.clone())?;
+        fixture.cache = cache;
+        fixture.step = step;
+        Ok(fixture)
+    }
+}
+
+/// Sweeps each toggle over the grid, loading one circuit for each run of toggles that share a starting state.
+fn sweep_toggles(session: &mut Session, fixture: &Fixture, setup: &Setup, toggles: &[Toggle], progress: &mut dyn FnMut(&str)) -> Result<Vec<ArcSweep>> {
+    let cell = &fixture.cell;
+    let mut sweeps = Vec::new();
+    let mut start = 0;
+    while start < toggles.len() {
+        let vector = toggles[start].vector;
+        let end = start + toggles[start..].iter().take_while(|toggle| toggle.vector == vector).count();
+        let deck_text = fixture.transient_deck(&setup.conditions, vector)?;
+        session.load(&deck_text).with_context(|| format!("{cell} transient deck, start {}", fixture.vector_name(vector)))?;
+        for toggle in &toggles[start..end] {
+            let outputs: Vec<&str> = toggle.arcs.iter().map(|arc| arc.output.as_str()).collect();
+            progress(&format!("{cell}: {} -> {} when {}", toggle.arcs[0].input, outputs.join(" "), fixture.vector_name(vector)));
+            sweeps.extend(nldm::sweep(session, fixture, &setup.conditions, &toggle.arcs, &setup.slews, &setup.loads)?);
+        }
+        session.unload()?;
+        start = end;
+    }
+    Ok(sweeps)
+}
+
+/// Measures part `part` of `parts` of a cell's toggles at one corner, for the cache, and writes no
+/// model. The parts of a cell split its toggle list into consecutive runs of nearly equal length.
+#[allow(clippy::too_many_arguments)]
+pub fn measure_part(kit: &Kit, cell: &str, corner: &str, shipped: &ShippedLibrary, cache: &Cache, step: nldm::Step, part: (usize, usize), session: &mut Session, progress: &mut dyn FnMut(&str)) -> Result<usize> {
+    let setup = Setup::new(kit, cell, corner, shipped)?;
+    let fixture = setup.fixture(Some(cache), step)?;
+    let toggles = toggles(&fixture, &setup.discovery.arcs);
+    let range = part_range(toggles.len(), part)?;
+    let count = range.len();
+    sweep_toggles(session, &fixture, &setup, &toggles[range], progress)?;
+    Ok(count)
+}
+
+/// Toggles of part `k` of `n` (counted from 1) among `toggles`: consecutive, and within one of each other in length.
+pub fn part_range(toggles: usize, (k, n): (usize, usize)) -> Result<std::ops::Range<usize>> {
+    if n == 0 || k == 0 || k > n {
+        bail!("part {k} of {n} does not exist");
+    }
+    if n > toggles.max(1) {
+        bail!("{toggles} toggles cannot make {n} parts of whole toggles");
+    }
+    Ok(toggles * (k - 1) / n..toggles * k / n)
+}
+
 /// Characterises one cell at one corner into a Liberty cell model, in a session that may serve
 /// other corners before and after. With a cache, every grid point and
 /// leakage state found there is served without a run, and every new one is stored.
 #[allow(clippy::too_many_arguments)]
 pub fn characterise(kit: &Kit, cell: &str, corner: &str, shipped: &ShippedLibrary, cache: Option<&Cache>, step: nldm::Step, session: &mut Session, progress: &mut dyn FnMut(&str)) -> Result<CellModel> {
-    let discovery = discover(kit, cell, None)?;
-    let corner_target = kit.corner(corner, &discovery.target.flavour)?;
-    let conditions = Conditions::from_header(&shipped.header)?;
-    let grid = shipped.cell(cell).ok_or_else(|| anyhow!("{cell} is not in the shipped Liberty of corner {corner}; its grid is unknown"))?;
-    let slews: Vec<f64> = grid.index_1.iter().map(|value| value * conditions.time_unit).collect();
-    let loads: Vec<f64> = grid.index_2.iter().map(|value| value * conditions.capacitance_unit).collect();
-    let mut fixture = Fixture::new(&discovery, &corner_target.name, corner_target.models.clone())?;
-    fixture.cache = cache;
-    fixture.step = step;
+    let setup = Setup::new(kit, cell, corner, shipped)?;
+    let discovery = &setup.discovery;
+    let conditions = &setup.conditions;
+    let fixture = setup.fixture(cache, step)?;
 
     // sweep every conditional arc, one circuit per starting state
-    let mut groups: BTreeMap<u64, Vec<&Arc>> = BTreeMap::new();
-    for arc in &discovery.arcs {
-        groups.entry(fixture.start_vector(arc)).or_default().push(arc);
-    }
-    let mut sweeps = Vec::new();
-    for (vector, arcs) in &groups {
-        let deck_text = fixture.transient_deck(&conditions, *vector)?;
-        session.load(&deck_text).with_context(|| format!("{cell} transient deck, start {}", fixture.vector_name(*vector)))?;
-        // one transient a toggle measures every output it switches
-        let mut toggles: Vec<Vec<&Arc>> = Vec::new();
-        for arc in arcs {
-            match toggles.iter_mut().find(|toggle| toggle[0].input == arc.input) {
-                Some(toggle) => toggle.push(arc),
-                None => toggles.push(vec![arc]),
-            }
-        }
-        for toggle in &toggles {
-            let outputs: Vec<&str> = toggle.iter().map(|arc| arc.output.as_str()).collect();
-            progress(&format!("{cell}: {} -> {} when {}", toggle[0].input, outputs.join(" "), fixture.vector_name(*vector)));
-            sweeps.extend(nldm::sweep(session, &fixture, &conditions, toggle, &slews, &loads)?);
-        }
-        session.unload()?;
-    }
+    let toggles = toggles(&fixture, &discovery.arcs);
+    let sweeps = sweep_toggles(session, &fixture, &setup, &toggles, progress)?;
 
     // leakage of every input state
     let mut leakage = Vec::new();
     let states = 1u64 << fixture.inputs.len();
     for vector in 0..states {
-        let state = leakage::measure_state(session, &fixture, kit, &conditions, vector)?;
+        let state = leakage::measure_state(session, &fixture, kit, conditions, vector)?;
         let when = if fixture.inputs.is_empty() {
             String::new()
         } else {
@@ -106,7 +188,7 @@ pub fn characterise(kit: &Kit, cell: &str, corner: &str, shipped: &ShippedLibrar
     // pin capacitance from the charge at the first grid point, averaged over the side states
     let mut inputs = Vec::new();
     for input in &fixture.inputs {
-        inputs.push(pin_capacitance(&sweeps, input, &conditions).with_context(|| cell.to_string())?);
+        inputs.push(pin_capacitance(&sweeps, input, conditions).with_context(|| cell.to_string())?);
     }
 
     // timing groups: conditional arcs, then the default arc of each pin pair
@@ -118,16 +200,16 @@ pub fn characterise(kit: &Kit, cell: &str, corner: &str, shipped: &ShippedLibrar
         // an arc with no side input is its own default arc, written once below
         for sweep in sweeps.iter().filter(|sweep| sweep.arc.output == *output && !sweep.arc.side.is_empty()) {
             let when = Some(arcs::when(&sweep.arc.side)?);
-            timing.push(timing_group(&sweep.arc.input, sweep.arc.sense, when, &[sweep], &grid.index_1, &grid.index_2, conditions.time_unit)?);
+            timing.push(timing_group(&sweep.arc.input, sweep.arc.sense, when, &[sweep], &setup.index_1, &setup.index_2, conditions.time_unit)?);
         }
         for default in discovery.defaults.iter().filter(|default| default.output == *output) {
             let own: Vec<&ArcSweep> = sweeps.iter().filter(|sweep| sweep.arc.output == *output && sweep.arc.input == default.input).collect();
-            timing.push(timing_group(&default.input, default.sense, None, &own, &grid.index_1, &grid.index_2, conditions.time_unit)?);
+            timing.push(timing_group(&default.input, default.sense, None, &own, &setup.index_1, &setup.index_2, conditions.time_unit)?);
         }
         outputs.push(OutputPin {
             name: output.clone(),
             function: expression.to_string(),
-            max_capacitance: if timing.is_empty() { None } else { Some(*grid.index_2.last().ok_or_else(|| anyhow!("{cell}: empty load index"))?) },
+            max_capacitance: if timing.is_empty() { None } else { Some(*setup.index_2.last().ok_or_else(|| anyhow!("{cell}: empty load index"))?) },
             timing,
         });
     }

@@ -1,6 +1,7 @@
 // Error histograms from signoff's output
 
 pub mod release;
+pub mod sweep;
 
 use crate::input_error;
 use anyhow::{Context, Result};

@@ -12,7 +12,7 @@ use std::path::Path;
 const ARC_PERCENT: f64 = 5.0;
 const ARC_PICOSECONDS: f64 = 2.0;
 
-const CORNERS: [&str; 3] = ["tt", "ss", "ff"];
+pub const CORNERS: [&str; 3] = ["tt", "ss", "ff"];
 const FLAVOURS: [&str; 3] = ["R", "L", "SL"];
 
 /// One delay or slew item of the arcs check, with its distance from ngspice's range
@@ -44,6 +44,8 @@ pub struct CellCorner {
     pub open: Vec<String>,
     pub absent: Option<String>,
     pub worst: Option<ArcItem>,
+    /// The worst of the items at a point between the grid's
+    pub worst_between: Option<ArcItem>,
     pub kit_errors: Vec<f64>,
 }
 
@@ -75,7 +77,7 @@ pub struct Release {
 }
 
 /// Splits `AOI211xp5_ASAP7_75t_SL` into its base and flavour
-fn split_cell(cell: &str) -> Option<(&str, &str)> {
+pub fn split_cell(cell: &str) -> Option<(&str, &str)> {
     let (base, flavour) = cell.rsplit_once("_ASAP7_75t_")?;
     FLAVOURS.contains(&flavour).then_some((base, flavour))
 }
@@ -160,6 +162,12 @@ pub fn read(signoff: &Path) -> Result<Release> {
             }
             if check == "arcs" && matches!(parts.get(2), Some(&"delay") | Some(&"slew")) {
                 let arc = arc_item(item, item_name, item_status).map_err(|problem| input_error(format!("{}: {problem}", place())))?;
+                if parts.last() == Some(&"between") {
+                    entry.worst_between = Some(match entry.worst_between.take() {
+                        Some(worst) => worse(worst, arc.clone()),
+                        None => arc.clone(),
+                    });
+                }
                 entry.worst = Some(match entry.worst.take() {
                     Some(worst) => worse(worst, arc),
                     None => arc,

@@ -1,7 +1,7 @@
 // Result cache
 
 use super::session::Session;
-use anyhow::{anyhow, Context, Result};
+use anyhow::{anyhow, bail, Context, Result};
 use serde::de::DeserializeOwned;
 use serde::{Deserialize, Serialize};
 use sha2::{Digest, Sha256};
@@ -15,9 +15,9 @@ const FORMAT: &str = "ibra cache 1";
 
 pub const DEFAULT_ROOT: &str = "build/cache";
 
-/// SHA-256 of everything that decides one run, in hex.
+/// SHA-256 of everything that decides one run, in hex, and the kind of run it keys.
 #[derive(Debug, Clone, PartialEq, Eq, Hash)]
-pub struct Key(String);
+pub struct Key(String, String);
 
 impl std::fmt::Display for Key {
     fn fmt(&self, formatter: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
@@ -43,6 +43,8 @@ pub struct Cache {
     extra: Vec<[u8; 32]>,
     hits: AtomicUsize,
     misses: AtomicUsize,
+    /// Kinds of run that must be served from the cache and are never run here.
+    stored_only: Vec<String>,
 }
 
 impl Cache {
@@ -50,7 +52,14 @@ impl Cache {
     pub fn open(root: &Path, extra: &[PathBuf]) -> Result<Cache> {
         std::fs::create_dir_all(root).with_context(|| format!("creating cache folder {}", root.display()))?;
         let extra = extra.iter().map(|path| file_digest(path)).collect::<Result<Vec<_>>>()?;
-        Ok(Cache { root: root.to_path_buf(), extra, hits: AtomicUsize::new(0), misses: AtomicUsize::new(0) })
+        Ok(Cache { root: root.to_path_buf(), extra, hits: AtomicUsize::new(0), misses: AtomicUsize::new(0), stored_only: Vec::new() })
+    }
+
+    /// Makes a lookup of `kind` that finds nothing an error instead of a run. The join of a split
+    /// job serves its grid points this way, because its parts measured them.
+    pub fn stored_only(mut self, kind: &str) -> Cache {
+        self.stored_only.push(kind.to_string());
+        self
     }
 
     /// Key of one run. Every part is length-prefixed and every list counted, so two different part
@@ -78,7 +87,7 @@ impl Cache {
         for part in parts {
             absorb(&mut hasher, part.as_bytes());
         }
-        Ok(Key(hex(&hasher.finalize())))
+        Ok(Key(hex(&hasher.finalize()), kind.to_string()))
     }
 
     pub fn path(&self, key: &Key) -> PathBuf {
@@ -140,6 +149,9 @@ impl Cache {
 pub fn cached<T: Serialize + DeserializeOwned>(cache: &Cache, key: &Key, run: impl FnOnce() -> Result<T>) -> Result<T> {
     if let Some(value) = cache.get(key) {
         return Ok(value);
+    }
+    if cache.stored_only.contains(&key.1) {
+        bail!("no stored {} under {key} in {}; the job that measures it has not stored it", key.1, cache.root.display());
     }
     let value = run()?;
     cache.put(key, &value)?;
@@ -370,6 +382,26 @@ mod tests {
         let served: f64 = cached(&cache, &key, || panic!("a stored result must not run again")).unwrap();
         println!("served {served:e}");
         assert_eq!(served, 3.25e-12);
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn stored_only_kind_never_runs() {
+        let folder = scratch("stored-only");
+        let cache = Cache::open(&folder, &[]).unwrap().stored_only("nldm point");
+        let point = cache.key("nldm point", "* deck\n", None, VERSION, &[]).unwrap();
+        let state = cache.key("leakage state", "* deck\n", None, VERSION, &[]).unwrap();
+
+        // a missing point is an error and nothing runs; another kind still runs
+        let missing: Result<f64> = cached(&cache, &point, || panic!("a stored-only kind must not run"));
+        println!("missing point: {:#}", missing.as_ref().unwrap_err());
+        assert!(format!("{:#}", missing.unwrap_err()).contains("no stored nldm point"));
+        assert_eq!(cached(&cache, &state, || Ok(1.5e-12)).unwrap(), 1.5e-12);
+
+        // a stored point is served
+        cache.put(&point, &2.5e-12).unwrap();
+        let served: f64 = cached(&cache, &point, || panic!("a stored result must not run again")).unwrap();
+        assert_eq!(served, 2.5e-12);
         std::fs::remove_dir_all(&folder).unwrap();
     }
 
