@@ -94,6 +94,9 @@ sweep-libs: build
 	for flavour in $(sweep_flavours); do for c in $(corners); do \
 	    dir=build/sweep/$$(echo $$flavour | tr A-Z a-z)/$$c; name=ibra_asap7_$$(echo $$flavour | tr A-Z a-z)_$$c; \
 	    rm -rf $$dir/cells; mkdir -p $$dir; \
+	    if [ -f $$dir/run.json ] && grep -q '"stopped": true' $$dir/run.json; then \
+	        mv $$dir/run.json $$dir/stopped-$$(date -u +%Y%m%dT%H%M%S).json; \
+	    fi; \
 	    echo "sweep: $$flavour at $$c into $$dir"; \
 	    $(IBRA) char --cells $(SWEEP_CELLS) --flavours $$flavour --corner $$c --jobs $(JOBS) --out $$dir/cells \
 	        --pending signoff/pending --record $$dir/run.json || status=1; \
@@ -106,12 +109,13 @@ kit-cells: build
 	bash scripts/kit_combinational.sh --jobs $(JOBS) --out $(SWEEP_CELLS)
 	bash scripts/sweep_set.sh $(SWEEP_CELLS) > signoff/sets/sweep.toml
 
-# the sweep report from the records of every run under build/sweep, the one-job run of AOI333xp33_R
-# at TT when it is there (build/sweep/before/run.json), and the sign-off of the set when it ran
+# the sweep report from the records of every run under build/sweep, those of stopped runs kept beside
+# them included, the one-job run of AOI333xp33_R at TT when it is there (build/sweep/before/run.json),
+# and the sign-off of the set when it ran
 sweep-report: build
 	before=$$([ -f build/sweep/before/run.json ] && echo --before build/sweep/before/run.json); \
 	signed=$$([ -f build/signoff/asap7-sweep/report.json ] && echo --signoff build/signoff/asap7-sweep); \
-	$(IBRA) report sweep build/sweep/*/*/run.json $$before $$signed --out reports/kit_sweep.md \
+	$(IBRA) report sweep $$(ls build/sweep/*/*/run.json build/sweep/*/*/stopped-*.json 2>/dev/null) $$before $$signed --out reports/kit_sweep.md \
 	    --run "make sweep-report at commit $$(git rev-parse --short HEAD) on $$(date -u +%F), from the records under build/sweep"
 
 # one file per kit cell, for lint by file name

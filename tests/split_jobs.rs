@@ -44,6 +44,8 @@ fn split_jobs_write_the_same_library() {
 
     // the record shows INVx1 at the limit as one job and AOI211xp5 as eight parts and a join
     let record: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(folder.join("split.json")).unwrap()).unwrap();
+    assert_eq!(record["stopped"], false, "the record of an ended run says it stopped");
+    assert_eq!(record["cells"].as_array().unwrap().len(), 2);
     let mut names: Vec<String> = record["jobs"].as_array().unwrap().iter().map(|job| job["name"].as_str().unwrap().to_string()).collect();
     names.sort();
     println!("jobs: {names:?}");

@@ -142,12 +142,21 @@ pub fn char_cells(kit: &Kit, list: &Path, flavours: &[String], corners: &[String
     first.sort_by_key(|(_, transients)| std::cmp::Reverse(*transients));
     let mut planned: std::collections::HashMap<String, usize> = first.iter().map(|(job, transients)| (job.name.clone(), *transients)).collect();
     let total = targets.len() * corners.len();
-    let mut finished = run_jobs(first.into_iter().map(|(job, _)| job).collect(), workers)?;
-
-    // join the parts of each split cell, after every part has ended, so that its complete corners are written
     let joins: Vec<(WorkerJob, usize)> = plans.iter().filter(|plan| plan.parts > 1).map(|plan| job(plan, Role::Join)).collect();
     planned.extend(joins.iter().map(|(job, transients)| (job.name.clone(), *transients)));
-    finished.extend(run_jobs(joins.into_iter().map(|(job, _)| job).collect(), workers)?);
+
+    // keep the record up to date as each job ends, so that a run stopped midway still shows what it did
+    let mut run = RunRecord { list: list.display().to_string(), flavours: flavours.to_vec(), corners: corners.to_vec(), workers, split, seconds: 0.0, stopped: true, jobs: Vec::new(), cells: Vec::new() };
+    let mut ended = |job: &Finished| -> Result<()> {
+        let Some(path) = record else { return Ok(()) };
+        run.jobs.push(job_outcome(job, planned.get(&job.name).copied().unwrap_or(0))?);
+        run.seconds = run_started.elapsed().as_secs_f64();
+        write_atomically(path, &(serde_json::to_string_pretty(&run)? + "\n"))
+    };
+    let mut finished = run_jobs(first.into_iter().map(|(job, _)| job).collect(), workers, &mut ended)?;
+
+    // join the parts of each split cell, after every part has ended, so that its complete corners are written
+    finished.extend(run_jobs(joins.into_iter().map(|(job, _)| job).collect(), workers, &mut ended)?);
     let failed: Vec<(String, PathBuf)> = finished
         .iter()
         .filter(|job| !job.ok)
@@ -176,25 +185,26 @@ pub fn char_cells(kit: &Kit, list: &Path, flavours: &[String], corners: &[String
         }
     }
     if let Some(path) = record {
-        let mut jobs = Vec::new();
-        for job in &finished {
-            let text = std::fs::read_to_string(&job.log).with_context(|| format!("reading {}", job.log.display()))?;
-            let counts = match job_stats(&text) {
-                Ok(counts) => Some(counts),
-                Err(_) if !job.ok => None,
-                Err(problem) => bail!("{}: {problem}", job.log.display()),
-            };
-            let transients = planned.get(&job.name).copied().unwrap_or(0);
-            jobs.push(JobOutcome { name: job.name.clone(), transients, seconds: job.seconds, cpu_seconds: job.cpu_seconds, ok: job.ok, counts });
-        }
-        let seconds = run_started.elapsed().as_secs_f64();
-        let run = RunRecord { list: list.display().to_string(), flavours: flavours.to_vec(), corners: corners.to_vec(), workers, split, seconds, jobs, cells: outcomes };
+        run.seconds = run_started.elapsed().as_secs_f64();
+        run.stopped = false;
+        run.cells = outcomes;
         write_atomically(path, &(serde_json::to_string_pretty(&run)? + "\n"))?;
     }
     if !unlisted.is_empty() {
         bail!("{} of {total} cells and corners failed: {}", unlisted.len(), unlisted.join(", "));
     }
     Ok(())
+}
+
+/// A job as the record keeps it, with the counts from its log; a job that ended well must give them.
+fn job_outcome(job: &Finished, transients: usize) -> Result<JobOutcome> {
+    let text = std::fs::read_to_string(&job.log).with_context(|| format!("reading {}", job.log.display()))?;
+    let counts = match job_stats(&text) {
+        Ok(counts) => Some(counts),
+        Err(_) if !job.ok => None,
+        Err(problem) => bail!("{}: {problem}", job.log.display()),
+    };
+    Ok(JobOutcome { name: job.name.clone(), transients, seconds: job.seconds, cpu_seconds: job.cpu_seconds, ok: job.ok, counts })
 }
 
 /// The job's own error for `cell` at `corner` from its logs, parts before the join, else the last
@@ -327,8 +337,12 @@ pub struct RunRecord {
     pub corners: Vec<String>,
     pub workers: usize,
     pub split: usize,
-    /// Wall time of the whole run.
+    /// Wall time of the whole run, or up to its last ended job while it runs.
     pub seconds: f64,
+    /// Written while the run goes on, so the cells' outcomes are not known yet. A run that is
+    /// stopped leaves its record so.
+    #[serde(default)]
+    pub stopped: bool,
     pub jobs: Vec<JobOutcome>,
     pub cells: Vec<CellOutcome>,
 }
@@ -356,18 +370,19 @@ pub struct Finished {
 
 /// Runs the jobs in their order on `workers` processes and returns the name and log of each job that failed.
 pub fn run_workers(jobs: Vec<WorkerJob>, workers: usize) -> Result<Vec<(String, PathBuf)>> {
-    Ok(run_jobs(jobs, workers)?.into_iter().filter(|job| !job.ok).map(|job| (job.name, job.log)).collect())
+    Ok(run_jobs(jobs, workers, &mut |_| Ok(()))?.into_iter().filter(|job| !job.ok).map(|job| (job.name, job.log)).collect())
 }
 
 /// Runs the jobs in their order on `workers` processes, each in its own folder `build/run/w<k>/`
-/// with its log there, and returns every job as it ended, in the order they ended.
-pub fn run_jobs(jobs: Vec<WorkerJob>, workers: usize) -> Result<Vec<Finished>> {
+/// with its log there, hands each job to `ended` as it ends, and returns them all in that order.
+pub fn run_jobs(jobs: Vec<WorkerJob>, workers: usize, ended: &mut dyn FnMut(&Finished) -> Result<()>) -> Result<Vec<Finished>> {
     let exe = std::env::current_exe()?;
     let total = jobs.len();
     let mut pending: std::collections::VecDeque<WorkerJob> = jobs.into_iter().collect();
     let mut running: Vec<(usize, WorkerJob, std::process::Child, std::time::Instant)> = Vec::new();
     let mut free: Vec<usize> = (0..workers).rev().collect();
     let mut finished = Vec::new();
+    let mut problem = None;
     while !pending.is_empty() || !running.is_empty() {
         while let (Some(slot), false) = (free.last().copied(), pending.is_empty()) {
             free.pop();
@@ -399,14 +414,23 @@ pub fn run_jobs(jobs: Vec<WorkerJob>, workers: usize) -> Result<Vec<Finished>> {
                 } else {
                     eprintln!("{bar} [{done}/{total}] FAIL  {} after {seconds:.1} s (log: {})", job.name, log.display());
                 }
-                finished.push(Finished { name: job.name, log, seconds, cpu_seconds, ok });
+                let job = Finished { name: job.name, log, seconds, cpu_seconds, ok };
+                // keep the other workers going and report the first failure of `ended` at the end
+                if let Err(error) = ended(&job) {
+                    eprintln!("ibra: after {}: {error:#}", job.name);
+                    problem.get_or_insert(error);
+                }
+                finished.push(job);
                 free.push(slot);
             } else {
                 index += 1;
             }
         }
     }
-    Ok(finished)
+    match problem {
+        Some(error) => Err(error),
+        None => Ok(finished),
+    }
 }
 
 /// Whether a worker has ended: its success and the processor seconds it used, or `None` while it runs.

@@ -22,7 +22,7 @@ pub fn read_runs(paths: &[PathBuf]) -> Result<Vec<Run>> {
     for path in paths {
         let text = std::fs::read_to_string(path).map_err(|error| input_error(format!("{}: cannot be read ({error})", path.display())))?;
         let record: RunRecord = serde_json::from_str(&text).map_err(|error| input_error(format!("{}: not a run record ({error})", path.display())))?;
-        if record.cells.is_empty() || record.jobs.is_empty() {
+        if record.jobs.is_empty() || (record.cells.is_empty() && !record.stopped) {
             return Err(input_error(format!("{}: the run has no cells or no jobs", path.display())));
         }
         if let Some(job) = record.jobs.iter().find(|job| job.ok && job.counts.is_none()) {
@@ -60,14 +60,16 @@ pub fn report(runs: &[Run], before: &[Run], signoff: Option<&Release>, run: &str
     text.push_str(
         "Each run characterises the cell list in one flavour at one corner. Core-hours are the processor time of every \
          worker, parts and joins included. A grid point or leakage state found in the result cache is served without \
-         a run, so the transients run and the cache hits are given beside the time.\n\n",
+         a run, so the transients run and the cache hits are given beside the time. A run that was stopped before its \
+         end gives only the jobs that had ended, and its cells are not counted.\n\n",
     );
 
     // Runs
-    text.push_str("| flavour | corner | cells | written | left out | jobs | split cells | transients run | cache hits | core-hours | wall hours | longest job | its minutes |\n");
-    text.push_str("|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|---:|\n");
+    text.push_str("| flavour | corner | ended | cells | written | left out | jobs | split cells | transients run | cache hits | core-hours | wall hours | longest job | its minutes |\n");
+    text.push_str("|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|---:|\n");
     for Run { record, .. } in runs {
         let written = record.cells.iter().filter(|cell| cell.written).count();
+        let cells = if record.stopped { "– | – | –".to_string() } else { format!("{} | {written} | {}", record.cells.len(), record.cells.len() - written) };
         let split = record.jobs.iter().filter(|job| job.name.ends_with(".join")).count();
         let transients: usize = record.jobs.iter().filter_map(|job| job.counts.as_ref()).map(|counts| counts.transients).sum();
         let hits: usize = record.jobs.iter().filter_map(|job| job.counts.as_ref()).map(|counts| counts.cache_hits).sum();
@@ -75,11 +77,10 @@ pub fn report(runs: &[Run], before: &[Run], signoff: Option<&Release>, run: &str
         let longest = longest(&record.jobs).expect("a record has jobs");
         writeln!(
             text,
-            "| {} | {} | {} | {written} | {} | {} | {split} | {transients} | {hits} | {:.2} | {:.2} | {} | {:.1} |",
+            "| {} | {} | {} | {cells} | {} | {split} | {transients} | {hits} | {:.2} | {:.2} | {} | {:.1} |",
             label(&record.flavours),
             label(&record.corners).to_uppercase(),
-            record.cells.len(),
-            record.cells.len() - written,
+            if record.stopped { "stopped" } else { "yes" },
             record.jobs.len(),
             cpu / 3600.0,
             record.seconds / 3600.0,
@@ -183,14 +184,15 @@ mod tests {
 
     #[test]
     fn a_small_sweep_is_tabulated() {
-        let runs = read_runs(&[case("r_tt.json")]).unwrap();
+        let runs = read_runs(&[case("r_tt.json"), case("r_ss_stopped.json")]).unwrap();
         let before = read_runs(&[case("before.json")]).unwrap();
         let signoff = release::read(&case("signoff")).unwrap();
         let text = report(&runs, &before, Some(&signoff), "a test").unwrap();
         println!("{text}");
 
         // by hand: 1790 + 1495 + 3 + 20 + 28 = 3336 core-seconds, 0.93 hours; 1960 transients run, 2523 hits
-        assert!(text.contains("| R | TT | 3 | 2 | 1 | 5 | 1 | 1960 | 2523 | 0.93 | 2.00 | AOI333xp33_ASAP7_75t_R.part1of2 | 30.0 |"), "{text}");
+        assert!(text.contains("| R | TT | yes | 3 | 2 | 1 | 5 | 1 | 1960 | 2523 | 0.93 | 2.00 | AOI333xp33_ASAP7_75t_R.part1of2 | 30.0 |"), "{text}");
+        assert!(text.contains("| R | SS | stopped | – | – | – | 1 | 0 | 980 | 0 | 0.47 | 0.50 | AOI333xp33_ASAP7_75t_R.part1of2 | 28.3 |"), "{text}");
         assert!(text.contains("| R | TT | BUFx8_ASAP7_75t_R | ibra: BUFx8_ASAP7_75t_R at TT: a made-up cause | `asap7:liberty:BUFx8_ASAP7_75t_R/tt/present` |"), "{text}");
 
         // one job of 200 minutes against two parts, the longer 30 minutes, and a join of 0.5: 3313 core-seconds
@@ -254,6 +256,7 @@ mod tests {
             workers: 2,
             split: 49,
             seconds: 1.0,
+            stopped: false,
             jobs: vec![job("AO21x1_ASAP7_75t_R", 1.0), job("AO21x1_ASAP7_75t_R.part1of2", 1.0), job("AO21x1_ASAP7_75t_R.join", 1.0), job("AO21x1_ASAP7_75t_RX", 1.0)],
             cells: Vec::new(),
         };

@@ -87,7 +87,9 @@ file and line, and a missing netlist or Liberty file also stops it. The same tar
 Each flavour and corner is one run of `ibra char`. It writes the per-cell libraries under
 `build/sweep/<flavour>/<corner>/cells/`, the merged `ibra_asap7_<flavour>_<corner>.lib` beside
 them, and `run.json`, the record of every job's wall and processor time and counts and of every cell
-and corner's outcome. A cell that fails and stands on `signoff/pending` as
+and corner's outcome. The record is rewritten as each job ends, so a run that is stopped leaves the
+jobs that had ended, marked as stopped; the next run of that flavour and corner keeps it beside its
+own as `stopped-<time>.json`, and takes every grid point the stopped run stored from the cache. A cell that fails and stands on `signoff/pending` as
 `asap7:liberty:CELL/CORNER/present` is left out of the library; any other failure fails the run
 once the other runs have ended. The sweep is a review and release run, not a landing gate, so CI
 keeps its sample. `reports/kit_sweep.md` gives the cost of each run that has been made.
