@@ -535,7 +535,7 @@ fn check_arcs(kit: &Kit, selection: &Selection, jobs: Option<usize>, report: Opt
             args.push("--netlist".into());
             args.push(std::fs::canonicalize(netlist)?.into_os_string());
         }
-        worker_jobs.push(WorkerJob { name: cell.clone(), args, log: format!("{cell}.{corner_name}.confirm.log") });
+        worker_jobs.push(WorkerJob { name: cell.clone(), args, log: format!("{cell}.{corner_name}.confirm.log"), after: Vec::new() });
     }
     let failed_jobs = run_workers(worker_jobs, worker_count(jobs))?;
 

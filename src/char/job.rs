@@ -129,7 +129,11 @@ pub fn char_cells(kit: &Kit, list: &Path, flavours: &[String], corners: &[String
                 (".join".to_string(), 0)
             }
         };
-        (WorkerJob { log: format!("{}.{corner_tag}{tag}.log", plan.cell), name: format!("{}{tag}", plan.cell), args }, transients)
+        let after = match role {
+            Role::Join => (1..=plan.parts).map(|k| format!("{}.part{k}of{}", plan.cell, plan.parts)).collect(),
+            _ => Vec::new(),
+        };
+        (WorkerJob { log: format!("{}.{corner_tag}{tag}.log", plan.cell), name: format!("{}{tag}", plan.cell), args, after }, transients)
     };
     let mut first: Vec<(WorkerJob, usize)> = Vec::new();
     for plan in &plans {
@@ -153,10 +157,9 @@ pub fn char_cells(kit: &Kit, list: &Path, flavours: &[String], corners: &[String
         run.seconds = run_started.elapsed().as_secs_f64();
         write_atomically(path, &(serde_json::to_string_pretty(&run)? + "\n"))
     };
-    let mut finished = run_jobs(first.into_iter().map(|(job, _)| job).collect(), workers, &mut ended)?;
-
-    // join the parts of each split cell, after every part has ended, so that its complete corners are written
-    finished.extend(run_jobs(joins.into_iter().map(|(job, _)| job).collect(), workers, &mut ended)?);
+    // a join goes first once its parts have ended, so that each split cell is written as soon as it can be
+    let queue: Vec<WorkerJob> = joins.into_iter().chain(first).map(|(job, _)| job).collect();
+    let finished = run_jobs(queue, workers, &mut ended)?;
     let failed: Vec<(String, PathBuf)> = finished
         .iter()
         .filter(|job| !job.ok)
@@ -357,6 +360,8 @@ pub struct WorkerJob {
     pub name: String,
     pub args: Vec<std::ffi::OsString>,
     pub log: String,
+    /// Jobs that must have ended, well or not, before this one starts.
+    pub after: Vec<String>,
 }
 
 /// A job that has ended: its name, log, wall and processor seconds, and whether it succeeded.
@@ -373,20 +378,29 @@ pub fn run_workers(jobs: Vec<WorkerJob>, workers: usize) -> Result<Vec<(String, 
     Ok(run_jobs(jobs, workers, &mut |_| Ok(()))?.into_iter().filter(|job| !job.ok).map(|job| (job.name, job.log)).collect())
 }
 
-/// Runs the jobs in their order on `workers` processes, each in its own folder `build/run/w<k>/`
-/// with its log there, hands each job to `ended` as it ends, and returns them all in that order.
+/// Runs the jobs on `workers` processes, each in its own folder `build/run/w<k>/` with its log
+/// there, and hands each job to `ended` as it ends. A free worker takes the first job in the list
+/// whose `after` jobs have all ended. Returns every job in the order they ended.
 pub fn run_jobs(jobs: Vec<WorkerJob>, workers: usize, ended: &mut dyn FnMut(&Finished) -> Result<()>) -> Result<Vec<Finished>> {
     let exe = std::env::current_exe()?;
     let total = jobs.len();
-    let mut pending: std::collections::VecDeque<WorkerJob> = jobs.into_iter().collect();
+    let names: std::collections::HashSet<&String> = jobs.iter().map(|job| &job.name).collect();
+    if let Some((job, missing)) = jobs.iter().find_map(|job| job.after.iter().find(|name| !names.contains(name)).map(|name| (job, name))) {
+        bail!("job {} waits for {missing}, which is not in the run", job.name);
+    }
+    let mut pending: Vec<WorkerJob> = jobs;
+    let mut ended_names: std::collections::HashSet<String> = std::collections::HashSet::new();
     let mut running: Vec<(usize, WorkerJob, std::process::Child, std::time::Instant)> = Vec::new();
     let mut free: Vec<usize> = (0..workers).rev().collect();
     let mut finished = Vec::new();
     let mut problem = None;
     while !pending.is_empty() || !running.is_empty() {
-        while let (Some(slot), false) = (free.last().copied(), pending.is_empty()) {
+        while let Some(slot) = free.last().copied() {
+            let Some(index) = pending.iter().position(|job| job.after.iter().all(|name| ended_names.contains(name))) else {
+                break;
+            };
             free.pop();
-            let job = pending.pop_front().expect("pending is not empty");
+            let job = pending.remove(index);
             let run_dir = PathBuf::from("build/run").join(format!("w{slot}"));
             std::fs::create_dir_all(&run_dir)?;
             let log = std::fs::File::create(run_dir.join(&job.log))?;
@@ -399,6 +413,9 @@ pub fn run_jobs(jobs: Vec<WorkerJob>, workers: usize, ended: &mut dyn FnMut(&Fin
                 .with_context(|| format!("starting the worker for {}", job.name))?;
             eprintln!("[{}/{total}] start {} on worker w{slot}", finished.len(), job.name);
             running.push((slot, job, child, std::time::Instant::now()));
+        }
+        if running.is_empty() && !pending.is_empty() {
+            bail!("{} jobs wait for each other and can never start", pending.len());
         }
         std::thread::sleep(std::time::Duration::from_millis(200));
         let mut index = 0;
@@ -414,6 +431,7 @@ pub fn run_jobs(jobs: Vec<WorkerJob>, workers: usize, ended: &mut dyn FnMut(&Fin
                 } else {
                     eprintln!("{bar} [{done}/{total}] FAIL  {} after {seconds:.1} s (log: {})", job.name, log.display());
                 }
+                ended_names.insert(job.name.clone());
                 let job = Finished { name: job.name, log, seconds, cpu_seconds, ok };
                 // keep the other workers going and report the first failure of `ended` at the end
                 if let Err(error) = ended(&job) {
@@ -629,6 +647,51 @@ mod tests {
         assert!(part_range(8, (0, 2)).is_err());
         assert!(part_range(8, (3, 2)).is_err());
         assert!(part_range(2, (1, 3)).is_err());
+    }
+
+    /// A job that runs this test binary: `--list` ends well at once, an unknown flag fails.
+    fn quick(name: &str, ok: bool, after: &[&str]) -> WorkerJob {
+        let args = vec![if ok { "--list" } else { "--no-such-flag" }.into()];
+        WorkerJob { name: name.to_string(), args, log: format!("ibra-run-jobs-test-{name}.log"), after: after.iter().map(|name| name.to_string()).collect() }
+    }
+
+    #[test]
+    fn a_job_waits_for_the_jobs_it_comes_after() {
+        // the join is first in the list, yet starts only after both parts, one of which fails
+        let jobs = vec![quick("cell.join", true, &["cell.part1of2", "cell.part2of2"]), quick("cell.part1of2", true, &[]), quick("cell.part2of2", false, &[]), quick("other", true, &[])];
+        let mut order = Vec::new();
+        let finished = run_jobs(jobs, 1, &mut |job| {
+            order.push((job.name.clone(), job.ok));
+            Ok(())
+        })
+        .unwrap();
+        println!("{order:?}");
+        let names: Vec<&str> = order.iter().map(|(name, _)| name.as_str()).collect();
+        assert_eq!(names, ["cell.part1of2", "cell.part2of2", "cell.join", "other"]);
+        assert!(!order[1].1 && order[2].1);
+        assert_eq!(finished.len(), 4);
+
+        // a job that waits for one not in the run is refused before any starts
+        let error = run_jobs(vec![quick("cell.join", true, &["cell.part3of2"])], 1, &mut |_| Ok(())).err().unwrap();
+        assert!(error.to_string().contains("waits for cell.part3of2"), "{error}");
+
+        // jobs that wait for each other can never start
+        let error = run_jobs(vec![quick("a", true, &["b"]), quick("b", true, &["a"])], 1, &mut |_| Ok(())).err().unwrap();
+        assert!(error.to_string().contains("can never start"), "{error}");
+    }
+
+    #[test]
+    fn a_failure_of_the_record_ends_the_run_after_every_job() {
+        let jobs = vec![quick("first", true, &[]), quick("second", true, &[])];
+        let mut seen = 0;
+        let error = run_jobs(jobs, 1, &mut |_| {
+            seen += 1;
+            anyhow::bail!("the record cannot be written")
+        })
+        .err()
+        .unwrap();
+        assert_eq!(seen, 2, "a job was left behind");
+        assert!(error.to_string().contains("cannot be written"));
     }
 
     #[test]

@@ -297,7 +297,8 @@ cache and writes nothing. When every part has ended, a join job characterises th
 grid point served from the cache, measures leakage and writes the Liberty, which is byte for byte
 the one job's (`tests/split_jobs.rs` runs INVx1_R and AOI211xp5_R both ways). A grid point missing
 from the cache fails the join rather than running there, so a failed part shows as that cell's
-failure and is never made up in one long job. Jobs start largest first.
+failure and is never made up in one long job. Jobs start largest first, and a join starts as soon
+as its parts have ended, ahead of the jobs still waiting.
 
 Every grid point and leakage state is kept in a result cache under `build/cache`, or in the folder
 that `ibra char --cache DIR` names. An entry is stored under the SHA-256 of everything that decides
