@@ -15,7 +15,7 @@ MERGED   := $(LIBDIR)/ibra_asap7_$(corner).lib
 # the sign-off set: signoff/sets/ci.toml (CI's sample) or signoff/sets/release.toml (the whole list)
 SET      ?= ci
 
-.PHONY: all build lib signoff-libs sample release release-report sweep sweep-libs kit-cells sweep-report test unit lint lint-report checks arcs-report leakage path path-report map sta-read histogram histogram-report bench step-study signoff pending netlists clean
+.PHONY: all build lib signoff-libs sample release release-report sweep sweep-libs kit-cells sweep-report split-study test unit lint lint-report checks arcs-report leakage path path-report map sta-read histogram histogram-report bench step-study signoff pending netlists clean
 
 all: lib
 
@@ -104,16 +104,27 @@ sweep-libs: build
 	done; done; \
 	exit $$status
 
+# AOI333xp33_R at TT as one job and split by toggle, each from its own empty cache, for the sweep report
+split-study: build
+	for run in before after; do rm -rf build/sweep/$$run; mkdir -p build/sweep/$$run; done
+	echo AOI333xp33 > build/sweep/split_study.txt
+	$(IBRA) char --cells build/sweep/split_study.txt --flavours R --corner TT --jobs $(JOBS) --split 1000000000 \
+	    --cache build/sweep/before/cache --out build/sweep/before/cells --record build/sweep/before/run.json
+	$(IBRA) char --cells build/sweep/split_study.txt --flavours R --corner TT --jobs $(JOBS) \
+	    --cache build/sweep/after/cache --out build/sweep/after/cells --record build/sweep/after/run.json
+	cmp build/sweep/before/cells/AOI333xp33_ASAP7_75t_R.lib build/sweep/after/cells/AOI333xp33_ASAP7_75t_R.lib
+
 # the kit's combinational cells and the sign-off set of the sweep, both generated
 kit-cells: build
 	bash scripts/kit_combinational.sh --jobs $(JOBS) --out $(SWEEP_CELLS)
 	bash scripts/sweep_set.sh $(SWEEP_CELLS) > signoff/sets/sweep.toml
 
 # the sweep report from the records of every run under build/sweep, those of stopped runs kept beside
-# them included, the one-job run of AOI333xp33_R at TT when it is there (build/sweep/before/run.json),
-# and the sign-off of the set when it ran
+# them included; AOI333xp33_R at TT as one job and split, each from an empty cache, when both runs are
+# there (make split-study); and the sign-off of the set when it ran
 sweep-report: build
-	before=$$([ -f build/sweep/before/run.json ] && echo --before build/sweep/before/run.json); \
+	before=$$([ -f build/sweep/before/run.json ] && [ -f build/sweep/after/run.json ] && \
+	    echo --before build/sweep/before/run.json --after build/sweep/after/run.json); \
 	signed=$$([ -f build/signoff/asap7-sweep/report.json ] && echo --signoff build/signoff/asap7-sweep); \
 	$(IBRA) report sweep $$(ls build/sweep/*/*/run.json build/sweep/*/*/stopped-*.json 2>/dev/null) $$before $$signed --out reports/kit_sweep.md \
 	    --run "make sweep-report at commit $$(git rev-parse --short HEAD) on $$(date -u +%F), from the records under build/sweep"

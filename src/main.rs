@@ -196,9 +196,12 @@ enum Report {
         /// Records of the runs, written by `ibra char --record`
         #[arg(required = true)]
         records: Vec<PathBuf>,
-        /// Records of runs of cells as one job each, set beside the same cells split in the sweep
+        /// Records of runs of cells as one job each, set beside the same cells in the records of --after
         #[arg(long)]
         before: Vec<PathBuf>,
+        /// Records of runs of the cells of --before split into parts and joined
+        #[arg(long)]
+        after: Vec<PathBuf>,
         /// signoff's output folder of the set's run, when the runs were signed off
         #[arg(long)]
         signoff: Option<PathBuf>,
@@ -310,8 +313,8 @@ fn run(cli: Cli) -> Result<ExitCode> {
             eprintln!("wrote {}", out.display());
             Ok(ExitCode::SUCCESS)
         }
-        Command::Report { report: Report::Sweep { records, before, signoff, out, run } } => {
-            ibra::report::sweep::write(&records, &before, signoff.as_deref(), &out, &run)?;
+        Command::Report { report: Report::Sweep { records, before, after, signoff, out, run } } => {
+            ibra::report::sweep::write(&records, &before, &after, signoff.as_deref(), &out, &run)?;
             eprintln!("wrote {}", out.display());
             Ok(ExitCode::SUCCESS)
         }

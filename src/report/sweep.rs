@@ -52,9 +52,9 @@ fn label(values: &[String]) -> String {
     values.join(",")
 }
 
-/// The Markdown report of the sweep runs, the one-job runs of `before` beside the same cells in
-/// the sweep, and the signoff run of the set when there is one
-pub fn report(runs: &[Run], before: &[Run], signoff: Option<&Release>, run: &str) -> Result<String> {
+/// The Markdown report of the sweep runs, the one-job runs of `before` beside the same cells split
+/// in the runs of `after`, and the signoff run of the set when there is one
+pub fn report(runs: &[Run], before: &[Run], after: &[Run], signoff: Option<&Release>, run: &str) -> Result<String> {
     let mut text = "# Sweep of the kit's combinational cells\n\n".to_string();
     writeln!(text, "Made by {run}.\n")?;
     text.push_str(
@@ -103,20 +103,20 @@ pub fn report(runs: &[Run], before: &[Run], signoff: Option<&Release>, run: &str
 
     // One job against split jobs
     if !before.is_empty() {
-        text.push_str("\n## Split jobs\n\nA cell run as one job, beside the same cell split into parts and joined in the sweep run of its flavour and corner.\n\n");
+        text.push_str("\n## Split jobs\n\nA cell run as one job, beside the same cell split into parts and joined, each run from an empty cache.\n\n");
         text.push_str("| cell | corner | one job: minutes | one job: core-minutes | parts | longest part: minutes | join: minutes | all parts and join: core-minutes |\n");
         text.push_str("|---|---|---:|---:|---:|---:|---:|---:|\n");
         for Run { path, record } in before {
             for whole in &record.jobs {
-                let sweep = runs
+                let sweep = after
                     .iter()
-                    .find(|run| run.record.corners == record.corners && run.record.flavours.iter().any(|flavour| whole.name.ends_with(&format!("_{flavour}"))) && !jobs_of(&run.record, &whole.name).is_empty())
-                    .ok_or_else(|| input_error(format!("{}: no sweep run holds {} at {}", path.display(), whole.name, label(&record.corners))))?;
+                    .find(|run| run.record.corners == record.corners && !jobs_of(&run.record, &whole.name).is_empty())
+                    .ok_or_else(|| input_error(format!("{}: no split run holds {} at {}", path.display(), whole.name, label(&record.corners))))?;
                 let jobs = jobs_of(&sweep.record, &whole.name);
                 let parts: Vec<JobOutcome> = jobs.iter().filter(|job| job.name.contains(".part")).map(|job| (*job).clone()).collect();
                 let join = jobs.iter().find(|job| job.name.ends_with(".join"));
                 let (Some(part), Some(join)) = (longest(&parts), join) else {
-                    return Err(input_error(format!("{}: {} was not split in the sweep run {}", path.display(), whole.name, sweep.path.display())));
+                    return Err(input_error(format!("{}: {} was not split in the run {}", path.display(), whole.name, sweep.path.display())));
                 };
                 let cpu: f64 = jobs.iter().map(|job| job.cpu_seconds).sum();
                 writeln!(
@@ -163,11 +163,15 @@ pub fn report(runs: &[Run], before: &[Run], signoff: Option<&Release>, run: &str
 }
 
 /// Reads every input and writes the report
-pub fn write(records: &[PathBuf], before: &[PathBuf], signoff: Option<&Path>, out: &Path, run: &str) -> Result<()> {
+pub fn write(records: &[PathBuf], before: &[PathBuf], after: &[PathBuf], signoff: Option<&Path>, out: &Path, run: &str) -> Result<()> {
     let runs = read_runs(records)?;
+    if before.is_empty() != after.is_empty() {
+        return Err(input_error("one-job runs (--before) and split runs (--after) are given together"));
+    }
     let before = if before.is_empty() { Vec::new() } else { read_runs(before)? };
+    let after = if after.is_empty() { Vec::new() } else { read_runs(after)? };
     let release = signoff.map(release::read).transpose()?;
-    crate::char::job::write_atomically(out, &report(&runs, &before, release.as_ref(), run)?)
+    crate::char::job::write_atomically(out, &report(&runs, &before, &after, release.as_ref(), run)?)
 }
 
 #[cfg(test)]
@@ -187,7 +191,8 @@ mod tests {
         let runs = read_runs(&[case("r_tt.json"), case("r_ss_stopped.json")]).unwrap();
         let before = read_runs(&[case("before.json")]).unwrap();
         let signoff = release::read(&case("signoff")).unwrap();
-        let text = report(&runs, &before, Some(&signoff), "a test").unwrap();
+        let after = read_runs(&[case("r_tt.json")]).unwrap();
+        let text = report(&runs, &before, &after, Some(&signoff), "a test").unwrap();
         println!("{text}");
 
         // by hand: 1790 + 1495 + 3 + 20 + 28 = 3336 core-seconds, 0.93 hours; 1960 transients run, 2523 hits
@@ -228,7 +233,7 @@ mod tests {
         let runs = read_runs(&[case("r_tt.json")]).unwrap();
         let mut before = read_runs(&[case("before.json")]).unwrap();
         before[0].record.jobs[0].name = "INVx1_ASAP7_75t_R".to_string();
-        let error = report(&runs, &before, None, "a test").unwrap_err().to_string();
+        let error = report(&runs, &before, &runs, None, "a test").unwrap_err().to_string();
         println!("{error}");
         assert!(error.contains("was not split"));
         std::fs::remove_dir_all(&folder).unwrap();

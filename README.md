@@ -82,6 +82,7 @@ file and line, and a missing netlist or Liberty file also stops it. The same tar
 
     make sweep FLAVOURS=R CORNERS=TT,SS,FF   # every listed cell, then signoff on the set sweep
     make sweep FLAVOURS=L CORNERS=FF         # any other choice characterises without signoff
+    make split-study                         # AOI333xp33_R at TT as one job and split, for the report
     make sweep-report                        # reports/kit_sweep.md from the records of the runs
 
 Each flavour and corner is one run of `ibra char`. It writes the per-cell libraries under
@@ -108,7 +109,7 @@ keeps its sample. `reports/kit_sweep.md` gives the cost of each run that has bee
 | `ibra check path LIB [--work DIR] [--report FILE]` | times a chain of cells with OpenSTA on the library and runs it in ngspice; the path delays must agree within 10% |
 | `ibra report histogram [--signoff DIR] [--corner TT] --out FILE [--plots DIR]` | writes delay and slew error statistics and the kit median per flavour from signoff's last run |
 | `ibra report release [--signoff DIR] --out FILE` | writes each cell's verdict, worst arcs item and kit median per flavour and corner from a release run |
-| `ibra report sweep RECORD... [--before RECORD] [--signoff DIR] --out FILE` | writes cells written and left out, core-hours and longest job of each sweep run, one job against split jobs, and the set's sign-off per corner |
+| `ibra report sweep RECORD... [--before RECORD --after RECORD] [--signoff DIR] --out FILE` | writes cells written and left out, core-hours and longest job of each sweep run, one job against split jobs, and the set's sign-off per corner |
 | `ibra merge LIB... --name NAME -o OUT` | merges per-cell libraries under one header |
 | `ibra pending [FILE]` | prints the pending list and fails on a row that an accuracy gate forbids |
 
