@@ -119,9 +119,13 @@ Design review of the plan
    * - 13
      - One job a cell does not fit AOI333xp33 (441 arcs).
      - medium
-     - Jobs split by arc for large cells.
-     - Not built. The cells of the delivery list run one job a cell, FAx1_R in 276 s; the
-       finding stands on ``signoff/pending`` as ``ibra:miss:review_split_jobs``.
+     - Jobs split by toggle: a cell whose toggles plan more than 2,500 transients a job runs as
+       parts of whole toggles, and a join writes it from the grid points the parts stored in the
+       result cache, where a missing point fails the join.
+     - ``tests/split_jobs.rs`` (INVx1_R and AOI211xp5_R split and whole give the same bytes, a join
+       without its parts fails); ``char::job::tests`` (AOI211xp5_R at its limit and one toggle
+       past). ``make split-study``: AOI333xp33_R at TT took 90 minutes of wall time as one job
+       (4,755 CPU s) and runs as nine parts (``reports/kit_sweep.md``).
    * - 14
      - The kit's FF tables hold negative delays.
      - note

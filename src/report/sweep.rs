@@ -60,12 +60,13 @@ pub fn report(runs: &[Run], before: &[Run], after: &[Run], signoff: Option<&Rele
     text.push_str(
         "Each run characterises the cell list in one flavour at one corner. Core-hours are the processor time of every \
          worker, parts and joins included. A grid point or leakage state found in the result cache is served without \
-         a run, so the transients run and the cache hits are given beside the time. A run that was stopped before its \
-         end gives only the jobs that had ended, and its cells are not counted.\n\n",
+         a run, so the transients run and the cache hits are given beside the time. A run whose record is not final, \
+         because it was stopped or was still going when this report was made, gives only the jobs that had ended, \
+         and its cells are not counted.\n\n",
     );
 
     // Runs
-    text.push_str("| flavour | corner | ended | cells | written | left out | jobs | split cells | transients run | cache hits | core-hours | wall hours | longest job | its minutes |\n");
+    text.push_str("| flavour | corner | final | cells | written | left out | jobs | split cells | transients run | cache hits | core-hours | wall hours | longest job | its minutes |\n");
     text.push_str("|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|---:|\n");
     for Run { record, .. } in runs {
         let written = record.cells.iter().filter(|cell| cell.written).count();
@@ -80,7 +81,7 @@ pub fn report(runs: &[Run], before: &[Run], after: &[Run], signoff: Option<&Rele
             "| {} | {} | {} | {cells} | {} | {split} | {transients} | {hits} | {:.2} | {:.2} | {} | {:.1} |",
             label(&record.flavours),
             label(&record.corners).to_uppercase(),
-            if record.stopped { "stopped" } else { "yes" },
+            if record.stopped { "no" } else { "yes" },
             record.jobs.len(),
             cpu / 3600.0,
             record.seconds / 3600.0,
@@ -197,7 +198,7 @@ mod tests {
 
         // by hand: 1790 + 1495 + 3 + 20 + 28 = 3336 core-seconds, 0.93 hours; 1960 transients run, 2523 hits
         assert!(text.contains("| R | TT | yes | 3 | 2 | 1 | 5 | 1 | 1960 | 2523 | 0.93 | 2.00 | AOI333xp33_ASAP7_75t_R.part1of2 | 30.0 |"), "{text}");
-        assert!(text.contains("| R | SS | stopped | – | – | – | 1 | 0 | 980 | 0 | 0.47 | 0.50 | AOI333xp33_ASAP7_75t_R.part1of2 | 28.3 |"), "{text}");
+        assert!(text.contains("| R | SS | no | – | – | – | 1 | 0 | 980 | 0 | 0.47 | 0.50 | AOI333xp33_ASAP7_75t_R.part1of2 | 28.3 |"), "{text}");
         assert!(text.contains("| R | TT | BUFx8_ASAP7_75t_R | ibra: BUFx8_ASAP7_75t_R at TT: a made-up cause | `asap7:liberty:BUFx8_ASAP7_75t_R/tt/present` |"), "{text}");
 
         // one job of 200 minutes against two parts, the longer 30 minutes, and a join of 0.5: 3313 core-seconds
