@@ -207,7 +207,8 @@ fn job_outcome(job: &Finished, transients: usize) -> Result<JobOutcome> {
         Err(_) if !job.ok => None,
         Err(problem) => bail!("{}: {problem}", job.log.display()),
     };
-    Ok(JobOutcome { name: job.name.clone(), transients, seconds: job.seconds, cpu_seconds: job.cpu_seconds, ok: job.ok, counts })
+    let cause = (!job.ok).then(|| text.lines().find(|line| line.starts_with("ibra: ")).unwrap_or("ibra: no error line in the log").to_string());
+    Ok(JobOutcome { name: job.name.clone(), transients, seconds: job.seconds, cpu_seconds: job.cpu_seconds, ok: job.ok, counts, cause })
 }
 
 /// The job's own error for `cell` at `corner` from its logs, parts before the join, else the last
@@ -320,6 +321,9 @@ pub struct JobOutcome {
     pub cpu_seconds: f64,
     pub ok: bool,
     pub counts: Option<JobStats>,
+    /// The first error line of a failed job's log.
+    #[serde(default)]
+    pub cause: Option<String>,
 }
 
 /// One cell at one corner: written, or left out with the cause its jobs gave and the pending row that lists it.

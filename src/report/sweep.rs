@@ -92,8 +92,21 @@ pub fn report(runs: &[Run], before: &[Run], after: &[Run], signoff: Option<&Rele
 
     // Cells left out
     let left: Vec<(&RunRecord, &crate::char::job::CellOutcome)> = runs.iter().flat_map(|run| run.record.cells.iter().filter(|cell| !cell.written).map(move |cell| (&run.record, cell))).collect();
+    let failed: Vec<(&RunRecord, &JobOutcome)> = runs.iter().flat_map(|run| run.record.jobs.iter().filter(|job| !job.ok).map(move |job| (&run.record, job))).collect();
+    if !failed.is_empty() {
+        text.push_str("\n## Failed jobs\n\n| flavour | corner | record final | job | cause |\n|---|---|---|---|---|\n");
+        for (record, job) in failed {
+            let cause = job.cause.as_deref().unwrap_or("not kept in this record; see the job's log");
+            writeln!(text, "| {} | {} | {} | {} | {} |", label(&record.flavours), label(&record.corners).to_uppercase(), if record.stopped { "no" } else { "yes" }, job.name, cause.replace('|', "\\|"))?;
+        }
+    }
+    if runs.iter().any(|run| run.record.stopped) {
+        text.push_str("\nThe cells of a run whose record is not final are not counted.\n");
+    }
     if left.is_empty() {
-        text.push_str("\nEvery cell of every run was written.\n");
+        if runs.iter().any(|run| !run.record.stopped) {
+            text.push_str("\nEvery cell of every final run was written.\n");
+        }
     } else {
         text.push_str("\n## Cells left out\n\n| flavour | corner | cell | cause | pending row |\n|---|---|---|---|---|\n");
         for (record, cell) in left {
@@ -180,7 +193,7 @@ mod tests {
     use super::*;
 
     fn job(name: &str, seconds: f64) -> JobOutcome {
-        JobOutcome { name: name.to_string(), transients: 49, seconds, cpu_seconds: seconds, ok: true, counts: None }
+        JobOutcome { name: name.to_string(), transients: 49, seconds, cpu_seconds: seconds, ok: true, counts: None, cause: None }
     }
 
     fn case(name: &str) -> PathBuf {
@@ -199,6 +212,7 @@ mod tests {
         // by hand: 1790 + 1495 + 3 + 20 + 28 = 3336 core-seconds, 0.93 hours; 1960 transients run, 2523 hits
         assert!(text.contains("| R | TT | yes | 3 | 2 | 1 | 5 | 1 | 1960 | 2523 | 0.93 | 2.00 | AOI333xp33_ASAP7_75t_R.part1of2 | 30.0 |"), "{text}");
         assert!(text.contains("| R | SS | no | – | – | – | 1 | 0 | 980 | 0 | 0.47 | 0.50 | AOI333xp33_ASAP7_75t_R.part1of2 | 28.3 |"), "{text}");
+        assert!(text.contains("| R | TT | yes | BUFx8_ASAP7_75t_R | ibra: BUFx8_ASAP7_75t_R at TT: the job's own line |"), "{text}");
         assert!(text.contains("| R | TT | BUFx8_ASAP7_75t_R | ibra: BUFx8_ASAP7_75t_R at TT: a made-up cause | `asap7:liberty:BUFx8_ASAP7_75t_R/tt/present` |"), "{text}");
 
         // one job of 200 minutes against two parts, the longer 30 minutes, and a join of 0.5: 3313 core-seconds
