@@ -125,7 +125,8 @@ Design review of the plan
      - ``tests/split_jobs.rs`` (INVx1_R and AOI211xp5_R split and whole give the same bytes, a join
        without its parts fails); ``char::job::tests`` (AOI211xp5_R at its limit and one toggle
        past). ``make split-study``: AOI333xp33_R at TT took 90 minutes of wall time as one job
-       (4,755 CPU s) and runs as nine parts (``reports/kit_sweep.md``).
+       (4,755 CPU s), and as nine parts the longest took 16 minutes and the join 42 s, with
+       libraries identical byte for byte (``reports/kit_sweep.md``).
    * - 14
      - The kit's FF tables hold negative delays.
      - note
