@@ -1,5 +1,7 @@
 // Jobs split by toggle and joined through the cache
 
+mod common;
+
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -109,4 +111,19 @@ fn part_that_does_not_exist_is_refused() {
     assert!(!output.status.success());
     assert!(stderr.contains("1 toggles cannot make 2 parts"), "{stderr}");
     std::fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn planned_toggles_are_the_toggles_a_part_takes() {
+    // the parent plans parts from the count alone; a worker splits the list the fixture gives
+    for cell in ["INVx1_ASAP7_75t_R", "AOI211xp5_ASAP7_75t_R", "FAx1_ASAP7_75t_R", "XNOR2xp5_ASAP7_75t_L"] {
+        let bench = common::bench(cell, "TT");
+        let fixture = bench.fixture();
+        let toggles = ibra::char::toggles(&fixture, &bench.discovery.arcs);
+        let counted = ibra::char::toggle_count(&bench.discovery.arcs);
+        println!("{cell}: {} arcs, {} toggles, {counted} counted", bench.discovery.arcs.len(), toggles.len());
+        assert_eq!(toggles.len(), counted, "{cell}");
+        let arcs: usize = toggles.iter().map(|toggle| toggle.arcs.len()).sum();
+        assert_eq!(arcs, bench.discovery.arcs.len(), "{cell}: a toggle lost or doubled an arc");
+    }
 }
