@@ -153,7 +153,8 @@ pub fn char_cells(kit: &Kit, list: &Path, flavours: &[String], corners: &[String
     let mut run = RunRecord { list: list.display().to_string(), flavours: flavours.to_vec(), corners: corners.to_vec(), workers, split, seconds: 0.0, stopped: true, jobs: Vec::new(), cells: Vec::new() };
     let mut ended = |job: &Finished| -> Result<()> {
         let Some(path) = record else { return Ok(()) };
-        run.jobs.push(job_outcome(job, planned.get(&job.name).copied().unwrap_or(0))?);
+        let transients = *planned.get(&job.name).ok_or_else(|| anyhow::anyhow!("job {} was never planned", job.name))?;
+        run.jobs.push(job_outcome(job, transients)?);
         run.seconds = run_started.elapsed().as_secs_f64();
         write_atomically(path, &(serde_json::to_string_pretty(&run)? + "\n"))
     };

@@ -96,11 +96,12 @@ once the other runs have ended. The sweep is a review and release run, not a lan
 keeps its sample. `reports/kit_sweep.md` gives the cost of each run that has been made.
 
 One flavour at one corner plans 301,889 transients (6,161 toggles of 49 grid points), 43% of them
-in the six 333 cells. The R runs at TT of `reports/kit_sweep.md` ran 172,438 transients in 13.3
-core-hours, 0.28 CPU s each, largest cells first, so a whole run of R at TT comes to about 23
-core-hours, about three hours on 8 cores. That is an estimate from a run that had not ended when
-the report was made, not a measured run. AOI333xp33_R at TT took 90 minutes as one job, and its
-longest part takes 16 minutes when split (`make split-study`).
+in the six 333 cells. The run of R at TT in `reports/kit_sweep.md` that ended ran 247,658 of them
+in 16.5 core-hours, 2.9 hours on 7 workers, and took the rest from the cache of two earlier starts.
+At its 0.24 CPU s a transient a whole run of R at TT comes to about 20 core-hours, about two and a
+half hours on 8 cores; that figure is scaled from the run, not measured in one piece. AOI333xp33_R
+at TT took 90 minutes as one job, and its longest part takes 16 minutes when split
+(`make split-study`).
 
 ## Commands
 
