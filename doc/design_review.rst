@@ -206,10 +206,16 @@ Found while building
        1.44 fF with 10 ps; XNOR2xp5_R at 20 ps and 11.52 fF with 7.96 ps). With ``ngspice -b``
        the XNOR2xp5_R point stopped with its input as a PWL and ran with it as a PULSE.
      - high
-     - Inputs are PULSE sources. A point that stops this way is run again at the reference step,
-       counted, and logged; any other failure stays an error.
-     - ``tests/step_rules.rs``: the three trap cases stop, the rule reruns each once and returns
-       the reference run's value; gear at 5 ps and 0.36 fF runs but its transition is 3.6% off.
+     - Inputs are PULSE sources. A point that stops this way is run again at its step, held through
+       the input edges and kept off slivers before the ramp corners, and if refused again, at the
+       reference step when its step was above it. Each rerun is counted and logged, and any other
+       failure stays an error.
+     - ``tests/step_rules.rs``: the three trap cases stop, and the rule reruns each once with the
+       held step; at 11.52 fF its value is within 0.5% of the reference run's. At 1.44 fF the
+       test's 10 ps step is 5.6 times what the default rule gives, and the held rerun's rise
+       transition is 2.2% off, which is printed and not asserted. Gear at 5 ps and 0.36 fF runs but
+       its transition is 3.6% off. ``tests/held_step.rs``: four refused points of the R sweep at
+       TT, each within 0.05% of a run at 0.1 ps.
    * - 22
      - Seeded at mid-supply, the inner nodes of off stacks make FAx1_R and FAx1_L at A=B=CI=1
        fall back to gmin stepping on the R-merged leakage deck, with current tolerances up to 1 nA.
@@ -286,11 +292,11 @@ that hold them open.
        first line, so the rerun rule for that message never fired.
      - high
      - None of the deck options and instance parameters tried (a fifth terminal on node 0, Sparse
-       instead of KLU) lets the point run at its step, so a point that stops with a singular matrix at a step above the reference
-       is run again at the reference step, counted and logged, and its value comes only from a
-       run that ends clean.
-     - ``tests/singular_matrix.rs`` (each point fails at its large step and is rerun once, and
-       the kept value equals the reference run's); ``char::nldm::tests::only_a_refused_larger_step_is_run_again``.
+       instead of KLU) lets the point run at its step, so a point that stops with a singular matrix is run again
+       as one that stops with "timestep too small" is (finding 21), and its value comes only from
+       a run that ends clean.
+     - ``tests/singular_matrix.rs`` (each point fails at its large step and is rerun once with the
+       held step, within 0.1% of the reference run); ``char::nldm::tests::only_a_refused_larger_step_is_run_again``.
 
 Second reading of the plan
 --------------------------

@@ -2,7 +2,8 @@
 
 mod common;
 
-use ibra::char::nldm::{measure_toggle, run_toggle, PointResult, Step, DEFAULT_STEP};
+use ibra::char::nldm::{edge_starts, rerun_plan, measure_toggle, run_toggle, run_toggle_planned, PointResult, Step, DEFAULT_STEP};
+use ibra::char::RunCounts;
 use ibra::sim::measure::Edge;
 use ibra::sim::session::Session;
 use std::time::Instant;
@@ -65,7 +66,7 @@ fn show(label: &str, point: &PointResult) {
 }
 
 #[test]
-fn singular_matrix_points_are_run_again_at_the_reference() {
+fn singular_matrix_points_are_run_again_with_a_held_step() {
     let mut session = Session::start(&ibra::kit::Kit::named("asap7").unwrap()).unwrap();
     for case in &CASES {
         let started = Instant::now();
@@ -102,19 +103,30 @@ fn singular_matrix_points_are_run_again_at_the_reference() {
         let reference = run_toggle(&mut session, &fixture, conditions, &[&arc], slew, load, case.window, reference_step)
             .unwrap()
             .unwrap_or_else(|reason| panic!("{}: the run at the reference step did not settle: {reason}", case.cell))[0];
+        let ramp = conditions.ramp(slew);
+        let (rise_start, fall_start) = edge_starts(ramp, case.window);
+        let plan = rerun_plan(ramp, rise_start, fall_start, largest).unwrap();
+        let held = run_toggle_planned(&mut session, &fixture, conditions, &[&arc], slew, load, case.window, largest, &plan)
+            .unwrap_or_else(|error| panic!("{}: the held step was refused too: {error:#}", case.cell))
+            .unwrap_or_else(|reason| panic!("{}: the held run did not settle: {reason}", case.cell))[0];
         session.unload().unwrap();
 
         // run the point through the rule in a fresh circuit
         session.load(&deck).unwrap();
-        let before = ibra::char::take_stats().2;
+        let before = RunCounts::now();
         let measured = measure_toggle(&mut session, &fixture, conditions, &[&arc], slew, load, case.window, Some(&near)).unwrap()[0];
-        let reruns = ibra::char::take_stats().2 - before;
+        let counts = RunCounts::now().since(before);
         session.unload().unwrap();
         show("rule", &measured);
+        show("held step alone", &held);
         show("reference step alone", &reference);
-        assert_eq!(reruns, 1, "{}: a refused point is run again once", case.cell);
-        assert_eq!(measured.input_rise, reference.input_rise, "{}: the point takes the rerun's value", case.cell);
-        assert_eq!(measured.input_fall, reference.input_fall, "{}: the point takes the rerun's value", case.cell);
+        assert_eq!((counts.held_reruns, counts.reruns), (1, 0), "{}: a refused point is run again once, with the held step", case.cell);
+        assert_eq!(measured, held, "{}: the point takes the held run's value", case.cell);
+        for (found, expected) in [(&measured.input_rise, &reference.input_rise), (&measured.input_fall, &reference.input_fall)] {
+            for (a, b) in [(found.delay, expected.delay), (found.transition, expected.transition)] {
+                assert!((a - b).abs() <= 1e-3 * b.abs(), "{}: {a:e} s against {b:e} s at the reference step, over 0.1%", case.cell);
+            }
+        }
         println!("  {} done in {:.1} s", case.cell, started.elapsed().as_secs_f64());
     }
 }

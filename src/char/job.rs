@@ -290,12 +290,15 @@ pub fn part_count(toggles: usize, per_toggle: usize, limit: usize) -> usize {
 /// Start of the line on which a worker gives its counts, for the run's record.
 const STATS_TAG: &str = "ibra job counts ";
 
-/// What a worker ran: transients, their time points, reruns at the reference step, and cache
-/// lookups (grid points and leakage states) that found an entry or did not.
+/// What a worker ran: transients, their time points, reruns with a held step and at the reference
+/// step, and cache lookups (grid points and leakage states) that found an entry or did not.
 #[derive(Debug, Clone, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct JobStats {
     pub transients: usize,
     pub time_points: usize,
+    /// Records written before held reruns existed have no such count, and ran none.
+    #[serde(default)]
+    pub held_reruns: usize,
     pub reruns: usize,
     pub cache_hits: usize,
     pub cache_misses: usize,
@@ -506,7 +509,7 @@ pub fn char_job(kit: &Kit, cell: &str, corners: &[String], out: &str, cache: Opt
     let mut failed = Vec::new();
     for corner in corners {
         let corner_started = std::time::Instant::now();
-        let before = (super::take_stats(), cpu_seconds());
+        let before = (super::RunCounts::now(), cpu_seconds());
         let output = corner_path(out, corner);
         let result = (|| -> Result<()> {
             let target = kit.target(cell)?;
@@ -531,37 +534,39 @@ pub fn char_job(kit: &Kit, cell: &str, corners: &[String], out: &str, cache: Opt
             }
             continue;
         }
-        let (stats, cpu) = (super::take_stats(), cpu_seconds());
+        let (stats, cpu) = (super::RunCounts::now().since(before.0), cpu_seconds());
         let done = match part {
             Some((k, n)) => format!("part {k} of {n} measured"),
             None => format!("written {}", output.display()),
         };
         eprintln!(
-            "{cell} at {corner}: {done} in {:.1} s, cpu {:.1} s, {} transients, {} time points, {} reruns at the reference step",
+            "{cell} at {corner}: {done} in {:.1} s, cpu {:.1} s, {} transients, {} time points, {} reruns with a held step, {} reruns at the reference step",
             corner_started.elapsed().as_secs_f64(),
             cpu - before.1,
-            stats.0 - before.0 .0,
-            stats.1 - before.0 .1,
-            stats.2 - before.0 .2
+            stats.transients,
+            stats.time_points,
+            stats.held_reruns,
+            stats.reruns
         );
     }
-    let stats = super::take_stats();
+    let stats = super::RunCounts::now();
     let (hits, misses) = cache.as_ref().map_or((0, 0), |cache| cache.counts());
     let cached = match &cache {
         Some(_) => format!(", cache {hits} hits, {misses} misses"),
         None => ", no cache".to_string(),
     };
-    let counts = JobStats { transients: stats.0, time_points: stats.1, reruns: stats.2, cache_hits: hits, cache_misses: misses };
+    let counts = JobStats { transients: stats.transients, time_points: stats.time_points, held_reruns: stats.held_reruns, reruns: stats.reruns, cache_hits: hits, cache_misses: misses };
     eprintln!("{STATS_TAG}{}", serde_json::to_string(&counts)?);
     eprintln!(
-        "{cell}: {} of {} corners in {:.1} s, cpu {:.1} s, {} transients, {} time points, {} reruns at the reference step, {} model files read{cached}",
+        "{cell}: {} of {} corners in {:.1} s, cpu {:.1} s, {} transients, {} time points, {} reruns with a held step, {} reruns at the reference step, {} model files read{cached}",
         corners.len() - failed.len(),
         corners.len(),
         started.elapsed().as_secs_f64(),
         cpu_seconds(),
-        stats.0,
-        stats.1,
-        stats.2,
+        stats.transients,
+        stats.time_points,
+        stats.held_reruns,
+        stats.reruns,
         session.files_read()
     );
     if !failed.is_empty() {
@@ -701,7 +706,7 @@ mod tests {
 
     #[test]
     fn reads_a_workers_counts_once() {
-        let counts = JobStats { transients: 392, time_points: 173_353, reruns: 1, cache_hits: 16, cache_misses: 408 };
+        let counts = JobStats { transients: 392, time_points: 173_353, held_reruns: 2, reruns: 1, cache_hits: 16, cache_misses: 408 };
         let log = format!("   12.0 s  AOI211xp5_ASAP7_75t_R: A1 -> Y when A2=0\n{STATS_TAG}{}\nAOI211xp5_ASAP7_75t_R: 1 of 1 corners\n", serde_json::to_string(&counts).unwrap());
         assert_eq!(job_stats(&log).unwrap(), counts);
 

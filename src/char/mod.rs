@@ -32,16 +32,48 @@ pub fn count_transient(points: usize) {
     TIME_POINTS.fetch_add(points, Ordering::Relaxed);
 }
 
+static HELD_RERUNS: AtomicUsize = AtomicUsize::new(0);
 static RERUNS: AtomicUsize = AtomicUsize::new(0);
+
+/// Counts one grid point run again with its step held through the input edges.
+pub fn count_held_rerun() {
+    HELD_RERUNS.fetch_add(1, Ordering::Relaxed);
+}
 
 /// Counts one grid point run again at the reference step.
 pub fn count_rerun() {
     RERUNS.fetch_add(1, Ordering::Relaxed);
 }
 
-/// Transients, time points and reruns at the reference step counted so far in this process.
-pub fn take_stats() -> (usize, usize, usize) {
-    (TRANSIENTS.load(Ordering::Relaxed), TIME_POINTS.load(Ordering::Relaxed), RERUNS.load(Ordering::Relaxed))
+/// Transients, their time points, and grid points run again, counted in this process.
+#[derive(Debug, Clone, Copy, Default, PartialEq, Eq)]
+pub struct RunCounts {
+    pub transients: usize,
+    pub time_points: usize,
+    pub held_reruns: usize,
+    pub reruns: usize,
+}
+
+impl RunCounts {
+    /// The counts so far.
+    pub fn now() -> RunCounts {
+        RunCounts {
+            transients: TRANSIENTS.load(Ordering::Relaxed),
+            time_points: TIME_POINTS.load(Ordering::Relaxed),
+            held_reruns: HELD_RERUNS.load(Ordering::Relaxed),
+            reruns: RERUNS.load(Ordering::Relaxed),
+        }
+    }
+
+    /// The counts since `before`.
+    pub fn since(self, before: RunCounts) -> RunCounts {
+        RunCounts {
+            transients: self.transients - before.transients,
+            time_points: self.time_points - before.time_points,
+            held_reruns: self.held_reruns - before.held_reruns,
+            reruns: self.reruns - before.reruns,
+        }
+    }
 }
 
 /// Newton iterations allowed for an operating point and for one time point.

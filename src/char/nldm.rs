@@ -5,7 +5,7 @@ use super::{Conditions, Fixture};
 use crate::arcs::Arc;
 use crate::sim::cache::{cached, ngspice_version};
 use crate::sim::measure::{measure_edge, Edge, Recorder, Watch};
-use crate::sim::session::{Limits, Session};
+use crate::sim::session::{Hold, Limits, Session, StepPlan};
 use crate::liberty::TimingSense;
 use anyhow::{anyhow, bail, Context, Result};
 use serde::{Deserialize, Serialize};
@@ -147,14 +147,8 @@ pub fn measure_toggle(session: &mut Session, fixture: &Fixture, conditions: &Con
     let mut run = || {
         let mut last_error = None;
         for _ in 0..=EXTENSIONS {
-            // Run a point again at the reference step when ngspice gives up on a larger one. Trap
-            // stalls on some points at some steps (XNOR2xp5_R at 20 ps, 11.52 fF and 7.96 ps).
             let outcome = match run_toggle(session, fixture, conditions, arcs, slew, load, window, largest) {
-                Err(error) if reruns_at_reference(&format!("{error:#}"), largest, reference) => {
-                    super::count_rerun();
-                    eprintln!("rerun at the reference step {reference:e} s: {error:#}");
-                    run_toggle(session, fixture, conditions, arcs, slew, load, window, reference)?
-                }
+                Err(error) if refused(&format!("{error:#}")) => rerun_refused(session, fixture, conditions, arcs, slew, load, window, largest, reference, error)?,
                 other => other?,
             };
             match outcome {
@@ -180,17 +174,82 @@ pub fn measure_toggle(session: &mut Session, fixture: &Fixture, conditions: &Con
 /// (XOR2xp5_SL at SS, 10 ps and 23.04 fF with an 8.02 ps step).
 const REFUSED_STEP: [&str; 2] = ["timestep too small", "singular matrix"];
 
+/// Whether a run failed because ngspice gave up on its step.
+pub fn refused(error: &str) -> bool {
+    let lower = error.to_lowercase();
+    REFUSED_STEP.iter().any(|message| lower.contains(message))
+}
+
 /// Whether a run that failed with `error` at step `largest` is run again at the reference step.
 /// Only a step refused by ngspice qualifies, and only when it was larger than the reference.
 pub fn reruns_at_reference(error: &str, largest: f64, reference: f64) -> bool {
-    let lower = error.to_lowercase();
-    largest > reference && REFUSED_STEP.iter().any(|message| lower.contains(message))
+    largest > reference && refused(error)
+}
+
+/// Step plan of a rerun: the step held to a twentieth of the ramp, and never above half the refused
+/// step `largest`, from each input edge's start to `HOLD_AFTER_RAMP` past its end, and no step ending
+/// just short of a ramp corner. Half the refused step makes the hold bite where a twentieth of a slow
+/// ramp is larger than the refused step (OA333x1_R at 160 ps with a 0.7737 ps step).
+pub fn rerun_plan(ramp: f64, rise_start: f64, fall_start: f64, largest: f64) -> Result<StepPlan> {
+    if !(largest.is_finite() && largest > 0.0) {
+        bail!("refused step {largest:e} s is not a positive time");
+    }
+    let step = (ramp / 20.0).max(SMALLEST_STEP).min(0.5 * largest);
+    let holds = [rise_start, fall_start].iter().map(|&start| Hold { from: start, to: start + ramp + HOLD_AFTER_RAMP, step }).collect();
+    let corners = vec![rise_start, rise_start + ramp, fall_start, fall_start + ramp];
+    Ok(StepPlan { holds, corners })
+}
+
+/// Time past the end of an input ramp for which a rerun holds its step. Most refusals come inside the
+/// ramp or just after its end, where a stack's inner node swings once the input stops moving
+/// (AO333x1_R, node x1.n_m0_g at 9.8 ps with a 4.8 ps ramp). Of the 6,876 refusals of the R sweep at
+/// TT, 273 came within 25 ps after a ramp.
+pub const HOLD_AFTER_RAMP: f64 = 25e-12;
+
+/// Runs a point again after ngspice refused its step: first at the same step with the rerun plan, then,
+/// if that is refused too and the step was above the reference, at the reference step with the ramp
+/// corners kept. No rerun takes a larger step than the refused one, and a point that no rerun mends
+/// fails with the last error.
+#[allow(clippy::too_many_arguments)]
+fn rerun_refused(
+    session: &mut Session,
+    fixture: &Fixture,
+    conditions: &Conditions,
+    arcs: &[&Arc],
+    slew: f64,
+    load: f64,
+    window: f64,
+    largest: f64,
+    reference: f64,
+    error: anyhow::Error,
+) -> Result<std::result::Result<Vec<PointResult>, String>> {
+    let ramp = conditions.ramp(slew);
+    let (rise_start, fall_start) = edge_starts(ramp, window);
+    let plan = rerun_plan(ramp, rise_start, fall_start, largest)?;
+    super::count_held_rerun();
+    eprintln!("rerun with the step held to {:e} s through the input edges: {error:#}", plan.holds[0].step);
+    let last = match run_toggle_planned(session, fixture, conditions, arcs, slew, load, window, largest, &plan) {
+        Err(error) if refused(&format!("{error:#}")) => error,
+        other => return other,
+    };
+    if !reruns_at_reference(&format!("{last:#}"), largest, reference) {
+        return Err(last.context(format!("the step of {largest:e} s was refused with the held step too, and is not above the reference step")));
+    }
+    super::count_rerun();
+    eprintln!("rerun at the reference step {reference:e} s: {last:#}");
+    let corners = StepPlan { holds: Vec::new(), corners: plan.corners };
+    run_toggle_planned(session, fixture, conditions, arcs, slew, load, window, reference, &corners)
 }
 
 /// One transient of one arc with the fixture's step and no neighbour.
 pub fn run_point(session: &mut Session, fixture: &Fixture, conditions: &Conditions, arc: &Arc, slew: f64, load: f64, window: f64) -> Result<std::result::Result<PointResult, String>> {
     let largest = fixture.step.largest(conditions.ramp(slew), None);
     Ok(run_toggle(session, fixture, conditions, &[arc], slew, load, window, largest)?.map(|results| results[0]))
+}
+
+/// Start times of the input's rising and falling ramps.
+pub fn edge_starts(ramp: f64, window: f64) -> (f64, f64) {
+    (LEAD, LEAD + ramp + window)
 }
 
 /// One transient: the input rises, settles, falls and settles, with every other input held, and
@@ -207,11 +266,26 @@ pub fn run_toggle(
     window: f64,
     largest: f64,
 ) -> Result<std::result::Result<Vec<PointResult>, String>> {
+    run_toggle_planned(session, fixture, conditions, arcs, slew, load, window, largest, &StepPlan::default())
+}
+
+/// `run_toggle` with its steps guided by `plan`.
+#[allow(clippy::too_many_arguments)]
+pub fn run_toggle_planned(
+    session: &mut Session,
+    fixture: &Fixture,
+    conditions: &Conditions,
+    arcs: &[&Arc],
+    slew: f64,
+    load: f64,
+    window: f64,
+    largest: f64,
+    plan: &StepPlan,
+) -> Result<std::result::Result<Vec<PointResult>, String>> {
     check_toggle(arcs)?;
     let vdd = conditions.vdd;
     let ramp = conditions.ramp(slew);
-    let rise_start = LEAD;
-    let fall_start = rise_start + ramp + window;
+    let (rise_start, fall_start) = edge_starts(ramp, window);
     let stop = fall_start + ramp + window;
     let toggled = &arcs[0].input;
 
@@ -243,7 +317,7 @@ pub fn run_toggle(
     let mut recorder = Recorder::new(watches);
     let max_points = point_limit(stop, largest);
     let first_step = (ramp / 20.0).clamp(SMALLEST_STEP, largest);
-    let points = session.run(&format!("tran {first_step:e} {stop:e} 0 {largest:e}"), &mut recorder, Limits { max_points })?;
+    let points = session.run_planned(&format!("tran {first_step:e} {stop:e} 0 {largest:e}"), &mut recorder, Limits { max_points }, plan)?;
     super::count_transient(points);
     recorder.finish()?;
     if recorder.last_time < stop * (1.0 - 1e-9) {
@@ -311,6 +385,43 @@ mod tests {
         assert!(check_toggle(&[&first, &arc("C", "Z", true)]).is_err());
         assert!(check_toggle(&[&first, &first]).is_err());
         assert!(check_toggle(&[]).is_err());
+    }
+
+    #[test]
+    fn a_rerun_holds_both_input_edges_below_the_refused_step() {
+        // by hand: a 12.5 ps ramp refused at 4.2089 ps holds 0.625 ps, a twentieth of the ramp, from
+        // 5 ps to 42.5 ps and from 617.5 ps to 655 ps; a 200 ps ramp refused at 0.7737 ps holds half
+        // the refused step, 0.38685 ps
+        let (window, fast, slow) = (600e-12, 12.5e-12, 200e-12);
+        let (rise, fall) = edge_starts(fast, window);
+        let plan = rerun_plan(fast, rise, fall, 4.2089e-12).unwrap();
+        let expected = [(5e-12, 42.5e-12), (617.5e-12, 655e-12)];
+        assert_eq!(plan.holds.len(), 2);
+        for (hold, (from, to)) in plan.holds.iter().zip(expected) {
+            assert!((hold.step - 0.625e-12).abs() < 1e-18 && (hold.from - from).abs() < 1e-18 && (hold.to - to).abs() < 1e-18, "{hold:?}");
+        }
+        assert_eq!(plan.corners, [5e-12, 17.5e-12, 617.5e-12, 630e-12]);
+        let (rise, fall) = edge_starts(slow, window);
+        assert!((rerun_plan(slow, rise, fall, 0.7737e-12).unwrap().holds[0].step - 0.38685e-12).abs() < 1e-18);
+
+        // the tie, the smallest step, and a step that is no time
+        assert_eq!(rerun_plan(fast, rise, fall, 1.25e-12).unwrap().holds[0].step, 0.625e-12);
+        assert_eq!(rerun_plan(0.5e-12, rise, fall, 1e-12).unwrap().holds[0].step, SMALLEST_STEP);
+        for step in [f64::NAN, 0.0, -1e-12, f64::INFINITY] {
+            assert!(rerun_plan(fast, rise, fall, step).is_err(), "{step:e}");
+        }
+        for step in [4.2089e-12, 0.7737e-12, 0.06e-12] {
+            assert!(rerun_plan(slow, rise, fall, step).unwrap().holds.iter().all(|hold| hold.step < step), "held above the refused {step:e}");
+        }
+    }
+
+    #[test]
+    fn refusals_are_told_from_other_failures() {
+        assert!(refused("doAnalyses: TRAN:  Timestep too small; time = 9.8e-12"));
+        assert!(refused("stderr Warning: singular matrix:  check node n.x1.nm3#t"));
+        for other in ["circuit load: Error: unknown subckt", "tran: ngspice fell back to gmin stepping", "no settled edge", ""] {
+            assert!(!refused(other), "'{other}'");
+        }
     }
 
     #[test]

@@ -60,25 +60,29 @@ pub fn report(runs: &[Run], before: &[Run], after: &[Run], signoff: Option<&Rele
     text.push_str(
         "Each run characterises the cell list in one flavour at one corner. Core-hours are the processor time of every \
          worker, parts and joins included. A grid point or leakage state found in the result cache is served without \
-         a run, so the transients run and the cache hits are given beside the time. A run whose record is not final, \
+         a run, so the transients run and the cache hits are given beside the time. A grid point whose step ngspice \
+         refuses runs again with its step held through the input edges, and if refused again, at the reference step. \
+         Both reruns are counted. A run whose record is not final, \
          because it was stopped or was still going when this report was made, gives only the jobs that had ended, \
          and its cells are not counted.\n\n",
     );
 
     // Runs
-    text.push_str("| flavour | corner | final | cells | written | left out | jobs | split cells | transients run | cache hits | core-hours | wall hours | longest job | its minutes |\n");
-    text.push_str("|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|---:|\n");
+    text.push_str("| flavour | corner | final | cells | written | left out | jobs | split cells | transients run | reruns held / at reference | cache hits | core-hours | wall hours | longest job | its minutes |\n");
+    text.push_str("|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|---:|\n");
     for Run { record, .. } in runs {
         let written = record.cells.iter().filter(|cell| cell.written).count();
         let cells = if record.stopped { "– | – | –".to_string() } else { format!("{} | {written} | {}", record.cells.len(), record.cells.len() - written) };
         let split = record.jobs.iter().filter(|job| job.name.ends_with(".join")).count();
         let transients: usize = record.jobs.iter().filter_map(|job| job.counts.as_ref()).map(|counts| counts.transients).sum();
+        let held: usize = record.jobs.iter().filter_map(|job| job.counts.as_ref()).map(|counts| counts.held_reruns).sum();
+        let reruns: usize = record.jobs.iter().filter_map(|job| job.counts.as_ref()).map(|counts| counts.reruns).sum();
         let hits: usize = record.jobs.iter().filter_map(|job| job.counts.as_ref()).map(|counts| counts.cache_hits).sum();
         let cpu: f64 = record.jobs.iter().map(|job| job.cpu_seconds).sum();
         let longest = longest(&record.jobs).expect("a record has jobs");
         writeln!(
             text,
-            "| {} | {} | {} | {cells} | {} | {split} | {transients} | {hits} | {:.2} | {:.2} | {} | {:.1} |",
+            "| {} | {} | {} | {cells} | {} | {split} | {transients} | {held} / {reruns} | {hits} | {:.2} | {:.2} | {} | {:.1} |",
             label(&record.flavours),
             label(&record.corners).to_uppercase(),
             if record.stopped { "no" } else { "yes" },
@@ -209,9 +213,9 @@ mod tests {
         let text = report(&runs, &before, &after, Some(&signoff), "a test").unwrap();
         println!("{text}");
 
-        // by hand: 1790 + 1495 + 3 + 20 + 28 = 3336 core-seconds, 0.93 hours; 1960 transients run, 2523 hits
-        assert!(text.contains("| R | TT | yes | 3 | 2 | 1 | 5 | 1 | 1960 | 2523 | 0.93 | 2.00 | AOI333xp33_ASAP7_75t_R.part1of2 | 30.0 |"), "{text}");
-        assert!(text.contains("| R | SS | no | – | – | – | 1 | 0 | 980 | 0 | 0.47 | 0.50 | AOI333xp33_ASAP7_75t_R.part1of2 | 28.3 |"), "{text}");
+        // by hand: 1790 + 1495 + 3 + 20 + 28 = 3336 core-seconds, 0.93 hours; 1960 transients run, 5 + 3 held reruns, 2523 hits
+        assert!(text.contains("| R | TT | yes | 3 | 2 | 1 | 5 | 1 | 1960 | 8 / 2 | 2523 | 0.93 | 2.00 | AOI333xp33_ASAP7_75t_R.part1of2 | 30.0 |"), "{text}");
+        assert!(text.contains("| R | SS | no | – | – | – | 1 | 0 | 980 | 0 / 0 | 0 | 0.47 | 0.50 | AOI333xp33_ASAP7_75t_R.part1of2 | 28.3 |"), "{text}");
         assert!(text.contains("| R | TT | yes | BUFx8_ASAP7_75t_R | ibra: BUFx8_ASAP7_75t_R at TT: the job's own line |"), "{text}");
         assert!(text.contains("| R | TT | BUFx8_ASAP7_75t_R | ibra: BUFx8_ASAP7_75t_R at TT: a made-up cause | `asap7:liberty:BUFx8_ASAP7_75t_R/tt/present` |"), "{text}");
 

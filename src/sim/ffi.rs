@@ -53,6 +53,9 @@ pub type ControlledExit = extern "C" fn(c_int, bool, bool, c_int, *mut c_void) -
 pub type SendData = extern "C" fn(*mut VecValuesAll, c_int, c_int, *mut c_void) -> c_int;
 pub type SendInitData = extern "C" fn(*mut VecInfoAll, c_int, *mut c_void) -> c_int;
 pub type BgThreadRunning = extern "C" fn(bool, c_int, *mut c_void) -> c_int;
+pub type GetVsrcData = extern "C" fn(*mut f64, f64, *mut c_char, c_int, *mut c_void) -> c_int;
+pub type GetIsrcData = extern "C" fn(*mut f64, f64, *mut c_char, c_int, *mut c_void) -> c_int;
+pub type GetSyncData = extern "C" fn(f64, *mut f64, f64, c_int, c_int, c_int, *mut c_void) -> c_int;
 
 extern "C" {
     pub fn ngSpice_Init(
@@ -62,6 +65,13 @@ extern "C" {
         datafcn: Option<SendData>,
         initdatafcn: Option<SendInitData>,
         bgtrunning: Option<BgThreadRunning>,
+        userdata: *mut c_void,
+    ) -> c_int;
+    pub fn ngSpice_Init_Sync(
+        vsrcdat: Option<GetVsrcData>,
+        isrcdat: Option<GetIsrcData>,
+        syncdat: Option<GetSyncData>,
+        ident: *mut c_int,
         userdata: *mut c_void,
     ) -> c_int;
     pub fn ngSpice_Command(command: *const c_char) -> c_int;

@@ -30,9 +30,97 @@ impl Limits {
     }
 }
 
+/// A largest time step held over an interval of a transient, in seconds.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Hold {
+    pub from: f64,
+    pub to: f64,
+    pub step: f64,
+}
+
+impl Hold {
+    fn check(&self) -> Result<()> {
+        let finite = self.from.is_finite() && self.to.is_finite() && self.step.is_finite();
+        if !finite || self.from < 0.0 || self.to <= self.from || self.step <= 0.0 {
+            bail!("hold of step {:e} s from {:e} s to {:e} s is not an interval with a positive step", self.step, self.from, self.to);
+        }
+        Ok(())
+    }
+}
+
+/// How the steps of one transient are guided: a largest step over intervals, and times (the corners
+/// of the input ramps) that no step may end just short of.
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct StepPlan {
+    pub holds: Vec<Hold>,
+    pub corners: Vec<f64>,
+}
+
+impl StepPlan {
+    fn check(&self) -> Result<()> {
+        for hold in &self.holds {
+            hold.check()?;
+        }
+        if let Some(corner) = self.corners.iter().find(|corner| !(corner.is_finite() && **corner >= 0.0)) {
+            bail!("corner at {corner:e} s is no time");
+        }
+        Ok(())
+    }
+
+    fn is_empty(&self) -> bool {
+        self.holds.is_empty() && self.corners.is_empty()
+    }
+}
+
+/// Gap to a corner, in ulps of the corner's time, within which a step already ends on it.
+const ON_CORNER_ULPS: f64 = 16.0;
+
+/// The step that ngspice may take from `time` when it proposes `proposed`. Inside a hold the step is
+/// at most the hold's, and a step that would enter a hold ends at its start or takes the hold's step.
+///
+/// ngspice cuts a step to land on a PULSE corner. When the step before ends attoseconds short of the
+/// corner, Newton's current check fails on the sliver left and every retry is shorter still, until
+/// "timestep too small" (OA333x1_R, B2 at 160 ps and 1.44 fF with a 0.7737 ps step, 4.86e-18 s short
+/// of 205 ps). So when `first_try` is set (location 0 of the sync callback), a step that would end
+/// short of a corner by less than half of itself is cut to half the distance, and the step onto the
+/// corner is then as long as this one. A gap within `ON_CORNER_ULPS` is the corner itself by round-off
+/// and is left, or the run stalls halving a step that already ends on the corner.
+///
+/// ngspice also cuts a step that would pass `stop` short of it by 1.1 delmin once a sync callback is
+/// registered, and that sliver ends the run early. Its stop time can differ from the one parsed here
+/// by an ulp, so a step that would end near `stop` ends 40 ulps before it instead, inside the 100
+/// ulps at which ngspice counts the run as done.
+pub fn held_step(time: f64, proposed: f64, plan: &StepPlan, stop: f64, first_try: bool) -> f64 {
+    let mut step = proposed;
+    for hold in &plan.holds {
+        if time < hold.to && time + step > hold.from && step > hold.step {
+            let allowed = if time < hold.from { (hold.from - time).max(hold.step) } else { hold.step };
+            step = step.min(allowed);
+        }
+    }
+    if first_try {
+        let before = step;
+        for &corner in &plan.corners {
+            let gap = corner - (time + before);
+            if gap > ON_CORNER_ULPS * corner * f64::EPSILON && gap < 0.5 * before {
+                step = step.min(0.5 * (corner - time));
+            }
+        }
+    }
+    let end = stop - 40.0 * stop * f64::EPSILON;
+    if stop > 0.0 && time < end && time + step > end {
+        step = end - time;
+    }
+    step
+}
+
 #[derive(Default)]
 struct Shared {
     output: Vec<String>,
+    /// Step plan of the running transient, its stop time (zero for other analyses) and the steps cut.
+    plan: StepPlan,
+    stop: f64,
+    held: usize,
     probe: Option<*mut dyn Probe>,
     points: usize,
     exit_requested: bool,
@@ -120,6 +208,17 @@ extern "C" fn on_init_data(info: *mut ffi::VecInfoAll, _id: c_int, user: *mut c_
     0
 }
 
+extern "C" fn on_sync(time: f64, delta: *mut f64, _old_delta: f64, _redo: c_int, _id: c_int, location: c_int, user: *mut c_void) -> c_int {
+    let shared = unsafe { &mut *(user as *mut Shared) };
+    let step = unsafe { &mut *delta };
+    let held = held_step(time, *step, &shared.plan, shared.stop, location == 0);
+    if held < *step {
+        shared.held += 1;
+        *step = held;
+    }
+    0
+}
+
 extern "C" fn on_bg(_running: bool, _id: c_int, _user: *mut c_void) -> c_int {
     0
 }
@@ -145,6 +244,8 @@ impl Session {
                 Some(on_bg),
                 user,
             );
+            let mut ident: c_int = 0;
+            ffi::ngSpice_Init_Sync(None, None, Some(on_sync), &mut ident, user);
         }
         let mut session = Session { shared, circuits: 0, runs: 0, lint, deck: None, included: HashMap::new() };
         session.command("set num_threads=1")?;
@@ -218,6 +319,31 @@ impl Session {
 
     /// Runs an analysis, feeding each accepted point to the probe, and destroys its plot afterwards.
     pub fn run(&mut self, analysis: &str, probe: &mut dyn Probe, limits: Limits) -> Result<usize> {
+        self.run_planned(analysis, probe, limits, &StepPlan::default())
+    }
+
+    /// Runs a transient as `run` does with its steps guided by `plan`.
+    pub fn run_planned(&mut self, analysis: &str, probe: &mut dyn Probe, limits: Limits, plan: &StepPlan) -> Result<usize> {
+        plan.check()?;
+        let stop = transient_stop(analysis);
+        if !plan.is_empty() && stop.is_none() {
+            bail!("'{analysis}' is no transient with a stop time, so its steps cannot be planned");
+        }
+        self.shared.plan = plan.clone();
+        self.shared.stop = stop.unwrap_or(0.0);
+        self.shared.held = 0;
+        let result = self.run_probed(analysis, probe, limits);
+        self.shared.plan = StepPlan::default();
+        self.shared.stop = 0.0;
+        result
+    }
+
+    /// Steps that the plan of the last run cut.
+    pub fn held_steps(&self) -> usize {
+        self.shared.held
+    }
+
+    fn run_probed(&mut self, analysis: &str, probe: &mut dyn Probe, limits: Limits) -> Result<usize> {
         self.runs += 1;
         self.shared.points = 0;
         // the probe lives only for this call; the pointer is cleared before it returns
@@ -283,7 +409,15 @@ impl Session {
     }
 }
 
-/// Fails on any line that shows an error or a convergence fallback.
+/// Stop time of a `tran TSTEP TSTOP ...` command.
+fn transient_stop(analysis: &str) -> Option<f64> {
+    let mut words = analysis.split_whitespace();
+    if !words.next()?.eq_ignore_ascii_case("tran") {
+        return None;
+    }
+    words.nth(1)?.parse().ok().filter(|stop: &f64| stop.is_finite() && *stop > 0.0)
+}
+
 /// Puts the text of each file named on a `.include` line in place of the line, reading a file only
 /// the first time a deck names it. A relative path is taken from the working folder, as ngspice
 /// would. The deck as written, with its `.include` lines, is what the cache key hashes together with
@@ -324,6 +458,7 @@ pub fn splice_includes(deck: &str, read: &mut HashMap<PathBuf, String>, reader: 
     Ok(out)
 }
 
+/// Fails on any line that shows an error or a convergence fallback.
 pub fn check_output(context: &str, lines: &[String]) -> Result<()> {
     for line in lines {
         let lower = line.to_lowercase();
@@ -354,6 +489,92 @@ mod tests {
                 Some("/m/ended.pm") => Ok(".model a nmos\n.end".into()),
                 _ => Err(std::io::Error::new(std::io::ErrorKind::NotFound, "no such file")),
             }
+        }
+    }
+
+    const PS: f64 = 1e-12;
+
+    fn hold(from: f64, to: f64, step: f64) -> Hold {
+        Hold { from: from * PS, to: to * PS, step: step * PS }
+    }
+
+    fn holds(holds: &[Hold]) -> StepPlan {
+        StepPlan { holds: holds.to_vec(), corners: Vec::new() }
+    }
+
+    fn close(found: f64, expected: f64) -> bool {
+        (found - expected).abs() <= 1e-9 * expected.abs()
+    }
+
+    #[test]
+    fn a_step_is_held_inside_its_interval_only() {
+        let plan = holds(&[hold(10.0, 30.0, 0.5)]);
+        let stop = 1000.0 * PS;
+        let step = |time: f64, proposed: f64| held_step(time * PS, proposed * PS, &plan, stop, true);
+        assert!(close(step(20.0, 4.0), 0.5 * PS), "inside");
+        assert!(close(step(20.0, 0.25), 0.25 * PS), "a smaller step stands");
+        assert!(close(step(30.0, 4.0), 4.0 * PS), "at the end of the hold");
+        assert!(close(step(29.9, 4.0), 0.5 * PS), "just before its end");
+        assert!(close(step(5.0, 4.0), 4.0 * PS), "ends before the hold");
+        assert!(close(step(5.0, 6.0), 5.0 * PS), "would enter: ends at its start");
+        assert!(close(step(9.8, 4.0), 0.5 * PS), "nearer than the held step");
+    }
+
+    #[test]
+    fn the_least_of_two_holds_wins_in_either_order() {
+        let (coarse, fine) = (hold(0.0, 50.0, 2.0), hold(20.0, 40.0, 0.25));
+        for plan in [holds(&[coarse, fine]), holds(&[fine, coarse])] {
+            assert!(close(held_step(25.0 * PS, 8.0 * PS, &plan, 0.0, true), 0.25 * PS));
+            assert!(close(held_step(10.0 * PS, 8.0 * PS, &plan, 0.0, true), 2.0 * PS));
+        }
+    }
+
+    #[test]
+    fn a_step_just_short_of_a_corner_is_halved() {
+        // OA333x1_R: the 257th step of 0.7737 ps after 5 ps ends 4.86e-18 s short of the ramp's end
+        let (corner, step) = (205e-12, 7.736943719196362e-13);
+        let plan = StepPlan { holds: Vec::new(), corners: vec![corner] };
+        let time = corner - step - 4.86e-18;
+        assert!(close(held_step(time, step, &plan, 0.0, true), 0.5 * (step + 4.86e-18)));
+        assert_eq!(held_step(time, step, &plan, 0.0, false), step, "a retried step is left to ngspice");
+
+        // half a step short is the limit
+        let cut = |gap: f64| held_step(corner - step - gap, step, &plan, 0.0, true) < step;
+        assert!(cut(0.5 * step - 1e-18), "just inside half a step");
+        assert!(!cut(0.5 * step + 1e-18), "just past half a step");
+
+        // a gap of round-off is the corner itself; a step past the corner is left
+        let ulp = corner * f64::EPSILON;
+        assert!(!cut(16.0 * ulp), "16 ulps short");
+        assert!(cut(17.0 * ulp), "17 ulps short");
+        assert!(!cut(-1e-13), "ends past the corner");
+        assert_eq!(held_step(time, step, &StepPlan::default(), 0.0, true), step, "no corners");
+    }
+
+    #[test]
+    fn the_nearer_corner_decides_in_either_order() {
+        let step = 1.0 * PS;
+        let time = 10.0 * PS;
+        // both corners lie within half a step past the step's end; the nearer gives the shorter cut
+        for corners in [vec![11.2 * PS, 11.4 * PS], vec![11.4 * PS, 11.2 * PS]] {
+            let plan = StepPlan { holds: Vec::new(), corners };
+            assert!(close(held_step(time, step, &plan, 0.0, true), 0.6 * PS));
+        }
+    }
+
+    #[test]
+    fn garbled_holds_and_analyses_are_refused() {
+        for bad in [hold(30.0, 10.0, 0.5), hold(10.0, 10.0, 0.5), hold(10.0, 30.0, 0.0), hold(10.0, 30.0, -1.0), hold(-1.0, 30.0, 0.5), hold(10.0, f64::NAN, 0.5), hold(f64::INFINITY, 30.0, 0.5)] {
+            assert!(bad.check().is_err(), "{bad:?}");
+        }
+        assert!(hold(10.0, 30.0, 0.5).check().is_ok());
+        for corner in [-1e-12, f64::NAN, f64::INFINITY] {
+            assert!(StepPlan { holds: Vec::new(), corners: vec![corner] }.check().is_err(), "corner {corner:e}");
+        }
+        assert_eq!(transient_stop("tran 6.25e-13 2.25e-9 0 8.02e-12"), Some(2.25e-9));
+        assert_eq!(transient_stop("TRAN 1e-12 5e-9"), Some(5e-9));
+        for analysis in ["op", "tran 1e-12", "tran 1e-12 soon", "tran 1e-12 -5e-9", "dc v1 0 1 0.1", ""] {
+            assert_eq!(transient_stop(analysis), None, "'{analysis}'");
         }
     }
 

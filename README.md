@@ -255,8 +255,15 @@ neighbour on the grid measured, under trap integration (`ibra char --step trap/2
 The first point of each sweep has no neighbour and takes the reference step, a twentieth of the
 input ramp held between 0.05 and 1 ps for the whole transient (`--step reference` uses it for every
 point). Trap at a large step can stop with "timestep too small" or with a singular matrix. Such a
-point is run again at the reference step, the rerun is counted in the job's log, and the point's
-value comes from that run only when it ends clean. ngspice names the internal nodes of a BSIM-CMG
+point is run again at the same step with two guides, which a sync callback of libngspice applies.
+The step is held to a twentieth of the input ramp, and never above half the refused step, from the
+start of each input edge to 25 ps after its end, where a stack's inner node swings. No step may end
+short of a ramp corner by less than half of itself, because ngspice would then land on the corner
+with a step of attoseconds that Newton cannot take. If that run is refused too and the step was
+above the reference, the point runs a third time at the reference step. Both reruns are counted in
+the job's log, and the point's value comes from a run only when it ends clean.
+`tests/held_step.rs` holds four refused points of the R sweep at TT, each within 0.05% of a run at
+0.1 ps after its rerun. ngspice names the internal nodes of a BSIM-CMG
 device by their place in the model's node list after the unused thermal node `t` is removed
 (shmod = 0), so `#t` is the internal drain and `#di` the internal source. A singular matrix at
 `n.x1.nm3#t` is therefore at the internal drain of NM3. The step study in
