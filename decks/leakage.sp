@@ -1,7 +1,8 @@
 * ibra leakage fixture {{cell}} corner {{corner}} state {{state}}
-.include {{models}}
+* models of {{models}} at rdsmod 2
+{{cards}}
 {{netlist}}
-.options klu itl1={{dc_iterations}} reltol={{reltol}} abstol={{abstol}}
+.options klu itl1={{dc_iterations}} reltol={{reltol}} vntol={{vntol}} abstol={{abstol}}
 .temp {{temperature}}
 vvdd vdd 0 {{vdd}}
 vvss vss 0 {{vss}}

@@ -171,10 +171,16 @@ Found while building
        only a balanced reading is kept. The limit is not changed. Since row 2-19 the balance is
        judged on the devices' own currents at each net that no source fixes, which carries the
        same round-off of the models' internal nodes (BUFx8_R at A=1: Y sums to -4.07 pA with node
-       0 at VSS).
-     - ``tests/operating_points.rs``: BUFx8_R at A=1 leaves Y off balance with node 0 at VSS and
-       balances with node 0 at VDD; FAx1_R at A=0 B=0 CI=1 balances at every placing within
-       0.5%; both BUFx8_R states and all AOI211xp5_R states balance.
+       0 at VSS). In the kit sweep six wide R cells balanced at no placing on the kit's cards
+       (BUFx16f_R at A=1: Y at 11.5 pA). The leakage benches of characterisation and of
+       ``check leakage`` now run the corner's cards at ``rdsmod = 2``, which puts the same 1 mOhm
+       clamp inside the channel and leaves no internal node, and their first Newton rung is
+       reltol 1e-9 with vntol 1 pV. Each bench rewrites the cards with its own code.
+     - ``tests/operating_points.rs``: BUFx8_R at A=1 leaves Y off balance with node 0 at VSS on
+       the kit's cards and balances with node 0 at VDD; FAx1_R at A=0 B=0 CI=1 balances at every
+       placing within 0.5%; both BUFx8_R states and all AOI211xp5_R states balance.
+       ``tests/leakage_wide.rs``: the eight wide states, off balance on the kit's cards at every
+       rung and placing, balance on the leakage cards. ``check::leakage::tests::the_checks_cards_match_characterisations``.
    * - 18
      - Lint counted any transistor channel as a driver of its net. sky130's
        ``lpflow_decapkapwr_3`` with its KAPWR port cut leaves the nmos gate on a net whose only

@@ -41,15 +41,21 @@ fn hand_run_states_agree() {
         assert!(result.differences.is_empty(), "{}: {:?}", result.cell, result.differences);
     }
 
-    // at reltol 1e-6 and abstol 1 pA ngspice -b falls back to gmin stepping for AOI211xp5_R at A1=0 A2=1 B=0 C=0; run beside
-    // a state that converges, the failure must land on its own state only
+    // On the kit's own cards at reltol 1e-6 and abstol 1 pA ngspice -b falls back to gmin stepping for
+    // AOI211xp5_R at A1=0 A2=1 B=0 C=0, where the leakage cards converge. Run beside a state that
+    // converges, the failure must land on its own state only.
     let folder = work.join("AOI211xp5_ASAP7_75t_R");
-    let states = ["s0p0r3".to_string(), "s2p0r3".to_string()];
+    let cards = folder.join("leakage_cards.pm").canonicalize().unwrap();
+    let models = kit.corner("TT", "R").unwrap().models;
+    let bench = std::fs::read_to_string(folder.join("s2p0r1.sp")).unwrap();
+    assert!(bench.contains(&format!(".include {}\n", cards.display())), "{bench}");
+    std::fs::write(folder.join("s2p0r1.sp"), bench.replace(&format!(".include {}\n", cards.display()), &format!(".include {}\n", models.display()))).unwrap();
+    let states = ["s0p0r1".to_string(), "s2p0r1".to_string()];
     let steps: std::collections::BTreeMap<String, String> = states.iter().map(|state| (state.clone(), format!("source {state}.sp\nop\necho state {state}\nprint v(y)\ndestroy all\nremcirc"))).collect();
     let printed = ibra::check::leakage::run_states(&folder, "attribution", "AOI211xp5_R attribution", &states, &steps).unwrap();
     println!("attribution: {printed:?}");
-    assert!(printed["s0p0r3"].as_ref().is_ok_and(|values| values.contains_key("v(y)")), "{:?}", printed["s0p0r3"]);
-    assert!(printed["s2p0r3"].as_ref().is_err_and(|reason| reason.contains("gmin stepping")), "{:?}", printed["s2p0r3"]);
+    assert!(printed["s0p0r1"].as_ref().is_ok_and(|values| values.contains_key("v(y)")), "{:?}", printed["s0p0r1"]);
+    assert!(printed["s2p0r1"].as_ref().is_err_and(|reason| reason.contains("gmin stepping")), "{:?}", printed["s2p0r1"]);
     std::fs::remove_dir_all(&work).unwrap();
 }
 

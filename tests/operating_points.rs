@@ -2,7 +2,8 @@
 
 mod common;
 
-use ibra::char::leakage::{attempts, measure_state, run_state, Tolerance};
+use common::on_kit_cards;
+use ibra::char::leakage::{attempts, measure_state, read_state, run_state, Tolerance};
 use ibra::sim::session::Session;
 
 #[test]
@@ -27,17 +28,22 @@ fn every_state_converges_without_fallback() {
         }
     }
 
-    // the round-off of the wide output stage's internal nodes leaves Y off balance with node 0 at
-    // VSS, where Y sits at 0.7 V, and not at VDD, where it sits at 0 V
+    // On the kit's own cards the round-off of the wide output stage's internal nodes leaves Y off
+    // balance with node 0 at VSS, where Y sits at 0.7 V, and not at VDD, where it sits at 0 V. On the
+    // leakage cards both placings balance and read the same power.
     let bench = common::bench("BUFx8_ASAP7_75t_R", "TT");
     let fixture = bench.fixture();
     let vdd = bench.conditions.vdd;
-    let ngspice_default = Tolerance { relative: 1e-3, current: 1e-12 };
-    let at_vss = run_state(&mut session, &fixture, &bench.kit, &bench.conditions, 1, 0.0, ngspice_default).unwrap();
-    let at_vdd = run_state(&mut session, &fixture, &bench.kit, &bench.conditions, 1, vdd, ngspice_default).unwrap();
-    println!("BUFx8_R A=1: node 0 at VSS {at_vss:?}; node 0 at VDD {at_vdd:?}");
-    assert!(at_vss.as_ref().is_err_and(|reason| reason.contains("net y")), "node 0 at VSS was expected to leave Y off balance");
-    assert!(at_vdd.is_ok());
+    let ngspice_default = Tolerance { relative: 1e-3, voltage: 1e-6, current: 1e-12 };
+    let kit_vss = read_state(&mut session, &fixture, &bench.kit, &bench.conditions, 1, &on_kit_cards(&bench, 1, 0.0, ngspice_default)).unwrap();
+    let kit_vdd = read_state(&mut session, &fixture, &bench.kit, &bench.conditions, 1, &on_kit_cards(&bench, 1, vdd, ngspice_default)).unwrap();
+    println!("BUFx8_R A=1 on the kit's cards: node 0 at VSS {kit_vss:?}; node 0 at VDD {kit_vdd:?}");
+    assert!(kit_vss.as_ref().is_err_and(|reason| reason.contains("net y")), "node 0 at VSS was expected to leave Y off balance on the kit's cards");
+    assert!(kit_vdd.is_ok());
+    let at_vss = run_state(&mut session, &fixture, &bench.kit, &bench.conditions, 1, 0.0, ngspice_default).unwrap().expect("balanced at VSS");
+    let at_vdd = run_state(&mut session, &fixture, &bench.kit, &bench.conditions, 1, vdd, ngspice_default).unwrap().expect("balanced at VDD");
+    println!("BUFx8_R A=1 on the leakage cards: node 0 at VSS {at_vss:?}; node 0 at VDD {at_vdd:?}");
+    assert!((at_vss.power / at_vdd.power - 1.0).abs() < 1e-6, "{at_vss:?} {at_vdd:?}");
 
     // FAx1_R at A=0 B=0 CI=1, whose sources balanced only with node 0 at mid-supply, balances at
     // every placing, and the three readings agree within 0.5%
@@ -90,23 +96,34 @@ fn every_state_converges_without_fallback() {
     println!("forced fallback: {error:#}");
     assert!(format!("{error:#}").contains("fell back"), "{error:#}");
 
-    // AOI211xp5_R at A1=0 A2=1 B=1 C=1 at FF falls back to gmin stepping at abstol 0.01 pA, and the
-    // attempts go on to 1 pA instead of stopping
+    // On the kit's own cards AOI211xp5_R at A1=0 A2=1 B=1 C=1 at FF falls back to gmin stepping at
+    // reltol 1e-6 and abstol 0.01 pA, which is an outcome of the attempt and no error. On the leakage
+    // cards it balances at the first attempt.
     let bench = common::bench("AOI211xp5_ASAP7_75t_R", "FF");
     let state = common::vector("0111");
+    let fine = Tolerance { relative: 1e-6, voltage: 1e-6, current: 1e-14 };
+    let fallback = read_state(&mut session, &bench.fixture(), &bench.kit, &bench.conditions, state, &on_kit_cards(&bench, state, 0.0, fine)).unwrap();
+    println!("AOI211xp5_R at FF, A1=0 A2=1 B=1 C=1 on the kit's cards, {fine}: {fallback:?}");
+    assert!(fallback.as_ref().is_err_and(|reason| reason.contains("fell back")), "{fallback:?}");
     let readings = ladder(&mut session, &bench, state);
-    assert!(readings[0].as_ref().is_err_and(|reason| reason.contains("fell back")), "{:?}", readings[0]);
-    assert!(readings[1].is_ok());
+    assert_eq!(readings.len(), 1, "{readings:?}");
     let kept = measure_state(&mut session, &bench.fixture(), &bench.kit, &bench.conditions, state).unwrap();
-    assert_eq!(Ok(kept), readings[1]);
+    assert_eq!(Ok(kept), readings[0]);
 
-    // BUFx8_L at A=0 at SS leaves Y off balance at every placing at reltol 1e-3, and balances at 1e-6
+    // BUFx8_L at A=0 at SS leaves Y at -1.81 pA at every placing at reltol 1e-6 and ngspice's vntol
+    // of 1 uV, and balances at the first rung, reltol 1e-9 with vntol 1 pV
     let bench = common::bench("BUFx8_ASAP7_75t_L", "SS");
+    let vdd = bench.conditions.vdd;
+    for reference in [0.0, vdd, 0.5 * vdd] {
+        let reading = run_state(&mut session, &bench.fixture(), &bench.kit, &bench.conditions, 0, reference, fine).unwrap();
+        println!("BUFx8_L at SS, A=0, node 0 at {reference:.3} V, {fine}: {reading:?}");
+        assert!(reading.as_ref().is_err_and(|reason| reason.contains("net y")), "{reading:?}");
+    }
+    assert_eq!(attempts(vdd)[0].2, Tolerance { relative: 1e-9, voltage: 1e-12, current: 1e-14 });
     let readings = ladder(&mut session, &bench, 0);
-    assert!(readings[..6].iter().all(|reading| reading.as_ref().is_err_and(|reason| reason.contains("net y"))), "{readings:?}");
-    assert_eq!(attempts(bench.conditions.vdd)[6].2, Tolerance { relative: 1e-6, current: 1e-14 });
+    assert_eq!(readings.len(), 1, "{readings:?}");
     let kept = measure_state(&mut session, &bench.fixture(), &bench.kit, &bench.conditions, 0).unwrap();
-    assert_eq!(Ok(kept), readings[6]);
+    assert_eq!(Ok(kept), readings[0]);
 }
 
 /// Every attempt of one state, in the order that `measure_state` takes them, up to and with the first

@@ -131,33 +131,42 @@ pub fn state_power(nets: &BTreeMap<String, f64>, fixed: &BTreeMap<String, f64>) 
     Ok(worst)
 }
 
-/// Newton's relative tolerance (`reltol`) and current tolerance (`abstol`) of one operating point.
+/// Newton's relative tolerance (`reltol`), voltage tolerance (`vntol`) and current tolerance
+/// (`abstol`) of one operating point.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Tolerance {
     pub relative: f64,
+    pub voltage: f64,
     pub current: f64,
 }
 
 impl std::fmt::Display for Tolerance {
     fn fmt(&self, formatter: &mut std::fmt::Formatter) -> std::fmt::Result {
-        write!(formatter, "reltol {:e}, abstol {:e}", self.relative, self.current)
+        write!(formatter, "reltol {:e}, vntol {:e}, abstol {:e}", self.relative, self.voltage, self.current)
     }
 }
 
-/// Every run of a state in the order tried: (placing of node 0, its level, tolerances). ngspice's
-/// reltol of 1e-3 comes first at every placing, because most states balance there and a run at
-/// 1e-6 often falls back to gmin stepping at a cost of seconds (FAx1_R at A=0 B=0 CI=1 with node 0
-/// at VDD). At 1e-3 Newton can still stop with a net a few pA off balance (BUFx8_L at SS, A=0: Y at
-/// -1.81 pA at every placing, 0.75 pA at reltol 1e-6), so such a state runs again at 1e-6. Each run
-/// takes an abstol of 0.01 pA first, which brings a state of tens of pA within 0.2% (AOI211xp5_R at
-/// A1=A2=B=C=1 reads 11.08 pW at ngspice's 1 pA and 10.92 pW at 0.01 pA), and 1 pA where the models'
-/// round-off keeps Newton from meeting 0.01 pA.
+/// Newton's (reltol, vntol) rungs in the order tried.
+///
+/// At ngspice's vntol of 1 uV Newton can stop with a wide output a few pA off balance at every
+/// placing, because a step of 1 uV still passes there (BUFx8_L at SS and A=0: Y at -1.81 pA,
+/// NAND4xp75_SL at TT and A=B=C=D=1: Y at -2.34 pA). Reltol 1e-9 with vntol 1 pV balances both within
+/// 0.001 pA. On the leakage cards it balanced every state of the 169 listed cells in R at TT, L at SS
+/// and FF and SL at TT, SS and FF with node 0 at VSS, in about the time that reltol 1e-6 took.
+/// Reltol 1e-6 and ngspice's 1e-3 are left for a state whose Newton falls back at the rung before.
+pub const NEWTON_RUNGS: [(f64, f64); 3] = [(1e-9, 1e-12), (1e-6, 1e-6), (1e-3, 1e-6)];
+
+/// Every run of a state in the order tried: (placing of node 0, its level, tolerances). Each rung
+/// of `NEWTON_RUNGS` runs at every placing before the next, with an abstol of 0.01 pA and then
+/// ngspice's 1 pA. On the kit's cards 1 pA left a state of tens of pA up to 1.5% off (AOI211xp5_R at
+/// A1=A2=B=C=1 read 11.08 pW at 1 pA and 10.92 pW at 0.01 pA), and on the leakage cards both read
+/// 10.93 pW.
 pub fn attempts(vdd: f64) -> Vec<(&'static str, f64, Tolerance)> {
     let mut list = Vec::new();
-    for relative in [1e-3, 1e-6] {
+    for (relative, voltage) in NEWTON_RUNGS {
         for (place, reference) in [("VSS", 0.0), ("VDD", vdd), ("mid-supply", 0.5 * vdd)] {
             for current in [1e-14, 1e-12] {
-                list.push((place, reference, Tolerance { relative, current }));
+                list.push((place, reference, Tolerance { relative, voltage, current }));
             }
         }
     }
@@ -168,20 +177,23 @@ pub fn attempts(vdd: f64) -> Vec<(&'static str, f64, Tolerance)> {
 ///
 /// The state runs with node 0 at VSS and, when a net that no source fixes does not balance, again with
 /// node 0 at VDD and then at mid-supply, over the tolerances of `attempts`. The circuit is the same,
-/// and the reading kept is the first that balances within the limit. Node voltages near node 0 are
-/// held in finer steps, so the placing moves the round-off of the models' internal nodes.
+/// and the reading kept is the first that balances within the limit. On the leakage cards the
+/// placing moves Newton's path rather than its round-off, and a state that stops short at one
+/// placing can balance at another (OA331x2_SL at TT and A1=A2=A3=0 B1=B2=1 B3=0 C1=1, at reltol
+/// 1e-6: x1.noxref_12 at -1.95 pA with node 0 at VSS, within 0.001 pA at VDD).
 ///
 /// With a cache on the fixture the kept reading is looked up first, under the decks of every attempt.
 pub fn measure_state(session: &mut Session, fixture: &Fixture, kit: &Kit, conditions: &Conditions, vector: u64) -> Result<StatePower> {
     let state = fixture.vector_name(vector);
     let currents = kit.device_currents()?;
+    let cards = fixture_cards(fixture, kit)?;
 
     // key the state
     let lookup = match fixture.cache {
         Some(cache) => {
             let mut parts = Vec::new();
             for (_, reference, tolerance) in attempts(conditions.vdd) {
-                parts.push(state_deck(fixture, conditions, vector, reference, tolerance)?);
+                parts.push(state_deck(fixture, &cards, conditions, vector, reference, tolerance)?);
             }
             let at_ground = parts[0].clone();
             let version = ngspice_version(session)?;
@@ -196,7 +208,8 @@ pub fn measure_state(session: &mut Session, fixture: &Fixture, kit: &Kit, condit
     let mut run = || {
         let mut unbalanced = Vec::new();
         for (place, reference, tolerance) in attempts(conditions.vdd) {
-            match run_state(session, fixture, kit, conditions, vector, reference, tolerance) {
+            let deck = state_deck(fixture, &cards, conditions, vector, reference, tolerance)?;
+            match read_state(session, fixture, kit, conditions, vector, &deck) {
                 Ok(Ok(reading)) => return Ok(reading),
                 // a run that falls back or does not balance is left for the next attempt, and named if none balances
                 Ok(Err(reason)) => unbalanced.push(format!("node 0 at {place}, {tolerance}: {reason}")),
@@ -215,6 +228,12 @@ pub fn measure_state(session: &mut Session, fixture: &Fixture, kit: &Kit, condit
 /// for VDD, between them for mid-supply). The outer error is a failed run, the inner one a reading
 /// whose devices' currents do not balance at some net or whose Newton did not converge.
 pub fn run_state(session: &mut Session, fixture: &Fixture, kit: &Kit, conditions: &Conditions, vector: u64, reference: f64, tolerance: Tolerance) -> Result<std::result::Result<StatePower, String>> {
+    let deck = state_deck(fixture, &fixture_cards(fixture, kit)?, conditions, vector, reference, tolerance)?;
+    read_state(session, fixture, kit, conditions, vector, &deck)
+}
+
+/// Runs one leakage deck of input state `vector` and reads it as `run_state` does.
+pub fn read_state(session: &mut Session, fixture: &Fixture, kit: &Kit, conditions: &Conditions, vector: u64, deck: &str) -> Result<std::result::Result<StatePower, String>> {
     let currents = kit.device_currents()?;
     let devices = devices(kit, fixture)?;
 
@@ -228,7 +247,7 @@ pub fn run_state(session: &mut Session, fixture: &Fixture, kit: &Kit, conditions
     }
 
     // run the operating point; a Newton that does not converge is an outcome of this attempt, any other failure an error
-    session.load(&state_deck(fixture, conditions, vector, reference, tolerance)?)?;
+    session.load(deck)?;
     let values = session.operating_point(&names);
     session.unload()?;
     let values = match values {
@@ -264,8 +283,14 @@ pub fn unconverged(error: &str) -> bool {
     ["fell back to", "no convergence", "singular matrix"].iter().any(|message| lower.contains(message))
 }
 
-/// The leakage deck of one input state with every source shifted down by `reference`.
-pub fn state_deck(fixture: &Fixture, conditions: &Conditions, vector: u64, reference: f64, tolerance: Tolerance) -> Result<String> {
+/// The leakage cards of the fixture's model file.
+pub fn fixture_cards(fixture: &Fixture, kit: &Kit) -> Result<String> {
+    let text = std::fs::read_to_string(&fixture.models).with_context(|| format!("reading {}", fixture.models.display()))?;
+    leakage_cards(&text, &kit.osdi_kinds).with_context(|| fixture.models.display().to_string())
+}
+
+/// The leakage deck of one input state on `cards` with every source shifted down by `reference`.
+pub fn state_deck(fixture: &Fixture, cards: &str, conditions: &Conditions, vector: u64, reference: f64, tolerance: Tolerance) -> Result<String> {
     let discovery = fixture.discovery;
     let levels = crate::switch::eval::evaluate(&discovery.circuit, vector)?;
     let seeds = super::seeds(&discovery.circuit, &levels, conditions.vdd)?;
@@ -299,6 +324,7 @@ pub fn state_deck(fixture: &Fixture, conditions: &Conditions, vector: u64, refer
             ("netlist", fixture.merged_netlist.clone()),
             ("dc_iterations", super::DC_ITERATIONS.to_string()),
             ("reltol", format!("{:e}", tolerance.relative)),
+            ("vntol", format!("{:e}", tolerance.voltage)),
             ("abstol", format!("{:e}", tolerance.current)),
             ("temperature", conditions.temperature.to_string()),
             ("vdd", level(true).to_string()),
@@ -307,8 +333,129 @@ pub fn state_deck(fixture: &Fixture, conditions: &Conditions, vector: u64, refer
             ("ports", fixture.port_nodes(true).join(" ")),
             ("name", fixture.merged_name.clone()),
             ("nodeset", if nodeset.is_empty() { String::new() } else { format!(".nodeset {}", nodeset.join(" ")) }),
+            ("cards", cards.to_string()),
         ],
     )
+}
+
+/// Model parameters that `leakage_cards` reads, each of which a rewritten card must state once.
+const RESISTOR_FIELDS: [&str; 4] = ["rdsmod", "rgeomod", "rshs", "rshd"];
+
+/// The model cards of a leakage bench: the text of a model file with every card of one of `kinds`
+/// (BSIM-CMG) moved to rdsmod 2, and every other line as it stands.
+///
+/// The kit's cards leave rshs and rshd at 0 under rgeomod 0, so BSIM-CMG clamps each drain and
+/// source resistor at 1 mOhm and places it outside the channel, behind an internal node that stamps
+/// about 1000 S. The round-off of those stamps grows with the net's distance from node 0 and with
+/// its device count, and leaves some net of a wide cell several pA off balance at every tolerance
+/// and every placing (BUFx16f_R at A=1: Y at 11.5 pA over 32 devices with node 0 at VSS, x1.n_4_1
+/// at -2.72 pA over 40 with node 0 at VDD). At rdsmod 2 the same 2 mOhm join the channel's own
+/// resistance and the internal nodes are gone. A card that sets any other resistor is refused,
+/// because moving a real resistor into the channel would change the device.
+pub fn leakage_cards(text: &str, kinds: &[String]) -> Result<String> {
+    struct Card {
+        name: String,
+        fields: BTreeMap<String, Vec<(usize, usize, usize)>>,
+    }
+
+    // close a card: check its resistor fields and mark its rdsmod for rewriting
+    let lines: Vec<&str> = text.lines().collect();
+    let close = |card: Card| -> Result<(usize, usize, usize)> {
+        for field in RESISTOR_FIELDS {
+            let places = card.fields.get(field).map(Vec::as_slice).unwrap_or_default();
+            let &[(line, start, end)] = places else {
+                bail!("model {} states {field} {} times, not once", card.name, places.len());
+            };
+            let value = &lines[line][start..end];
+            let number: f64 = value.parse().map_err(|_| anyhow!("model {}: {field} `{value}` is not a number", card.name))?;
+            if number != 0.0 {
+                bail!("model {} sets {field} = {value}, so its drain and source resistors are not the model's 1 mOhm clamp alone", card.name);
+            }
+        }
+        Ok(card.fields["rdsmod"][0])
+    };
+
+    // find each card of the kinds and its fields
+    let mut edits = Vec::new();
+    let mut open: Option<Card> = None;
+    for (number, line) in lines.iter().enumerate() {
+        let words = card_words(line);
+        let first = words.first().map(|&(start, end)| &line[start..end]).unwrap_or("");
+        let trimmed = line.trim_start();
+        let fields_from = if first.eq_ignore_ascii_case(".model") {
+            if let Some(card) = open.take() {
+                edits.push(close(card)?);
+            }
+            let [(_, _), (name_start, name_end), (kind_start, kind_end), ..] = words[..] else {
+                bail!("line {}: `{}` names no model and kind", number + 1, line.trim());
+            };
+            if kinds.iter().any(|kind| kind.eq_ignore_ascii_case(&line[kind_start..kind_end])) {
+                open = Some(Card { name: line[name_start..name_end].to_string(), fields: BTreeMap::new() });
+            }
+            3
+        } else if trimmed.starts_with('+') && open.is_some() {
+            0
+        } else if trimmed.is_empty() || trimmed.starts_with('*') {
+            continue;
+        } else {
+            if let Some(card) = open.take() {
+                edits.push(close(card)?);
+            }
+            continue;
+        };
+        let Some(card) = open.as_mut() else { continue };
+        let mut index = fields_from;
+        while index + 2 < words.len() {
+            let (name, equals, value) = (words[index], words[index + 1], words[index + 2]);
+            if &line[equals.0..equals.1] == "=" {
+                card.fields.entry(line[name.0..name.1].to_lowercase()).or_default().push((number, value.0, value.1));
+                index += 3;
+            } else {
+                index += 1;
+            }
+        }
+    }
+    if let Some(card) = open.take() {
+        edits.push(close(card)?);
+    }
+    if edits.is_empty() {
+        bail!("holds no model card of kind {}", kinds.join(" or "));
+    }
+
+    // write rdsmod 2 in place of each card's 0
+    let mut out = String::with_capacity(text.len());
+    for (number, line) in lines.iter().enumerate() {
+        match edits.iter().find(|edit| edit.0 == number) {
+            Some(&(_, start, end)) => out.push_str(&format!("{}2{}", &line[..start], &line[end..])),
+            None => out.push_str(line),
+        }
+        out.push('\n');
+    }
+    Ok(out)
+}
+
+/// Byte ranges of the words of a model card line, with `=` a word of its own and a leading `+`,
+/// parentheses and commas dropped.
+fn card_words(line: &str) -> Vec<(usize, usize)> {
+    let mut words = Vec::new();
+    let mut start = None;
+    for (index, character) in line.char_indices() {
+        let separator = character.is_whitespace() || matches!(character, '(' | ')' | ',') || (character == '+' && start.is_none() && words.is_empty());
+        if separator || character == '=' {
+            if let Some(begin) = start.take() {
+                words.push((begin, index));
+            }
+            if character == '=' {
+                words.push((index, index + 1));
+            }
+        } else if start.is_none() {
+            start = Some(index);
+        }
+    }
+    if let Some(begin) = start {
+        words.push((begin, line.len()));
+    }
+    words
 }
 
 #[cfg(test)]
@@ -326,6 +473,68 @@ mod tests {
 
     fn close(found: [f64; 4], expected: [f64; 4]) -> bool {
         found.iter().zip(expected).all(|(found, expected)| (found * 1e12 - expected).abs() < 1e-6)
+    }
+
+    fn osdi() -> Vec<String> {
+        vec!["bsimcmg_va".to_string()]
+    }
+
+    const CARDS: &str = "* two cards\n.model nmos_rvt bsimcmg_va type = 1\n+rgeomod = 0     rdsmod  = 0    geomod = 1\n* a note inside the card\n+rshs    = 0     rshd    = 0\n.model pmos_rvt bsimcmg_va (type=-1 rdsmod=0 rgeomod=0 rshs=0.0 rshd=0)\n.model dj d is=1e-15 rdsmod=0\n.end\n";
+
+    #[test]
+    fn moves_only_the_clamp_of_each_card() {
+        let moved = leakage_cards(CARDS, &osdi()).unwrap();
+        println!("{moved}");
+        assert_eq!(moved, CARDS.replace("rdsmod  = 0 ", "rdsmod  = 2 ").replace("(type=-1 rdsmod=0", "(type=-1 rdsmod=2"), "only rdsmod of the two BSIM-CMG cards changes");
+        assert!(moved.contains("dj d is=1e-15 rdsmod=0"), "a card of another kind stands as it was");
+    }
+
+    #[test]
+    fn a_resistor_past_the_clamp_fails() {
+        let cases = [
+            ("rshs    = 0     rshd", "rshs    = 1e-9  rshd", "rshs = 1e-9"),
+            ("rshd    = 0\n", "rshd    = 0.001\n", "rshd = 0.001"),
+            ("rgeomod = 0", "rgeomod = 1", "rgeomod = 1"),
+            ("rdsmod  = 0 ", "rdsmod  = 1 ", "rdsmod = 1"),
+        ];
+        for (from, to, named) in cases {
+            let error = leakage_cards(&CARDS.replacen(from, to, 1), &osdi()).unwrap_err().to_string();
+            println!("{to}: {error}");
+            assert!(error.contains("nmos_rvt") && error.contains(named), "{error}");
+        }
+    }
+
+    #[test]
+    fn garbled_or_missing_fields_fail() {
+        let cases = [
+            (CARDS.replacen("rdsmod  = 0 ", "", 1), "states rdsmod 0 times"),
+            (CARDS.replacen("+rshs    = 0", "+rshs    = 0 rshs = 0", 1), "states rshs 2 times"),
+            (CARDS.replacen("rdsmod  = 0 ", "rdsmod  = zero ", 1), "`zero` is not a number"),
+            (CARDS.replacen("rdsmod  = 0 ", "rdsmod  =", 1).replacen("geomod = 1", "", 1), "states rdsmod 0 times"),
+            (".model\n".to_string(), "names no model and kind"),
+            ("* no cards here\n.end\n".to_string(), "holds no model card of kind bsimcmg_va"),
+        ];
+        for (text, says) in cases {
+            let error = leakage_cards(&text, &osdi()).unwrap_err().to_string();
+            println!("{says}: {error}");
+            assert!(error.contains(says), "{error}");
+        }
+        assert!(leakage_cards(CARDS, &["psp103va".to_string()]).is_err(), "no card of the kit's kinds");
+    }
+
+    #[test]
+    fn every_corner_of_the_kit_moves_eight_cards() {
+        let kit = crate::kit::Kit::named("asap7").unwrap();
+        for corner in ["TT", "SS", "FF"] {
+            let models = kit.corner(corner, "R").unwrap().models;
+            let text = std::fs::read_to_string(&models).unwrap();
+            let moved = leakage_cards(&text, &kit.osdi_kinds).unwrap();
+            let changed: Vec<(&str, &str)> = text.lines().zip(moved.lines()).filter(|(before, after)| before != after).collect();
+            println!("{corner}: {} lines changed", changed.len());
+            assert_eq!(text.lines().count(), moved.lines().count());
+            assert_eq!(changed.len(), 8, "{corner}: one line a card");
+            assert!(changed.iter().all(|(before, after)| before.replace("rdsmod  = 0", "rdsmod  = 2") == *after), "{corner}: {changed:?}");
+        }
     }
 
     #[test]

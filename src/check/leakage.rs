@@ -20,21 +20,20 @@ const RUN: &str = include_str!("../../decks/leakage_check_run.sp");
 const FALLBACKS: [&str; 4] = ["gmin stepping", "source stepping", "transient op", "optran"];
 /// What ngspice prints when an operating point found no solution at all.
 const NO_SOLUTION: [&str; 2] = ["dc solution failed", "no convergence"];
-/// Newton's tolerances (reltol, abstol) of each placing of node 0, in the order run. At ngspice's 1 pA
-/// Newton can stop with a net a few pA off balance (NAND2xp5_SL at SS, A=B=1: 9.9 pA at every
-/// placing), so 0.01 pA comes first. At reltol 1e-3 it can stop short as well (BUFx8_L at SS, A=0:
-/// Y at -1.81 pA), so a state that balances at no placing runs again at 1e-6. That is not the first
-/// rung, because at 1e-6 some states find no plain Newton solution (AOI211xp5_R at A1=0 A2=1 B=0
-/// C=0), and every such state then runs alone.
-const TOLERANCES: [(f64, f64); 4] = [(1e-3, 1e-14), (1e-3, 1e-12), (1e-6, 1e-14), (1e-6, 1e-12)];
+/// Newton's tolerances (reltol, vntol, abstol) of each placing of node 0, in the order run. At
+/// ngspice's vntol of 1 uV Newton can stop with a wide output several pA off balance at every
+/// placing and either abstol (NAND2xp5_SL at SS and A=B=1: Y at -14.9 pA), so reltol 1e-9 with vntol
+/// 1 pV comes first. Reltol 1e-6 and ngspice's 1e-3 follow for a state that falls back there, and
+/// each reltol takes abstol 0.01 pA before ngspice's 1 pA.
+const TOLERANCES: [(f64, f64, f64); 6] = [(1e-9, 1e-12, 1e-14), (1e-9, 1e-12, 1e-12), (1e-6, 1e-6, 1e-14), (1e-6, 1e-6, 1e-12), (1e-3, 1e-6, 1e-14), (1e-3, 1e-6, 1e-12)];
 
-/// The attempts at a state in the order run: each tolerance at node 0 at VSS, VDD and mid-supply,
-/// as (placing, tolerance) indices.
+/// The attempts at a state in the order run: each reltol's rungs at node 0 at VSS, VDD and
+/// mid-supply before the next reltol, as (placing, tolerance) indices.
 fn attempts() -> Vec<(usize, usize)> {
     let mut list = Vec::new();
-    for relative in [1e-3, 1e-6] {
+    for relative in [1e-9, 1e-6, 1e-3] {
         for place in 0..3 {
-            for (rung, _) in TOLERANCES.iter().enumerate().filter(|(_, (reltol, _))| *reltol == relative) {
+            for (rung, _) in TOLERANCES.iter().enumerate().filter(|(_, (reltol, _, _))| *reltol == relative) {
                 list.push((place, rung));
             }
         }
@@ -421,6 +420,12 @@ fn check_cell(kit: &Kit, cell: &StatedCell, vdd: f64, temperature: f64, corner: 
     let folder = work.join(&cell.name);
     std::fs::create_dir_all(&folder)?;
     std::fs::write(folder.join(".spiceinit"), format!("osdi {}\nset num_threads=1\n", kit.osdi()?.display()))?;
+
+    // write the corner's cards at rdsmod 2, whose resistors leave no internal node to round off
+    let models = std::fs::read_to_string(&corner.models).with_context(|| format!("reading {}", corner.models.display()))?;
+    let cards = rdsmod_two(&models, &kit.osdi_kinds).with_context(|| corner.models.display().to_string())?;
+    std::fs::write(folder.join("leakage_cards.pm"), format!("* {} at rdsmod 2\n{cards}", corner.models.display()))?;
+    let cards_path = folder.join("leakage_cards.pm").canonicalize()?;
     let count = cell.inputs.len();
     let references = [("VSS", 0.0), ("VDD", vdd), ("mid-supply", 0.5 * vdd)];
     let mut steps: BTreeMap<String, String> = BTreeMap::new();
@@ -479,7 +484,7 @@ fn check_cell(kit: &Kit, cell: &StatedCell, vdd: f64, temperature: f64, corner: 
                 }
             }
 
-            for (rung, (relative, absolute)) in TOLERANCES.iter().enumerate() {
+            for (rung, (relative, voltage, absolute)) in TOLERANCES.iter().enumerate() {
                 let name = format!("{tag}r{rung}");
                 let deck_text = deck::fill(
                     BENCH,
@@ -487,10 +492,11 @@ fn check_cell(kit: &Kit, cell: &StatedCell, vdd: f64, temperature: f64, corner: 
                         ("cell", cell.name.clone()),
                         ("state", state_name(&cell.inputs, vector)),
                         ("place", place_name.to_string()),
-                        ("models", corner.models.display().to_string()),
+                        ("models", cards_path.display().to_string()),
                         ("netlist", subckt.clone()),
                         ("dc_iterations", crate::char::DC_ITERATIONS.to_string()),
                         ("reltol", format!("{relative:e}")),
+                        ("vntol", format!("{voltage:e}")),
                         ("abstol", format!("{absolute:e}")),
                         ("temperature", temperature.to_string()),
                         ("bench", bench.replace(&format!("_{tag} "), &format!("_{name} "))),
@@ -506,21 +512,18 @@ fn check_cell(kit: &Kit, cell: &StatedCell, vdd: f64, temperature: f64, corner: 
 
     // Run every state with node 0 at VSS in one ngspice run, then the states that do not balance
     // with node 0 at VDD, then at mid-supply, over the tolerances in the order of `attempts`. The
-    // other placings start Newton further from the answer (XNOR2xp5_R at A=B=1 falls back to gmin
-    // stepping at VDD), so only those that need them are run. A net's sum carries the round-off of
-    // the models' internal nodes, which is finer the nearer the net lies to node 0 (BUFx8_L at A=1:
-    // Y sums to -3.0 pA with node 0 at VSS).
+    // other placings start Newton further from the answer, so only the states that need them run.
     let mut own: BTreeMap<u64, f64> = BTreeMap::new();
     let mut unbalanced: BTreeMap<u64, Vec<String>> = BTreeMap::new();
     for (place, rung) in attempts() {
         let (place_name, _) = references[place];
-        let (relative, absolute) = TOLERANCES[rung];
+        let (relative, voltage, absolute) = TOLERANCES[rung];
         let open: Vec<u64> = (0..1u64 << count).filter(|vector| !own.contains_key(vector)).collect();
         if open.is_empty() {
             break;
         }
         let names: Vec<String> = open.iter().map(|vector| format!("s{vector}p{place}r{rung}")).collect();
-        let attempt = format!("node 0 at {place_name}, reltol {relative:e}, abstol {absolute:e}");
+        let attempt = format!("node 0 at {place_name}, reltol {relative:e}, vntol {voltage:e}, abstol {absolute:e}");
         let printed = run_states(&folder, &format!("leakage_{place}_{rung}"), &format!("{}: {attempt}", cell.name), &names, &steps)?;
         for (vector, name) in open.into_iter().zip(&names) {
             let values = match &printed[name] {
@@ -580,6 +583,46 @@ fn check_cell(kit: &Kit, cell: &StatedCell, vdd: f64, temperature: f64, corner: 
 /// fallback that its operating point took. ngspice writes a fallback's note to stderr, apart from the
 /// printed values, so when the run shows one, or an operating point with no solution, every state
 /// runs again alone to lay it on its own state.
+/// The model file with each card of one of `kinds` at `rdsmod = 2`, written by the check's own few
+/// lines rather than characterisation's. Every such card must state `rdsmod = 0`, `rshs = 0` and
+/// `rshd = 0` exactly once, so that only the 1 mOhm clamp moves into the channel.
+pub fn rdsmod_two(text: &str, kinds: &[String]) -> Result<String> {
+    // split the file into cards at each `.model` line
+    let mut cards: Vec<Vec<String>> = vec![Vec::new()];
+    for line in text.lines() {
+        if line.trim_start().to_lowercase().starts_with(".model") {
+            cards.push(Vec::new());
+        }
+        cards.last_mut().expect("a card is open").push(line.to_string());
+    }
+
+    // rewrite each card of the kinds
+    let mut rewritten = 0;
+    for card in cards.iter_mut().skip(1) {
+        let kind = card[0].split_whitespace().nth(2).unwrap_or("").to_lowercase();
+        if !kinds.iter().any(|wanted| wanted.eq_ignore_ascii_case(&kind)) {
+            continue;
+        }
+        let joined = card.iter().map(|line| line.trim_start().trim_start_matches('+')).collect::<Vec<_>>().join(" ").replace('=', " = ").to_lowercase();
+        let words: Vec<&str> = joined.split_whitespace().collect();
+        for field in ["rdsmod", "rshs", "rshd"] {
+            let values: Vec<&str> = words.windows(3).filter(|window| window[0] == field && window[1] == "=").map(|window| window[2]).collect();
+            if values.len() != 1 || values[0].parse::<f64>().ok() != Some(0.0) {
+                bail!("model {} gives {field} as {values:?}, not one 0", card[0].trim());
+            }
+        }
+        let line = card.iter_mut().find(|line| line.to_lowercase().contains("rdsmod")).expect("the card states rdsmod");
+        let at = line.to_lowercase().find("rdsmod").expect("rdsmod on the line");
+        let zero = at + line[at..].find('0').ok_or_else(|| anyhow!("no 0 after rdsmod in '{line}'"))?;
+        line.replace_range(zero..zero + 1, "2");
+        rewritten += 1;
+    }
+    if rewritten == 0 {
+        bail!("no model card of kind {}", kinds.join(" or "));
+    }
+    Ok(cards.concat().join("\n") + "\n")
+}
+
 pub fn run_states(folder: &Path, name: &str, header: &str, states: &[String], steps: &BTreeMap<String, String>) -> Result<BTreeMap<String, std::result::Result<BTreeMap<String, f64>, String>>> {
     let control = |chosen: &[String]| deck::fill(RUN, &[("header", header.to_string()), ("steps", chosen.iter().map(|state| steps[state].clone()).collect::<Vec<_>>().join("\n"))]);
     let (log, fallback) = run_log(folder, name, &control(states)?)?;
@@ -847,12 +890,48 @@ c9 A VSS 0.1f
     }
 
     #[test]
-    fn attempts_take_the_placings_at_reltol_1e3_first() {
+    fn cards_move_only_the_clamp_to_rdsmod_2() {
+        let kinds = ["bsimcmg_va".to_string()];
+        let card = ".model nmos_lvt bsimcmg_va type = 1\n+geomod  = 1   rdsmod  = 0\n+rshs    = 0   rshd=0 nfin = 2\n.model other r\n+rdsmod = 0\n";
+        let out = rdsmod_two(card, &kinds).unwrap();
+        assert_eq!(out, ".model nmos_lvt bsimcmg_va type = 1\n+geomod  = 1   rdsmod  = 2\n+rshs    = 0   rshd=0 nfin = 2\n.model other r\n+rdsmod = 0\n");
+
+        // a resistor just past zero, a field twice or missing, a garbled value, and no card of the kind
+        for (bad, says) in [
+            (card.replace("rshs    = 0", "rshs    = 1e-9"), "rshs"),
+            (card.replace("nfin = 2", "rshd = 0"), "rshd"),
+            (card.replace("rdsmod  = 0", ""), "rdsmod"),
+            (card.replace("rshd=0", "rshd=zero"), "rshd"),
+            (card.replace("bsimcmg_va", "bsim4"), "no model card"),
+        ] {
+            let error = format!("{:#}", rdsmod_two(&bad, &kinds).unwrap_err());
+            assert!(error.contains(says), "{error}");
+        }
+    }
+
+    #[test]
+    fn the_checks_cards_match_characterisations() {
+        // the two rewrites are written apart; on every corner of the kit they must give the same text
+        let kit = Kit::named("asap7").unwrap();
+        for corner in ["TT", "SS", "FF"] {
+            let models = kit.corner(corner, "R").unwrap().models;
+            let text = std::fs::read_to_string(&models).unwrap();
+            let own = rdsmod_two(&text, &kit.osdi_kinds).unwrap();
+            assert_eq!(own, crate::char::leakage::leakage_cards(&text, &kit.osdi_kinds).unwrap(), "{corner}");
+            assert_eq!(own.lines().filter(|line| line.contains("rdsmod  = 2")).count(), 8, "{corner}");
+        }
+    }
+
+    #[test]
+    fn attempts_take_every_placing_at_one_reltol_before_the_next() {
         let list = attempts();
-        assert_eq!(list.len(), 12);
+        assert_eq!(list.len(), 18);
         assert_eq!(list[..4], [(0, 0), (0, 1), (1, 0), (1, 1)]);
+        assert_eq!(TOLERANCES[list[0].1], (1e-9, 1e-12, 1e-14));
         assert_eq!(list[6], (0, 2));
-        assert_eq!(TOLERANCES[list[6].1], (1e-6, 1e-14));
+        assert_eq!(TOLERANCES[list[6].1], (1e-6, 1e-6, 1e-14));
+        assert_eq!(list[12], (0, 4));
+        assert_eq!(TOLERANCES[list[12].1], (1e-3, 1e-6, 1e-14));
         assert!(list.iter().all(|&(place, rung)| place < 3 && rung < TOLERANCES.len()));
     }
 

@@ -42,6 +42,15 @@ impl Bench {
     }
 }
 
+/// The leakage deck of one state on the kit's own cards, as the bench ran before the leakage cards.
+pub fn on_kit_cards(bench: &Bench, vector: u64, reference: f64, tolerance: ibra::char::leakage::Tolerance) -> String {
+    let fixture = bench.fixture();
+    let cards = ibra::char::leakage::fixture_cards(&fixture, &bench.kit).unwrap();
+    let deck = ibra::char::leakage::state_deck(&fixture, &cards, &bench.conditions, vector, reference, tolerance).unwrap();
+    assert!(deck.contains(&cards), "the deck holds the leakage cards");
+    deck.replace(&cards, &format!(".include {}\n", fixture.models.display()))
+}
+
 /// Input vector from a string of levels in the order of the cell's sorted inputs (`1100` is A1=1 A2=1 B=0 C=0).
 pub fn vector(levels: &str) -> u64 {
     levels.chars().enumerate().fold(0, |vector, (k, level)| vector | ((level == '1') as u64) << k)

@@ -185,15 +185,16 @@ reported. `make checks` runs both checks on the delivery list in R, L and SL, an
 
 `ibra check leakage` judges every `leakage_power` group of a written library against an operating
 point of its own. It writes the cell's DC netlist from the kit's `.sp` with a few lines of its own
-(nets joined by resistors merged, capacitors dropped, transistors as N cards without `W=`), one
-circuit per input state, and runs them one after another in one `ngspice -b` with KLU. Its deck
+(nets joined by resistors merged, capacitors dropped, transistors as N cards without `W=`) and the
+corner's model cards at `rdsmod = 2`, as characterisation runs them (see Method). It builds one
+circuit per input state and runs them one after another in one `ngspice -b` with KLU. Its deck
 prints every node voltage and every device's operating-point values, and its own code places them on
-the terminals and sums them, as characterisation does (see Method). Every state runs with node 0 at
-VSS first, and a state with a net off balance by more than 1 pA runs again with node 0 at VDD and
-then at mid-supply. Each placing runs with abstol 0.01 pA and then 1 pA at ngspice's reltol of
-1e-3, and a state that balances at no placing runs them all again at reltol 1e-6, as in
-characterisation. When a run shows a convergence fallback, each of its states runs again alone, and
-a state that falls back goes on to the next attempt with no reading. Each state that a group's `when`
+the terminals and sums them, as characterisation does. Every state runs with node 0 at VSS first,
+and a state with a net off balance by more than 1 pA runs again with node 0 at VDD and then at
+mid-supply. The tolerances follow characterisation: reltol 1e-9 with vntol 1 pV at every placing,
+then reltol 1e-6, then ngspice's reltol of 1e-3, each with abstol 0.01 pA and then 1 pA. When a run
+shows a convergence fallback, each of its states runs again alone, and a state that falls back goes
+on to the next attempt with no reading. Each state that a group's `when`
 admits must read within 3% or 1 pA times VDD of the stated value, whichever is larger. A state with
 no balanced reading, an error or a line that ngspice ignored fails the check. The operating points start from the switch level's
 seeds, which only move Newton's starting point, and every bench passes the deck lint first. `make leakage`
@@ -271,33 +272,50 @@ device by their place in the model's node list after the unused thermal node `t`
 measures its cost against the reference on the delivery list in R (`reports/char_cost.md`). Speed
 is judged by that benchmark, never by a timed test.
 
-Leakage power is read from the devices' own terminal currents, not from the sources' branch
-currents. BSIM-CMG places 1 mOhm resistors in series with every drain and source, so each device
-stamps conductances near 1000 S and a source's branch current is the small difference of terms near
-G·V. Their sum carries a round-off that grows with the device count (one `nmos_lvt` sums to
-−0.11 pA and BUFx8_L at A=1 to −4.98 pA) and that no solver option moves. After the operating
-point, every device's `ids`, `igd`, `igcd`, `igs`, `igcs`, `iii`, `igidl` and `igisl` are read and
-placed on its terminals as `kits/asap7.toml` lists them, and the power is the sum over the rails and
-inputs of each level times the current that the devices draw there. `isub` is not read, because it
-equals −(`igidl` + `igisl` + `iii`). The model reports `ids`, the gate currents and `iii` in its
-own frame, whose drain is the card's source while the channel runs reversed, and keeps GIDL on the
-card's drain and GISL on its source. Each terminal of one `nmos_lvt` agrees with its own source
-within 0.11 pA in both orientations (`tests/device_currents.rs`).
+Leakage power is read from the devices' own terminal currents, on model cards of the leakage
+bench's own. The kit's cards leave `rshs` and `rshd` at 0 under `rgeomod = 0`, so BSIM-CMG clamps
+every drain and source resistor at 1 mOhm and places it outside the channel, behind an internal
+node that stamps about 1000 S. The round-off of those stamps grows with a net's distance from node 0
+and with its device count. On the kit's cards the wide R cells kept some net several pA off balance
+at every tolerance and every placing of node 0 (BUFx16f_R at A=1: Y at 11.5 pA over 32 devices with
+node 0 at VSS, x1.n_4_1 at −2.72 pA over 40 with node 0 at VDD), and a source's branch current
+carries the same round-off (one `nmos_lvt` is 0.10 pA off its own currents). The leakage bench
+therefore runs the corner's cards with `rdsmod = 2`, which moves the same 2 mOhm into the channel
+and leaves no internal node. Only that field changes, and a card that sets any other resistor is
+refused. One `nmos_lvt` reads the same on both cards within 0.001 pA at every terminal, and on the
+leakage cards its sources agree with its own currents within 0.001 pA (`tests/leakage_wide.rs`).
+
+After the operating point, every device's `ids`, `igd`, `igcd`, `igs`, `igcs`, `iii`, `igidl` and
+`igisl` are read and placed on its terminals as `kits/asap7.toml` lists them, and the power is the
+sum over the rails and inputs of each level times the current that the devices draw there. `isub`
+is not read, because it equals −(`igidl` + `igisl` + `iii`). The model reports `ids`, the gate
+currents and `iii` in its own frame, whose drain is the card's source while the channel runs
+reversed, and keeps GIDL on the card's drain and GISL on its source. On the kit's cards each
+terminal of one `nmos_lvt` agrees with its own source within 0.11 pA in both orientations
+(`tests/device_currents.rs`).
 
 Summed over the whole cell these currents balance by construction, so the guard sits at each net
-that no source fixes, where the devices' currents must sum to within 1 pA. That sum still carries
-the round-off of the models' internal nodes, which is finer the nearer the net lies to node 0
-(BUFx8_L at A=1: Y sums to −3.00 pA with node 0 at VSS, −1.85 pA at mid-supply, and within 1 pA
-with node 0 at VDD). A state that does not balance with node 0 at VSS is therefore run again with
-node 0 at VDD, and then at mid-supply, and the first reading that balances is kept. Each placing
-runs a ladder of Newton tolerances, tightest first: reltol 1e-6 with abstol 0.01 pA and 1 pA, then
-ngspice's reltol of 1e-3 with the same two. At reltol 1e-3 Newton can stop with a net a few pA off
-balance (BUFx8_L at SS and A=0: Y at −1.81 pA at every placing, 0.75 pA at reltol 1e-6), and
-ngspice's abstol of 1 pA leaves a state of tens of pA up to 1.5% off (AOI211xp5_R at A1=A2=B=C=1
-reads 11.08 pW at 1 pA and 10.92 pW at 0.01 pA). A rung at which Newton falls back to gmin stepping
-is left for the next, because the models' round-off can keep Newton from meeting it. A state that
-balances at no placing leaves its cell and corner out of the library, and the cell stands on
-`signoff/pending` with its sums.
+that no source fixes, where the devices' currents must sum to within 1 pA. A state runs with node 0
+at VSS first. A state that does not balance runs again with node 0 at VDD and then at mid-supply,
+and the first reading that balances is kept. The Newton tolerances form a ladder, and each rung runs
+at all three placings before the next: reltol 1e-9 with vntol 1 pV, then reltol 1e-6 and then
+ngspice's reltol of 1e-3, both at ngspice's vntol of 1 uV. Each rung takes abstol 0.01 pA and then
+1 pA. At a vntol of 1 uV Newton can stop with a wide output a few pA off balance at every placing,
+because a step of 1 uV still passes there (BUFx8_L at SS and A=0: Y at −1.81 pA, NAND4xp75_SL at TT
+and A=B=C=D=1: Y at −2.34 pA), and the first rung balances both within 0.001 pA. On the kit's cards
+ngspice's abstol of 1 pA left a state of tens of pA up to 1.5% off (AOI211xp5_R at A1=A2=B=C=1 read
+11.08 pW at 1 pA and 10.92 pW at 0.01 pA), and 0.01 pA stays first, although both read 10.93 pW on
+the leakage cards. A rung at which Newton falls back to gmin stepping is left for the next. A
+state that balances at no placing leaves its cell and corner out of the library, and the cell
+stands on `signoff/pending` with its sums.
+
+The first rung at node 0 at VSS balanced every state of the 169 listed cells in R at TT, in L at SS
+and FF and in SL at TT, SS and FF, with no net past 0.7 pA. Run in one process, the 7,876 states of
+R at TT took 464 s on the kit's cards and 135 s on the leakage cards, then with reltol 1e-3 first,
+and the first rung alone took 116 s for them in a later run. A reading on the
+kit's cards stands off the leakage cards' by its own residual times VDD (TIEHIx1_R: 0.790 pW with a
+net at −0.11 pA, 0.710 pW on the leakage cards), and 445 of the 7,868 states of R at TT that balance
+on both moved by more than 1%.
 
 Characterisation runs one worker process per job, each in its own folder `build/run/w<k>/` with
 its own libngspice session and one thread. Its log there holds the job's progress and its counts of
