@@ -208,7 +208,11 @@ fn job_outcome(job: &Finished, transients: usize) -> Result<JobOutcome> {
         Err(_) if !job.ok => None,
         Err(problem) => bail!("{}: {problem}", job.log.display()),
     };
-    let cause = (!job.ok).then(|| text.lines().find(|line| line.starts_with("ibra: ")).unwrap_or("ibra: no error line in the log").to_string());
+    // a worker stopped from outside, as when a run is stopped, wrote no error of its own
+    let cause = match job.signal {
+        Some(signal) => Some(format!("ibra: the worker was stopped by signal {signal}")),
+        None => (!job.ok).then(|| text.lines().find(|line| line.starts_with("ibra: ")).unwrap_or("ibra: no error line in the log").to_string()),
+    };
     Ok(JobOutcome { name: job.name.clone(), transients, seconds: job.seconds, cpu_seconds: job.cpu_seconds, ok: job.ok, counts, cause })
 }
 
@@ -372,13 +376,15 @@ pub struct WorkerJob {
     pub after: Vec<String>,
 }
 
-/// A job that has ended: its name, log, wall and processor seconds, and whether it succeeded.
+/// A job that has ended: its name, log, wall and processor seconds, whether it succeeded, and the
+/// signal that stopped its worker, if one did.
 pub struct Finished {
     pub name: String,
     pub log: PathBuf,
     pub seconds: f64,
     pub cpu_seconds: f64,
     pub ok: bool,
+    pub signal: Option<i32>,
 }
 
 /// Runs the jobs in their order on `workers` processes and returns the name and log of each job that failed.
@@ -428,7 +434,7 @@ pub fn run_jobs(jobs: Vec<WorkerJob>, workers: usize, ended: &mut dyn FnMut(&Fin
         std::thread::sleep(std::time::Duration::from_millis(200));
         let mut index = 0;
         while index < running.len() {
-            if let Some((ok, cpu_seconds)) = reap(&running[index].2)? {
+            if let Some(Reaped { ok, cpu_seconds, signal }) = reap(&running[index].2)? {
                 let (slot, job, _, started) = running.remove(index);
                 let seconds = started.elapsed().as_secs_f64();
                 let log = PathBuf::from("build/run").join(format!("w{slot}")).join(&job.log);
@@ -440,7 +446,7 @@ pub fn run_jobs(jobs: Vec<WorkerJob>, workers: usize, ended: &mut dyn FnMut(&Fin
                     eprintln!("{bar} [{done}/{total}] FAIL  {} after {seconds:.1} s (log: {})", job.name, log.display());
                 }
                 ended_names.insert(job.name.clone());
-                let job = Finished { name: job.name, log, seconds, cpu_seconds, ok };
+                let job = Finished { name: job.name, log, seconds, cpu_seconds, ok, signal };
                 // keep the other workers going and report the first failure of `ended` at the end
                 if let Err(error) = ended(&job) {
                     eprintln!("ibra: after {}: {error:#}", job.name);
@@ -459,9 +465,17 @@ pub fn run_jobs(jobs: Vec<WorkerJob>, workers: usize, ended: &mut dyn FnMut(&Fin
     }
 }
 
-/// Whether a worker has ended: its success and the processor seconds it used, or `None` while it runs.
-/// The child is reaped with wait4, because the standard library's wait drops its resource usage.
-fn reap(child: &std::process::Child) -> Result<Option<(bool, f64)>> {
+/// How a worker ended.
+#[derive(Debug, PartialEq)]
+struct Reaped {
+    ok: bool,
+    cpu_seconds: f64,
+    signal: Option<i32>,
+}
+
+/// How a worker has ended, or `None` while it runs. The child is reaped with wait4, because the
+/// standard library's wait drops its resource usage.
+fn reap(child: &std::process::Child) -> Result<Option<Reaped>> {
     let mut status = 0;
     let mut usage: libc::rusage = unsafe { std::mem::zeroed() };
     let pid = unsafe { libc::wait4(child.id() as libc::pid_t, &mut status, libc::WNOHANG, &mut usage) };
@@ -473,7 +487,8 @@ fn reap(child: &std::process::Child) -> Result<Option<(bool, f64)>> {
     }
     let seconds = |time: libc::timeval| time.tv_sec as f64 + time.tv_usec as f64 * 1e-6;
     let ok = libc::WIFEXITED(status) && libc::WEXITSTATUS(status) == 0;
-    Ok(Some((ok, seconds(usage.ru_utime) + seconds(usage.ru_stime))))
+    let signal = libc::WIFSIGNALED(status).then(|| libc::WTERMSIG(status));
+    Ok(Some(Reaped { ok, cpu_seconds: seconds(usage.ru_utime) + seconds(usage.ru_stime), signal }))
 }
 
 /// Characterises one cell at every corner in one libngspice session, in a worker process. With
@@ -702,6 +717,30 @@ mod tests {
         .unwrap();
         assert_eq!(seen, 2, "a job was left behind");
         assert!(error.to_string().contains("cannot be written"));
+    }
+
+    #[test]
+    fn a_worker_stopped_by_a_signal_says_so() {
+        let mut child = std::process::Command::new("sleep").arg("30").spawn().unwrap();
+        child.kill().unwrap();
+        let mut reaped = None;
+        for _ in 0..100 {
+            reaped = reap(&child).unwrap();
+            if reaped.is_some() {
+                break;
+            }
+            std::thread::sleep(std::time::Duration::from_millis(20));
+        }
+        let reaped = reaped.expect("the killed worker is reaped");
+        assert_eq!((reaped.ok, reaped.signal), (false, Some(libc::SIGKILL)));
+
+        // the record names the signal, and a worker that failed on its own keeps its own line
+        let log = std::env::temp_dir().join(format!("ibra-signal-test-{}.log", std::process::id()));
+        std::fs::write(&log, "   12.0 s  INVx1_ASAP7_75t_R: A -> Y\nibra: INVx1_ASAP7_75t_R at TT: its own error\n").unwrap();
+        let finished = |signal| Finished { name: "INVx1_ASAP7_75t_R".into(), log: log.clone(), seconds: 1.0, cpu_seconds: 1.0, ok: false, signal };
+        assert_eq!(job_outcome(&finished(Some(15)), 49).unwrap().cause.unwrap(), "ibra: the worker was stopped by signal 15");
+        assert_eq!(job_outcome(&finished(None), 49).unwrap().cause.unwrap(), "ibra: INVx1_ASAP7_75t_R at TT: its own error");
+        std::fs::remove_file(&log).unwrap();
     }
 
     #[test]

@@ -90,7 +90,7 @@ Each flavour and corner is one run of `ibra char`. It writes the per-cell librar
 them, and `run.json`, the record of every job's wall and processor time and counts and of every cell
 and corner's outcome. The record is rewritten as each job ends, so a run that is stopped leaves the
 jobs that had ended, marked as stopped; the next run of that flavour and corner keeps it beside its
-own as `stopped-<time>.json`, and takes every grid point the stopped run stored from the cache. A cell that fails and stands on `signoff/pending` as
+own as `stopped-<time>.json`, and takes every grid point the stopped run stored from the cache. A worker that a signal stops is recorded as failed with the signal named, because it wrote no error of its own. A cell that fails and stands on `signoff/pending` as
 `asap7:liberty:CELL/CORNER/present` is left out of the library; any other failure fails the run
 once the other runs have ended. The sweep is a review and release run, not a landing gate, so CI
 keeps its sample. `reports/kit_sweep.md` gives the cost of each run that has been made.
@@ -101,7 +101,9 @@ in 16.5 core-hours, 2.9 hours on 7 workers, and took the rest from the cache of 
 At its 0.24 CPU s a transient a whole run of R at TT comes to about 20 core-hours, about two and a
 half hours on 8 cores; that figure is scaled from the run, not measured in one piece. AOI333xp33_R
 at TT took 90 minutes as one job, and its longest part takes 16 minutes when split
-(`make split-study`).
+(`make split-study`). That run of R at TT reran 5,906 refused grid points at the reference step.
+The two records of R at SS in the report, made with the held rerun, count 2,207 reruns with the
+held step and none at the reference.
 
 ## Commands
 
