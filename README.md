@@ -102,8 +102,8 @@ At its 0.24 CPU s a transient a whole run of R at TT comes to about 20 core-hour
 half hours on 8 cores; that figure is scaled from the run, not measured in one piece. AOI333xp33_R
 at TT took 90 minutes as one job, and its longest part takes 16 minutes when split
 (`make split-study`). That run of R at TT reran 5,906 refused grid points at the reference step.
-The two records of R at SS in the report, made with the held rerun, count 2,207 reruns with the
-held step and none at the reference.
+R at SS, run with the held rerun, wrote all 169 cells. Its final record counts 1,455 reruns with
+the held step and one at the reference, in 10.1 core-hours after a stopped start of 5.3.
 
 ## Commands
 

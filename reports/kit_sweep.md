@@ -1,6 +1,6 @@
 # Sweep of the kit's combinational cells
 
-Made by ibra report sweep on 2026-12-21 at 21:56 UTC, with the binary of commit 7e54dce plus the change committed with this report. The two R runs at TT are make sweep FLAVOURS=R CORNERS=TT JOBS=7 at commits 3fe121e (stopped after 19 jobs to change the scheduler) and f5e140b (ended), from one result cache, before the held rerun and the leakage cards; a first start at 20bb82d, stopped after 14 jobs, wrote no record. The seven cells that run left out were put on signoff/pending under asap7-sweep after it ended, so its record gives them as not listed. The R run at SS is make sweep-libs FLAVOURS=R CORNERS=SS JOBS=6, started at 99981d3 and stopped after 53 jobs by killing its workers, so its last 13 jobs show as failed without an error line of their own and the join of OA333x2_R failed for want of its parts; it was started again at 7e54dce, which changed only the leakage benches, and was still going when this report was made, serving the stopped run's grid points from the cache. The one-job and split runs of AOI333xp33_R are the two halves of make split-study, each from its own empty cache, the one-job run made with the binary of 20bb82d in another folder; their libraries are identical byte for byte.
+Made by ibra report sweep on 2026-12-21 at 22:35 UTC, with the binary of commit 9573177. The two R runs at TT are make sweep FLAVOURS=R CORNERS=TT JOBS=7 at commits 3fe121e (stopped after 19 jobs to change the scheduler) and f5e140b (ended), from one result cache, before the held rerun and the leakage cards; a first start at 20bb82d, stopped after 14 jobs, wrote no record. The seven cells that run left out were put on signoff/pending under asap7-sweep after it ended, so its record gives them as not listed. The R run at SS is make sweep-libs FLAVOURS=R CORNERS=SS JOBS=6, started at 99981d3 and stopped after 53 jobs by killing its workers, so its last 13 jobs show as failed without an error line of their own and the join of OA333x2_R failed for want of its parts; it was started again at 7e54dce, which changed only the leakage benches, took the stopped run's grid points from the cache, and ended. The one-job and split runs of AOI333xp33_R are the two halves of make split-study, each from its own empty cache, the one-job run made with the binary of 20bb82d in another folder; their libraries are identical byte for byte.
 
 Each run characterises the cell list in one flavour at one corner. Core-hours are the processor time of every worker, parts and joins included. A grid point or leakage state found in the result cache is served without a run, so the transients run and the cache hits are given beside the time. A grid point whose step ngspice refuses runs again with its step held through the input edges, and if refused again, at the reference step. Both reruns are counted. A run whose record is not final, because it was stopped or was still going when this report was made, gives only the jobs that had ended, and its cells are not counted.
 
@@ -9,7 +9,7 @@ Each run characterises the cell list in one flavour at one corner. Core-hours ar
 | R | TT | no | – | – | – | 19 | 0 | 4758 | 0 / 223 | 40861 | 0.41 | 0.13 | AOI333xp33_ASAP7_75t_R.part3of9 | 7.2 |
 | R | TT | yes | 169 | 162 | 7 | 282 | 25 | 247658 | 0 / 5906 | 297402 | 16.49 | 2.87 | AO332x2_ASAP7_75t_R.part2of5 | 20.9 |
 | R | SS | no | – | – | – | 53 | 5 | 86445 | 1131 / 0 | 88545 | 5.27 | 0.90 | AO333x1_ASAP7_75t_R.part3of9 | 12.4 |
-| R | SS | no | – | – | – | 118 | 18 | 136368 | 1076 / 0 | 316773 | 6.74 | 1.19 | OA332x2_ASAP7_75t_R.part1of5 | 10.1 |
+| R | SS | yes | 169 | 169 | 0 | 282 | 25 | 205785 | 1455 / 1 | 343674 | 10.12 | 1.71 | OA332x2_ASAP7_75t_R.part1of5 | 10.1 |
 
 ## Failed jobs
 
