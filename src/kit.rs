@@ -190,6 +190,23 @@ impl Kit {
         Ok(netlist)
     }
 
+    /// Refuses the first cell that its netlist does not define, reading each netlist once.
+    pub fn check_defined(&self, cells: &[String]) -> Result<()> {
+        let mut read: Vec<(PathBuf, crate::spice::netlist::Netlist)> = Vec::new();
+        for cell in cells {
+            let path = self.netlist_of(cell)?;
+            if !read.iter().any(|(known, _)| *known == path) {
+                let netlist = crate::spice::parse::parse_file(&path).map_err(|error| anyhow!("{error}"))?;
+                read.push((path.clone(), netlist));
+            }
+            let (_, netlist) = read.iter().find(|(known, _)| *known == path).expect("read above");
+            if netlist.subckt(cell).is_none() {
+                bail!("{} holds no subcircuit {cell}", path.display());
+            }
+        }
+        Ok(())
+    }
+
     pub fn full_name(&self, base: &str, flavour: &str) -> Result<String> {
         self.flavour(flavour)?;
         Ok(format!("{base}{}", self.suffix()?.replace("{flavour}", flavour)))

@@ -468,6 +468,12 @@ fn selected_cells(kit: &Kit, selection: &Selection) -> Result<Vec<String>> {
         if !netlist.is_file() {
             return Err(bad(format!("netlist {} not found", netlist.display())));
         }
+        let parsed = ibra::spice::parse::parse_file(netlist).map_err(|error| bad(error.to_string()))?;
+        if parsed.subckt(&cells[0]).is_none() {
+            return Err(bad(format!("{} holds no subcircuit {}", netlist.display(), cells[0])));
+        }
+    } else {
+        kit.check_defined(&cells).map_err(|error| bad(format!("{error:#}")))?;
     }
     Ok(cells)
 }
@@ -635,7 +641,6 @@ fn check_leakage(kit: &Kit, library: &Path, corner: &str, netlist: Option<&Path>
             return Err(bad(format!("netlist {} not found", path.display())));
         }
     }
-    std::fs::create_dir_all(work).with_context(|| format!("creating {}", work.display()))?;
     let flavour = kit.flavours.keys().next().ok_or_else(|| bad(format!("kit {} names no flavour", kit.name)))?;
     kit.corner(corner, flavour).map_err(|error| bad(format!("{error:#}")))?;
     let cells = ibra::check::leakage::check_library(kit, library, corner, netlist, work)?;

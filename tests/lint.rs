@@ -87,3 +87,19 @@ fn bad_input_exits_2_and_prints_nothing() {
         assert!(stderr.contains(names), "'{names}' not named in: {stderr}");
     }
 }
+
+#[test]
+fn four_node_instance_of_a_gateless_subcircuit_holds_no_gate() {
+    let output = lint(&["--kit", "asap7", "tests/cases/lint/x_load4.sp"]);
+    assert_clean(&output);
+    assert!(!stdout(&output).contains("undriven gate"), "{}", stdout(&output));
+}
+
+#[test]
+fn transistor_model_as_x_has_a_gate_only_with_four_nodes() {
+    let output = lint(&["--kit", "asap7", "tests/cases/lint/x_model_nodes.sp"]);
+    assert_findings(&output, &["undriven gate: net g holds the gates of X2 and", "X2 is an X instance of nmos_rvt", "X3 is an X instance of nmos_rvt"]);
+    let text = stdout(&output);
+    assert_eq!(text.matches("undriven gate").count(), 1, "only g is a gate:\n{text}");
+    assert!(!text.contains("net h"), "{text}");
+}

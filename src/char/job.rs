@@ -67,6 +67,7 @@ pub fn char_cells(kit: &Kit, list: &Path, flavours: &[String], corners: &[String
             targets.push(full);
         }
     }
+    kit.check_defined(&targets).map_err(|error| input_error(format!("{error:#}")))?;
     let pattern = out.unwrap_or("build/lib/{corner}/cells");
     if corners.len() > 1 && !pattern.contains("{corner}") {
         return Err(input_error(format!("--out {pattern} must hold {{corner}} when more than one corner is characterised")));

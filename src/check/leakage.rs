@@ -372,6 +372,9 @@ pub fn check_library(kit: &Kit, library: &Path, corner: &str, netlist: Option<&P
         }
     }
 
+    // make the work folder only once the library and netlist have been read
+    std::fs::create_dir_all(work).with_context(|| format!("creating {}", work.display()))?;
+
     // the library must state the corner's supply and temperature, which its models are run at
     let mut checked_flavours: Vec<String> = Vec::new();
     let mut results = Vec::new();

@@ -154,19 +154,20 @@ impl PathResult {
 /// runs it in ngspice with the kit's netlists.
 pub fn run(kit: &Kit, library: &Path, work: &Path) -> Result<PathResult> {
     // name every file absolutely, because the tools run inside the work folder
-    std::fs::create_dir_all(work)?;
-    let work = &std::fs::canonicalize(work)?;
     let library = &std::fs::canonicalize(library).with_context(|| format!("library {}", library.display()))?;
     let flavour = "R";
     let suffix = kit.full_name("", flavour)?;
     let corner = kit.corner("TT", flavour)?;
     let shipped = crate::liberty::header::read_shipped(&corner.liberty)?;
     let conditions = Conditions::from_header(&shipped.header)?;
+
+    // The load on FAx1's SN is the INVx1 input that CON drives, as characterisation loads both
+    // alike. It is read before the work folder is made, so that a garbled library leaves nothing.
+    let side_load = pin_capacitance(library, &format!("INVx1{suffix}"), "A")?;
+    std::fs::create_dir_all(work)?;
+    let work = &std::fs::canonicalize(work)?;
     let netlist_path = work.join("path.v");
     std::fs::write(&netlist_path, verilog(&suffix))?;
-
-    // the load on FAx1's SN is the INVx1 input that CON drives, as characterisation loads both alike
-    let side_load = pin_capacitance(library, &format!("INVx1{suffix}"), "A")?;
 
     // time the path with the written library and with the kit's
     let sta = |libraries: &[PathBuf], tag: &str| -> Result<Arrivals> {

@@ -5,7 +5,8 @@ use std::io::{ErrorKind, Read};
 use std::ops::Range;
 use std::path::Path;
 
-use anyhow::{anyhow, bail, Context, Result};
+use crate::input_error;
+use anyhow::{anyhow, Context, Result};
 use flate2::read::MultiGzDecoder;
 
 #[derive(Debug, Clone, PartialEq)]
@@ -49,6 +50,9 @@ struct Token {
     statement_break: usize,
 }
 
+/// Bytes the lexer holds at once.
+const BUFFER: usize = 1 << 16;
+
 struct Lexer<R: Read> {
     source: R,
     buffer: Vec<u8>,
@@ -64,7 +68,7 @@ impl<R: Read> Lexer<R> {
     fn new(source: R, file: &str) -> Self {
         Lexer {
             source,
-            buffer: vec![0; 1 << 16],
+            buffer: vec![0; BUFFER],
             position: 0,
             filled: 0,
             consumed: 0,
@@ -74,8 +78,9 @@ impl<R: Read> Lexer<R> {
         }
     }
 
+    /// A fault of the text itself, which the command line reports as bad input.
     fn error(&self, line: usize, message: impl std::fmt::Display) -> anyhow::Error {
-        anyhow!("{}:{}: {}", self.file, line, message)
+        input_error(format!("{}:{}: {}", self.file, line, message))
     }
 
     fn refill(&mut self, wanted: usize) -> Result<()> {
@@ -91,7 +96,7 @@ impl<R: Read> Lexer<R> {
                 Ok(count) => self.filled += count,
                 Err(error) if error.kind() == ErrorKind::Interrupted => continue,
                 Err(error) => {
-                    return Err(self.error(self.line, format!("cannot read: {error}")));
+                    return Err(anyhow!("{}:{}: cannot read: {error}", self.file, self.line));
                 }
             }
         }
@@ -569,12 +574,7 @@ impl Group {
     pub fn single_arg(&self, file: &str) -> Result<&str> {
         match self.args.as_slice() {
             [arg] => Ok(arg),
-            _ => bail!(
-                "{}:{}: `{}` group needs exactly one name",
-                file,
-                self.line,
-                self.name
-            ),
+            _ => Err(input_error(format!("{}:{}: `{}` group needs exactly one name", file, self.line, self.name))),
         }
     }
 }
@@ -637,7 +637,7 @@ fn skip_group<R: Read>(reader: &mut Reader<R>) -> Result<()> {
             Some(Event::Group { .. }) => depth += 1,
             Some(Event::Close { .. }) => depth -= 1,
             Some(_) => {}
-            None => bail!("{}: file ends inside a group", reader.file()),
+            None => return Err(input_error(format!("{}: file ends inside a group", reader.file()))),
         }
     }
     Ok(())
@@ -645,7 +645,12 @@ fn skip_group<R: Read>(reader: &mut Reader<R>) -> Result<()> {
 
 /// Parses a whole Liberty text holding one top-level group.
 pub fn parse(text: &str, file: &str) -> Result<Group> {
-    let mut reader = Reader::new(text.as_bytes(), file);
+    read(text.as_bytes(), file)
+}
+
+/// Reads a whole Liberty source holding one top-level group.
+pub fn read<R: Read>(source: R, file: &str) -> Result<Group> {
+    let mut reader = Reader::new(source, file);
     let group = match reader.next_event()? {
         Some(Event::Group {
             name,
@@ -656,9 +661,9 @@ pub fn parse(text: &str, file: &str) -> Result<Group> {
         Some(
             Event::Simple { line, .. } | Event::Complex { line, .. } | Event::Close { line, .. },
         ) => {
-            bail!("{file}:{line}: expected a group such as `library (NAME) {{`")
+            return Err(input_error(format!("{file}:{line}: expected a group such as `library (NAME) {{`")));
         }
-        None => bail!("{file}: holds no Liberty group"),
+        None => return Err(input_error(format!("{file}: holds no Liberty group"))),
     };
     if let Some(event) = reader.next_event()? {
         let line = match event {
@@ -667,7 +672,7 @@ pub fn parse(text: &str, file: &str) -> Result<Group> {
             | Event::Simple { line, .. }
             | Event::Complex { line, .. } => line,
         };
-        bail!("{file}:{line}: text after the end of `{}`", group.name);
+        return Err(input_error(format!("{file}:{line}: text after the end of `{}`", group.name)));
     }
     Ok(group)
 }
@@ -685,7 +690,7 @@ pub fn open(path: &Path) -> Result<Box<dyn Read + Send>> {
 pub(crate) fn parse_number(text: &str, file: &str, line: usize) -> Result<f64> {
     match text.trim().parse::<f64>() {
         Ok(value) if value.is_finite() => Ok(value),
-        _ => bail!("{file}:{line}: `{text}` is not a number"),
+        _ => Err(input_error(format!("{file}:{line}: `{text}` is not a number"))),
     }
 }
 
@@ -697,7 +702,7 @@ pub(crate) fn parse_numbers(text: &str, file: &str, line: usize) -> Result<Vec<f
         .map(|part| parse_number(part, file, line))
         .collect::<Result<Vec<f64>>>()?;
     if values.is_empty() {
-        bail!("{file}:{line}: empty index list");
+        return Err(input_error(format!("{file}:{line}: empty index list")));
     }
     Ok(values)
 }
@@ -753,5 +758,63 @@ mod tests {
             table.complex_attribute("values").unwrap().args,
             ["10, 12", "20, 25", "40, 51"]
         );
+    }
+
+    /// A source that hands over one byte a read, as a pipe or a decompressor may.
+    struct OneByte<'a>(&'a [u8]);
+
+    impl Read for OneByte<'_> {
+        fn read(&mut self, buffer: &mut [u8]) -> std::io::Result<usize> {
+            match (self.0.split_first(), buffer.first_mut()) {
+                (Some((&byte, rest)), Some(slot)) => {
+                    *slot = byte;
+                    self.0 = rest;
+                    Ok(1)
+                }
+                _ => Ok(0),
+            }
+        }
+    }
+
+    #[test]
+    fn short_reads_give_the_same_library() {
+        // every two-byte token (`/*`, `*/`, a backslash and its newline) falls across a read end
+        let text = "/* head */ library (short) {\n  comment : \"one \\\n two\" ; /* inside */\n  index_1 (\"1, 2\", \\\n    \"3\");\n  cell (X/Y) { area : 1; }\n}\n";
+        println!("reading {} bytes one at a time", text.len());
+        let whole = parse(text, "short.lib").unwrap();
+        let trickled = read(OneByte(text.as_bytes()), "short.lib").unwrap();
+        assert_eq!(trickled, whole);
+        assert_eq!(whole.attribute("comment").unwrap().value, "one  two");
+        assert_eq!(whole.complex_attribute("index_1").unwrap().args, ["1, 2", "3"]);
+        assert_eq!(whole.subgroups("cell").next().unwrap().args, ["X/Y"]);
+
+        let path = case("small.lib");
+        println!("reading {} one byte at a time", path.display());
+        let text = std::fs::read_to_string(&path).unwrap();
+        assert!(text.contains("/*") && text.contains("\\\n"), "small.lib holds a comment and a continuation");
+        assert_eq!(read(OneByte(text.as_bytes()), "small.lib").unwrap(), parse(&text, "small.lib").unwrap());
+    }
+
+    #[test]
+    fn short_reads_across_the_buffer_end() {
+        // a long word and a long quoted string, each across the end of the first buffer fill, then
+        // the second byte of a comment opening and of a line continuation in the next read
+        let long = "w".repeat(80);
+        for (statement, value) in [(format!("comment : {long}/* after */ ;"), long.clone()), (format!("comment : \"{long}\\\n tail\" ;"), format!("{long} tail"))] {
+            let mut text = String::from("library (long) {\n");
+            while text.len() < BUFFER - 40 {
+                text.push_str("  pad : 1 ;\n");
+            }
+            text.push_str("  ");
+            let start = text.len() + statement.find(&long[..1]).unwrap();
+            text.push_str(&statement);
+            text.push_str("\n}\n");
+            assert!(start < BUFFER && start + long.len() > BUFFER, "the value must cross byte {BUFFER}");
+            println!("reading {} bytes one at a time, value from byte {start}", text.len());
+
+            let whole = parse(&text, "long.lib").unwrap();
+            assert_eq!(whole.attribute("comment").unwrap().value, value);
+            assert_eq!(read(OneByte(text.as_bytes()), "long.lib").unwrap(), whole);
+        }
     }
 }

@@ -332,14 +332,19 @@ fn joined_nodes(element: &FlatElement, rules: &Rules, names: &Names) -> Vec<usiz
 }
 
 /// Terminals a device holds at a voltage of its own: sources, and every terminal of a library
-/// device that holds a source or that nothing declares (lint reports that on its own).
+/// device that holds a source or that nothing declares (lint reports that on its own). An X
+/// instance of a `.model` holds none, so that the gate of a misplaced transistor is still judged.
 fn source_nodes(element: &FlatElement, names: &Names) -> Vec<usize> {
     match element.letter {
         'V' | 'I' | 'E' => element.nodes.clone(),
-        'X' => match element.reference.as_deref().and_then(|name| names.subckt(name)) {
-            Some(body) if !body.has_source() => Vec::new(),
-            _ => element.nodes.clone(),
-        },
+        'X' => {
+            let reference = element.reference.as_deref().unwrap_or_default();
+            match names.subckt(reference) {
+                Some(body) if !body.has_source() => Vec::new(),
+                None if names.model(reference).is_some() => Vec::new(),
+                _ => element.nodes.clone(),
+            }
+        }
         _ => Vec::new(),
     }
 }

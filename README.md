@@ -127,7 +127,9 @@ A CELL is the full kit name (`AOI211xp5_ASAP7_75t_R`); the flavour is its suffix
 file of cells, one a line (`cells/brief.txt` holds the seven cells of the specification). A base
 name is taken in every flavour of `--flavours`, and a full name as it is.
 Exit status is 0 on success, 1 on a failed run or check, and 2 on bad input (an unknown cell,
-flavour or corner, a missing kit file, a garbled netlist line), with one line naming it.
+flavour or corner, a cell that the kit's netlist does not define, a missing kit file, a garbled
+netlist line or Liberty file), with one line naming it. Bad input is refused before any worker
+starts or any file is written.
 
 ## Lint
 
@@ -140,7 +142,7 @@ and the nodes or devices:
 | kind | reported when |
 |---|---|
 | source loop | voltage sources and inductors close a loop, ground included (ngspice's singular matrix) |
-| undriven gate | no port or source reaches a gate's net through resistors, inductors and device channels |
+| undriven gate | no port or source reaches a gate's net through resistors, inductors and device channels; an X instance of a kit transistor model has a gate (its second node) only when it has four nodes |
 | element letter | an X names a `.model`, an M, D, R, C or Q names a `.subckt`, a device's letter does not fit its model's type, or a name is declared nowhere; an M on an OSDI model is a note in the kit's netlist and a finding in a deck |
 | tie to rail | a signal port reaches a rail through resistors and zero-volt sources alone |
 
