@@ -15,7 +15,7 @@ MERGED   := $(LIBDIR)/ibra_asap7_$(corner).lib
 # the sign-off set: signoff/sets/ci.toml (CI's sample) or signoff/sets/release.toml (the whole list)
 SET      ?= ci
 
-.PHONY: all build lib signoff-libs sample release release-report sweep sweep-libs kit-cells sweep-report split-study test unit lint lint-report checks arcs-report leakage path path-report map sta-read histogram histogram-report bench step-study signoff pending netlists clean
+.PHONY: all build lib signoff-libs sample release release-report sweep sweep-libs kit-cells sweep-part-report sweep-report split-study test unit lint lint-report checks arcs-report leakage path path-report map sta-read histogram histogram-report bench step-study signoff pending netlists clean
 
 all: lib
 
@@ -32,7 +32,7 @@ lib: build
 	done
 
 # the libraries that signoff/sets/$(SET).toml reads. release: the whole list at three corners.
-# sweep: the kit's combinational cells in R at three corners, and the whole list at TT for the faults.
+# sweep-K: part K of the kit sweep in R at three corners, with what ci builds for the faults.
 # ci: the whole list at TT, which the leakage, path and mapping stages read, and cells/ci_sample.txt
 # at SS and FF; the sample's files at each corner are merged into build/lib/CORNER/ibra_asap7_CORNER_ci.lib.
 SAMPLE_LIST := cells/ci_sample.txt
@@ -46,11 +46,11 @@ else ifeq ($(SET),ci)
 	    files=$$(for cell in $$(grep -v '^#' $(SAMPLE_LIST)); do file=build/lib/$$c/cells/$$cell.lib; [ -f $$file ] && echo $$file; done); \
 	    $(IBRA) merge $$files --name ibra_asap7_$$c -o build/lib/$$c/ibra_asap7_$${c}_ci.lib || exit 1; \
 	done
-else ifeq ($(SET),sweep)
-	$(MAKE) --no-print-directory lib CORNERS=TT CELLS=cells/ci.txt FLAVOURS=R,L,SL
-	$(MAKE) --no-print-directory sweep-libs FLAVOURS=R CORNERS=TT,SS,FF
+else ifneq ($(filter sweep-%,$(SET)),)
+	$(MAKE) --no-print-directory signoff-libs SET=ci
+	$(MAKE) --no-print-directory sweep-libs FLAVOURS=R PART=$(patsubst sweep-%,%,$(SET))
 else
-	@echo "signoff-libs: SET must be ci, release or sweep, not $(SET)"; exit 2
+	@echo "signoff-libs: SET must be ci, release or sweep-K, not $(SET)"; exit 2
 endif
 
 # a small Liberty sample from the library just built, committed under samples/
@@ -76,35 +76,55 @@ release-report: build
 	$(IBRA) report release --signoff build/signoff/asap7-release --out reports/release_run.md \
 	    --run "make release at commit $$(git rev-parse --short HEAD) on $$(date -u +%F), $(JOBS) workers on $$(nproc) cores of $$(uname -n)"
 
-# every combinational cell of the kit (cells/kit_combinational.txt) in FLAVOURS at CORNERS, one run a
-# flavour and corner, each with its record and merged library under build/sweep/FLAVOUR/CORNER/; R at
-# TT, SS and FF ends with signoff's verdict on the set sweep, any other choice characterises only
-SWEEP_CELLS    := cells/kit_combinational.txt
-sweep_flavours := $(shell echo $(FLAVOURS) | tr , ' ')
-sweep: sweep-libs
-	@if [ "$(FLAVOURS)" = R ] && [ "$(corners)" = "tt ss ff" ]; then \
-	    signoff run signoff/asap7.toml -D set=sweep; \
-	else \
-	    echo "sweep: only R at TT, SS and FF is the signoff set sweep, so this run ends without signoff"; \
-	fi
-
-# each run goes on after another fails, so that one failure does not hide the next
-sweep-libs: build
+# The kit sweep in parts. make kit-cells groups the kit's combinational cells (cells/kit_combinational.txt)
+# into cells/sweep_parts.txt and writes each part's sign-off set, signoff/sets/sweep-K.toml. make sweep
+# PART=K FLAVOURS=R characterises part K at TT, SS and FF in one run, with its record and a merged
+# library a corner under build/sweep/r/part-K/, signs it off as asap7-sweep-K, and writes its report
+# reports/sweep/r-part-K.md whatever the verdict; the verdict is make's exit status.
+SWEEP_CELLS := cells/kit_combinational.txt
+SWEEP_PARTS := cells/sweep_parts.txt
+PART        ?=
+PART_DIR    := build/sweep/r/part-$(PART)
+sweep: build
+	@awk -v part=$(PART) '!/^#/ && $$1 == part { found = 1 } END { exit !found }' $(SWEEP_PARTS) || \
+	    { echo "sweep: give PART=K, a part of $(SWEEP_PARTS)"; exit 2; }
 	status=0; \
-	for flavour in $(sweep_flavours); do for c in $(corners); do \
-	    dir=build/sweep/$$(echo $$flavour | tr A-Z a-z)/$$c; name=ibra_asap7_$$(echo $$flavour | tr A-Z a-z)_$$c; \
-	    rm -rf $$dir/cells; mkdir -p $$dir; \
-	    if [ -f $$dir/run.json ] && grep -q '"stopped": true' $$dir/run.json; then \
-	        mv $$dir/run.json $$dir/stopped-$$(date -u +%Y%m%dT%H%M%S).json; \
-	    fi; \
-	    echo "sweep: $$flavour at $$c into $$dir"; \
-	    $(IBRA) char --cells $(SWEEP_CELLS) --flavours $$flavour --corner $$c --jobs $(JOBS) --out $$dir/cells \
-	        --pending signoff/pending --record $$dir/run.json || status=1; \
-	    $(IBRA) merge $$dir/cells/*.lib --name $$name -o $$dir/$$name.lib || status=1; \
-	done; done; \
+	$(MAKE) --no-print-directory signoff-libs SET=sweep-$(PART) FLAVOURS=R || status=$$?; \
+	$(MAKE) --no-print-directory sample netlists || status=$$?; \
+	signoff run signoff/asap7.toml -D set=sweep-$(PART) || status=$$?; \
+	$(MAKE) --no-print-directory sweep-part-report PART=$(PART) || status=$$?; \
 	exit $$status
 
-# AOI333xp33_R at TT as one job and split by toggle, each from its own empty cache, for the sweep report
+# one run of part PART at three corners; a record left by a stopped run is kept beside the next
+sweep-libs: build
+	@[ -n "$(PART)" ] || { echo "sweep-libs: give PART=K, a part of $(SWEEP_PARTS)"; exit 2; }
+	@[ "$(FLAVOURS)" = R ] || { echo "sweep-libs: the parts are signed off in flavour R only, so give FLAVOURS=R"; exit 2; }
+	mkdir -p $(PART_DIR)
+	awk -v part=$(PART) '!/^#/ && $$1 == part { for (i = 3; i <= NF; i++) print $$i; found = 1 } END { exit !found }' \
+	    $(SWEEP_PARTS) > $(PART_DIR)/cells.txt || { echo "sweep-libs: $(SWEEP_PARTS) has no part $(PART)"; exit 2; }
+	if [ -f $(PART_DIR)/run.json ] && grep -q '"stopped": true' $(PART_DIR)/run.json; then \
+	    mv $(PART_DIR)/run.json $(PART_DIR)/stopped-$$(date -u +%Y%m%dT%H%M%S).json; \
+	fi
+	rm -rf $(PART_DIR)/tt $(PART_DIR)/ss $(PART_DIR)/ff
+	status=0; \
+	$(IBRA) char --cells $(PART_DIR)/cells.txt --flavours R --corner TT,SS,FF --jobs $(JOBS) --out '$(PART_DIR)/{corner}/cells' \
+	    --pending signoff/pending --record $(PART_DIR)/run.json \
+	    --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')" || status=1; \
+	for c in tt ss ff; do \
+	    $(IBRA) merge $(PART_DIR)/$$c/cells/*.lib --name ibra_asap7_r_part_$(PART)_$$c -o $(PART_DIR)/ibra_asap7_r_$$c.lib || status=1; \
+	done; \
+	exit $$status
+
+sweep-part-report: build
+	$(IBRA) report sweep-part --parts $(SWEEP_PARTS) --part $(PART) --record $(PART_DIR)/run.json \
+	    --signoff build/signoff/asap7-sweep-$(PART) --out reports/sweep/r-part-$(PART).md \
+	    --run "make sweep PART=$(PART) FLAVOURS=R at commit $$(git rev-parse --short HEAD) on $$(date -u +%F), $(JOBS) workers on $$(nproc) cores of $$(uname -n)"
+
+# the summary of every part report, joined under one characteriser hash
+sweep-report: build
+	$(IBRA) report sweep-summary reports/sweep/r-part-*.md --parts $(SWEEP_PARTS) --out reports/kit_sweep.md
+
+# AOI333xp33_R at TT as one job and split by toggle, each from its own empty cache, side by side
 split-study: build
 	for run in before after; do rm -rf build/sweep/$$run; mkdir -p build/sweep/$$run; done
 	echo AOI333xp33 > build/sweep/split_study.txt
@@ -113,21 +133,19 @@ split-study: build
 	$(IBRA) char --cells build/sweep/split_study.txt --flavours R --corner TT --jobs $(JOBS) \
 	    --cache build/sweep/after/cache --out build/sweep/after/cells --record build/sweep/after/run.json
 	cmp build/sweep/before/cells/AOI333xp33_ASAP7_75t_R.lib build/sweep/after/cells/AOI333xp33_ASAP7_75t_R.lib
+	mkdir -p build/reports
+	$(IBRA) report sweep build/sweep/after/run.json --before build/sweep/before/run.json --after build/sweep/after/run.json \
+	    --out build/reports/split_study.md --run "make split-study at commit $$(git rev-parse --short HEAD) on $$(date -u +%F)"
 
-# the kit's combinational cells and the sign-off set of the sweep, both generated
+# the kit's combinational cells, the sweep's parts and each part's sign-off set, all generated
 kit-cells: build
 	bash scripts/kit_combinational.sh --jobs $(JOBS) --out $(SWEEP_CELLS)
-	bash scripts/sweep_set.sh $(SWEEP_CELLS) > signoff/sets/sweep.toml
-
-# the sweep report from the records of every run under build/sweep, those of stopped runs kept beside
-# them included; AOI333xp33_R at TT as one job and split, each from an empty cache, when both runs are
-# there (make split-study); and the sign-off of the set when it ran
-sweep-report: build
-	before=$$([ -f build/sweep/before/run.json ] && [ -f build/sweep/after/run.json ] && \
-	    echo --before build/sweep/before/run.json --after build/sweep/after/run.json); \
-	signed=$$([ -f build/signoff/asap7-sweep/report.json ] && echo --signoff build/signoff/asap7-sweep); \
-	$(IBRA) report sweep $$(ls build/sweep/*/*/run.json build/sweep/*/*/stopped-*.json 2>/dev/null) $$before $$signed --out reports/kit_sweep.md \
-	    --run "make sweep-report at commit $$(git rev-parse --short HEAD) on $$(date -u +%F), from the records under build/sweep"
+	$(IBRA) parts --cells $(SWEEP_CELLS) --flavours R --corner TT,SS,FF > $(SWEEP_PARTS).tmp
+	mv $(SWEEP_PARTS).tmp $(SWEEP_PARTS)
+	rm -f signoff/sets/sweep-*.toml
+	for part in $$(awk '!/^#/ && NF { print $$1 }' $(SWEEP_PARTS)); do \
+	    bash scripts/sweep_set.sh $(SWEEP_PARTS) $$part > signoff/sets/sweep-$$part.toml || exit 1; \
+	done
 
 # one file per kit cell, for lint by file name
 netlists:

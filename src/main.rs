@@ -73,6 +73,21 @@ enum Command {
         /// Write a JSON record of the run: each job's wall and processor time, each cell and corner's outcome
         #[arg(long)]
         record: Option<PathBuf>,
+        /// The commit of the sources, kept in the record as it is given
+        #[arg(long)]
+        commit: Option<String>,
+    },
+    /// Group a cell list into the kit sweep's parts, in list order, and print the parts file
+    Parts {
+        #[arg(long)]
+        cells: PathBuf,
+        #[arg(long, value_delimiter = ',', default_value = "R")]
+        flavours: Vec<String>,
+        #[arg(long, value_delimiter = ',', default_value = "TT,SS,FF")]
+        corner: Vec<String>,
+        /// Transients a part may plan over all its flavours and corners
+        #[arg(long, default_value_t = ibra::char::parts::PART_LIMIT)]
+        limit: usize,
     },
     /// One characterisation job, run by `char` in its own worker process
     #[command(hide = true)]
@@ -291,9 +306,13 @@ fn run(cli: Cli) -> Result<ExitCode> {
     match cli.command {
         Command::Lint { .. } => unreachable!("lint returned above"),
         Command::Discover { cell, netlist, json } => discover(&kit, &cell, netlist.as_deref(), json),
-        Command::Char { cells, flavours, corner, jobs, out, cache, step, pending, split, record } => {
-            let options = CharOptions { jobs, out: out.as_deref(), cache: &cache, step: &step, pending: pending.as_deref(), split, record: record.as_deref() };
+        Command::Char { cells, flavours, corner, jobs, out, cache, step, pending, split, record, commit } => {
+            let options = CharOptions { jobs, out: out.as_deref(), cache: &cache, step: &step, pending: pending.as_deref(), split, record: record.as_deref(), commit: commit.as_deref() };
             char_cells(&kit, &cells, &flavours, &corner, &options)?;
+            Ok(ExitCode::SUCCESS)
+        }
+        Command::Parts { cells, flavours, corner, limit } => {
+            print!("{}", ibra::char::parts::parts_file(&kit, &cells, &flavours, &corner, limit)?);
             Ok(ExitCode::SUCCESS)
         }
         Command::CharJob { cell, corner, out, cache, step, part, join } => {

@@ -2,7 +2,8 @@
 
 mod common;
 
-use ibra::char::nldm::{measure_toggle, run_toggle, PointResult, Step, DEFAULT_STEP, LEAD};
+use ibra::char::nldm::{measure_toggle, run_toggle, PointResult, LEAD};
+use ibra::char::step::{Step, DEFAULT_STEP};
 use ibra::char::RunCounts;
 use ibra::sim::measure::Edge;
 use ibra::sim::session::Session;

@@ -2,7 +2,8 @@
 
 mod common;
 
-use ibra::char::nldm::{edge_starts, rerun_plan, measure_toggle, run_toggle, run_toggle_planned, PointResult, Step, DEFAULT_STEP};
+use ibra::char::nldm::{edge_starts, rerun_plan, measure_toggle, run_toggle, run_toggle_planned, PointResult};
+use ibra::char::step::{Step, DEFAULT_STEP};
 use ibra::char::RunCounts;
 use ibra::sim::measure::Edge;
 use ibra::sim::session::Session;

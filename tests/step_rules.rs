@@ -2,7 +2,8 @@
 
 mod common;
 
-use ibra::char::nldm::{edge_starts, rerun_plan, measure_toggle, run_toggle, run_toggle_planned, Method, PointResult, Step};
+use ibra::char::nldm::{edge_starts, rerun_plan, measure_toggle, run_toggle, run_toggle_planned, PointResult};
+use ibra::char::step::{Method, Step};
 use ibra::char::RunCounts;
 use ibra::sim::measure::Edge;
 use ibra::sim::session::Session;

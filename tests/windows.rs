@@ -2,7 +2,8 @@
 
 mod common;
 
-use ibra::char::nldm::{measure_point, sweep, Step, DEFAULT_STEP, FIRST_WINDOW};
+use ibra::char::nldm::{measure_point, sweep, FIRST_WINDOW};
+use ibra::char::step::{Step, DEFAULT_STEP};
 use ibra::sim::session::Session;
 
 #[test]

@@ -29,12 +29,14 @@ pub struct CharOptions<'a> {
     pub split: usize,
     /// A JSON record of the run: every job with its time, and every cell and corner with its outcome.
     pub record: Option<&'a Path>,
+    /// The commit of the sources that the run was made from, kept in the record as it is given.
+    pub commit: Option<&'a str>,
 }
 
 /// Characterises every cell of `list` at every corner, one worker process a cell or a part of one,
 /// and fails unless each cell and corner was written or is left out by a row of the pending list.
 pub fn char_cells(kit: &Kit, list: &Path, flavours: &[String], corners: &[String], options: &CharOptions) -> Result<()> {
-    let CharOptions { jobs, out, cache, step, pending, split, record } = *options;
+    let CharOptions { jobs, out, cache, step, pending, split, record, commit } = *options;
     let run_started = std::time::Instant::now();
     // check every input before any work starts
     Step::parse(step).map_err(|error| input_error(format!("{error:#}")))?;
@@ -151,7 +153,8 @@ pub fn char_cells(kit: &Kit, list: &Path, flavours: &[String], corners: &[String
     planned.extend(joins.iter().map(|(job, transients)| (job.name.clone(), *transients)));
 
     // keep the record up to date as each job ends, so that a run stopped midway still shows what it did
-    let mut run = RunRecord { list: list.display().to_string(), flavours: flavours.to_vec(), corners: corners.to_vec(), workers, split, seconds: 0.0, stopped: true, jobs: Vec::new(), cells: Vec::new() };
+    let characteriser = super::characteriser_hash()?;
+    let mut run = RunRecord { list: list.display().to_string(), flavours: flavours.to_vec(), corners: corners.to_vec(), workers, split, characteriser, commit: commit.unwrap_or_default().to_string(), seconds: 0.0, stopped: true, jobs: Vec::new(), cells: Vec::new() };
     let mut ended = |job: &Finished| -> Result<()> {
         let Some(path) = record else { return Ok(()) };
         let transients = *planned.get(&job.name).ok_or_else(|| anyhow::anyhow!("job {} was never planned", job.name))?;
@@ -353,6 +356,12 @@ pub struct RunRecord {
     pub corners: Vec<String>,
     pub workers: usize,
     pub split: usize,
+    /// The characteriser's hash (`characteriser_hash`); empty in records written before it was kept.
+    #[serde(default)]
+    pub characteriser: String,
+    /// The commit that `--commit` named, or empty.
+    #[serde(default)]
+    pub commit: String,
     /// Wall time of the whole run, or up to its last ended job while it runs.
     pub seconds: f64,
     /// Written while the run goes on, so the cells' outcomes are not known yet. A run that is

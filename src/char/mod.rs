@@ -5,6 +5,7 @@ mod fixture;
 pub mod job;
 pub mod leakage;
 pub mod nldm;
+pub mod parts;
 pub mod step;
 mod timing;
 
@@ -22,6 +23,30 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 
 pub use fixture::{seeds, toggled as toggled_pulse, Conditions, Fixture};
 pub use timing::{slowest, timing_group};
+
+/// Digest of the code and decks that decide a library's numbers, in hexadecimal: the measuring code
+/// of every grid point's cache key, the decks, the leakage and capacitance code, the Liberty writer
+/// and libngspice's own bytes. Part reports of a sweep join only under one digest.
+pub fn characteriser_hash() -> Result<String> {
+    use sha2::{Digest, Sha256};
+    let sources = [
+        include_str!("mod.rs"),
+        include_str!("leakage.rs"),
+        include_str!("timing.rs"),
+        include_str!("../sim/deck.rs"),
+        include_str!("../sim/ffi.rs"),
+        include_str!("../liberty/write.rs"),
+        crate::sim::deck::TRANSIENT,
+        crate::sim::deck::LEAKAGE,
+    ];
+    let mut hasher = Sha256::new();
+    for text in nldm::MEASURING_CODE.iter().chain(&sources) {
+        hasher.update((text.len() as u64).to_le_bytes());
+        hasher.update(text.as_bytes());
+    }
+    hasher.update(crate::sim::cache::libngspice_digest()?.as_bytes());
+    Ok(hasher.finalize().iter().map(|byte| format!("{byte:02x}")).collect())
+}
 
 static TRANSIENTS: AtomicUsize = AtomicUsize::new(0);
 static TIME_POINTS: AtomicUsize = AtomicUsize::new(0);
@@ -135,7 +160,7 @@ impl Setup {
         Ok(Setup { conditions, index_1: grid.index_1.clone(), index_2: grid.index_2.clone(), slews, loads, models: corner_target.models.clone(), corner: corner_target.name.clone(), discovery })
     }
 
-    fn fixture<'a>(&'a self, cache: Option<&'a Cache>, step: nldm::Step) -> Result<Fixture<'a>> {
+    fn fixture<'a>(&'a self, cache: Option<&'a Cache>, step: step::Step) -> Result<Fixture<'a>> {
         let mut fixture = Fixture::new(&self.discovery, &self.corner, self.models.clone())?;
         fixture.cache = cache;
         fixture.step = step;
@@ -167,7 +192,7 @@ fn sweep_toggles(session: &mut Session, fixture: &Fixture, setup: &Setup, toggle
 /// Measures part `part` of `parts` of a cell's toggles at one corner, for the cache, and writes no
 /// model. The parts of a cell split its toggle list into consecutive runs of nearly equal length.
 #[allow(clippy::too_many_arguments)]
-pub fn measure_part(kit: &Kit, cell: &str, corner: &str, shipped: &ShippedLibrary, cache: &Cache, step: nldm::Step, part: (usize, usize), session: &mut Session, progress: &mut dyn FnMut(&str)) -> Result<usize> {
+pub fn measure_part(kit: &Kit, cell: &str, corner: &str, shipped: &ShippedLibrary, cache: &Cache, step: step::Step, part: (usize, usize), session: &mut Session, progress: &mut dyn FnMut(&str)) -> Result<usize> {
     let setup = Setup::new(kit, cell, corner, shipped)?;
     let fixture = setup.fixture(Some(cache), step)?;
     let toggles = toggles(&fixture, &setup.discovery.arcs);
@@ -192,7 +217,7 @@ pub fn part_range(toggles: usize, (k, n): (usize, usize)) -> Result<std::ops::Ra
 /// other corners before and after. With a cache, every grid point and
 /// leakage state found there is served without a run, and every new one is stored.
 #[allow(clippy::too_many_arguments)]
-pub fn characterise(kit: &Kit, cell: &str, corner: &str, shipped: &ShippedLibrary, cache: Option<&Cache>, step: nldm::Step, session: &mut Session, progress: &mut dyn FnMut(&str)) -> Result<CellModel> {
+pub fn characterise(kit: &Kit, cell: &str, corner: &str, shipped: &ShippedLibrary, cache: Option<&Cache>, step: step::Step, session: &mut Session, progress: &mut dyn FnMut(&str)) -> Result<CellModel> {
     let setup = Setup::new(kit, cell, corner, shipped)?;
     let discovery = &setup.discovery;
     let conditions = &setup.conditions;

@@ -1,6 +1,6 @@
 // NLDM delay and slew sweeps
 
-use super::step::{point_limit, SMALLEST_STEP};
+use super::step::{point_limit, Step, SMALLEST_STEP};
 use super::{Conditions, Fixture};
 use crate::arcs::Arc;
 use crate::sim::cache::{cached, ngspice_version};
@@ -11,7 +11,6 @@ use anyhow::{anyhow, bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
 // re-export the step rules for callers that name them through this module
-pub use super::step::{Method, Step, DEFAULT_STEP};
 
 /// Both edges of one arc at one grid point, and the input's charge over each swing.
 #[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
@@ -108,6 +107,10 @@ fn transitions(points: &[PointResult]) -> Vec<f64> {
     points.iter().flat_map(|point| [point.input_rise.transition, point.input_fall.transition]).collect()
 }
 
+/// The code that measures a grid point, held in every point's cache key. The input waveforms reach
+/// the circuit through `alter` from fixture.rs, never through the deck text.
+pub const MEASURING_CODE: [&str; 5] = [include_str!("nldm.rs"), include_str!("step.rs"), include_str!("fixture.rs"), include_str!("../sim/measure.rs"), include_str!("../sim/session.rs")];
+
 /// Runs one grid point of a toggle, lengthening a window that was too short at most twice. With a
 /// cache on the fixture the final result is looked up first, under the loaded deck, the starting
 /// window and the step the neighbour gives.
@@ -124,18 +127,13 @@ pub fn measure_toggle(session: &mut Session, fixture: &Fixture, conditions: &Con
             let version = ngspice_version(session)?;
             let described: Vec<String> = arcs.iter().map(|arc| format!("{} -> {} {:?}", arc.input, arc.output, arc.sense)).collect();
             // Hash the measuring code as well, so that an edit to it never serves an older result.
-            let parts = [
+            let mut parts = vec![
                 format!("arcs {described:?}, start {:?}, outputs {:?}", fixture.start_levels(arcs[0]), fixture.outputs),
                 format!("slew {slew:e}, ramp {:e}, load {load:e}, window {window:e}", conditions.ramp(slew)),
                 format!("step {:?}, largest {largest:e}", fixture.step),
                 format!("{conditions:?}"),
-                include_str!("nldm.rs").to_string(),
-                include_str!("step.rs").to_string(),
-                // the input waveforms reach the circuit through `alter`, never through the deck text
-                include_str!("fixture.rs").to_string(),
-                include_str!("../sim/measure.rs").to_string(),
-                include_str!("../sim/session.rs").to_string(),
             ];
+            parts.extend(MEASURING_CODE.iter().map(|code| code.to_string()));
             Some((cache, cache.key("nldm point", &deck, None, &version, &parts)?))
         }
         None => None,

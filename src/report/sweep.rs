@@ -279,6 +279,8 @@ mod tests {
             corners: vec!["TT".into()],
             workers: 2,
             split: 49,
+            characteriser: String::new(),
+            commit: String::new(),
             seconds: 1.0,
             stopped: false,
             jobs: vec![job("AO21x1_ASAP7_75t_R", 1.0), job("AO21x1_ASAP7_75t_R.part1of2", 1.0), job("AO21x1_ASAP7_75t_R.join", 1.0), job("AO21x1_ASAP7_75t_RX", 1.0)],

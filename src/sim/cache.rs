@@ -176,6 +176,11 @@ pub fn ngspice_version(session: &mut Session) -> Result<String> {
     Ok(VERSION.get_or_init(|| format!("{version}, {} sha256 {digest}", library.display())).clone())
 }
 
+/// Digest of the libngspice that this process has loaded, in hexadecimal.
+pub fn libngspice_digest() -> Result<String> {
+    Ok(hex(&file_digest(&loaded_library("libngspice")?)?))
+}
+
 /// Path of the shared library of this process whose file name starts with `name`.
 fn loaded_library(name: &str) -> Result<PathBuf> {
     let maps = std::fs::read_to_string("/proc/self/maps").context("reading /proc/self/maps")?;

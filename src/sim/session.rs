@@ -75,6 +75,9 @@ impl StepPlan {
 /// Gap to a corner, in ulps of the corner's time, within which a step already ends on it.
 const ON_CORNER_ULPS: f64 = 16.0;
 
+/// Longest command that libngspice runs whole, as measured on ngspice 45 (tests/command_length.rs).
+pub const COMMAND_BYTES: usize = 1024;
+
 /// The step that ngspice may take from `time` when it proposes `proposed`. Inside a hold the step is
 /// at most the hold's, and a step that would enter a hold ends at its start or takes the hold's step.
 ///
@@ -259,6 +262,10 @@ impl Session {
 
     /// Runs one front-end command and fails on any error line it prints.
     pub fn command(&mut self, text: &str) -> Result<Vec<String>> {
+        // libngspice keeps the first 1,024 bytes of a command and drops the rest without a word
+        if text.len() > COMMAND_BYTES {
+            bail!("a command of {} bytes is longer than the {COMMAND_BYTES} that libngspice takes: {}...", text.len(), &text[..text.floor_char_boundary(80)]);
+        }
         self.shared.output.clear();
         let command = CString::new(text)?;
         let status = unsafe { ffi::ngSpice_Command(command.as_ptr()) };
