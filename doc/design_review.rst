@@ -126,7 +126,8 @@ Design review of the plan
        without its parts fails); ``char::job::tests`` (AOI211xp5_R at its limit and one toggle
        past). ``make split-study``: AOI333xp33_R at TT took 90 minutes of wall time as one job
        (4,755 CPU s), and as nine parts the longest took 16 minutes and the join 42 s, with
-       libraries identical byte for byte (``reports/kit_sweep.md``).
+       libraries identical byte for byte (the sweep report as committed at 1f55aad; ``make
+       split-study`` now writes its table to ``build/reports/split_study.md``).
    * - 14
      - The kit's FF tables hold negative delays.
      - note

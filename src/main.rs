@@ -227,6 +227,42 @@ enum Report {
         #[arg(long, default_value = "ibra report sweep")]
         run: String,
     },
+    /// Run, sign-off, kit median, worst between-points item and cells left out of one part of the kit sweep
+    SweepPart {
+        /// The parts file, written by `ibra parts`
+        #[arg(long)]
+        parts: PathBuf,
+        /// The part's number in the parts file
+        #[arg(long)]
+        part: usize,
+        /// Record of the part's run, written by `ibra char --record`
+        #[arg(long)]
+        record: PathBuf,
+        /// signoff's output folder of the part's set, asap7-sweep-K
+        #[arg(long)]
+        signoff: PathBuf,
+        /// The report, in Markdown
+        #[arg(long)]
+        out: PathBuf,
+        /// Words naming the run, for the report
+        #[arg(long, default_value = "ibra report sweep-part")]
+        run: String,
+    },
+    /// The kit sweep's summary from the part reports of one characteriser hash
+    SweepSummary {
+        /// Part reports, written by `ibra report sweep-part`
+        #[arg(required = true)]
+        reports: Vec<PathBuf>,
+        /// The parts file, written by `ibra parts`
+        #[arg(long)]
+        parts: PathBuf,
+        /// The summary, in Markdown
+        #[arg(long)]
+        out: PathBuf,
+        /// Join the part reports of this characteriser hash (default: this binary's)
+        #[arg(long)]
+        hash: Option<String>,
+    },
 }
 
 #[derive(Subcommand)]
@@ -334,6 +370,20 @@ fn run(cli: Cli) -> Result<ExitCode> {
         }
         Command::Report { report: Report::Sweep { records, before, after, signoff, out, run } } => {
             ibra::report::sweep::write(&records, &before, &after, signoff.as_deref(), &out, &run)?;
+            eprintln!("wrote {}", out.display());
+            Ok(ExitCode::SUCCESS)
+        }
+        Command::Report { report: Report::SweepPart { parts, part, record, signoff, out, run } } => {
+            write_atomically(&out, &ibra::report::parts::part_report(&parts, part, &record, &signoff, &run)?)?;
+            eprintln!("wrote {}", out.display());
+            Ok(ExitCode::SUCCESS)
+        }
+        Command::Report { report: Report::SweepSummary { reports, parts, out, hash } } => {
+            let hash = match hash {
+                Some(hash) => hash,
+                None => ibra::char::characteriser_hash()?,
+            };
+            write_atomically(&out, &ibra::report::parts::summary(&reports, &parts, &hash)?)?;
             eprintln!("wrote {}", out.display());
             Ok(ExitCode::SUCCESS)
         }

@@ -109,27 +109,40 @@ pub fn parts_file(kit: &Kit, list: &Path, flavours: &[String], corners: &[String
     Ok(text)
 }
 
-/// Reads the cells of part `number` from a parts file; a garbled line or a missing part fails.
-pub fn read_part(path: &Path, number: usize) -> Result<Vec<String>> {
+/// One line of the parts file: the part's number, the transients it plans and its cells' base names
+#[derive(Debug, Clone, PartialEq)]
+pub struct PartLine {
+    pub number: usize,
+    pub transients: usize,
+    pub cells: Vec<String>,
+}
+
+/// Reads every part of a parts file written by `ibra parts`; a garbled line, a part given twice or
+/// a file of no parts fails.
+pub fn read_parts(path: &Path) -> Result<Vec<PartLine>> {
     let text = std::fs::read_to_string(path).map_err(|error| input_error(format!("{}: cannot be read ({error})", path.display())))?;
-    let mut found = None;
+    let mut parts: Vec<PartLine> = Vec::new();
     for (index, line) in text.lines().enumerate() {
         if line.starts_with('#') || line.trim().is_empty() {
             continue;
         }
         let garbled = || input_error(format!("{}:{}: not a part line (NUMBER TRANSIENTS CELL...): '{line}'", path.display(), index + 1));
         let mut words = line.split_whitespace();
-        let part: usize = words.next().and_then(|word| word.parse().ok()).ok_or_else(garbled)?;
-        words.next().and_then(|word| word.parse::<usize>().ok()).ok_or_else(garbled)?;
+        let number: usize = words.next().and_then(|word| word.parse().ok()).ok_or_else(garbled)?;
+        let transients: usize = words.next().and_then(|word| word.parse().ok()).ok_or_else(garbled)?;
         let cells: Vec<String> = words.map(str::to_string).collect();
         if cells.is_empty() {
             return Err(garbled());
         }
-        if part == number {
-            found = Some(cells);
+        if parts.iter().any(|part| part.number == number) {
+            return Err(input_error(format!("{}:{}: part {number} is given twice", path.display(), index + 1)));
         }
+        parts.push(PartLine { number, transients, cells });
     }
-    found.ok_or_else(|| input_error(format!("{} has no part {number}", path.display())))
+    if parts.is_empty() {
+        return Err(input_error(format!("{} holds no part", path.display())));
+    }
+    Ok(parts)
 }
 
 #[cfg(test)]
@@ -170,18 +183,25 @@ mod tests {
     }
 
     #[test]
-    fn a_garbled_or_missing_part_line_fails() {
+    fn a_garbled_repeated_or_empty_parts_file_fails() {
         let folder = std::env::temp_dir().join(format!("ibra-parts-{}", std::process::id()));
         std::fs::create_dir_all(&folder).unwrap();
         let path = folder.join("parts.txt");
-        std::fs::write(&path, "# head\n1 98 INVx1 BUFx2\n2 x NAND2xp5\n").unwrap();
-        let error = format!("{:#}", read_part(&path, 1).unwrap_err());
-        assert!(error.contains("parts.txt:3: not a part line") && error.contains("'2 x NAND2xp5'"), "{error}");
-        std::fs::write(&path, "1 98 INVx1 BUFx2\n2 40\n").unwrap();
-        assert!(format!("{:#}", read_part(&path, 1).unwrap_err()).contains("parts.txt:2:"));
+        for (text, message) in [
+            ("# head\n1 98 INVx1 BUFx2\n2 x NAND2xp5\n", "parts.txt:3: not a part line (NUMBER TRANSIENTS CELL...): '2 x NAND2xp5'"),
+            ("1 98 INVx1 BUFx2\n2 40\n", "parts.txt:2: not a part line"),
+            ("1 98 INVx1\n1 40 BUFx2\n", "parts.txt:2: part 1 is given twice"),
+            ("# no parts\n", "holds no part"),
+        ] {
+            println!("reading {text:?}");
+            std::fs::write(&path, text).unwrap();
+            let error = format!("{:#}", read_parts(&path).unwrap_err());
+            assert!(error.contains(message), "{error}");
+        }
         std::fs::write(&path, "1 98 INVx1 BUFx2\n2 40 NAND2xp5\n").unwrap();
-        assert_eq!(read_part(&path, 2).unwrap(), ["NAND2xp5"]);
-        assert!(format!("{:#}", read_part(&path, 3).unwrap_err()).contains("has no part 3"));
+        let parts = read_parts(&path).unwrap();
+        assert_eq!(parts[1], PartLine { number: 2, transients: 40, cells: vec!["NAND2xp5".to_string()] });
+        assert!(read_parts(&folder.join("absent.txt")).is_err());
         std::fs::remove_dir_all(&folder).unwrap();
     }
 }

@@ -1,5 +1,6 @@
 // Error histograms from signoff's output
 
+pub mod parts;
 pub mod release;
 pub mod sweep;
 

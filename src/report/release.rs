@@ -63,6 +63,16 @@ impl CellCorner {
     }
 }
 
+/// Items of one check by outcome. An item that failed and stands on the pending list is open, or
+/// absent when it is a model left out of the library (`CELL/CORNER/present`).
+#[derive(Debug, Default, Clone, PartialEq)]
+pub struct Tally {
+    pub passed: usize,
+    pub failed: usize,
+    pub open: usize,
+    pub absent: usize,
+}
+
 /// A release run read from signoff's output folder
 #[derive(Debug)]
 pub struct Release {
@@ -71,6 +81,7 @@ pub struct Release {
     pub verdict: String,
     /// Each check's name, status and, when it did not pass, its first note
     pub checks: Vec<(String, String, String)>,
+    pub tallies: BTreeMap<String, Tally>,
     pub kit_medians: BTreeMap<String, f64>,
     pub corner_failures: Vec<String>,
     pub cells: BTreeMap<(String, String), CellCorner>,
@@ -131,6 +142,7 @@ pub fn read(signoff: &Path) -> Result<Release> {
     // Sort every item of a cell and corner
     let mut cells: BTreeMap<(String, String), CellCorner> = BTreeMap::new();
     let mut checks = Vec::new();
+    let mut tallies: BTreeMap<String, Tally> = BTreeMap::new();
     let mut corner_failures = Vec::new();
     for (check, body) in checks_map {
         let status = body.get("status").and_then(Value::as_str).ok_or_else(|| input_error(format!("{}: check {check} has no status", path.display())))?;
@@ -140,12 +152,19 @@ pub fn read(signoff: &Path) -> Result<Release> {
         };
         checks.push((check.clone(), status.to_string(), note));
         let items = body.get("items").and_then(Value::as_array).ok_or_else(|| input_error(format!("{}: check {check} has no list of items", path.display())))?;
+        let tally = tallies.entry(check.clone()).or_default();
         for (number, item) in items.iter().enumerate() {
             let place = || format!("{}: checks.{check}.items[{number}]", path.display());
             let item_name = item.get("name").and_then(Value::as_str).ok_or_else(|| input_error(format!("{}: the item has no name", place())))?;
             let item_status = item.get("status").and_then(Value::as_str).ok_or_else(|| input_error(format!("{}: {item_name} has no status", place())))?;
             let parts: Vec<&str> = item_name.split('/').collect();
             let pending = item.get("pending").and_then(Value::as_str);
+            match (item_status, pending) {
+                ("pass", _) => tally.passed += 1,
+                (_, Some(_)) if parts.last() == Some(&"present") => tally.absent += 1,
+                (_, Some(_)) => tally.open += 1,
+                _ => tally.failed += 1,
+            }
             let Some(cell) = parts.first().copied().filter(|cell| split_cell(cell).is_some()) else {
                 if item_status != "pass" && CORNERS.contains(&parts[0]) {
                     corner_failures.push(format!("{item_name} ({})", pending.map_or("not listed".to_string(), |reason| format!("listed: {reason}"))));
@@ -209,7 +228,7 @@ pub fn read(signoff: &Path) -> Result<Release> {
             }
         }
     }
-    Ok(Release { version, name, verdict, checks, kit_medians, corner_failures, cells })
+    Ok(Release { version, name, verdict, checks, tallies, kit_medians, corner_failures, cells })
 }
 
 /// Median of absolute errors by nearest rank, or nothing for none
@@ -351,6 +370,12 @@ mod tests {
         assert_eq!(release.corner_failures, ["ff/opensta (not listed)"]);
         assert!(text.contains("| liberty | fail | a liberty note |"), "{text}");
         assert!(text.contains("| reference | pass |  |"), "{text}");
+
+        // items of each check: liberty has 2 passed, ff/opensta failed, INVx1_L/ss/senses open and BUFx8_L/tt/present absent
+        let tally = |check: &str| release.tallies[check].clone();
+        eprintln!("release: liberty items {:?}", tally("liberty"));
+        assert_eq!(tally("liberty"), Tally { passed: 2, failed: 1, open: 1, absent: 1 });
+        assert_eq!(tally("arcs"), Tally { passed: 5, failed: 1, open: 0, absent: 0 });
 
         // a kit entry of zero has no relative error: |−16 + 14| / 14 alone
         assert!((median(&row("INVx1_ASAP7_75t_R", "ff").kit_errors).unwrap() - 100.0 * 2.0 / 14.0).abs() < 1e-9);
