@@ -118,7 +118,7 @@ sweep-libs: build
 sweep-part-report: build
 	$(IBRA) report sweep-part --parts $(SWEEP_PARTS) --part $(PART) --record $(PART_DIR)/run.json \
 	    --signoff build/signoff/asap7-sweep-$(PART) --out reports/sweep/r-part-$(PART).md \
-	    --run "make sweep PART=$(PART) FLAVOURS=R at commit $$(git rev-parse --short HEAD) on $$(date -u +%F), $(JOBS) workers on $$(nproc) cores of $$(uname -n)"
+	    --run "make sweep-part-report PART=$(PART) at commit $$(git rev-parse --short HEAD) on $$(date -u +%F) on $$(uname -n), from the run's record and signoff's folder"
 
 # the summary of every part report, joined under one characteriser hash
 sweep-report: build

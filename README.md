@@ -59,9 +59,9 @@ by `-D set=NAME` and names the run `asap7-NAME`:
 |---|---|---|---|
 | `ci` | `cells/ci_sample.txt`: each cell of the delivery list once, its flavour turning R, L, SL, at TT, SS and FF | `make signoff-libs SET=ci`, which also builds the whole list at TT for the other stages | `make test` on every landing |
 | `release` | the whole delivery list in R, L and SL at TT, SS and FF | `make signoff-libs SET=release` | `make release` |
-| `sweep` | every cell of `cells/kit_combinational.txt` in R at TT, SS and FF | `make sweep-libs FLAVOURS=R CORNERS=TT,SS,FF` | `make sweep FLAVOURS=R CORNERS=TT,SS,FF` |
+| `sweep-K` | part K of the kit sweep (`cells/sweep_parts.txt`) in R at TT, SS and FF, with XNOR2xp5_SL from the sample | `make signoff-libs SET=sweep-K` | `make sweep PART=K FLAVOURS=R` |
 
-Both sets include `signoff/asap7.limits.toml` and fail on the same limits. CI carries the sample
+Every set includes `signoff/asap7.limits.toml` and fails on the same limits. CI carries the sample
 rather than the whole list because the whole list at three corners does not fit CI's time on two
 cores (`reports/ci_budget.md`). `make release` builds the whole list at three corners, runs
 `signoff run --release`, which passes only when nothing stands open, and writes
@@ -111,7 +111,8 @@ the held step and one at the reference, in 10.1 core-hours after a stopped start
 |---|---|
 | `ibra lint CELL \| FILE.sp [--cell NAME] [--kit asap7\|sky130] [--models FILE...]` | reports source loops, undriven gates, wrong element letters and tie outputs wired to a rail |
 | `ibra discover CELL [--netlist FILE.sp] [--json]` | prints the function, every arc with its `when`, and the default arcs |
-| `ibra char --cells LIST --flavours R,L,SL --corner TT,SS,FF [--out DIR] [--jobs N] [--cache DIR] [--step RULE] [--pending FILE] [--split N] [--record FILE]` | writes `build/lib/<corner>/cells/<CELL>.lib` per cell, flavour and corner (`{corner}` in `--out` stands for the corner); a cell over N transients a job (2,500) is split by toggle |
+| `ibra char --cells LIST --flavours R,L,SL --corner TT,SS,FF [--out DIR] [--jobs N] [--cache DIR] [--step RULE] [--pending FILE] [--split N] [--record FILE] [--commit TEXT]` | writes `build/lib/<corner>/cells/<CELL>.lib` per cell, flavour and corner (`{corner}` in `--out` stands for the corner); a cell over N transients a job (2,500) is split by toggle |
+| `ibra parts --cells LIST [--flavours R] [--corner TT,SS,FF] [--limit 60000]` | groups the list in its order into the kit sweep's parts and prints the parts file |
 | `ibra compare REFERENCE.lib CANDIDATE.lib [--relative 0.005] [--picoseconds 0.2]` | compares two libraries entry by entry and lists the entries outside the tolerance |
 | `ibra check function [CELL...] [--cells LIST --flavours R,L,SL] [--corner TT] [--netlist FILE.sp]` | compares each output's function with the shipped Liberty's, vector by vector |
 | `ibra check arcs [CELL...] [--cells LIST --flavours R,L,SL] [--corner TT] [--jobs N] [--report FILE]` | simulates every single-input toggle and compares arcs, senses and non-arcs with the netlist's |
@@ -119,7 +120,9 @@ the held step and one at the reference, in 10.1 core-hours after a stopped start
 | `ibra check path LIB [--work DIR] [--report FILE]` | times a chain of cells with OpenSTA on the library and runs it in ngspice; the path delays must agree within 10% |
 | `ibra report histogram [--signoff DIR] [--corner TT] --out FILE [--plots DIR]` | writes delay and slew error statistics and the kit median per flavour from signoff's last run |
 | `ibra report release [--signoff DIR] --out FILE` | writes each cell's verdict, worst arcs item and kit median per flavour and corner from a release run |
-| `ibra report sweep RECORD... [--before RECORD --after RECORD] [--signoff DIR] --out FILE` | writes cells written and left out, core-hours and longest job of each sweep run, one job against split jobs, and the set's sign-off per corner |
+| `ibra report sweep RECORD... [--before RECORD --after RECORD] [--signoff DIR] --out FILE` | writes cells written and left out, core-hours and longest job of each run, and one job against split jobs (`make split-study`) |
+| `ibra report sweep-part --parts FILE --part K --record RECORD --signoff DIR --out FILE` | writes a sweep part's report: its run, signoff's verdict and checks, kit medians, worst between-points items and cells left out |
+| `ibra report sweep-summary REPORT... --parts FILE --out FILE [--hash H]` | joins the part reports of one characteriser hash (by default the binary's) into the sweep's summary |
 | `ibra merge LIB... --name NAME -o OUT` | merges per-cell libraries under one header |
 | `ibra pending [FILE]` | prints the pending list and fails on a row that an accuracy gate forbids |
 
