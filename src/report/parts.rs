@@ -144,8 +144,10 @@ pub fn part_report(parts: &Path, number: usize, record: &Path, signoff: &Path, r
     writeln!(text, "## {RUN_SECTION}\n")?;
     text.push_str(
         "The transients planned are the part's in the parts file. Transients run, cache hits and reruns are summed over \
-         the counts of the jobs, and a failed job whose log gave no counts adds nothing to them. Core-hours are the \
-         processor time of every job, parts and joins included.\n\n",
+         the counts of the jobs, and a failed job whose log gave no counts adds nothing to them. A grid point whose window \
+         was too short runs again with a longer one and each finished run counts, and the join of a split cell reads every grid point of its parts from \
+         the cache, so those reads count as hits. Core-hours are the processor time of every job, parts and joins \
+         included.\n\n",
     );
     writeln!(text, "| {} |\n|---|---|", RUN_COLUMNS.join(" | "))?;
     for (field, value) in rows {
