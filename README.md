@@ -77,33 +77,50 @@ Liberty of each flavour holds it, because the cell's grid comes from that Libert
 stays in the file as a comment with its reason: 169 cells are listed, 33 sequential cells are
 commented with discover's message, and the 6 DECAP cells are commented as absent from the shipped
 Liberty. A garbled netlist line stops the script with exit status 2 and discover's line naming the
-file and line, and a missing netlist or Liberty file also stops it. The same target writes
-`signoff/sets/sweep.toml` from the list (`scripts/sweep_set.sh`).
+file and line, and a missing netlist or Liberty file also stops it.
 
-    make sweep FLAVOURS=R CORNERS=TT,SS,FF   # every listed cell, then signoff on the set sweep
-    make sweep FLAVOURS=L CORNERS=FF         # any other choice characterises without signoff
-    make split-study                         # AOI333xp33_R at TT as one job and split, for the report
-    make sweep-report                        # reports/kit_sweep.md from the records of the runs
+The sweep is signed off in parts, so that each part ends with its verdict at all three corners
+within one session. `ibra parts` takes the list in its order and starts a new part where the next
+cell would take the part past 60,000 transients planned at TT, SS and FF (`PART_LIMIT` in
+`src/char/parts.rs`). A cell past that count on its own is a part by itself. The same `make
+kit-cells` writes the parts to `cells/sweep_parts.txt` (17 parts of R, 900,228 transients) and each
+part's sign-off set to `signoff/sets/sweep-K.toml` (`scripts/sweep_set.sh`). Every set also holds
+XNOR2xp5_SL from CI's sample, because the planted fault `xnor2_positive_unate` must find that cell
+in every set it runs on.
 
-Each flavour and corner is one run of `ibra char`. It writes the per-cell libraries under
-`build/sweep/<flavour>/<corner>/cells/`, the merged `ibra_asap7_<flavour>_<corner>.lib` beside
-them, and `run.json`, the record of every job's wall and processor time and counts and of every cell
-and corner's outcome. The record is rewritten as each job ends, so a run that is stopped leaves the
-jobs that had ended, marked as stopped; the next run of that flavour and corner keeps it beside its
-own as `stopped-<time>.json`, and takes every grid point the stopped run stored from the cache. A worker that a signal stops is recorded as failed with the signal named, because it wrote no error of its own. A cell that fails and stands on `signoff/pending` as
-`asap7:liberty:CELL/CORNER/present` is left out of the library; any other failure fails the run
-once the other runs have ended. The sweep is a review and release run, not a landing gate, so CI
-keeps its sample. `reports/kit_sweep.md` gives the cost of each run that has been made.
+    make kit-cells                  # the kit list, the parts and their sets
+    make sweep PART=K FLAVOURS=R    # part K at TT, SS and FF, signoff, reports/sweep/r-part-K.md
+    make sweep-report               # reports/kit_sweep.md from the part reports
+    make split-study                # AOI333xp33_R at TT as one job and split, build/reports/split_study.md
 
-One flavour at one corner plans 301,889 transients (6,161 toggles of 49 grid points), 43% of them
-in the six 333 cells. The run of R at TT in `reports/kit_sweep.md` that ended ran 247,658 of them
-in 16.5 core-hours, 2.9 hours on 7 workers, and took the rest from the cache of two earlier starts.
-At its 0.24 CPU s a transient a whole run of R at TT comes to about 20 core-hours, about two and a
-half hours on 8 cores; that figure is scaled from the run, not measured in one piece. AOI333xp33_R
-at TT took 90 minutes as one job, and its longest part takes 16 minutes when split
-(`make split-study`). That run of R at TT reran 5,906 refused grid points at the reference step.
-R at SS, run with the held rerun, wrote all 169 cells. Its final record counts 1,455 reruns with
-the held step and one at the reference, in 10.1 core-hours after a stopped start of 5.3.
+A part is one run of `ibra char` at three corners. It writes the per-cell libraries under
+`build/sweep/r/part-K/<corner>/cells/`, a merged library for each corner beside them, and
+`run.json`, the record of every job's wall and processor time and counts, of every cell and
+corner's outcome, of the commit and of the characteriser hash. The characteriser hash is a digest
+of the code and decks that decide a library's numbers and of libngspice itself
+(`characteriser_hash` in `src/char/mod.rs`). The record is rewritten as each job ends, so a run that
+is stopped leaves the jobs that had ended, marked as stopped. The next run of that part keeps it
+beside its own as `stopped-<time>.json` and takes every grid point the stopped run stored from the
+cache. A worker that a signal stops is recorded as failed with the signal named, because it wrote
+no error of its own. Stop a run only between parts.
+
+`make sweep` then builds what CI's set builds for the faults, the Liberty sample and the cut
+netlists, runs `signoff run` on `asap7-sweep-K`, and writes the part report whatever the verdict.
+The report gives the run's commit and characteriser hash, signoff's verdict and counts per check,
+the kit median per corner, the worst between-points item per corner, the cells left out with their
+cause, and the run's core-hours, wall time and longest job. `reports/kit_sweep.md` joins only the
+part reports of the characteriser hash of the binary that makes it, and names any other. A part
+that has not run stands on `signoff/pending` as `ibra:build:sweep_r_part_K`. A cell that fails and
+stands there as `asap7-sweep-K:liberty:CELL/CORNER/present`, with its measured error, is left out
+of the library, and any other failure fails the run. The sweep is a review and release run, not a
+landing gate, so CI keeps its sample.
+
+Part 1 (24 cells, 54,243 transients) ran in 1.64 core-hours and 18 minutes of wall time on 7
+workers of 8 cores, at 0.11 CPU s a transient, and its longest job took 6.4 minutes
+(`reports/sweep/r-part-1.md`). signoff took about 5 minutes more, the three faults 145 s of it.
+Scaled from that run, 60,000 such transients take about 14 minutes on 8 cores and 55 minutes on 2,
+before the sign-off. Larger cells cost more a transient: the R runs at TT and SS of
+the whole list averaged 0.24 CPU s, and the six 333 cells hold 43% of the transients.
 
 ## Commands
 
