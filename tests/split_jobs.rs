@@ -41,12 +41,19 @@ fn split_jobs_write_the_same_library() {
     std::fs::write(folder.join("list.txt"), "INVx1\nAOI211xp5\n").unwrap();
 
     // characterise as one job a cell, then with AOI211xp5's eight toggles one a job, each from an empty cache
-    succeed(&folder, &["char", "--cells", "list.txt", "--corner", "TT", "--jobs", "2", "--out", "whole", "--cache", "cache-whole"]);
+    succeed(&folder, &["char", "--cells", "list.txt", "--corner", "TT", "--jobs", "2", "--out", "whole", "--cache", "cache-whole", "--record", "whole.json", "--commit", "abc1234"]);
     succeed(&folder, &["char", "--cells", "list.txt", "--corner", "TT", "--jobs", "2", "--out", "split", "--cache", "cache-split", "--split", "49", "--record", "split.json"]);
 
     // the record shows INVx1 at the limit as one job and AOI211xp5 as eight parts and a join
     let record: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(folder.join("split.json")).unwrap()).unwrap();
     assert_eq!(record["stopped"], false, "the record of an ended run says it stopped");
+
+    // both records keep the binary's characteriser hash, and the commit where it was given
+    let whole: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(folder.join("whole.json")).unwrap()).unwrap();
+    let hash = record["characteriser"].as_str().unwrap();
+    assert!(hash.len() == 64 && hash.chars().all(|character| character.is_ascii_hexdigit()), "{hash}");
+    assert_eq!(whole["characteriser"], hash);
+    assert_eq!((whole["commit"].as_str(), record["commit"].as_str()), (Some("abc1234"), Some("")));
     assert_eq!(record["cells"].as_array().unwrap().len(), 2);
     let mut names: Vec<String> = record["jobs"].as_array().unwrap().iter().map(|job| job["name"].as_str().unwrap().to_string()).collect();
     names.sort();

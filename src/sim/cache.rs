@@ -176,7 +176,8 @@ pub fn ngspice_version(session: &mut Session) -> Result<String> {
     Ok(VERSION.get_or_init(|| format!("{version}, {} sha256 {digest}", library.display())).clone())
 }
 
-/// Digest of the libngspice that this process has loaded, in hexadecimal.
+/// Digest of the libngspice that this process has loaded, in hexadecimal. A binary that never calls
+/// libngspice, such as a test that only reads files, is linked without it and fails here.
 pub fn libngspice_digest() -> Result<String> {
     Ok(hex(&file_digest(&loaded_library("libngspice")?)?))
 }
