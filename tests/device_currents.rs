@@ -2,6 +2,7 @@
 
 mod common;
 
+use common::tables;
 use ibra::char::leakage::terminal_currents;
 use ibra::kit::{DeviceCurrent, Kit, Terminal};
 use ibra::switch::Polarity;
@@ -9,25 +10,6 @@ use std::collections::BTreeMap;
 
 const DECK: &str = "tests/cases/device_currents/nmos_lvt.sp";
 const TOLERANCE: f64 = 0.2e-12;
-
-/// Every `name = value` line that ngspice printed for a vector, a new table at each drain source reading.
-fn tables(output: &str) -> Vec<BTreeMap<String, f64>> {
-    let mut tables: Vec<BTreeMap<String, f64>> = Vec::new();
-    for line in output.lines() {
-        let Some((name, value)) = line.split_once(" = ") else { continue };
-        let name = name.trim().to_lowercase();
-        // ngspice's own notes hold spaced words before the sign
-        if name.contains(' ') {
-            continue;
-        }
-        let value: f64 = value.trim().parse().unwrap_or_else(|_| panic!("`{}` holds no number", line.trim()));
-        if name == "vd#branch" {
-            tables.push(BTreeMap::new());
-        }
-        tables.last_mut().unwrap_or_else(|| panic!("`{}` before the first drain reading", line.trim())).insert(name, value);
-    }
-    tables
-}
 
 /// Largest difference between a terminal's current from the values and from its source, in ampere.
 fn worst_difference(currents: &[DeviceCurrent], table: &BTreeMap<String, f64>, drain: f64, source: f64) -> f64 {

@@ -101,9 +101,7 @@ fn refused_points_run_again_with_a_held_step() {
         fixture.step = Step::parse(DEFAULT_STEP).unwrap();
 
         // take slew and load from the shipped grid, as the sweep does; the refusals hang on the last bit
-        let grid = bench.shipped.cell(case.cell).expect("the cell's grid in the shipped Liberty");
-        let slew = grid.index_1.iter().find(|&&value| value == case.slew).unwrap_or_else(|| panic!("{}: slew {} is not on the grid", case.cell, case.slew)) * conditions.time_unit;
-        let load = grid.index_2.iter().find(|&&value| value == case.load).unwrap_or_else(|| panic!("{}: load {} is not on the grid", case.cell, case.load)) * conditions.capacitance_unit;
+        let (slew, load) = bench.grid_point(case.cell, case.slew, case.load);
         let ramp = conditions.ramp(slew);
         let window = if case.window.is_nan() { (OA333X2_STOP - LEAD) / 2.0 - ramp } else { case.window };
         let reference = Step::Reference.largest(ramp, None);

@@ -2,12 +2,11 @@
 
 mod common;
 
-use common::on_kit_cards;
+use common::{on_kit_cards, tables};
 use ibra::char::leakage::{attempts, leakage_cards, measure_state, read_state, run_state, terminal_currents, Tolerance, KCL_LIMIT};
 use ibra::kit::Kit;
 use ibra::sim::session::Session;
 use ibra::switch::Polarity;
-use std::collections::BTreeMap;
 
 /// The states of the R cells at TT that balanced at no placing and no rung on the kit's cards.
 const WIDE: [(&str, &str); 8] = [
@@ -57,24 +56,6 @@ fn wide_states_balance_at_every_placing_on_the_leakage_cards() {
         let kept = measure_state(&mut session, &fixture, &bench.kit, &bench.conditions, vector).unwrap();
         assert_eq!(kept.power, powers[0], "the first attempt is kept");
     }
-}
-
-/// Every `name = value` that ngspice printed, a new table at each drain source reading.
-fn tables(output: &str) -> Vec<BTreeMap<String, f64>> {
-    let mut tables: Vec<BTreeMap<String, f64>> = Vec::new();
-    for line in output.lines() {
-        let Some((name, value)) = line.split_once(" = ") else { continue };
-        let name = name.trim().to_lowercase();
-        if name.contains(' ') {
-            continue;
-        }
-        let value: f64 = value.trim().parse().unwrap_or_else(|_| panic!("`{}` holds no number", line.trim()));
-        if name == "vd#branch" {
-            tables.push(BTreeMap::new());
-        }
-        tables.last_mut().unwrap_or_else(|| panic!("`{}` before the first drain reading", line.trim())).insert(name, value);
-    }
-    tables
 }
 
 #[test]

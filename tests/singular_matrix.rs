@@ -81,9 +81,7 @@ fn singular_matrix_points_are_run_again_with_a_held_step() {
         // take slew and load from the shipped grid, as the sweep does
         // The failure hangs on the last bit of the load: written as 23.04e-15 rather than
         // 23.04 times the unit, the XOR2 point runs through.
-        let grid = bench.shipped.cell(case.cell).expect("the cell's grid in the shipped Liberty");
-        let slew = grid.index_1.iter().find(|&&value| value == case.slew).unwrap_or_else(|| panic!("{}: slew {} is not on the grid", case.cell, case.slew)) * conditions.time_unit;
-        let load = grid.index_2.iter().find(|&&value| value == case.load).unwrap_or_else(|| panic!("{}: load {} is not on the grid", case.cell, case.load)) * conditions.capacitance_unit;
+        let (slew, load) = bench.grid_point(case.cell, case.slew, case.load);
         println!("arc {}->{} when {:?} at {:.0} ps, {:.2} fF", arc.input, arc.output, arc.side, slew * 1e12, load * 1e15);
 
         // a neighbour whose fastest edge is twenty steps gives the default rule that step

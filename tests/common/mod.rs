@@ -6,6 +6,7 @@ use ibra::char::{Conditions, Fixture};
 use ibra::discover::{discover, Discovery};
 use ibra::kit::{CornerTarget, Kit};
 use ibra::liberty::header::{read_shipped, ShippedLibrary};
+use std::collections::BTreeMap;
 
 pub struct Bench {
     pub kit: Kit,
@@ -29,6 +30,15 @@ pub fn bench(cell: &str, corner: &str) -> Bench {
 impl Bench {
     pub fn fixture(&self) -> Fixture<'_> {
         Fixture::new(&self.discovery, &self.corner.name, self.corner.models.clone()).expect("fixture")
+    }
+
+    /// Slew and load of the cell's shipped grid, in seconds and farads, each taken from the grid
+    /// exactly as the sweep takes it; a value that is not on the grid fails.
+    pub fn grid_point(&self, cell: &str, slew: f64, load: f64) -> (f64, f64) {
+        let grid = self.shipped.cell(cell).expect("the cell's grid in the shipped Liberty");
+        let slew = grid.index_1.iter().find(|&&value| value == slew).unwrap_or_else(|| panic!("{cell}: slew {slew} is not on the grid"));
+        let load = grid.index_2.iter().find(|&&value| value == load).unwrap_or_else(|| panic!("{cell}: load {load} is not on the grid"));
+        (slew * self.conditions.time_unit, load * self.conditions.capacitance_unit)
     }
 
     /// The conditional arc of `input` whose side vector matches `side` exactly.
@@ -95,4 +105,23 @@ pub fn batch(folder: &std::path::Path, name: &str, deck: &str) -> String {
         }
     }
     text
+}
+
+/// Every `name = value` line that ngspice printed for a vector, a new table at each drain source reading.
+pub fn tables(output: &str) -> Vec<BTreeMap<String, f64>> {
+    let mut tables: Vec<BTreeMap<String, f64>> = Vec::new();
+    for line in output.lines() {
+        let Some((name, value)) = line.split_once(" = ") else { continue };
+        let name = name.trim().to_lowercase();
+        // ngspice's own notes hold spaced words before the sign
+        if name.contains(' ') {
+            continue;
+        }
+        let value: f64 = value.trim().parse().unwrap_or_else(|_| panic!("`{}` holds no number", line.trim()));
+        if name == "vd#branch" {
+            tables.push(BTreeMap::new());
+        }
+        tables.last_mut().unwrap_or_else(|| panic!("`{}` before the first drain reading", line.trim())).insert(name, value);
+    }
+    tables
 }
