@@ -119,8 +119,9 @@ Part 1 (24 cells, 54,243 transients) ran in 1.64 core-hours and 18 minutes of wa
 workers of 8 cores, at 0.11 CPU s a transient, and its longest job took 6.4 minutes
 (`reports/sweep/r-part-1.md`). signoff took about 5 minutes more, the three faults 145 s of it.
 Scaled from that run, 60,000 such transients take about 14 minutes on 8 cores and 55 minutes on 2,
-before the sign-off. Larger cells cost more a transient: the R runs at TT and SS of
-the whole list averaged 0.24 CPU s, and the six 333 cells hold 43% of the transients.
+before the sign-off. Larger cells cost more a transient: the whole-list R runs at TT
+and SS in the sweep report as committed at 1f55aad averaged 0.24 CPU s, and the six 333 cells hold
+43% of the transients.
 
 ## Commands
 
