@@ -95,7 +95,8 @@ sweep: build
 	$(MAKE) --no-print-directory sweep-part-report PART=$(PART) || status=$$?; \
 	exit $$status
 
-# one run of part PART at three corners; a record left by a stopped run is kept beside the next
+# one run of part PART at three corners, with a result cache of its own; a record left by a stopped
+# run is kept beside the next
 sweep-libs: build
 	@[ -n "$(PART)" ] || { echo "sweep-libs: give PART=K, a part of $(SWEEP_PARTS)"; exit 2; }
 	@[ "$(FLAVOURS)" = R ] || { echo "sweep-libs: the parts are signed off in flavour R only, so give FLAVOURS=R"; exit 2; }
@@ -107,7 +108,7 @@ sweep-libs: build
 	fi
 	rm -rf $(PART_DIR)/tt $(PART_DIR)/ss $(PART_DIR)/ff
 	status=0; \
-	$(IBRA) char --cells $(PART_DIR)/cells.txt --flavours R --corner TT,SS,FF --jobs $(JOBS) --out '$(PART_DIR)/{corner}/cells' \
+	$(IBRA) char --cells $(PART_DIR)/cells.txt --flavours R --corner TT,SS,FF --jobs $(JOBS) --out '$(PART_DIR)/{corner}/cells' --cache $(PART_DIR)/cache \
 	    --pending signoff/pending --record $(PART_DIR)/run.json \
 	    --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')" || status=1; \
 	for c in tt ss ff; do \

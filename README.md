@@ -104,6 +104,12 @@ beside its own as `stopped-<time>.json` and takes every grid point the stopped r
 cache. A worker that a signal stops is recorded as failed with the signal named, because it wrote
 no error of its own. Stop a run only between parts.
 
+Each part keeps its own result cache in `build/sweep/r/part-K/cache`, apart from the `build/cache`
+of CI's libraries. signoff copies the whole build folder for each planted fault, and the faults of
+part 4 took 496 s with the first four parts' grid points in one cache (942 MB in 233,936 files).
+Move the cache of a part that has been signed off out of `build/` to keep those copies small, and
+move it back before that part runs again.
+
 `make sweep` then builds what CI's set builds for the faults, the Liberty sample and the cut
 netlists, runs `signoff run` on `asap7-sweep-K`, and writes the part report whatever the verdict.
 The report gives the run's commit and characteriser hash, signoff's verdict and counts per check,
