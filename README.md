@@ -105,8 +105,9 @@ cache. A worker that a signal stops is recorded as failed with the signal named,
 no error of its own. Stop a run only between parts.
 
 Each part keeps its own result cache in `build/sweep/r/part-K/cache`, apart from the `build/cache`
-of CI's libraries. signoff copies the whole build folder for each planted fault, and the faults of
-part 4 took 496 s with the first four parts' grid points in one cache (942 MB in 233,936 files).
+of CI's libraries. signoff copies the whole build folder for each planted fault, and it gave 496 s
+for the faults of part 4, with the first four parts' grid points in one cache (942 MB in 233,936
+files).
 Move the cache of a part that has been signed off out of `build/` to keep those copies small, and
 move it back before that part runs again.
 
@@ -121,13 +122,17 @@ stands there as `asap7-sweep-K:liberty:CELL/CORNER/present`, with its measured e
 of the library, and any other failure fails the run. The sweep is a review and release run, not a
 landing gate, so CI keeps its sample.
 
-Part 1 (24 cells, 54,243 transients) ran in 1.64 core-hours and 18 minutes of wall time on 7
-workers of 8 cores, at 0.11 CPU s a transient, and its longest job took 6.4 minutes
-(`reports/sweep/r-part-1.md`). signoff took about 5 minutes more, the three faults 145 s of it.
-Scaled from that run, 60,000 such transients take about 14 minutes on 8 cores and 55 minutes on 2,
-before the sign-off. Larger cells cost more a transient: the whole-list R runs at TT
-and SS in the sweep report as committed at 1f55aad averaged 0.24 CPU s, and the six 333 cells hold
-43% of the transients.
+The cost of a part depends on its cells. The table gives the cheapest and the costliest part run so
+far, each on 7 workers of 8 cores (`reports/sweep/r-part-1.md` and `reports/sweep/r-part-5.md`).
+
+| part | cells | transients | core-hours | CPU s a transient | wall minutes | signoff minutes |
+|---|---|---:|---:|---:|---:|---:|
+| 1 | 24 small cells | 54,258 | 1.64 | 0.11 | 18 | about 5 |
+| 5 | AO333x2 alone | 64,827 | 3.06 | 0.17 | 29 | about 11 |
+
+Scaled from part 5, a part of 60,000 transients of the largest cells takes about 21 minutes on 8
+cores and 85 minutes on 2, before its sign-off. signoff gave 145 s for the faults of part 1 and
+611 s for those of part 5, which ran with the grid points of five parts in one cache.
 
 ## Commands
 
