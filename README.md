@@ -108,8 +108,8 @@ Each part keeps its own result cache in `build/sweep/r/part-K/cache`, apart from
 of CI's libraries. signoff copies the whole build folder for each planted fault, and it gave 496 s
 for the faults of part 4, with the first four parts' grid points in one cache (942 MB in 233,936
 files).
-Move the cache of a part that has been signed off out of `build/` to keep those copies small, and
-move it back before that part runs again.
+Part 6, the first with a cache of its own, gave 176 s. Move the cache of a part that has been
+signed off out of `build/` to keep those copies small, and move it back before that part runs again.
 
 `make sweep` then builds what CI's set builds for the faults, the Liberty sample and the cut
 netlists, runs `signoff run` on `asap7-sweep-K`, and writes the part report whatever the verdict.
