@@ -12,13 +12,14 @@ The kit median is signoff's figure for the part's set at each corner. The worst 
 | 4 | 1 | PASS | 3.52 | 3.58 | 4.22 | `AO333x1_ASAP7_75t_R/tt/delay/A1-Y@(A2&A3&B1&B2&!B3&!C1&!C2&!C3)/fall/between` | TT | -1.87 ps (-4.16%) | 0 | 2.72 | 0.43 |
 | 5 | 1 | PASS | 3.33 | 3.58 | 3.87 | `AO333x2_ASAP7_75t_R/ff/delay/C2-Y/fall/between` | FF | +4.02 ps (+4.90%) | 0 | 3.06 | 0.48 |
 | 6 | 17 | PASS | 2.41 | 3.67 | 1.84 | `AOI322xp5_ASAP7_75t_R/tt/delay/B2-Y@(A1&A2&!A3&B1&!C1&C2)/rise/between` | TT | -2.14 ps (-4.98%) | 0 | 1.34 | 0.20 |
+| 7 | 3 | PASS | 4.22 | 5.84 | 3.83 | `AOI332xp33_ASAP7_75t_R/tt/slew/B2-Y/rise/between` | TT | +4.06 ps (+4.78%) | 0 | 1.23 | 0.18 |
 
 | parts joined | parts in the parts file | cells | core-hours |
 |---:|---:|---:|---:|
-| 6 | 17 | 47 | 12.35 |
+| 7 | 17 | 50 | 13.58 |
 
 ## Not joined
 
 Every part report given carries the hash `7e3f3a7f5abb8cce3659792a49de4f1717272dceef66d056bc0329d92375fa86`.
 
-Parts 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17 of the parts file have no report.
+Parts 8, 9, 10, 11, 12, 13, 14, 15, 16, 17 of the parts file have no report.
