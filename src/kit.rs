@@ -195,12 +195,15 @@ impl Kit {
         let mut read: Vec<(PathBuf, crate::spice::netlist::Netlist)> = Vec::new();
         for cell in cells {
             let path = self.netlist_of(cell)?;
-            if !read.iter().any(|(known, _)| *known == path) {
-                let netlist = crate::spice::parse::parse_file(&path).map_err(|error| anyhow!("{error}"))?;
-                read.push((path.clone(), netlist));
-            }
-            let (_, netlist) = read.iter().find(|(known, _)| *known == path).expect("read above");
-            if netlist.subckt(cell).is_none() {
+            let index = match read.iter().position(|(known, _)| *known == path) {
+                Some(index) => index,
+                None => {
+                    let netlist = crate::spice::parse::parse_file(&path).map_err(|error| anyhow!("{error}"))?;
+                    read.push((path.clone(), netlist));
+                    read.len() - 1
+                }
+            };
+            if read[index].1.subckt(cell).is_none() {
                 bail!("{} holds no subcircuit {cell}", path.display());
             }
         }

@@ -159,7 +159,7 @@ pub fn part_report(parts: &Path, number: usize, record: &Path, signoff: &Path, r
     text.push_str("An item that failed is open when it stands on the pending list, and absent when it is a cell left out of the library and listed there.\n\n");
     text.push_str("| check | status | passed | failed | open | absent | first note where it did not pass |\n|---|---|---:|---:|---:|---:|---|\n");
     for (check, status, note) in &release.checks {
-        let tally = release.tallies.get(check).cloned().unwrap_or_default();
+        let tally = release.tallies.get(check).ok_or_else(|| anyhow::anyhow!("{}: check {check} has no count of its items", signoff.display()))?;
         writeln!(text, "| {check} | {status} | {} | {} | {} | {} | {} |", tally.passed, tally.failed, tally.open, tally.absent, escaped(note))?;
     }
 
