@@ -15,7 +15,7 @@ MERGED   := $(LIBDIR)/ibra_asap7_$(corner).lib
 # the sign-off set: signoff/sets/ci.toml (CI's sample) or signoff/sets/release.toml (the whole list)
 SET      ?= ci
 
-.PHONY: all build lib signoff-libs sample release release-report sweep sweep-libs kit-cells sweep-part-report sweep-report split-study test unit lint lint-report checks arcs-report leakage path path-report map sta-read histogram histogram-report bench step-study signoff pending netlists clean
+.PHONY: all build lib signoff-libs sample release release-report sweep sweep-libs kit-cells kit-seq-cells seq-function-report sweep-part-report sweep-report split-study test unit lint lint-report checks arcs-report leakage path path-report map sta-read histogram histogram-report bench step-study signoff pending netlists clean
 
 all: lib
 
@@ -171,8 +171,20 @@ lint-report: build
 # function and arcs of the delivery list in every flavour, against the shipped Liberty and ngspice
 checks: build
 	$(IBRA) check function --cells cells/ci.txt --flavours R,L,SL --corner $(CORNER)
+	$(IBRA) check function --cells cells/seq.txt --flavours R,L,SL --corner $(CORNER)
+	$(IBRA) check function --cells cells/kit_sequential.txt --flavours R,L,SL --corner $(CORNER) \
+	    --report build/reports/seq_function.md --run "make checks"
 	$(IBRA) check arcs --cells cells/ci.txt --flavours R,L,SL --corner $(CORNER) --jobs $(JOBS) \
 	    --report build/arcs_asap7_$(corner).md --run "make checks"
+
+seq-function-report: build
+	$(IBRA) check function --cells cells/kit_sequential.txt --flavours R,L,SL --corner $(CORNER) \
+	    --report reports/seq_function.md \
+	    --run "make seq-function-report at commit $$(git rev-parse --short HEAD) on $$(date -u +%F), ibra check function over cells/kit_sequential.txt in R, L and SL at $(CORNER)"
+
+# the cells of the kit's sequential Liberty, by base name
+kit-seq-cells:
+	bash scripts/kit_sequential.sh > cells/kit_sequential.txt.tmp && mv cells/kit_sequential.txt.tmp cells/kit_sequential.txt
 
 arcs-report: build
 	$(IBRA) check arcs --cells cells/ci.txt --flavours R,L,SL --corner $(CORNER) --jobs $(JOBS) \

@@ -147,7 +147,7 @@ discover_cell() {
         name=$cell${suffix//\{flavour\}/$flavour}
         file=$(expand "${netlist//\{flavour\}/$flavour}")
         status=0
-        "$ibra" discover "$name" --netlist "$file" > /dev/null 2> "$work/$cell.$flavour.err" || status=$?
+        "$ibra" discover "$name" --netlist "$file" --json > "$work/$cell.$flavour.json" 2> "$work/$cell.$flavour.err" || status=$?
         echo "$status" > "$work/$cell.$flavour.status"
     done
 }
@@ -170,9 +170,17 @@ for cell in "${cells[@]}"; do
         status=$(< "$work/$cell.$flavour.status")
         message=$(head -n 1 "$work/$cell.$flavour.err")
         case $status in
-            0) ;;
+            0)
+                # a storing cell comes out as its sequential model
+                if grep -q '"sequential": {' "$work/$cell.$flavour.json"; then
+                    group=$(sed -n 's/^ *"group": "\(.*\)",\{0,1\}$/\1/p' "$work/$cell.$flavour.json")
+                    clock=$(sed -n 's/^ *"clock": "\(.*\)",\{0,1\}$/\1/p' "$work/$cell.$flavour.json")
+                    [ -n "$group" ] && [ -n "$clock" ] || fail "discover $name gave a sequential model without its group or clock"
+                    [ -n "$reason" ] || reason="sequential, $group on $clock"
+                fi
+                ;;
             1)
-                [[ $message == "ibra: cell $name stores state: "* ]] || { cat "$work/$cell.$flavour.err" >&2; fail "discover $name failed"; }
+                [[ $message == "ibra: cell $name stores state: "* || $message == "ibra: cell $name is refused: "* ]] || { cat "$work/$cell.$flavour.err" >&2; fail "discover $name failed"; }
                 [ -n "$reason" ] || reason=${message#ibra: }
                 ;;
             2)

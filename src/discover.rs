@@ -25,8 +25,28 @@ pub struct Discovery {
     pub defaults: Vec<DefaultArc>,
 }
 
+/// A cell read from its netlist into the switch level.
+pub struct Cell {
+    pub target: CellTarget,
+    pub netlist: Netlist,
+    pub flat: FlatCell,
+    pub merged: FlatCell,
+    pub merge_map: Vec<usize>,
+    pub circuit: SwitchCircuit,
+}
+
 /// Reads the cell from its kit netlist, or from `netlist` when given, and works out its function and arcs.
 pub fn discover(kit: &Kit, cell: &str, netlist: Option<&std::path::Path>) -> Result<Discovery> {
+    let Cell { target, netlist, flat, merged, merge_map, circuit } = read(kit, cell, netlist)?;
+
+    // evaluate and find arcs
+    let table = function::truth_table(&circuit)?;
+    let (arcs, non_arcs, defaults) = arcs::find_arcs(&table)?;
+    Ok(Discovery { target, netlist, flat, merged, merge_map, circuit, table, arcs, non_arcs, defaults })
+}
+
+/// Reads the cell from its kit netlist, or from `netlist` when given, into the switch level.
+pub fn read(kit: &Kit, cell: &str, netlist: Option<&std::path::Path>) -> Result<Cell> {
     let mut target = kit.target(cell)?;
     if let Some(path) = netlist {
         target.netlist = path.to_path_buf();
@@ -59,11 +79,7 @@ pub fn discover(kit: &Kit, cell: &str, netlist: Option<&std::path::Path>) -> Res
     let power: Vec<&str> = kit.power.iter().map(String::as_str).collect();
     let ground: Vec<&str> = kit.ground.iter().map(String::as_str).collect();
     let circuit = switch::build(cell, merged.nets.clone(), &ports, &fets, &power, &ground)?;
-
-    // evaluate and find arcs
-    let table = function::truth_table(&circuit)?;
-    let (arcs, non_arcs, defaults) = arcs::find_arcs(&table)?;
-    Ok(Discovery { target, netlist: parsed, flat, merged, merge_map, circuit, table, arcs, non_arcs, defaults })
+    Ok(Cell { target, netlist: parsed, flat, merged, merge_map, circuit })
 }
 
 /// Drops every subcircuit the cell does not use, so a worker holds one cell, not the whole kit file.

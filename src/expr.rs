@@ -60,6 +60,48 @@ impl Expr {
         })
     }
 
+    /// Value in three-valued logic, where `None` is an unknown value: an AND with a false term
+    /// is false and an OR with a true term is true whatever the unknown terms are.
+    pub fn eval_ternary(&self, value: &dyn Fn(&str) -> Result<Option<bool>>) -> Result<Option<bool>> {
+        Ok(match self {
+            Expr::Const(constant) => Some(*constant),
+            Expr::Var(name) => value(name)?,
+            Expr::Not(inner) => inner.eval_ternary(value)?.map(|known| !known),
+            Expr::And(terms) => {
+                let mut result = Some(true);
+                for term in terms {
+                    match term.eval_ternary(value)? {
+                        Some(false) => return Ok(Some(false)),
+                        None => result = None,
+                        Some(true) => {}
+                    }
+                }
+                result
+            }
+            Expr::Or(terms) => {
+                let mut result = Some(false);
+                for term in terms {
+                    match term.eval_ternary(value)? {
+                        Some(true) => return Ok(Some(true)),
+                        None => result = None,
+                        Some(false) => {}
+                    }
+                }
+                result
+            }
+            Expr::Xor(terms) => {
+                let mut result = Some(false);
+                for term in terms {
+                    result = match (result, term.eval_ternary(value)?) {
+                        (Some(left), Some(right)) => Some(left ^ right),
+                        _ => None,
+                    };
+                }
+                result
+            }
+        })
+    }
+
     /// Variables in order of first appearance, each once.
     pub fn variables(&self) -> Vec<String> {
         let mut found = Vec::new();

@@ -16,6 +16,9 @@ pub struct FlavourSpec {
 pub struct CornerSpec {
     pub models: String,
     pub liberty: Vec<String>,
+    /// Shipped Liberty of the sequential cells, read for their models alone.
+    #[serde(default)]
+    pub sequential: Vec<String>,
 }
 
 /// A terminal of a device card (`d`, `g`, `s`, `b`), or an end of its channel as the model sees it
@@ -90,6 +93,7 @@ pub struct CornerTarget {
     pub name: String,
     pub models: PathBuf,
     pub liberty: Vec<PathBuf>,
+    pub sequential: Vec<PathBuf>,
 }
 
 /// Replaces `$NAME` and `${NAME}` with the environment's value; an unset variable is an error.
@@ -232,15 +236,20 @@ impl Kit {
         if !models.is_file() {
             bail!("model file {} not found", models.display());
         }
-        let mut liberty = Vec::new();
-        for pattern in &spec.liberty {
-            let path = PathBuf::from(self.fill(pattern, flavour)?);
-            if !path.is_file() {
-                bail!("shipped Liberty {} not found", path.display());
+        let files = |patterns: &[String]| -> Result<Vec<PathBuf>> {
+            let mut paths = Vec::new();
+            for pattern in patterns {
+                let path = PathBuf::from(self.fill(pattern, flavour)?);
+                if !path.is_file() {
+                    bail!("shipped Liberty {} not found", path.display());
+                }
+                paths.push(path);
             }
-            liberty.push(path);
-        }
-        Ok(CornerTarget { name: key.to_lowercase(), models, liberty })
+            Ok(paths)
+        };
+        let liberty = files(&spec.liberty)?;
+        let sequential = files(&spec.sequential)?;
+        Ok(CornerTarget { name: key.to_lowercase(), models, liberty, sequential })
     }
 
     pub fn osdi(&self) -> Result<PathBuf> {

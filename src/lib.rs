@@ -12,6 +12,7 @@ pub mod nets;
 pub mod liberty;
 pub mod pending;
 pub mod report;
+pub mod seq;
 pub mod sim;
 pub mod spice;
 pub mod switch;

@@ -271,6 +271,15 @@ enum Check {
     Function {
         #[command(flatten)]
         selection: Selection,
+        /// Compare with the cells of these Liberty files instead of the kit's shipped ones
+        #[arg(long = "liberty", value_name = "FILE")]
+        libraries: Vec<PathBuf>,
+        /// Write the table of the sequential cells here
+        #[arg(long)]
+        report: Option<PathBuf>,
+        /// Words naming the run, for the report
+        #[arg(long, default_value = "ibra check function")]
+        run: String,
     },
     /// Every leakage state of a written library against an independent `ngspice -b` operating point
     Leakage {
@@ -357,7 +366,7 @@ fn run(cli: Cli) -> Result<ExitCode> {
         }
         Command::Compare { reference, candidate, relative, picoseconds } => compare(&reference, &candidate, relative, picoseconds),
         Command::Merge { libraries, output, name } => merge(&libraries, &output, &name),
-        Command::Check { check: Check::Function { selection } } => check_function(&kit, &selection),
+        Command::Check { check: Check::Function { selection, libraries, report, run } } => check_function(&kit, &selection, &libraries, report.as_deref(), &run),
         Command::Check { check: Check::Arcs { selection, jobs, report, run } } => check_arcs(&kit, &selection, jobs, report.as_deref(), &run),
         Command::Check { check: Check::Path { library, work, report, run } } => check_path(&kit, &library, &work, report.as_deref(), &run),
         Command::Check { check: Check::Leakage { library, netlist, corner, work } } => check_leakage(&kit, &library, &corner, netlist.as_deref(), &work),
@@ -470,6 +479,13 @@ fn discover(kit: &Kit, cell: &str, netlist: Option<&Path>, json: bool) -> Result
             return Err(bad(format!("netlist {} not found", path.display())));
         }
     }
+    let read = ibra::discover::read(kit, cell, netlist)?;
+    if ibra::seq::stores_state(&read.circuit)? {
+        let found = ibra::seq::discover(&read.circuit)?;
+        let text = if json { serde_json::to_string_pretty(&found.json(&read.circuit))? } else { found.text(&read.circuit) };
+        println!("{}", text.trim_end());
+        return Ok(ExitCode::SUCCESS);
+    }
     let found = ibra::discover::discover(kit, cell, netlist)?;
     let text = if json {
         serde_json::to_string_pretty(&ibra::arcs::discover_json(cell, &found.table, &found.arcs, &found.non_arcs, &found.defaults)?)?
@@ -547,36 +563,73 @@ fn selected_cells(kit: &Kit, selection: &Selection) -> Result<Vec<String>> {
     Ok(cells)
 }
 
-/// The shipped Liberty of each flavour at one corner, read once.
+/// The shipped Liberty of each flavour at one corner, read once, or the files given in its place.
 struct ShippedByFlavour<'a> {
     kit: &'a Kit,
     corner: String,
+    given: &'a [PathBuf],
     read: Vec<(String, ibra::liberty::header::ShippedLibrary)>,
 }
 
 impl ShippedByFlavour<'_> {
     fn get(&mut self, flavour: &str) -> Result<&ibra::liberty::header::ShippedLibrary> {
         if !self.read.iter().any(|(known, _)| known == flavour) {
-            let target = self.kit.corner(&self.corner, flavour)?;
-            let library = ibra::liberty::header::read_shipped(&target.liberty).map_err(|error| bad(format!("{error:#}")))?;
+            let files: Vec<PathBuf> = if self.given.is_empty() {
+                let target = self.kit.corner(&self.corner, flavour)?;
+                target.liberty.iter().chain(&target.sequential).cloned().collect()
+            } else {
+                self.given.to_vec()
+            };
+            let library = ibra::liberty::header::read_shipped(&files).map_err(|error| bad(format!("{error:#}")))?;
             self.read.push((flavour.to_string(), library));
         }
         Ok(&self.read.iter().find(|(known, _)| known == flavour).expect("read above").1)
     }
 }
 
-fn check_function(kit: &Kit, selection: &Selection) -> Result<ExitCode> {
+fn check_function(kit: &Kit, selection: &Selection, libraries: &[PathBuf], report: Option<&Path>, run: &str) -> Result<ExitCode> {
     let cells = selected_cells(kit, selection)?;
-    let mut shipped = ShippedByFlavour { kit, corner: selection.corner.clone(), read: Vec::new() };
+    for library in libraries {
+        if !library.is_file() {
+            return Err(bad(format!("library {} not found", library.display())));
+        }
+    }
+    let mut shipped = ShippedByFlavour { kit, corner: selection.corner.clone(), given: libraries, read: Vec::new() };
+    let where_from = if libraries.is_empty() { format!("the shipped Liberty of corner {}", selection.corner) } else { "the Liberty given".to_string() };
     let mut failed = 0;
+    let mut sequential = Vec::new();
     for cell in &cells {
-        let found = ibra::discover::discover(kit, cell, selection.netlist.as_deref())?;
-        let library = shipped.get(&found.target.flavour)?;
+        let read = ibra::discover::read(kit, cell, selection.netlist.as_deref())?;
+        let library = shipped.get(&read.target.flavour)?;
+
+        // a storing cell: its inferred model against the shipped one
+        if ibra::seq::stores_state(&read.circuit)? {
+            let inputs: Vec<String> = read.circuit.inputs.iter().map(|(name, _)| name.clone()).collect();
+            let outputs: Vec<String> = read.circuit.outputs.iter().map(|(name, _)| name.clone()).collect();
+            let outcome = match (ibra::seq::discover(&read.circuit), library.cell(cell)) {
+                (Err(error), _) => ibra::check::sequential::refused(cell, &format!("{error:#}")),
+                (Ok(_), None) => ibra::check::sequential::refused(cell, &format!("not in {where_from}")),
+                (Ok(found), Some(kit_cell)) => ibra::check::sequential::check(cell, &found.inferred.model, &found.inferred.clock, &inputs, &outputs, kit_cell)?,
+            };
+            println!("{}", outcome.summary());
+            if !outcome.passed() {
+                failed += 1;
+            }
+            sequential.push(outcome);
+            continue;
+        }
         let Some(kit_cell) = library.cell(cell) else {
-            println!("{cell}: FAIL, not in the shipped Liberty of corner {}", selection.corner);
+            println!("{cell}: FAIL, not in {where_from}");
             failed += 1;
             continue;
         };
+        if kit_cell.sequential.is_some() {
+            println!("{cell}: FAIL, the shipped cell has a storage group and no loop of the netlist stores a bit");
+            failed += 1;
+            continue;
+        }
+
+        let found = ibra::discover::discover(kit, cell, selection.netlist.as_deref())?;
         let differences = ibra::check::function::compare(&found.table, kit_cell).map_err(|error| bad(format!("{error:#}")))?;
         if differences.is_empty() {
             let vectors = found.table.rows.len();
@@ -589,6 +642,10 @@ fn check_function(kit: &Kit, selection: &Selection) -> Result<ExitCode> {
             }
             failed += 1;
         }
+    }
+    if let Some(report) = report {
+        write_atomically(report, &ibra::check::sequential::report(&sequential, run))?;
+        eprintln!("check function: report written to {}", report.display());
     }
     eprintln!("check function: {} cells, {failed} failed", cells.len());
     Ok(if failed > 0 { ExitCode::from(1) } else { ExitCode::SUCCESS })

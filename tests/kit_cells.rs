@@ -69,7 +69,7 @@ fn kit_list_is_rebuilt_byte_for_byte() {
     // count the listed and commented cells
     let cells = ibra::kit::read_cell_list(&out).expect("ibra char reads the list");
     let list = text(&rebuilt);
-    let sequential = list.lines().filter(|line| line.starts_with("# ") && line.contains(" stores state: ")).count();
+    let sequential = list.lines().filter(|line| line.starts_with("# ") && line.contains(": sequential, ")).count();
     let unshipped = list.lines().filter(|line| line.starts_with("# DECAP") && line.ends_with(": not in the shipped TT Liberty of R, L and SL")).count();
     println!("  {} listed, {sequential} sequential, {unshipped} not in the Liberty", cells.len());
     assert_eq!((cells.len(), sequential, unshipped), (169, 33, 6));
@@ -92,7 +92,7 @@ fn small_kit_gives_its_list() {
 # DECAPx1: not in the shipped TT Liberty of SL
 INVx1
 NAND2xp5
-# SRLATCHx1: cell SRLATCHx1_ASAP7_75t_R stores state: with RN=1 SN=1 the loop through q, qn holds 2 stable states (sequential cells are not supported yet)
+# SRLATCHx1: cell SRLATCHx1_ASAP7_75t_R is refused: no clock moves the stored value, only asynchronous inputs do (!RN sets 0, !SN sets 1) (storage nets q, qn)
 ";
     assert_eq!(body, expected);
     std::fs::remove_dir_all(&folder).unwrap();

@@ -91,7 +91,7 @@ mod tests {
 
     fn cell(function: Option<&str>) -> ShippedCell {
         let pin = |name: &str, direction: &str, function: Option<&str>| ShippedPin { name: name.into(), direction: direction.into(), function: function.map(String::from) };
-        ShippedCell { name: "NAND2xp5_ASAP7_75t_R".into(), pins: vec![pin("A", "input", None), pin("B", "input", None), pin("Y", "output", function)], index_1: vec![], index_2: vec![], template: String::new() }
+        ShippedCell { name: "NAND2xp5_ASAP7_75t_R".into(), pins: vec![pin("A", "input", None), pin("B", "input", None), pin("Y", "output", function)], index_1: vec![], index_2: vec![], template: String::new(), sequential: None }
     }
 
     fn nand(vector: u64) -> Level {

@@ -4,3 +4,4 @@ pub mod arcs;
 pub mod function;
 pub mod leakage;
 pub mod path;
+pub mod sequential;

@@ -429,6 +429,8 @@ pub struct ShippedCell {
     pub index_1: Vec<f64>,
     pub index_2: Vec<f64>,
     pub template: String,
+    /// The `ff`, `latch` or `statetable` model of a sequential cell.
+    pub sequential: Option<super::sequential::SequentialCell>,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -616,6 +618,7 @@ fn shipped_cell(cell: &Group, header: &Header, file: &str) -> Result<ShippedCell
         }
     }
 
+    let sequential = super::sequential::read_cell(cell, file)?;
     match grid {
         Some((template, index_1, index_2, _)) => Ok(ShippedCell {
             name,
@@ -623,6 +626,7 @@ fn shipped_cell(cell: &Group, header: &Header, file: &str) -> Result<ShippedCell
             index_1,
             index_2,
             template,
+            sequential,
         }),
         None => Ok(ShippedCell {
             name,
@@ -630,6 +634,7 @@ fn shipped_cell(cell: &Group, header: &Header, file: &str) -> Result<ShippedCell
             index_1: Vec::new(),
             index_2: Vec::new(),
             template: String::new(),
+            sequential,
         }),
     }
 }

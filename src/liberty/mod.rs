@@ -3,6 +3,7 @@
 pub mod compare;
 pub mod header;
 pub mod merge;
+pub mod sequential;
 pub mod syntax;
 pub mod write;
 

@@ -74,22 +74,7 @@ impl<'a> Evaluator<'a> {
 
     /// Level of every net with input k set to bit k of `vector`.
     pub fn levels(&self, vector: u64) -> Result<Vec<Level>> {
-        let circuit = self.circuit;
-        let count = circuit.inputs.len();
-        if count < 64 && vector >> count != 0 {
-            bail!(
-                "cell {}: vector {vector} sets bits beyond its {count} inputs",
-                circuit.cell
-            );
-        }
-
-        // seed the rails and inputs
-        let mut levels = vec![Level::Z; circuit.nets.len()];
-        levels[circuit.power] = Level::One;
-        levels[circuit.ground] = Level::Zero;
-        for (k, (_, net)) in circuit.inputs.iter().enumerate() {
-            levels[*net] = Level::from_bool(vector >> k & 1 == 1);
-        }
+        let mut levels = self.seeded(vector)?;
 
         // settle the stages in order
         for (stage, cut) in self.stages.iter().zip(&self.cuts) {
@@ -148,7 +133,7 @@ impl<'a> Evaluator<'a> {
                 Ok(settled)
             }
             found => bail!(
-                "cell {} stores state: with {} the loop through {} holds {found} stable states (sequential cells are not supported yet)",
+                "cell {} stores state: with {} the loop through {} holds {found} stable states (the timing of sequential cells is not characterised yet)",
                 self.circuit.cell,
                 describe(self.circuit, vector),
                 net_list(self.circuit, cut)
@@ -159,6 +144,13 @@ impl<'a> Evaluator<'a> {
     /// Levels of one component's nets, in the order of `group.nets`, from the levels of its gates
     /// and drivers.
     fn solve(&self, group: &Ccc, levels: &[Level]) -> Vec<Level> {
+        self.solve_holding(group, levels, &[])
+    }
+
+    /// `solve`, where a net of `holding` keeps its level in `levels` unless a conducting path
+    /// surely drives it. A stored charge is the only level such a net can have besides the ones
+    /// that a path may drive, so it stays clean when those agree with it.
+    fn solve_holding(&self, group: &Ccc, levels: &[Level], holding: &[usize]) -> Vec<Level> {
         let circuit = self.circuit;
         let local: HashMap<usize, usize> = group
             .nets
@@ -187,15 +179,170 @@ impl<'a> Evaluator<'a> {
         let maybe_zero = self.reach(&local, &links, levels, Level::Zero, true);
 
         (0..group.nets.len())
-            .map(
-                |k| match (sure_one[k], sure_zero[k], maybe_one[k], maybe_zero[k]) {
+            .map(|k| {
+                let net = group.nets[k];
+                let driven = sure_one[k] || sure_zero[k];
+                if !driven && holding.contains(&net) {
+                    return match (maybe_one[k], maybe_zero[k], levels[net]) {
+                        (false, false, Level::Zero) | (false, true, Level::Zero) => Level::Zero,
+                        (false, false, Level::One) | (true, false, Level::One) => Level::One,
+                        _ => Level::X,
+                    };
+                }
+                match (sure_one[k], sure_zero[k], maybe_one[k], maybe_zero[k]) {
                     (true, false, _, false) => Level::One,
                     (false, true, false, _) => Level::Zero,
                     (false, false, false, false) => Level::Z,
                     _ => Level::X,
-                },
-            )
+                }
+            })
             .collect()
+    }
+
+    /// Every net that closes a loop, in net order.
+    pub fn feedback_nets(&self) -> Vec<usize> {
+        let mut nets: Vec<usize> = self.cuts.iter().flatten().copied().collect();
+        nets.sort_unstable();
+        nets
+    }
+
+    /// Every settled state of the circuit under `vector`: each loop takes every clean level of its
+    /// feedback nets that the loop drives back onto them. A loop with no such level has X on its
+    /// feedback nets, as in `levels`. A level that only a stored charge keeps is not counted, so
+    /// a tie cell, whose nets would float at the other level, has one state.
+    pub fn stable_levels(&self, vector: u64) -> Result<Vec<Vec<Level>>> {
+        let mut found = vec![self.seeded(vector)?];
+        for (stage, cut) in self.stages.iter().zip(&self.cuts) {
+            let mut next = Vec::new();
+            for levels in &found {
+                if cut.is_empty() {
+                    next.push(self.solve_stage_holding(stage, levels, &[]));
+                    continue;
+                }
+                let mut stable = Vec::new();
+                for state in 0..1u64 << cut.len() {
+                    let mut guess = levels.clone();
+                    for (k, net) in cut.iter().enumerate() {
+                        guess[*net] = Level::from_bool(state >> k & 1 == 1);
+                    }
+                    let settled = self.solve_stage_holding(stage, &guess, &[]);
+                    if cut.iter().all(|net| settled[*net] == guess[*net]) {
+                        stable.push(settled);
+                    }
+                }
+                if stable.is_empty() {
+                    let mut guess = levels.clone();
+                    for net in cut {
+                        guess[*net] = Level::X;
+                    }
+                    let mut settled = self.solve_stage_holding(stage, &guess, &[]);
+                    for net in cut {
+                        settled[*net] = Level::X;
+                    }
+                    stable.push(settled);
+                }
+                next.extend(stable);
+            }
+            found = next;
+        }
+        Ok(found)
+    }
+
+    /// Settles the circuit under `vector` from the settled `previous` levels. Stages settle in
+    /// order, so a loop sees the nets that drive it, such as a clock's two phases, at their new
+    /// levels. A loop settles by ternary simulation in two phases: the first raises to X every
+    /// net of the loop that may change on the way, the second lets them settle from there. A
+    /// net that ends clean ends there whatever the delays inside the loop, and a race leaves X.
+    /// A feedback net that nothing drives keeps its level as a stored charge.
+    pub fn step(&self, vector: u64, previous: &[Level]) -> Result<Vec<Level>> {
+        let circuit = self.circuit;
+        if previous.len() != circuit.nets.len() {
+            bail!(
+                "cell {}: a state of {} levels for {} nets",
+                circuit.cell,
+                previous.len(),
+                circuit.nets.len()
+            );
+        }
+        let seeded = self.seeded(vector)?;
+        let mut levels = previous.to_vec();
+        for (net, fixed) in self.fixed.iter().enumerate() {
+            if *fixed {
+                levels[net] = seeded[net];
+            }
+        }
+
+        for (stage, cut) in self.stages.iter().zip(&self.cuts) {
+            if cut.is_empty() {
+                levels = self.solve_stage_holding(stage, &levels, &[]);
+                continue;
+            }
+
+            // raise every net of the loop that may change
+            loop {
+                let next = self.solve_stage_holding(stage, &levels, cut);
+                let raised: Vec<Level> = levels
+                    .iter()
+                    .zip(&next)
+                    .map(|(old, new)| if old == new { *old } else { Level::X })
+                    .collect();
+                if raised == levels {
+                    break;
+                }
+                levels = raised;
+            }
+
+            // settle from there
+            let limit = 4 * circuit.nets.len() + 8;
+            let mut settled = false;
+            for _ in 0..limit {
+                let next = self.solve_stage_holding(stage, &levels, cut);
+                if next == levels {
+                    settled = true;
+                    break;
+                }
+                levels = next;
+            }
+            if !settled {
+                bail!(
+                    "cell {}: with {} the loop through {} does not settle in {limit} passes",
+                    circuit.cell,
+                    describe(circuit, vector),
+                    net_list(circuit, cut)
+                );
+            }
+        }
+        Ok(levels)
+    }
+
+    /// Rails and inputs at their levels, every other net at Z.
+    fn seeded(&self, vector: u64) -> Result<Vec<Level>> {
+        let circuit = self.circuit;
+        let count = circuit.inputs.len();
+        if count < 64 && vector >> count != 0 {
+            bail!(
+                "cell {}: vector {vector} sets bits beyond its {count} inputs",
+                circuit.cell
+            );
+        }
+        let mut levels = vec![Level::Z; circuit.nets.len()];
+        levels[circuit.power] = Level::One;
+        levels[circuit.ground] = Level::Zero;
+        for (k, (_, net)) in circuit.inputs.iter().enumerate() {
+            levels[*net] = Level::from_bool(vector >> k & 1 == 1);
+        }
+        Ok(levels)
+    }
+
+    fn solve_stage_holding(&self, stage: &Stage, levels: &[Level], holding: &[usize]) -> Vec<Level> {
+        let mut settled = levels.to_vec();
+        for index in &stage.components {
+            let group = &self.groups[*index];
+            for (net, level) in group.nets.iter().zip(self.solve_holding(group, levels, holding)) {
+                settled[*net] = level;
+            }
+        }
+        settled
     }
 
     /// Nets of a component reached from drivers at `value` through conducting switches, and

@@ -126,20 +126,35 @@ pub fn function_expr(table: &TruthTable, output: &str) -> Result<Option<Expr>> {
         return Ok(Some(Expr::Const(false)));
     }
 
-    let count = table.inputs.len();
     let minterms: Vec<u64> = (0..column.len() as u64)
         .filter(|vector| column[*vector as usize] == Level::One)
         .collect();
-    let primes = prime_implicants(&minterms, count);
-    let terms: Vec<Expr> = cover(&minterms, primes, count)
+    Ok(Some(sum_of_products(&table.inputs, &minterms, &[])))
+}
+
+/// Smallest sum of products that is true on `ones`, false off `ones` and `dont_care`, and
+/// either on `dont_care`. Bit k of a minterm is `inputs[k]`.
+pub fn sum_of_products(inputs: &[String], ones: &[u64], dont_care: &[u64]) -> Expr {
+    if ones.is_empty() {
+        return Expr::Const(false);
+    }
+    let count = inputs.len();
+    let mut merged: Vec<u64> = ones.iter().chain(dont_care).copied().collect();
+    merged.sort_unstable();
+    merged.dedup();
+    if merged.len() >= 1 << count {
+        return Expr::Const(true);
+    }
+    let primes = prime_implicants(&merged, count);
+    let terms: Vec<Expr> = cover(ones, primes, count)
         .iter()
-        .map(|cube| cube.expr(&table.inputs))
+        .map(|cube| cube.expr(inputs))
         .collect();
-    Ok(Some(if terms.len() == 1 {
+    if terms.len() == 1 {
         terms.into_iter().next().expect("one term")
     } else {
         Expr::Or(terms)
-    }))
+    }
 }
 
 /// A product term: the inputs in `care` take the values in `value`.
