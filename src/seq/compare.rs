@@ -6,7 +6,6 @@ use std::fmt;
 use anyhow::{bail, Result};
 
 use super::machine::{Machine, State};
-use crate::switch::Level;
 
 /// A state of one machine that no state of the other matches, with the sequence that tells it
 /// from the other's closest state.
@@ -140,9 +139,4 @@ fn telling(union: &Machine, first: usize, second: usize) -> Option<(Vec<u64>, us
         }
     }
     None
-}
-
-/// Output levels as text, for messages.
-pub fn levels_text(levels: &[Level]) -> String {
-    levels.iter().map(|level| level.symbol()).collect()
 }
