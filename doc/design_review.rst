@@ -235,8 +235,8 @@ Second round of the design review
 ----------------------------------
 
 The second round read the plan with its sequential cells and the new leakage reading. Its findings
-keep the review's numbers, marked 2- here. The rows of the sequential cells name the pending rows
-that hold them open.
+keep the review's numbers, marked 2- here. The rows of the sequential cells that are not built yet
+name the pending rows that hold them open.
 
 .. list-table::
    :header-rows: 1
@@ -252,7 +252,7 @@ that hold them open.
        22.3 ps whatever the setup), and ICGx1 with GCLK held low and removal have no output edge.
      - critical
      - The criterion is chosen from the state machine.
-     - Not built: ``ibra:build:seq_constraints``.
+     - Not built: ``ibra:build:seq_constraints`` and ``ibra:build:check_constraints``.
    * - 2-18
      - Stored states of DFFHQNx1_R miss their operating point with nodesets on driven nets only
        (four of eight fall back to gmin stepping, three settle in the other state).
@@ -271,17 +271,37 @@ that hold them open.
        guard is a 1 pA balance at each net that no source fixes. Newton's reltol of 1e-3 can stop
        with such a net a few pA off (BUFx8_L at SS, A=0: -1.81 pA at every placing), so a state
        runs again at 1e-6 before it is given up.
-     - ``tests/device_currents.rs`` (one ``nmos_lvt`` in both orientations, every terminal within
-       0.2 pA of its source; a swapped sign, ``isub`` counted and the card's frame each miss by
-       over 1 pA); ``tests/leakage.rs`` (BUFx8_L at A=1 at TT and FF accepted);
-       ``char::leakage::tests`` and ``check::leakage::tests`` (a net just past 1 pA and a swapped
-       sign fail); ``make release`` with no cell left out.
+     - ``tests/device_currents.rs``: ``nmos_terminal_currents_match_their_sources_in_both_orientations``
+       (one ``nmos_lvt`` with its drain high and then its source high, every terminal within
+       0.2 pA of its source's branch current, and ``igd`` with its sign swapped, ``isub`` counted
+       or the values read in the card's frame each more than 1 pA off);
+       ``tests/leakage_wide.rs``: ``one_device_reads_the_same_on_the_kit_and_leakage_cards`` (the
+       same device on the leakage cards, every terminal within 0.001 pA of its source);
+       ``tests/leakage.rs``: ``leakage_from_the_devices_own_currents`` (BUFx8_L at A=1 accepted
+       at TT and FF); ``char::leakage::tests::residual_just_past_the_limit_fails`` and
+       ``check::leakage::tests::a_net_off_balance_by_just_over_a_picoampere_fails`` (0.99 pA off
+       passes and 1.01 pA fails, either way, and the check's test also fails an ``ids`` with its
+       sign swapped, naming the net); ``char::leakage::tests::a_swapped_sign_fails``;
+       ``char::leakage::tests::places_values_by_the_channel_direction`` and
+       ``check::leakage::tests::places_values_in_the_model_frame`` (n and p devices, both
+       orientations); ``make release`` with no cell left out. Each of the round's covering cases
+       has a test. BUFx8_L at A=1 is accepted by ``ibra char`` only, and ``check leakage`` reads it
+       in ``make leakage`` with no test of its own.
    * - 2-20
      - The clock rule finds no clock in a master-slave flip-flop, whose master follows D while
        CLK is low.
      - high
      - Pins are classified on the reduced machine.
-     - Not built: ``ibra:build:seq_recognition``.
+     - ``ibra check function`` on the 33 cells of the kit's sequential Liberty
+       (``cells/kit_sequential.txt``) in R, L and SL, 99 cells, run in CI by ``make checks``.
+       ``make seq-function-report`` writes its table to ``reports/seq_function.md``. The machine
+       is reduced by ``seq::machine::Machine::classes``, and ``seq::infer`` proves each model
+       against the transistors' machine before it is used. DFFHQNx1 and DFFLQNx1 come out as
+       ``ff`` on CLK rising and falling, DHLx1 and DLLx1 as ``latch`` enabled while CLK is high
+       and low, SDFHx1 with ``next_state`` "(D * !SE) + (SE * SI)", DFFASRHQNx1 with clear
+       "!RESETN" and preset "!SETN", and ICGx1 as ``latch_posedge_precontrol`` with its
+       ``statetable``. ``seq::infer::tests`` infers a switch-level master-slave flip-flop as an
+       ``ff`` with its master merged away, and ``tests/seq.rs`` prints each form with ``discover``.
    * - 2-21
      - Setup search from 10 ps away needs more than 10 trials (DFFHQNx1_R loses capture below 8 ps).
      - medium

@@ -60,7 +60,18 @@ pub fn infer(circuit: &SwitchCircuit, netlist: &NetlistMachine) -> Result<Inferr
         present: (0..1u64 << count).map(|vector| (0..classes).filter(|own| machine.states[first[*own]].vector == vector).collect()).collect(),
     };
 
-    // allow one stored bit, shown at the outputs, with clean outputs
+    // allow clean outputs and one stored bit that the outputs show
+    for (own, outputs) in reduced.outputs.iter().enumerate() {
+        if let Some(position) = outputs.iter().position(|level| !level.is_clean()) {
+            return Err(refuse(format!(
+                "output {} is {} under {} with {}",
+                machine.outputs[position],
+                outputs[position].symbol(),
+                machine.vector_text(reduced.vector[own]),
+                machine.states[first[own]].label
+            )));
+        }
+    }
     for (vector, found) in reduced.present.iter().enumerate() {
         if found.len() > 2 {
             return Err(refuse(format!(
@@ -72,17 +83,6 @@ pub fn infer(circuit: &SwitchCircuit, netlist: &NetlistMachine) -> Result<Inferr
     }
     if reduced.present.iter().all(|found| found.len() < 2) {
         return Err(refuse("no sequence of inputs shows the stored value at the outputs".to_string()));
-    }
-    for (own, outputs) in reduced.outputs.iter().enumerate() {
-        if let Some(position) = outputs.iter().position(|level| !level.is_clean()) {
-            return Err(refuse(format!(
-                "output {} is {} under {} with {}",
-                machine.outputs[position],
-                outputs[position].symbol(),
-                machine.vector_text(reduced.vector[own]),
-                machine.states[first[own]].label
-            )));
-        }
     }
 
     // name the stored value in each class, then prefer the naming whose data enters true
@@ -536,4 +536,145 @@ fn clock_gate_table(inputs: &[String], clock: usize, data_in: &Expr) -> Result<S
     let mut columns = vec![inputs[clock].clone()];
     columns.extend(others);
     Ok(Storage::Statetable { inputs: columns, states: vec![STATE.to_string()], rows })
+}
+
+#[cfg(test)]
+pub(crate) mod tests {
+    use super::*;
+    use crate::seq::machine::from_circuit;
+    use crate::switch::cells::{owned_cell, N, P};
+    use crate::switch::Polarity;
+
+    type Fet = (String, Polarity, String, String, String);
+
+    fn fet(name: &str, polarity: Polarity, gate: &str, source: &str, drain: &str) -> Fet {
+        (name.to_string(), polarity, gate.to_string(), source.to_string(), drain.to_string())
+    }
+
+    /// A transmission-gate latch from `data` to `stored`, open while `open` is high (`open_n` is
+    /// its complement), with a clocked inverter feeding `stored` back while closed. Its nets
+    /// carry `tag`.
+    pub(crate) fn latch_stage(tag: &str, data: &str, open: &str, open_n: &str, stored: &str, back: &str) -> Vec<Fet> {
+        let net = |name: &str| format!("{tag}{name}");
+        vec![
+            fet(&net("TN"), N, open, data, stored),
+            fet(&net("TP"), P, open_n, data, stored),
+            fet(&net("IP"), P, stored, "VDD", back),
+            fet(&net("IN"), N, stored, "VSS", back),
+            fet(&net("FP1"), P, back, "VDD", &net("fa")),
+            fet(&net("FP2"), P, open, &net("fa"), stored),
+            fet(&net("FN1"), N, back, "VSS", &net("fb")),
+            fet(&net("FN2"), N, open_n, &net("fb"), stored),
+        ]
+    }
+
+    fn inverter(tag: &str, input: &str, output: &str) -> Vec<Fet> {
+        vec![fet(&format!("{tag}P"), P, input, "VDD", output), fet(&format!("{tag}N"), N, input, "VSS", output)]
+    }
+
+    fn names(ports: &[&str]) -> Vec<String> {
+        ports.iter().map(|port| port.to_string()).collect()
+    }
+
+    /// A latch open while CLK is high, with Q (or QN when `inverted`) buffered from the loop. D
+    /// enters through an inverter, because a pin on a channel is an output.
+    pub(crate) fn d_latch(inverted: bool) -> SwitchCircuit {
+        let output = if inverted { "QN" } else { "Q" };
+        let mut fets = inverter("C", "CLK", "clkn");
+        fets.extend(inverter("D", "D", "dn"));
+        fets.extend(latch_stage("L", "dn", "CLK", "clkn", "m", "mn"));
+        fets.extend(inverter("O", if inverted { "mn" } else { "m" }, output));
+        owned_cell("DLATx1", &names(&["CLK", "D", "VDD", "VSS", output]), &fets)
+    }
+
+    /// A master-slave flip-flop that loads D on the rising edge of CLK.
+    pub(crate) fn d_flip_flop() -> SwitchCircuit {
+        let mut fets = inverter("C", "CLK", "clkn");
+        fets.extend(inverter("D", "D", "dn"));
+        fets.extend(latch_stage("M", "dn", "clkn", "CLK", "m", "mn"));
+        fets.extend(inverter("B", "m", "mb"));
+        fets.extend(latch_stage("S", "mb", "CLK", "clkn", "s", "sn"));
+        fets.extend(inverter("O", "s", "QN"));
+        owned_cell("DFFx1", &names(&["CLK", "D", "VDD", "VSS", "QN"]), &fets)
+    }
+
+    fn inferred(circuit: &SwitchCircuit) -> Result<Inferred> {
+        infer(circuit, &from_circuit(circuit)?)
+    }
+
+    #[test]
+    fn latch_infers_its_enable_and_data() {
+        let found = inferred(&d_latch(false)).unwrap();
+        let Storage::Latch { enable, data_in, .. } = &found.model.storage else { panic!("{:?}", found.model.storage) };
+        assert_eq!((enable.to_string(), data_in.to_string()), ("CLK".to_string(), "D".to_string()));
+        assert_eq!(found.model.outputs[0].function.to_string(), "IQ");
+        assert_eq!(found.clock, "CLK high");
+        assert!(found.held.contains(&("m".to_string(), false)) && found.held.contains(&("mn".to_string(), true)), "{:?}", found.held);
+    }
+
+    #[test]
+    fn either_output_sense_loads_the_data_true() {
+        // the naming with fewer negated data literals wins, whichever sense the output has
+        for inverted in [false, true] {
+            let found = inferred(&d_latch(inverted)).unwrap();
+            let Storage::Latch { data_in, .. } = &found.model.storage else { panic!() };
+            assert_eq!(data_in.to_string(), "D", "inverted {inverted}");
+            let expected = if inverted { "IQN" } else { "IQ" };
+            assert_eq!(found.model.outputs[0].function.to_string(), expected, "inverted {inverted}");
+        }
+    }
+
+    #[test]
+    fn master_slave_flip_flop_loads_on_the_rising_edge() {
+        let found = inferred(&d_flip_flop()).unwrap();
+        let Storage::Ff { clocked_on, next_state, asynchronous, .. } = &found.model.storage else { panic!("{:?}", found.model.storage) };
+        assert_eq!((clocked_on.to_string(), next_state.to_string()), ("CLK".to_string(), "D".to_string()));
+        assert_eq!(*asynchronous, Asynchronous::default());
+        assert_eq!(found.model.outputs[0].function.to_string(), "IQN");
+        assert_eq!(found.hidden, ["m", "mn"], "the master is merged away");
+    }
+
+    #[test]
+    fn two_latches_on_two_clocks_are_refused() {
+        let mut fets = inverter("C1", "CLK1", "clkn1");
+        fets.extend(inverter("C2", "CLK2", "clkn2"));
+        fets.extend(inverter("D", "D", "dn"));
+        fets.extend(latch_stage("A", "dn", "CLK1", "clkn1", "a", "an"));
+        fets.extend(latch_stage("B", "dn", "CLK2", "clkn2", "b", "bn"));
+        fets.extend(inverter("OA", "an", "Q1"));
+        fets.extend(inverter("OB", "bn", "Q2"));
+        let circuit = owned_cell("TWOLATx1", &names(&["CLK1", "CLK2", "D", "VDD", "VSS", "Q1", "Q2"]), &fets);
+        let error = inferred(&circuit).unwrap_err().to_string();
+        assert!(error.contains("holds 4 states that the outputs tell apart under CLK1=0 CLK2=0 D=0"), "{error}");
+        assert!(error.contains("storage nets a, an, b, bn"), "{error}");
+    }
+
+    #[test]
+    fn race_between_two_loops_is_refused_with_its_x() {
+        // Q = NAND(E, QN) and QN = NAND(E, Q): raising E starts both falling at once
+        let mut fets = Vec::new();
+        for (tag, output, other) in [("A", "Q", "QN"), ("B", "QN", "Q")] {
+            fets.push(fet(&format!("{tag}P1"), P, "E", "VDD", output));
+            fets.push(fet(&format!("{tag}P2"), P, other, "VDD", output));
+            fets.push(fet(&format!("{tag}N1"), N, "E", &format!("{tag}mid"), output));
+            fets.push(fet(&format!("{tag}N2"), N, other, "VSS", &format!("{tag}mid")));
+        }
+        let circuit = owned_cell("RACEx1", &names(&["E", "VDD", "VSS", "Q", "QN"]), &fets);
+        let error = inferred(&circuit).unwrap_err().to_string();
+        assert!(error.contains("output Q is X under E=1"), "{error}");
+    }
+
+    #[test]
+    fn set_reset_latch_without_clock_is_refused() {
+        let mut fets = Vec::new();
+        for (tag, input, output, other) in [("A", "SN", "Q", "QN"), ("B", "RN", "QN", "Q")] {
+            fets.push(fet(&format!("{tag}P1"), P, input, "VDD", output));
+            fets.push(fet(&format!("{tag}P2"), P, other, "VDD", output));
+            fets.push(fet(&format!("{tag}N1"), N, input, &format!("{tag}mid"), output));
+            fets.push(fet(&format!("{tag}N2"), N, other, "VSS", &format!("{tag}mid")));
+        }
+        let circuit = owned_cell("SRLATx1", &names(&["RN", "SN", "VDD", "VSS", "Q", "QN"]), &fets);
+        let error = inferred(&circuit).unwrap_err().to_string();
+        assert!(error.contains("no clock moves the stored value, only asynchronous inputs do (!RN sets 0, !SN sets 1)"), "{error}");
+    }
 }

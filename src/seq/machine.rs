@@ -193,3 +193,51 @@ pub fn from_circuit(circuit: &SwitchCircuit) -> Result<NetlistMachine> {
         .map_err(|error| anyhow::anyhow!("cell {}: {error}", circuit.cell))?;
     Ok(NetlistMachine { machine, storage, levels })
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// A one-input machine whose every toggle moves a counter on, `period` values round.
+    fn counter(period: u32) -> Result<(Machine, Vec<u32>)> {
+        let step = |_: u64, value: &u32, _: u64| Ok((value + 1) % period);
+        let read = |_: u64, value: &u32| Ok((vec![Level::from_bool(*value == 0)], format!("count={value}")));
+        Machine::explore(vec!["A".into()], vec!["Y".into()], vec![(0, 0)], &step, &read)
+    }
+
+    #[test]
+    fn exploration_stops_just_past_its_limit() {
+        let (machine, values) = counter(MAX_STATES as u32).unwrap();
+        assert_eq!(machine.states.len(), MAX_STATES);
+        assert_eq!(values.len(), MAX_STATES);
+        let error = counter(MAX_STATES as u32 + 2).unwrap_err().to_string();
+        assert!(error.contains(&format!("more than {MAX_STATES} states")), "{error}");
+    }
+
+    #[test]
+    fn states_that_no_sequence_tells_apart_merge() {
+        // four states in a ring, where only count=0 shows: each is told apart by its distance to 0
+        let (machine, _) = counter(4).unwrap();
+        let classes = machine.classes();
+        assert_eq!(classes, [0, 1, 2, 3]);
+
+        // two copies of one state with the same future merge, in either order
+        for order in [[0usize, 1], [1, 0]] {
+            let state = |label: &str, next: usize| State { vector: 0, outputs: vec![Level::One], next: vec![next], label: label.into() };
+            let mut states = vec![state("a", 2), state("b", 2), State { vector: 1, outputs: vec![Level::Zero], next: vec![order[0]], label: "c".into() }];
+            states.swap(order[0], order[1]);
+            let machine = Machine { inputs: vec!["A".into()], outputs: vec!["Y".into()], states };
+            let classes = machine.classes();
+            assert_eq!(classes[0], classes[1], "order {order:?}");
+            assert_ne!(classes[0], classes[2]);
+        }
+    }
+
+    #[test]
+    fn a_state_of_the_wrong_width_fails() {
+        let step = |_: u64, value: &u32, _: u64| Ok(*value);
+        let read = |_: u64, _: &u32| Ok((vec![Level::One, Level::Zero], String::new()));
+        let error = Machine::explore(vec!["A".into()], vec!["Y".into()], vec![(0, 0)], &step, &read).unwrap_err().to_string();
+        assert!(error.contains("a state reads 2 outputs of 1"), "{error}");
+    }
+}

@@ -663,4 +663,94 @@ mod tests {
         let error = evaluate(&circuit, 0).unwrap_err().to_string();
         assert!(error.contains("input A sits on a rail"), "{error}");
     }
+
+    fn named(circuit: &SwitchCircuit, levels: &[Level], nets: &[&str]) -> String {
+        nets.iter().map(|net| level(circuit, levels, net).symbol()).collect()
+    }
+
+    #[test]
+    fn stable_levels_list_both_held_values() {
+        let circuit = latch();
+        let evaluator = Evaluator::new(&circuit).unwrap();
+        let held: Vec<String> = evaluator.stable_levels(0b1).unwrap().iter().map(|levels| named(&circuit, levels, &["Q", "QN"])).collect();
+        assert_eq!(held, ["10", "01"]);
+        let forced: Vec<String> = evaluator.stable_levels(0b0).unwrap().iter().map(|levels| named(&circuit, levels, &["Q", "QN"])).collect();
+        assert_eq!(forced, ["01"]);
+        assert!(evaluator.stable_levels(0b10).is_err(), "a bit beyond the inputs");
+    }
+
+    #[test]
+    fn a_level_kept_only_by_charge_is_not_stable() {
+        // TIEHI would float at H=0 with net7 at 1, which no path drives
+        let circuit = tiehi();
+        let stable = Evaluator::new(&circuit).unwrap().stable_levels(0).unwrap();
+        assert_eq!(stable.len(), 1);
+        assert_eq!(named(&circuit, &stable[0], &["H", "net7"]), "10");
+    }
+
+    #[test]
+    fn step_holds_and_forces() {
+        let circuit = latch();
+        let evaluator = Evaluator::new(&circuit).unwrap();
+        let forced = &evaluator.stable_levels(0b0).unwrap()[0];
+        let held = evaluator.step(0b1, forced).unwrap();
+        assert_eq!(named(&circuit, &held, &["Q", "QN"]), "01", "A rising keeps Q low");
+        let high = evaluator.stable_levels(0b1).unwrap()[0].clone();
+        assert_eq!(named(&circuit, &high, &["Q", "QN"]), "10");
+        let cleared = evaluator.step(0b0, &high).unwrap();
+        assert_eq!(named(&circuit, &cleared, &["Q", "QN"]), "01", "A falling clears Q");
+        assert!(evaluator.step(0b0, &high[1..]).is_err(), "a state of the wrong length");
+    }
+
+    #[test]
+    fn step_leaves_x_on_a_race() {
+        // Q = NAND(E, QN) and QN = NAND(E, Q): with E rising both start to fall
+        let circuit = cell(
+            "RACEx1",
+            &["E", "VDD", "VSS", "Q", "QN"],
+            &[
+                ("AP1", P, "E", "VDD", "Q"),
+                ("AP2", P, "QN", "VDD", "Q"),
+                ("AN1", N, "E", "amid", "Q"),
+                ("AN2", N, "QN", "VSS", "amid"),
+                ("BP1", P, "E", "VDD", "QN"),
+                ("BP2", P, "Q", "VDD", "QN"),
+                ("BN1", N, "E", "bmid", "QN"),
+                ("BN2", N, "Q", "VSS", "bmid"),
+            ],
+        );
+        let evaluator = Evaluator::new(&circuit).unwrap();
+        let low = &evaluator.stable_levels(0).unwrap()[0];
+        assert_eq!(named(&circuit, low, &["Q", "QN"]), "11");
+        let raised = evaluator.step(1, low).unwrap();
+        assert_eq!(named(&circuit, &raised, &["Q", "QN"]), "XX");
+        assert_eq!(evaluator.stable_levels(1).unwrap().len(), 2, "either value holds once settled");
+    }
+
+    #[test]
+    fn floating_feedback_net_keeps_its_charge() {
+        // m is passed from A while CLK is high and driven from mfb, which Y charges while EN is high
+        let circuit = cell(
+            "DYNx1",
+            &["A", "CLK", "EN", "VDD", "VSS", "Y"],
+            &[
+                ("AP", P, "A", "VDD", "an"),
+                ("AN", N, "A", "VSS", "an"),
+                ("TN", N, "CLK", "an", "m"),
+                ("YP", P, "m", "VDD", "Y"),
+                ("YN", N, "m", "VSS", "Y"),
+                ("FN", N, "EN", "Y", "mfb"),
+                ("FI", N, "mfb", "VSS", "m"),
+                ("FP", P, "mfb", "VDD", "m"),
+            ],
+        );
+        let evaluator = Evaluator::new(&circuit).unwrap();
+        // A=0 CLK=1 EN=1 passes A's complement onto m
+        let passed = evaluator.stable_levels(0b110).unwrap();
+        assert_eq!(passed.len(), 1);
+        assert_eq!(named(&circuit, &passed[0], &["m", "Y"]), "10");
+        let closed = evaluator.step(0b100, &passed[0]).unwrap();
+        let floating = evaluator.step(0b000, &closed).unwrap();
+        assert_eq!(named(&circuit, &floating, &["m", "mfb", "Y"]), "100", "mfb keeps its charge with EN low");
+    }
 }

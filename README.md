@@ -139,11 +139,11 @@ cores and 85 minutes on 2, before its sign-off. signoff gave 145 s for the fault
 | command | what it does |
 |---|---|
 | `ibra lint CELL \| FILE.sp [--cell NAME] [--kit asap7\|sky130] [--models FILE...]` | reports source loops, undriven gates, wrong element letters and tie outputs wired to a rail |
-| `ibra discover CELL [--netlist FILE.sp] [--json]` | prints the function, every arc with its `when`, and the default arcs |
+| `ibra discover CELL [--netlist FILE.sp] [--json]` | prints the function, every arc with its `when`, and the default arcs; for a cell that stores a bit, its `ff`, `latch` or clock gate `statetable` and the storage nets behind it |
 | `ibra char --cells LIST --flavours R,L,SL --corner TT,SS,FF [--out DIR] [--jobs N] [--cache DIR] [--step RULE] [--pending FILE] [--split N] [--record FILE] [--commit TEXT]` | writes `build/lib/<corner>/cells/<CELL>.lib` per cell, flavour and corner (`{corner}` in `--out` stands for the corner); a cell over N transients a job (2,500) is split by toggle |
 | `ibra parts --cells LIST [--flavours R] [--corner TT,SS,FF] [--limit 60000]` | groups the list in its order into the kit sweep's parts and prints the parts file |
 | `ibra compare REFERENCE.lib CANDIDATE.lib [--relative 0.005] [--picoseconds 0.2]` | compares two libraries entry by entry and lists the entries outside the tolerance |
-| `ibra check function [CELL...] [--cells LIST --flavours R,L,SL] [--corner TT] [--netlist FILE.sp]` | compares each output's function with the shipped Liberty's, vector by vector |
+| `ibra check function [CELL...] [--cells LIST --flavours R,L,SL] [--corner TT] [--netlist FILE.sp] [--liberty FILE...] [--report FILE]` | compares each output's function with the shipped Liberty's, vector by vector, and a sequential cell's model with the shipped one, state by state |
 | `ibra check arcs [CELL...] [--cells LIST --flavours R,L,SL] [--corner TT] [--jobs N] [--report FILE]` | simulates every single-input toggle and compares arcs, senses and non-arcs with the netlist's |
 | `ibra check leakage LIB [--corner TT] [--netlist FILE.sp] [--work DIR]` | runs every leakage state of a written library again with `ngspice -b` and compares |
 | `ibra check path LIB [--work DIR] [--report FILE]` | times a chain of cells with OpenSTA on the library and runs it in ngspice; the path delays must agree within 10% |
@@ -196,6 +196,16 @@ is 1. `--netlist` reads one cell from another file, so an edited copy can be che
 `tests/faults/oai22_gate_swap.sh FOLDER` writes such a copy of OAI22xp5_R with the gates of M0 and
 M2 swapped, and `ibra check function OAI22xp5_ASAP7_75t_R --netlist FOLDER/OAI22xp5_ASAP7_75t_R.sp`
 names its four X and Z vectors.
+
+A cell whose loops store a bit is checked as a state machine (see Sequential cells below). Its
+inferred model and the shipped `ff`, `latch` or `statetable` group both run through every state,
+input vector and single-input toggle, and a difference is printed as the shortest sequence of
+vectors that tells them apart. `--liberty` compares with other Liberty files in place of the kit's.
+`tests/faults/dhl_clock_data_swap.sh FOLDER` writes DHLx1_R with its CLK and D pins swapped, and
+`check function` on it prints the sequence `CLK=1 D=0`, where the copy holds Q at 1 and the shipped
+latch passes D. `make checks` runs the check on the 33 cells of the kit's sequential Liberty
+(`cells/kit_sequential.txt`, written by `make kit-seq-cells`) in R, L and SL, and
+`make seq-function-report` writes the table to `reports/seq_function.md`.
 
 `ibra check arcs` runs every single-input toggle of each cell in ngspice, one worker process and
 libngspice session a cell. The input rises and falls once at the fastest slew of the cell's grid,
@@ -257,6 +267,49 @@ and writes per flavour the count, median, 90th percentile, worst and a binned hi
 errors, with PNG bar charts under `build/reports/`. `make histogram` runs it after `make signoff`,
 and `make histogram-report SET=release CORNER=SS` writes `reports/asap7_ss_error.md` from the last
 release run.
+
+## Sequential cells
+
+A cell stores a bit when a loop of its channel-connected components holds both levels on its
+feedback nets under one input vector, each level driven back by the loop itself. Those feedback
+nets are the storage nets, and the cell becomes a state machine whose state is the level of every
+net. The machine starts from every settled state under every input vector and follows every
+single-input toggle. A toggle settles the stages in order, so a loop sees its clock phases at their
+new levels, and each loop settles by ternary simulation: the nets that may change are first raised
+to X and then settled, so a race inside a loop leaves X. A feedback net that no path drives keeps its
+level.
+
+States that no sequence of toggles tells apart at the outputs are merged. A master-slave flip-flop
+keeps one bit after merging, held on its slave, because its master follows D while the clock is
+low. The model is inferred from the merged machine:
+
+| form | found when |
+|---|---|
+| `clear`, `preset` | an input level sets the stored value whatever the other inputs do; both asserted give `clear_preset_var1/2` |
+| `ff` | only one edge of one pin moves the stored value; `next_state` is the value loaded on that edge |
+| `latch` | one level of one pin gives one state under every vector (the data passes), and the other level holds |
+| `statetable` | a latch open while the clock is low whose output is the clock AND the stored value, written as `clock_gating_integrated_cell : latch_posedge_precontrol` (or `latch_posedge` with one data pin) |
+
+Outputs are functions of the inputs and the stored value (`IQ`, `IQN`). Of the two ways to name the
+stored value, the one whose loaded data has fewer inversions is kept, so DFFHQNx1 reads as `next_state
+: "D"` with QN as `IQN`. The model is then run as a machine of its own and compared with the
+cell's, and a cell whose model does not hold, or that stores more than one bit, or whose value no
+clock moves, is refused with its storage nets and the reason. `ibra discover` prints the group, the
+clock, and which storage nets hold `IQ` and `IQN`:
+
+| cell | group | clock | model |
+|---|---|---|---|
+| DFFHQNx1 | `ff` | CLK rising | `next_state : "D"`, QN `IQN` |
+| DFFLQNx1 | `ff` | CLK falling | `next_state : "D"`, QN `IQN` |
+| DHLx1 | `latch` | CLK high | `data_in : "D"`, Q `IQ` |
+| DLLx1 | `latch` | CLK low | `data_in : "D"`, Q `IQ` |
+| SDFHx1 | `ff` | CLK rising | `next_state : "(D * !SE) + (SE * SI)"` |
+| DFFASRHQNx1 | `ff` | CLK rising | `clear : "!RESETN"`, `preset : "!SETN"`, var1 H, var2 L |
+| ICGx1 | `statetable` | CLK low | `latch_posedge_precontrol`, GCLK `state_function : "(CLK * IQ)"` |
+
+The pins of a clock gate are not told apart as enable and test pin, because `ENA + SE` is symmetric
+in them. Timing of sequential cells is not characterised yet: `ibra char` stops on a storing cell,
+and `signoff/pending` lists the parts still to build.
 
 ## Method
 
@@ -395,15 +448,15 @@ straight ramp.
 
 | path | contents |
 |---|---|
-| `kits/asap7.toml` | netlist, models, LEF and shipped Liberty per flavour and corner |
+| `kits/asap7.toml` | netlist, models, LEF and shipped Liberty per flavour and corner, with the sequential Liberty read for its models |
 | `kits/sky130.toml` | sky130_fd_sc_hd's netlist, rails, transistor models and model files, for lint |
 | `tests/cases/` | test inputs written for this project |
 | `tests/fixtures/` | test inputs cut from elsewhere by a committed command that names their source |
 | `decks/` | SPICE deck templates filled per cell |
-| `tests/faults/` | the planted faults of `signoff/asap7.toml`: a script that writes OAI22xp5_R with two gates swapped, a patch to `src/arcs.rs` and one to `src/liberty/write.rs` |
+| `tests/faults/` | the planted faults of `signoff/asap7.toml`: a script that writes OAI22xp5_R with two gates swapped, a patch to `src/arcs.rs` and one to `src/liberty/write.rs`; and a script that writes DHLx1_R with CLK and D swapped, for `tests/seq.rs` |
 | `samples/` | a Liberty sample (BUFx8, INVx1 and TIEHIx1, R, TT) from `make sample`, which signoff compares with the build |
 | `signoff/asap7.toml` | sign-off configuration; `signoff/asap7.limits.toml` is the locked part, and `signoff/sets/` holds the libraries and cells of the sets `ci`, `release` and `sweep` (generated) |
-| `cells/` | cell lists: the delivery list `ci.txt`, CI's sample `ci_sample.txt`, the kit's combinational cells `kit_combinational.txt` (generated), and smaller lists for work |
+| `cells/` | cell lists: the delivery list `ci.txt`, CI's sample `ci_sample.txt`, the kit's combinational cells `kit_combinational.txt` and sequential cells `kit_sequential.txt` (both generated), the sequential list `seq.txt`, and smaller lists for work |
 | `signoff/pending` | every item of the specification that is not built or not met yet |
 | `doc/design_review.rst` | the design review's findings, each with its fix and covering test |
 | `reports/` | short reports, each naming the run that made it |
