@@ -61,33 +61,32 @@ impl Expr {
     }
 
     /// Value in three-valued logic, where `None` is an unknown value: an AND with a false term
-    /// is false and an OR with a true term is true whatever the unknown terms are.
+    /// is false and an OR with a true term is true whatever the unknown terms are. Every term is
+    /// read, so a name without a value fails wherever it stands.
     pub fn eval_ternary(&self, value: &dyn Fn(&str) -> Result<Option<bool>>) -> Result<Option<bool>> {
         Ok(match self {
             Expr::Const(constant) => Some(*constant),
             Expr::Var(name) => value(name)?,
             Expr::Not(inner) => inner.eval_ternary(value)?.map(|known| !known),
             Expr::And(terms) => {
-                let mut result = Some(true);
-                for term in terms {
-                    match term.eval_ternary(value)? {
-                        Some(false) => return Ok(Some(false)),
-                        None => result = None,
-                        Some(true) => {}
-                    }
+                let values = terms.iter().map(|term| term.eval_ternary(value)).collect::<Result<Vec<_>>>()?;
+                if values.contains(&Some(false)) {
+                    Some(false)
+                } else if values.contains(&None) {
+                    None
+                } else {
+                    Some(true)
                 }
-                result
             }
             Expr::Or(terms) => {
-                let mut result = Some(false);
-                for term in terms {
-                    match term.eval_ternary(value)? {
-                        Some(true) => return Ok(Some(true)),
-                        None => result = None,
-                        Some(false) => {}
-                    }
+                let values = terms.iter().map(|term| term.eval_ternary(value)).collect::<Result<Vec<_>>>()?;
+                if values.contains(&Some(true)) {
+                    Some(true)
+                } else if values.contains(&None) {
+                    None
+                } else {
+                    Some(false)
                 }
-                result
             }
             Expr::Xor(terms) => {
                 let mut result = Some(false);
@@ -573,5 +572,41 @@ mod tests {
             Ok(())
         );
         assert_eq!(equal_by_truth_table(&one, &one, &wide), Err(Vec::new()));
+    }
+
+    #[test]
+    fn ternary_terms_decide_around_unknowns() {
+        // give F false, T true and U no value
+        let value = |name: &str| -> Result<Option<bool>> {
+            match name {
+                "F" => Ok(Some(false)),
+                "T" => Ok(Some(true)),
+                "U" => Ok(None),
+                _ => bail!("{name} is not a known name"),
+            }
+        };
+        let eval = |text: &str| parse(text).unwrap().eval_ternary(&value);
+
+        for (text, expected) in [
+            ("F * U", Some(false)),
+            ("U * F", Some(false)),
+            ("T * U", None),
+            ("T + U", Some(true)),
+            ("U + T", Some(true)),
+            ("F + U", None),
+            ("U ^ T", None),
+            ("F ^ U", None),
+            ("T ^ F", Some(true)),
+            ("!U", None),
+        ] {
+            println!("{text} is {expected:?}");
+            assert_eq!(eval(text).unwrap(), expected, "{text}");
+        }
+
+        // a name without a value fails even where the other term decides
+        for text in ["F + W", "T + W", "F * W"] {
+            let error = eval(text).unwrap_err().to_string();
+            assert!(error.contains("W is not a known name"), "{text}: {error}");
+        }
     }
 }

@@ -445,3 +445,98 @@ fn row_text(row: &TableRow) -> String {
         .collect();
     format!("{} : {} : {}", inputs.join(" "), current.join(" "), next.join(" "))
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::liberty::syntax::parse;
+    use crate::InputError;
+
+    const FILE: &str = "cells.lib";
+
+    /// A cell of input pins, output Q with `function`, and a storage group.
+    fn cell_text(inputs: &[&str], function: &str, storage: &str) -> String {
+        let mut text = String::from("cell (TEST) {\n");
+        for input in inputs {
+            text.push_str(&format!("  pin ({input}) {{\n    direction : input;\n  }}\n"));
+        }
+        text.push_str(&format!("  pin (Q) {{\n    direction : output;\n    function : \"{function}\";\n  }}\n"));
+        text.push_str(storage);
+        text.push_str("}\n");
+        text
+    }
+
+    fn read(text: &str) -> Result<Option<SequentialCell>> {
+        read_cell(&parse(text, FILE)?, FILE)
+    }
+
+    /// Line of the first occurrence of `needle`, counted from 1.
+    fn line_of(text: &str, needle: &str) -> usize {
+        let position = text.find(needle).unwrap_or_else(|| panic!("{needle} is not in the text"));
+        text[..position].matches('\n').count() + 1
+    }
+
+    /// Checks that reading fails as bad input at the line of `at`, naming every word.
+    fn fails_at(text: &str, at: &str, words: &[&str]) {
+        let error = read(text).expect_err("garbled cell reads");
+        let message = error.to_string();
+        println!("{message}");
+        assert!(error.downcast_ref::<InputError>().is_some(), "not bad input: {message}");
+        assert!(message.starts_with(&format!("{FILE}:{}: ", line_of(text, at))), "{message}");
+        for word in words {
+            assert!(message.contains(word), "{word} is missing: {message}");
+        }
+    }
+
+    #[test]
+    fn garbled_storage_groups_name_their_line() {
+        let clocked = ["CLK", "D"];
+
+        // drop a required attribute
+        let text = cell_text(&clocked, "IQ", "  ff (IQ,IQN) {\n    clocked_on : \"CLK\";\n  }\n");
+        fails_at(&text, "ff (IQ,IQN)", &["`ff`", "next_state"]);
+        let text = cell_text(&clocked, "IQ", "  latch (IQ,IQN) {\n    data_in : \"D\";\n  }\n");
+        fails_at(&text, "latch (IQ,IQN)", &["`latch`", "enable"]);
+
+        // read an unknown state variable
+        let text = cell_text(&clocked, "IQX", "  ff (IQ,IQN) {\n    clocked_on : \"CLK\";\n    next_state : \"D\";\n  }\n");
+        fails_at(&text, "function : \"IQX\"", &["IQX", "pin Q"]);
+
+        // give clear and preset without both clear_preset_var1 and clear_preset_var2
+        let asynchronous = ["CLK", "D", "RN", "SN"];
+        for vars in ["", "    clear_preset_var1 : L;\n"] {
+            let storage = format!(
+                "  ff (IQ,IQN) {{\n    clear : \"!RN\";\n{vars}    clocked_on : \"CLK\";\n    next_state : \"D\";\n    preset : \"!SN\";\n  }}\n"
+            );
+            fails_at(&cell_text(&asynchronous, "IQ", &storage), "ff (IQ,IQN)", &["clear_preset_var1", "clear_preset_var2"]);
+        }
+
+        // garble a statetable row
+        let gate = ["CLK", "ENA", "SE"];
+        let table = |rows: &str| format!("  statetable (\"CLK ENA SE\", \"IQ\") {{\n    table : \"{rows}\";\n  }}\n");
+        let text = cell_text(&gate, "CLK & IQ", &table("L L L : - : L, L H : - : H, H - - : - : N"));
+        fails_at(&text, "table :", &["row 2", "\"L H : - : H\"", "3 input"]);
+        let text = cell_text(&gate, "CLK & IQ", &table("L L Z : - : H, H - - : - : N"));
+        fails_at(&text, "table :", &["row 1", "input entry Z"]);
+    }
+
+    #[test]
+    fn storage_text_lists_attributes_by_name_and_reads_back() {
+        let inputs = ["CLK", "D", "RN", "SN"];
+        let storage = "  ff (IQ,IQN) {\n    next_state : \"D\";\n    clocked_on : \"CLK\";\n    preset : \"!SN\";\n    clear : \"!RN\";\n    clear_preset_var2 : H;\n    clear_preset_var1 : L;\n  }\n";
+        let cell = read(&cell_text(&inputs, "IQ", storage)).unwrap().expect("a storage group");
+
+        // write the group and list its attribute names
+        let written = cell.storage_text("  ");
+        println!("{written}");
+        let lines: Vec<&str> = written.lines().collect();
+        assert_eq!(lines.first(), Some(&"  ff (IQ,IQN) {"));
+        assert_eq!(lines.last(), Some(&"  }"));
+        let attributes: Vec<&str> = lines[1..lines.len() - 1].iter().map(|line| line.trim().split(" : ").next().unwrap_or_default()).collect();
+        assert_eq!(attributes, ["clear", "clear_preset_var1", "clear_preset_var2", "clocked_on", "next_state", "preset"]);
+
+        // read the written group back in a cell
+        let again = read(&cell_text(&inputs, "IQ", &written)).unwrap().expect("a storage group");
+        assert_eq!(again, cell);
+    }
+}

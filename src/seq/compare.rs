@@ -140,3 +140,121 @@ fn telling(union: &Machine, first: usize, second: usize) -> Option<(Vec<u64>, us
     }
     None
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::switch::Level;
+
+    fn state(vector: u64, output: Level, next: usize, label: &str) -> State {
+        State { vector, outputs: vec![output], next: vec![next], label: label.to_string() }
+    }
+
+    /// A machine over input A and output Y.
+    fn machine(states: Vec<State>) -> Machine {
+        Machine { inputs: vec!["A".to_string()], outputs: vec!["Y".to_string()], states }
+    }
+
+    /// The same machine with its states listed in `order`, given as old indices.
+    fn reordered(machine: &Machine, order: &[usize]) -> Machine {
+        let position = |old: usize| order.iter().position(|k| *k == old).expect("every state in the order");
+        let states = order
+            .iter()
+            .map(|old| {
+                let state = &machine.states[*old];
+                State { next: state.next.iter().map(|target| position(*target)).collect(), ..state.clone() }
+            })
+            .collect();
+        Machine { states, ..machine.clone() }
+    }
+
+    /// Y follows A.
+    fn buffer() -> Machine {
+        machine(vec![state(0, Level::Zero, 1, "B0"), state(1, Level::One, 0, "B1")])
+    }
+
+    fn mismatch(sides: [&str; 2], states: [&str; 2], sequence: &[&str], outputs: [&str; 2]) -> Mismatch {
+        Mismatch {
+            sides: sides.map(String::from),
+            states: states.map(String::from),
+            sequence: sequence.iter().map(|vector| vector.to_string()).collect(),
+            outputs: outputs.map(String::from),
+        }
+    }
+
+    #[test]
+    fn relabelled_machines_agree() {
+        // divide A by two on its rising edge
+        let first = machine(vec![
+            state(0, Level::Zero, 1, "IQ=0 IQN=1"),
+            state(1, Level::One, 2, "IQ=1 IQN=0"),
+            state(0, Level::One, 3, "IQ=1 IQN=0"),
+            state(1, Level::Zero, 0, "IQ=0 IQN=1"),
+        ]);
+
+        // list the same states in another order under netlist labels
+        let mut second = reordered(&first, &[2, 0, 3, 1]);
+        for (k, state) in second.states.iter_mut().enumerate() {
+            state.label = format!("n{k}={}", state.outputs[0].symbol());
+        }
+        assert_ne!(first, second);
+
+        println!("comparing {} states against {}", first.states.len(), second.states.len());
+        assert_eq!(compare(&first, &second, ["model", "netlist"]).unwrap(), None);
+        assert_eq!(compare(&second, &first, ["netlist", "model"]).unwrap(), None);
+    }
+
+    #[test]
+    fn shorter_sequence_found_first_is_kept() {
+        // S1 differs at once, S0 only after A rises
+        let stuck = machine(vec![state(1, Level::Zero, 1, "S1"), state(0, Level::Zero, 0, "S0")]);
+        let found = compare(&stuck, &buffer(), ["stuck", "buffer"]).unwrap().expect("a mismatch");
+        println!("{found}");
+        assert_eq!(found, mismatch(["stuck", "buffer"], ["S1", "B1"], &["A=1"], ["Y=0", "Y=1"]));
+    }
+
+    #[test]
+    fn shorter_sequence_found_second_replaces_the_longer() {
+        // S0 only differs after A rises, S1 differs at once
+        let stuck = machine(vec![state(0, Level::Zero, 1, "S0"), state(1, Level::Zero, 0, "S1")]);
+        let found = compare(&stuck, &buffer(), ["stuck", "buffer"]).unwrap().expect("a mismatch");
+        println!("{found}");
+        assert_eq!(found, mismatch(["stuck", "buffer"], ["S1", "B1"], &["A=1"], ["Y=0", "Y=1"]));
+    }
+
+    #[test]
+    fn partner_that_lasts_longest_is_named() {
+        // set Y on the first rise of A and keep it
+        let set = machine(vec![state(0, Level::Zero, 1, "U"), state(1, Level::One, 2, "U1"), state(0, Level::One, 1, "U2")]);
+
+        // follow A from "late", or hold Y high from "early"
+        let partners = machine(vec![
+            state(0, Level::Zero, 1, "late"),
+            state(1, Level::One, 0, "late1"),
+            state(0, Level::One, 3, "early"),
+            state(1, Level::One, 2, "early1"),
+        ]);
+
+        // try the late partner first, then the early one
+        for order in [[0, 1, 2, 3], [2, 3, 0, 1]] {
+            let other = reordered(&partners, &order);
+            let found = compare(&set, &other, ["set", "partners"]).unwrap().expect("a mismatch");
+            println!("order {order:?}: {found}");
+            assert_eq!(found, mismatch(["set", "partners"], ["U", "late"], &["A=0", "A=1", "A=0"], ["Y=1", "Y=0"]));
+        }
+    }
+
+    #[test]
+    fn different_pins_are_an_error() {
+        let mut other_input = buffer();
+        other_input.inputs = vec!["B".to_string()];
+        let mut other_output = buffer();
+        other_output.outputs = vec!["Z".to_string()];
+
+        for other in [other_input, other_output] {
+            let error = compare(&buffer(), &other, ["first", "second"]).unwrap_err().to_string();
+            println!("{error}");
+            assert!(error.contains("can't be compared"), "{error}");
+        }
+    }
+}

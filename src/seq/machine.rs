@@ -56,8 +56,8 @@ impl Machine {
         let mut index: HashMap<(u64, S), usize> = HashMap::new();
         let mut found: Vec<(u64, S)> = Vec::new();
         for (vector, state) in first {
-            if !index.contains_key(&(vector, state.clone())) {
-                index.insert((vector, state.clone()), found.len());
+            if let std::collections::hash_map::Entry::Vacant(entry) = index.entry((vector, state.clone())) {
+                entry.insert(found.len());
                 found.push((vector, state));
             }
         }

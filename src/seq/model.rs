@@ -250,3 +250,133 @@ fn table_step(rows: &[crate::liberty::sequential::TableRow], positions: &[usize]
         None => vec![Level::X; current.len()],
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::liberty::sequential::read_cell;
+    use crate::liberty::syntax::parse;
+    use crate::seq::compare::{compare, Mismatch};
+
+    fn names(list: &[&str]) -> Vec<String> {
+        list.iter().map(|name| name.to_string()).collect()
+    }
+
+    /// A cell of input pins, output pins given as `(name, attribute)`, and a storage group.
+    fn cell(inputs: &[&str], outputs: &[(&str, &str)], storage: &str) -> SequentialCell {
+        let mut text = String::from("cell (TEST) {\n");
+        for input in inputs {
+            text.push_str(&format!("  pin ({input}) {{ direction : input; }}\n"));
+        }
+        for (name, attribute) in outputs {
+            text.push_str(&format!("  pin ({name}) {{ direction : output; {attribute}; }}\n"));
+        }
+        text.push_str(&format!("  {storage}\n}}\n"));
+        read_cell(&parse(&text, "test.lib").unwrap(), "test.lib").unwrap().expect("a storage group")
+    }
+
+    fn machine_of(cell: &SequentialCell, outputs: &[&str]) -> Machine {
+        let inputs = cell.inputs.clone();
+        let built = machine(cell, &inputs, &names(outputs)).unwrap();
+        println!("{} machine over {}: {} states", cell.storage.group_name(), inputs.join(" "), built.states.len());
+        built
+    }
+
+    fn mismatch(sides: [&str; 2], states: [&str; 2], sequence: &[&str], outputs: [&str; 2]) -> Mismatch {
+        Mismatch {
+            sides: sides.map(String::from),
+            states: states.map(String::from),
+            sequence: names(sequence),
+            outputs: outputs.map(String::from),
+        }
+    }
+
+    #[test]
+    fn inverted_next_state_read_at_iqn_equals_plain_ff() {
+        let inverted = cell(&["CLK", "D"], &[("QN", r#"function : "IQN""#)], r#"ff (IQ,IQN) { clocked_on : "CLK"; next_state : "!D"; }"#);
+        let plain = cell(&["CLK", "D"], &[("QN", r#"function : "IQ""#)], r#"ff (IQ,IQN) { clocked_on : "CLK"; next_state : "D"; }"#);
+        let (inverted, plain) = (machine_of(&inverted, &["QN"]), machine_of(&plain, &["QN"]));
+
+        assert_eq!(compare(&inverted, &plain, ["inverted", "plain"]).unwrap(), None);
+        assert_eq!(compare(&plain, &inverted, ["plain", "inverted"]).unwrap(), None);
+    }
+
+    #[test]
+    fn latch_enable_polarity_is_told_apart() {
+        let high = cell(&["CLK", "D"], &[("Q", r#"function : "IQ""#)], r#"latch (IQ,IQN) { enable : "CLK"; data_in : "D"; }"#);
+        let low = cell(&["CLK", "D"], &[("Q", r#"function : "IQ""#)], r#"latch (IQ,IQN) { enable : "!CLK"; data_in : "D"; }"#);
+        let (high, low) = (machine_of(&high, &["Q"]), machine_of(&low, &["Q"]));
+
+        // A single vector tells them apart, because each latch can hold a 1 where the other
+        // passes D=0.
+        let found = compare(&high, &low, ["enable CLK", "enable !CLK"]).unwrap().expect("a mismatch");
+        println!("{found}");
+        assert_eq!(found, mismatch(["enable CLK", "enable !CLK"], ["IQ=1 IQN=0", "IQ=0 IQN=1"], &["CLK=0 D=0"], ["Q=1", "Q=0"]));
+
+        let found = compare(&low, &high, ["enable !CLK", "enable CLK"]).unwrap().expect("a mismatch");
+        println!("{found}");
+        assert_eq!(found, mismatch(["enable !CLK", "enable CLK"], ["IQ=1 IQN=0", "IQ=0 IQN=1"], &["CLK=1 D=0"], ["Q=1", "Q=0"]));
+    }
+
+    #[test]
+    fn statetable_clock_gate_equals_its_latch() {
+        let inputs = ["CLK", "ENA", "SE"];
+        let table = cell(
+            &inputs,
+            &[("GCLK", r#"state_function : "CLK & IQ""#)],
+            r#"statetable ("CLK ENA SE", "IQ") { table : "L L L : - : L, L L H : - : H, L H L : - : H, L H H : - : H, H - - : - : N"; }"#,
+        );
+        let latch = cell(&inputs, &[("GCLK", r#"function : "CLK * IQ""#)], r#"latch (IQ,IQN) { enable : "!CLK"; data_in : "ENA + SE"; }"#);
+        let (table, latch) = (machine_of(&table, &["GCLK"]), machine_of(&latch, &["GCLK"]));
+
+        assert_eq!(compare(&table, &latch, ["statetable", "latch"]).unwrap(), None);
+        assert_eq!(compare(&latch, &table, ["latch", "statetable"]).unwrap(), None);
+    }
+
+    #[test]
+    fn clear_preset_vars_are_told_apart_with_both_asserted() {
+        let inputs = ["CLK", "D", "RN", "SN"];
+        let outputs = [("Q", r#"function : "IQ""#), ("QN", r#"function : "IQN""#)];
+        let storage = |first: &str, second: &str| {
+            format!(
+                r#"ff (IQ,IQN) {{ clocked_on : "CLK"; next_state : "D"; clear : "!RN"; preset : "!SN"; clear_preset_var1 : {first}; clear_preset_var2 : {second}; }}"#
+            )
+        };
+        let low = machine_of(&cell(&inputs, &outputs, &storage("L", "H")), &["Q", "QN"]);
+        let high = machine_of(&cell(&inputs, &outputs, &storage("H", "L")), &["Q", "QN"]);
+
+        // check both argument orders
+        for (first, second, sides, states, levels) in [
+            (&low, &high, ["var1 L", "var1 H"], ["IQ=0 IQN=1", "IQ=1 IQN=0"], ["Q=0 QN=1", "Q=1 QN=0"]),
+            (&high, &low, ["var1 H", "var1 L"], ["IQ=1 IQN=0", "IQ=0 IQN=1"], ["Q=1 QN=0", "Q=0 QN=1"]),
+        ] {
+            let found = compare(first, second, sides).unwrap().expect("a mismatch");
+            println!("{found}");
+            let last = found.sequence.last().expect("a vector");
+            assert!(last.ends_with("RN=0 SN=0"), "{found}");
+            assert_eq!(found, mismatch(sides, states, &["CLK=0 D=0 RN=0 SN=0"], levels));
+        }
+    }
+
+    #[test]
+    fn restless_statetable_leaves_x_on_its_state() {
+        let restless = cell(&["A"], &[("Y", r#"state_function : "IQ""#)], r#"statetable ("A", "IQ") { table : "L : - : N, H : L : H, H : H : L"; }"#);
+        let inputs = names(&["A"]);
+
+        // raise A from either level
+        for start in [Level::Zero, Level::One] {
+            let after = next_state(&restless, &inputs, 0, &[start], 1).unwrap();
+            println!("IQ={} with A rising gives IQ={} after {TABLE_PASSES} passes", start.symbol(), after[0].symbol());
+            assert_eq!(after, vec![Level::X]);
+        }
+
+        // build the machine and check every state under A=1
+        let built = machine_of(&restless, &["Y"]);
+        let raised: Vec<&crate::seq::machine::State> = built.states.iter().filter(|state| state.vector == 1).collect();
+        assert!(!raised.is_empty());
+        for state in raised {
+            assert_eq!(state.label, "IQ=X");
+            assert_eq!(state.outputs, vec![Level::X]);
+        }
+    }
+}

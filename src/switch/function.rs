@@ -488,4 +488,23 @@ mod tests {
         let error = truth_table(&nor(MAX_INPUTS + 1)).unwrap_err().to_string();
         assert!(error.contains("17 inputs"), "{error}");
     }
+
+    #[test]
+    fn dont_cares_widen_the_terms() {
+        let inputs: Vec<String> = ["A", "B"].map(String::from).to_vec();
+        let cases: [(&[u64], &[u64], &str); 5] = [
+            (&[1], &[3], "A"),
+            (&[1], &[], "(A * !B)"),
+            (&[0, 1], &[2, 3], "1"),
+            (&[], &[0, 2], "0"),
+            (&[], &[], "0"),
+        ];
+        for (ones, dont_care, expected) in cases {
+            let sum = sum_of_products(&inputs, ones, dont_care);
+            println!("ones {ones:?} with don't cares {dont_care:?} give {sum}");
+            assert_eq!(sum.to_string(), expected);
+        }
+        assert_eq!(sum_of_products(&inputs, &[1], &[3]), Expr::Var("A".into()));
+        assert_eq!(sum_of_products(&inputs, &[0, 1], &[2, 3]), Expr::Const(true));
+    }
 }
