@@ -176,6 +176,7 @@ checks: build
 	    --report build/reports/seq_function.md --run "make checks"
 	$(IBRA) check arcs --cells cells/ci.txt --flavours R,L,SL --corner $(CORNER) --jobs $(JOBS) \
 	    --report build/arcs_asap7_$(corner).md --run "make checks"
+	$(IBRA) check arcs --cells cells/seq.txt --flavours R,L,SL --corner $(CORNER) --jobs $(JOBS)
 
 seq-function-report: build
 	$(IBRA) check function --cells cells/kit_sequential.txt --flavours R,L,SL --corner $(CORNER) \

@@ -11,5 +11,6 @@ vvdd vdd 0 {{vdd}}
 x1 {{ports}} {{cell}}
 {{loads}}
 {{nodeset}}
+{{initial}}
 {{save}}
 .end

@@ -230,6 +230,18 @@ Found while building
      - A net that nothing drives is seeded at the rail of the channels that reach it.
      - ``char::fixture::tests::seeds_follow_level_and_the_kind_of_channel``; every state of
        FAx1 in R, L and SL converges without a fallback in ``make lib``.
+   * - 23
+     - A stored state set by nodesets alone misses its operating point on the extracted netlist:
+       DFFHQNx1_R at CLK=1 D=0 holding a 1 falls back to gmin stepping and settles in the other
+       state, with nodesets on every cell-level and nested net, and Z nets at mid-supply or at
+       the rail of their channels. Held by ``.ic`` on its storage nets alone it still falls back.
+     - high
+     - A sequential transient holds every net at the state's levels with ``.ic`` while the
+       operating point is found, and checks the state just before the edge, after the hold is
+       released. Leakage needs a true operating point, so finding 2-18 stays open.
+     - ``ibra check arcs`` on ``cells/seq.txt`` in R, L and SL at TT, SS and FF, every edge from
+       every state with no fallback (``make checks`` at TT in CI);
+       ``tests/seq.rs``: ``check_arcs_runs_every_edge_from_every_state``.
 
 Second round of the design review
 ----------------------------------

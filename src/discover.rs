@@ -10,15 +10,10 @@ use crate::switch::{self, SwitchCircuit};
 use crate::input_error;
 use anyhow::{anyhow, Context, Result};
 
-/// What the netlist alone says about a cell.
+/// What the netlist alone says about a combinational cell: the cell as read, with its function
+/// and arcs. It reads as the `Cell` it holds.
 pub struct Discovery {
-    pub target: CellTarget,
-    pub netlist: Netlist,
-    pub flat: FlatCell,
-    pub merged: FlatCell,
-    /// Merged net of each flat net.
-    pub merge_map: Vec<usize>,
-    pub circuit: SwitchCircuit,
+    pub cell: Cell,
     pub table: TruthTable,
     pub arcs: Vec<Arc>,
     pub non_arcs: Vec<NonArc>,
@@ -31,18 +26,27 @@ pub struct Cell {
     pub netlist: Netlist,
     pub flat: FlatCell,
     pub merged: FlatCell,
+    /// Merged net of each flat net.
     pub merge_map: Vec<usize>,
     pub circuit: SwitchCircuit,
 }
 
+impl std::ops::Deref for Discovery {
+    type Target = Cell;
+
+    fn deref(&self) -> &Cell {
+        &self.cell
+    }
+}
+
 /// Reads the cell from its kit netlist, or from `netlist` when given, and works out its function and arcs.
 pub fn discover(kit: &Kit, cell: &str, netlist: Option<&std::path::Path>) -> Result<Discovery> {
-    let Cell { target, netlist, flat, merged, merge_map, circuit } = read(kit, cell, netlist)?;
+    let cell = read(kit, cell, netlist)?;
 
     // evaluate and find arcs
-    let table = function::truth_table(&circuit)?;
+    let table = function::truth_table(&cell.circuit)?;
     let (arcs, non_arcs, defaults) = arcs::find_arcs(&table)?;
-    Ok(Discovery { target, netlist, flat, merged, merge_map, circuit, table, arcs, non_arcs, defaults })
+    Ok(Discovery { cell, table, arcs, non_arcs, defaults })
 }
 
 /// Reads the cell from its kit netlist, or from `netlist` when given, into the switch level.

@@ -684,6 +684,21 @@ fn check_arcs(kit: &Kit, selection: &Selection, jobs: Option<usize>, report: Opt
         }
         let path = folder.join(format!("{cell}.json"));
         let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
+
+        // a storing cell's runs against its machine
+        let read = ibra::discover::read(kit, cell, selection.netlist.as_deref())?;
+        if ibra::seq::stores_state(&read.circuit)? {
+            let confirmation: ibra::seq::confirm::SequentialConfirmation = serde_json::from_str(&text).with_context(|| format!("reading {}", path.display()))?;
+            if confirmation.cell != *cell {
+                bail!("{} holds cell {}, not {cell}", path.display(), confirmation.cell);
+            }
+            let judgement = ibra::seq::confirm::judge(&confirmation);
+            println!("{}", judgement.summary());
+            if !judgement.passed() {
+                failed += 1;
+            }
+            continue;
+        }
         let confirmation: ibra::char::confirm::Confirmation = serde_json::from_str(&text).with_context(|| format!("reading {}", path.display()))?;
         if confirmation.cell != *cell {
             bail!("{} holds cell {}, not {cell}", path.display(), confirmation.cell);
@@ -706,6 +721,10 @@ fn check_arcs(kit: &Kit, selection: &Selection, jobs: Option<usize>, report: Opt
 
 fn confirm_job(kit: &Kit, cell: &str, corner: &str, out: &Path, netlist: Option<&Path>) -> Result<ExitCode> {
     let started = std::time::Instant::now();
+    let read = ibra::discover::read(kit, cell, netlist)?;
+    if ibra::seq::stores_state(&read.circuit)? {
+        return confirm_sequential(kit, read, corner, out, started);
+    }
     let discovery = ibra::discover::discover(kit, cell, netlist)?;
     let corner_target = kit.corner(corner, &discovery.target.flavour)?;
     let shipped = ibra::liberty::header::read_shipped(&corner_target.liberty)?;
@@ -721,6 +740,28 @@ fn confirm_job(kit: &Kit, cell: &str, corner: &str, out: &Path, netlist: Option<
     let mut session = ibra::sim::session::Session::start(kit)?;
     let mut progress = |line: &str| eprintln!("{:8.1} s  {line}", started.elapsed().as_secs_f64());
     let confirmation = ibra::char::confirm::confirm(&mut session, &discovery, &corner_target.name, corner_target.models.clone(), &conditions, point, &mut progress)?;
+    write_atomically(out, &serde_json::to_string_pretty(&confirmation)?)?;
+    eprintln!("{cell}: written {} in {:.1} s, {} transients", out.display(), started.elapsed().as_secs_f64(), confirmation.transients);
+    Ok(ExitCode::SUCCESS)
+}
+
+/// `confirm_job` for a cell that stores a bit: every edge from every state of its machine.
+fn confirm_sequential(kit: &Kit, read: ibra::discover::Cell, corner: &str, out: &Path, started: std::time::Instant) -> Result<ExitCode> {
+    let cell = read.target.cell.clone();
+    let found = ibra::seq::machine::from_circuit(&read.circuit)?;
+    let corner_target = kit.corner(corner, &read.target.flavour)?;
+    let files: Vec<PathBuf> = corner_target.liberty.iter().chain(&corner_target.sequential).cloned().collect();
+    let shipped = ibra::liberty::header::read_shipped(&files)?;
+    let conditions = ibra::char::Conditions::from_header(&shipped.header)?;
+    let grid = shipped.cell(&cell).ok_or_else(|| anyhow::anyhow!("{cell} is not in the shipped Liberty of corner {corner}; its grid is unknown"))?;
+    let point = match (grid.index_1.first(), grid.index_2.first()) {
+        (Some(slew), Some(load)) => (slew * conditions.time_unit, load * conditions.capacitance_unit),
+        _ => bail!("{cell} has no grid in the shipped Liberty"),
+    };
+    let fixture = ibra::char::Fixture::new(&read, &corner_target.name, corner_target.models.clone())?;
+    let mut session = ibra::sim::session::Session::start(kit)?;
+    let mut progress = |line: &str| eprintln!("{:8.1} s  {line}", started.elapsed().as_secs_f64());
+    let confirmation = ibra::seq::confirm::confirm(&mut session, &fixture, &found, &conditions, point, &mut progress)?;
     write_atomically(out, &serde_json::to_string_pretty(&confirmation)?)?;
     eprintln!("{cell}: written {} in {:.1} s, {} transients", out.display(), started.elapsed().as_secs_f64(), confirmation.transients);
     Ok(ExitCode::SUCCESS)

@@ -195,3 +195,13 @@ fn missing_liberty_is_bad_input() {
     let output = ibra(&["check", "function", "DHLx1_ASAP7_75t_R", "--liberty", "/nonexistent/seq.lib"]);
     assert_bad_input(&output, "library /nonexistent/seq.lib not found");
 }
+
+#[test]
+fn check_arcs_runs_every_edge_from_every_state() {
+    let output = ibra(&["check", "arcs", "DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "--jobs", "2"]);
+    let stdout = text(&output.stdout);
+    println!("{stdout}");
+    assert_eq!(output.status.code(), Some(0), "{}", text(&output.stderr));
+    assert!(stdout.contains("DFFHQNx1_ASAP7_75t_R: 16 edges from every state agree with the machine (2 move an output, 14 move none)"), "{stdout}");
+    assert!(stdout.contains("DHLx1_ASAP7_75t_R: 12 edges from every state agree with the machine (4 move an output, 8 move none)"), "{stdout}");
+}

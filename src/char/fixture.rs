@@ -3,7 +3,7 @@
 use super::step::Step;
 use super::{DC_ITERATIONS, STEP_ITERATIONS};
 use crate::arcs::Arc;
-use crate::discover::Discovery;
+use crate::discover::Cell;
 use crate::liberty::header::Header;
 use crate::sim::cache::Cache;
 use crate::sim::deck;
@@ -100,9 +100,20 @@ pub fn toggled(vdd: f64, lead: f64, ramp: f64, window: f64) -> String {
     format!("0 {vdd} {lead:e} {ramp:e} {ramp:e} {window:e} 1")
 }
 
+/// How a transient deck sets its starting state.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Seeding {
+    /// Cell-level nets and outputs start Newton's search for the operating point (`.nodeset`).
+    Nodeset,
+    /// Every net, nested ones too, is held while the operating point is found (`.ic`). A stored
+    /// state needs it: with nodesets on every net, DFFHQNx1_R at CLK=1 D=0 holding a 1 fell back
+    /// to gmin stepping and settled in the other state.
+    Initial,
+}
+
 /// One cell's decks and names, shared by every run of the cell.
 pub struct Fixture<'a> {
-    pub discovery: &'a Discovery,
+    pub source: &'a Cell,
     pub cell: String,
     pub corner: String,
     pub models: PathBuf,
@@ -120,13 +131,13 @@ pub struct Fixture<'a> {
 }
 
 impl<'a> Fixture<'a> {
-    pub fn new(discovery: &'a Discovery, corner: &str, models: PathBuf) -> Result<Fixture<'a>> {
-        let cell = discovery.target.cell.clone();
-        let netlist = crate::spice::flatten::write_for_ngspice(&discovery.netlist, &cell)?;
+    pub fn new(source: &'a Cell, corner: &str, models: PathBuf) -> Result<Fixture<'a>> {
+        let cell = source.target.cell.clone();
+        let netlist = crate::spice::flatten::write_for_ngspice(&source.netlist, &cell)?;
         let merged_name = format!("{cell}_merged");
-        let (merged_netlist, merged_names) = crate::spice::flatten::write_merged_subckt(&discovery.merged, &merged_name);
+        let (merged_netlist, merged_names) = crate::spice::flatten::write_merged_subckt(&source.merged, &merged_name);
         Ok(Fixture {
-            discovery,
+            source,
             cell,
             corner: corner.to_string(),
             models,
@@ -134,8 +145,8 @@ impl<'a> Fixture<'a> {
             merged_name,
             merged_netlist,
             merged_names,
-            inputs: discovery.circuit.inputs.iter().map(|(name, _)| name.clone()).collect(),
-            outputs: discovery.circuit.outputs.iter().map(|(name, _)| name.clone()).collect(),
+            inputs: source.circuit.inputs.iter().map(|(name, _)| name.clone()).collect(),
+            outputs: source.circuit.outputs.iter().map(|(name, _)| name.clone()).collect(),
             cache: None,
             step: Step::Reference,
         })
@@ -169,14 +180,14 @@ impl<'a> Fixture<'a> {
 
     /// Instance nodes of the cell's ports; ground is node 0 in a transient and a 0 V source in a leakage deck.
     pub fn port_nodes(&self, ground_source: bool) -> Vec<String> {
-        let kit_ports = &self.discovery.flat.ports;
+        let kit_ports = &self.source.flat.ports;
         kit_ports
             .iter()
             .map(|port| {
                 let lower = port.to_lowercase();
-                if self.discovery.circuit.nets[self.discovery.circuit.ground].eq_ignore_ascii_case(port) {
+                if self.source.circuit.nets[self.source.circuit.ground].eq_ignore_ascii_case(port) {
                     if ground_source { "vss".to_string() } else { "0".to_string() }
-                } else if self.discovery.circuit.nets[self.discovery.circuit.power].eq_ignore_ascii_case(port) {
+                } else if self.source.circuit.nets[self.source.circuit.power].eq_ignore_ascii_case(port) {
                     "vdd".to_string()
                 } else {
                     lower
@@ -187,9 +198,19 @@ impl<'a> Fixture<'a> {
 
     /// The transient deck for arcs that start from `vector`, with every net's level as a nodeset.
     pub fn transient_deck(&self, conditions: &Conditions, vector: u64) -> Result<String> {
-        let discovery = self.discovery;
-        let levels = crate::switch::eval::evaluate(&discovery.circuit, vector)?;
-        let seeds = seeds(&discovery.circuit, &levels, conditions.vdd)?;
+        let levels = crate::switch::eval::evaluate(&self.source.circuit, vector)?;
+        let seeds = seeds(&self.source.circuit, &levels, conditions.vdd)?;
+        self.seeded_deck(conditions, vector, &seeds, &self.vector_name(vector), &[], Seeding::Nodeset)
+    }
+
+    /// The transient deck with the inputs held at `vector` and the nets given their merged net's
+    /// value of `seeds` as `seeding` says. `start` names the state in the title, and `extra_saves`
+    /// are further vectors to keep.
+    pub fn seeded_deck(&self, conditions: &Conditions, vector: u64, seeds: &[f64], start: &str, extra_saves: &[String], seeding: Seeding) -> Result<String> {
+        let discovery = self.source;
+        if seeds.len() != discovery.circuit.nets.len() {
+            bail!("{}: {} seeds for {} nets", self.cell, seeds.len(), discovery.circuit.nets.len());
+        }
         let mut sources = Vec::new();
         for (k, input) in self.inputs.iter().enumerate() {
             let value = if vector >> k & 1 == 1 { conditions.vdd } else { 0.0 };
@@ -204,6 +225,7 @@ impl<'a> Fixture<'a> {
             loads.push(format!("cload_{0} {0} 0 1f", output.to_lowercase()));
             saves.push(format!("v({})", output.to_lowercase()));
         }
+        saves.extend(extra_saves.iter().cloned());
 
         // seed every cell-level net and every output with its switch-level value
         let mut nodeset = Vec::new();
@@ -217,15 +239,21 @@ impl<'a> Fixture<'a> {
                 }
             } else if !name.contains('/') && name != "0" {
                 nodeset.push(format!("v(x1.{name})={value}"));
+            } else if seeding == Seeding::Initial && name != "0" {
+                nodeset.push(format!("v(x1.{})={value}", name.replace('/', ".")));
             }
         }
+        let (nodeset, initial) = match seeding {
+            Seeding::Nodeset => (nodeset, Vec::new()),
+            Seeding::Initial => (Vec::new(), nodeset),
+        };
 
         deck::fill(
             deck::TRANSIENT,
             &[
                 ("cell", self.cell.clone()),
                 ("corner", self.corner.clone()),
-                ("start", self.vector_name(vector)),
+                ("start", start.to_string()),
                 ("models", self.models.display().to_string()),
                 ("netlist", self.netlist.clone()),
                 ("dc_iterations", DC_ITERATIONS.to_string()),
@@ -237,6 +265,7 @@ impl<'a> Fixture<'a> {
                 ("ports", self.port_nodes(false).join(" ")),
                 ("loads", loads.join("\n")),
                 ("nodeset", if nodeset.is_empty() { String::new() } else { format!(".nodeset {}", nodeset.join(" ")) }),
+                ("initial", if initial.is_empty() { String::new() } else { format!(".ic {}", initial.join(" ")) }),
                 ("save", format!(".save {}", saves.join(" "))),
             ],
         )

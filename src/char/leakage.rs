@@ -291,7 +291,7 @@ pub fn fixture_cards(fixture: &Fixture, kit: &Kit) -> Result<String> {
 
 /// The leakage deck of one input state on `cards` with every source shifted down by `reference`.
 pub fn state_deck(fixture: &Fixture, cards: &str, conditions: &Conditions, vector: u64, reference: f64, tolerance: Tolerance) -> Result<String> {
-    let discovery = fixture.discovery;
+    let discovery = fixture.source;
     let levels = crate::switch::eval::evaluate(&discovery.circuit, vector)?;
     let seeds = super::seeds(&discovery.circuit, &levels, conditions.vdd)?;
     let level = |high: bool| if high { conditions.vdd - reference } else { -reference };

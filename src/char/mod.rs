@@ -21,7 +21,7 @@ use nldm::ArcSweep;
 use std::collections::BTreeMap;
 use std::sync::atomic::{AtomicUsize, Ordering};
 
-pub use fixture::{seeds, toggled as toggled_pulse, Conditions, Fixture};
+pub use fixture::{seeds, toggled as toggled_pulse, Conditions, Fixture, Seeding};
 pub use timing::{slowest, timing_group};
 
 /// Digest of the code and decks that decide a library's numbers, in hexadecimal: the measuring code

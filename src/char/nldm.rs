@@ -10,8 +10,6 @@ use crate::liberty::TimingSense;
 use anyhow::{anyhow, bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
-// re-export the step rules for callers that name them through this module
-
 /// Both edges of one arc at one grid point, and the input's charge over each swing.
 #[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
 pub struct PointResult {

@@ -1,6 +1,7 @@
 // Sequential cells
 
 pub mod compare;
+pub mod confirm;
 pub mod infer;
 pub mod machine;
 pub mod model;

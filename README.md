@@ -144,7 +144,7 @@ cores and 85 minutes on 2, before its sign-off. signoff gave 145 s for the fault
 | `ibra parts --cells LIST [--flavours R] [--corner TT,SS,FF] [--limit 60000]` | groups the list in its order into the kit sweep's parts and prints the parts file |
 | `ibra compare REFERENCE.lib CANDIDATE.lib [--relative 0.005] [--picoseconds 0.2]` | compares two libraries entry by entry and lists the entries outside the tolerance |
 | `ibra check function [CELL...] [--cells LIST --flavours R,L,SL] [--corner TT] [--netlist FILE.sp] [--liberty FILE...] [--report FILE]` | compares each output's function with the shipped Liberty's, vector by vector, and a sequential cell's model with the shipped one, state by state |
-| `ibra check arcs [CELL...] [--cells LIST --flavours R,L,SL] [--corner TT] [--jobs N] [--report FILE]` | simulates every single-input toggle and compares arcs, senses and non-arcs with the netlist's |
+| `ibra check arcs [CELL...] [--cells LIST --flavours R,L,SL] [--corner TT] [--jobs N] [--report FILE]` | simulates every single-input toggle and compares arcs, senses and non-arcs with the netlist's; for a storing cell, every edge from every state of its machine |
 | `ibra check leakage LIB [--corner TT] [--netlist FILE.sp] [--work DIR]` | runs every leakage state of a written library again with `ngspice -b` and compares |
 | `ibra check path LIB [--work DIR] [--report FILE]` | times a chain of cells with OpenSTA on the library and runs it in ngspice; the path delays must agree within 10% |
 | `ibra report histogram [--signoff DIR] [--corner TT] --out FILE [--plots DIR]` | writes delay and slew error statistics and the kit median per flavour from signoff's last run |
@@ -306,6 +306,15 @@ clock, and which storage nets hold `IQ` and `IQN`:
 | SDFHx1 | `ff` | CLK rising | `next_state : "(D * !SE) + (SE * SI)"` |
 | DFFASRHQNx1 | `ff` | CLK rising | `clear : "!RESETN"`, `preset : "!SETN"`, var1 H, var2 L |
 | ICGx1 | `statetable` | CLK low | `latch_posedge_precontrol`, GCLK `state_function : "(CLK * IQ)"` |
+
+`ibra check arcs` runs a storing cell's machine in ngspice: from every state, each input makes one
+edge at the fastest slew and lightest load of the cell's grid while the others hold. The deck holds
+every net at the state's levels (`.ic`, nets the machine leaves at Z or X at mid-supply) while the
+operating point is found, because nodesets alone let DFFHQNx1_R at CLK=1 D=0 holding a 1 fall back
+to gmin stepping and settle in the other state. Just before the edge every output and storage net
+must be within 10% of the state's rail, and at the end within 10% of the rail of the state that the
+edge leads to. An output that the machine holds must never cross 50%. `make checks` runs it on
+`cells/seq.txt` in R, L and SL.
 
 The pins of a clock gate are not told apart as enable and test pin, because `ENA + SE` is symmetric
 in them. Timing of sequential cells is not characterised yet: `ibra char` stops on a storing cell,
