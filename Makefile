@@ -122,8 +122,10 @@ sweep-part-report: build
 	    --run "make sweep-part-report PART=$(PART) at commit $$(git rev-parse --short HEAD) on $$(date -u +%F) on $$(uname -n), from the run's record and signoff's folder"
 
 # the summary of every part report, joined under one characteriser hash
+# the sweep's parts ran under this characteriser hash; the binary's own joins none of them
+SWEEP_HASH ?= 7e3f3a7f5abb8cce3659792a49de4f1717272dceef66d056bc0329d92375fa86
 sweep-report: build
-	$(IBRA) report sweep-summary reports/sweep/r-part-*.md --parts $(SWEEP_PARTS) --out reports/kit_sweep.md
+	$(IBRA) report sweep-summary reports/sweep/r-part-*.md --parts $(SWEEP_PARTS) --out reports/kit_sweep.md --hash $(SWEEP_HASH)
 
 # AOI333xp33_R at TT as one job and split by toggle, each from its own empty cache, side by side
 split-study: build
