@@ -238,7 +238,8 @@ Found while building
      - high
      - A sequential transient holds every net at the state's levels with ``.ic`` while the
        operating point is found, and checks the state just before the edge, after the hold is
-       released. Leakage needs a true operating point, so finding 2-18 stays open.
+       released. Leakage needs a true operating point, and there the R-merged deck converges
+       with nodesets (finding 2-18).
      - ``ibra check arcs`` on ``cells/seq.txt`` in R, L and SL at TT, SS and FF, every edge from
        every state with no fallback (``make checks`` at TT in CI);
        ``tests/seq.rs``: ``check_arcs_runs_every_edge_from_every_state``.
@@ -270,7 +271,13 @@ name the pending rows that hold them open.
        (four of eight fall back to gmin stepping, three settle in the other state).
      - critical
      - Every net gets a nodeset, and ``check leakage`` writes the state with a short transient.
-     - Not built: ``ibra:build:seq_leakage``.
+     - ``tests/seq_leakage.rs``: on the R-merged leakage deck, with every merged net seeded and Z
+       nets at mid-supply, all eight states of DFFHQNx1_R converge on the first attempt (node 0 at
+       VSS, the finest tolerance) in their own state, 190.13 and 163.15 pW at CLK=0 D=0, and each
+       of those two seeded for the other value settles there and fails, naming the state;
+       ``char::leakage::tests::stored_nets_are_judged_within_ten_percent_of_their_rail``. The
+       written ``leakage_power`` groups and ``check leakage``'s transient are not built:
+       ``ibra:build:seq_leakage``.
    * - 2-19
      - The sources' 1 pA balance cannot hold on wide cells (BUFx8_L at A=1: -4.98 pA with node 0
        at VSS, 1.11 pA at VDD, -1.49 pA at mid-supply), which left BUFx8_L at TT and FF, BUFx8_R at

@@ -224,6 +224,72 @@ pub fn measure_state(session: &mut Session, fixture: &Fixture, kit: &Kit, condit
     }
 }
 
+/// Leakage of one stored state: the operating point starts from `seeds` on every merged net, and
+/// each net of `expected` must end within 10% of the supply of its level, or the state settled
+/// elsewhere and the run is an error naming it. The attempts of `measure_state` follow a run that
+/// does not converge or balance.
+#[allow(clippy::too_many_arguments)]
+pub fn measure_stored(session: &mut Session, fixture: &Fixture, kit: &Kit, conditions: &Conditions, vector: u64, seeds: &[f64], state: &str, expected: &[(usize, bool)]) -> Result<StatePower> {
+    let cards = fixture_cards(fixture, kit)?;
+    let mut unbalanced = Vec::new();
+    for (place, reference, tolerance) in attempts(conditions.vdd) {
+        match run_stored(session, fixture, &cards, kit, conditions, vector, seeds, state, expected, reference, tolerance)? {
+            Ok(reading) => return Ok(reading),
+            Err(reason) => unbalanced.push(format!("node 0 at {place}, {tolerance}: {reason}")),
+        }
+    }
+    bail!("{} leakage state {state} at {}: {}", fixture.cell, fixture.vector_name(vector), unbalanced.join("; "))
+}
+
+/// One attempt of `measure_stored`. The outer error is a failed run or a state that settled
+/// elsewhere, the inner one a reading that does not converge or balance.
+#[allow(clippy::too_many_arguments)]
+pub fn run_stored(
+    session: &mut Session,
+    fixture: &Fixture,
+    cards: &str,
+    kit: &Kit,
+    conditions: &Conditions,
+    vector: u64,
+    seeds: &[f64],
+    state: &str,
+    expected: &[(usize, bool)],
+    reference: f64,
+    tolerance: Tolerance,
+) -> Result<std::result::Result<StatePower, String>> {
+    let deck = seeded_state_deck(fixture, cards, conditions, vector, seeds, state, reference, tolerance)?;
+    let watched: Vec<String> = expected.iter().map(|(net, _)| format!("x1.{}", fixture.merged_names[*net])).collect();
+    let (reading, values) = match read_watched(session, fixture, kit, conditions, vector, &deck, &watched)? {
+        Ok(found) => found,
+        Err(reason) => return Ok(Err(reason)),
+    };
+
+    // the stored nets must hold the state's levels
+    let named: Vec<(&str, bool)> = expected.iter().map(|(net, high)| (fixture.merged_names[*net].as_str(), *high)).collect();
+    let elsewhere = off_their_rails(&named, &values, reference, conditions.vdd);
+    if !elsewhere.is_empty() {
+        bail!("{} leakage state {state} at {} settled elsewhere: {}", fixture.cell, fixture.vector_name(vector), elsewhere.join(", "));
+    }
+    Ok(Ok(reading))
+}
+
+/// Each net of `expected` whose voltage, measured with node 0 at `reference`, lies more than 10% of
+/// the supply from the rail of its level.
+pub fn off_their_rails(expected: &[(&str, bool)], values: &[f64], reference: f64, vdd: f64) -> Vec<String> {
+    let mut off = Vec::new();
+    for ((net, high), value) in expected.iter().zip(values) {
+        let level = value + reference;
+        let rail = if *high { vdd } else { 0.0 };
+        if (level - rail).abs() > 0.1 * vdd {
+            off.push(format!("{net} at {level:.3} V, not {}", *high as u8));
+        }
+    }
+    if values.len() != expected.len() {
+        off.push(format!("{} voltages read for {} nets", values.len(), expected.len()));
+    }
+    off
+}
+
 /// One operating point with every source shifted down by `reference` (node 0 at VSS for 0, at VDD
 /// for VDD, between them for mid-supply). The outer error is a failed run, the inner one a reading
 /// whose devices' currents do not balance at some net or whose Newton did not converge.
@@ -234,6 +300,11 @@ pub fn run_state(session: &mut Session, fixture: &Fixture, kit: &Kit, conditions
 
 /// Runs one leakage deck of input state `vector` and reads it as `run_state` does.
 pub fn read_state(session: &mut Session, fixture: &Fixture, kit: &Kit, conditions: &Conditions, vector: u64, deck: &str) -> Result<std::result::Result<StatePower, String>> {
+    Ok(read_watched(session, fixture, kit, conditions, vector, deck, &[])?.map(|(reading, _)| reading))
+}
+
+/// `read_state`, with the voltage of each node of `watched` at the operating point.
+fn read_watched(session: &mut Session, fixture: &Fixture, kit: &Kit, conditions: &Conditions, vector: u64, deck: &str, watched: &[String]) -> Result<std::result::Result<(StatePower, Vec<f64>), String>> {
     let currents = kit.device_currents()?;
     let devices = devices(kit, fixture)?;
 
@@ -245,6 +316,7 @@ pub fn read_state(session: &mut Session, fixture: &Fixture, kit: &Kit, condition
     for device in &devices {
         names.extend(currents.iter().map(|current| format!("@{}[{}]", device.instance, current.value)));
     }
+    names.extend(watched.iter().map(|node| format!("v({node})")));
 
     // run the operating point; a Newton that does not converge is an outcome of this attempt, any other failure an error
     session.load(deck)?;
@@ -273,7 +345,8 @@ pub fn read_state(session: &mut Session, fixture: &Fixture, kit: &Kit, condition
     for (k, input) in fixture.inputs.iter().enumerate() {
         fixed.insert(input.to_lowercase(), if vector >> k & 1 == 1 { conditions.vdd } else { 0.0 });
     }
-    Ok(state_power(&nets, &fixed))
+    let watched_values = values[values.len() - watched.len()..].to_vec();
+    Ok(state_power(&nets, &fixed).map(|reading| (reading, watched_values)))
 }
 
 /// Whether an operating point's error says that Newton left for a fallback, found no solution or met
@@ -291,9 +364,18 @@ pub fn fixture_cards(fixture: &Fixture, kit: &Kit) -> Result<String> {
 
 /// The leakage deck of one input state on `cards` with every source shifted down by `reference`.
 pub fn state_deck(fixture: &Fixture, cards: &str, conditions: &Conditions, vector: u64, reference: f64, tolerance: Tolerance) -> Result<String> {
+    let levels = crate::switch::eval::evaluate(&fixture.source.circuit, vector)?;
+    let seeds = super::seeds(&fixture.source.circuit, &levels, conditions.vdd)?;
+    seeded_state_deck(fixture, cards, conditions, vector, &seeds, &fixture.vector_name(vector), reference, tolerance)
+}
+
+/// `state_deck` with every merged net's nodeset from `seeds`, and `state` naming it in the title.
+#[allow(clippy::too_many_arguments)]
+pub fn seeded_state_deck(fixture: &Fixture, cards: &str, conditions: &Conditions, vector: u64, seeds: &[f64], state: &str, reference: f64, tolerance: Tolerance) -> Result<String> {
     let discovery = fixture.source;
-    let levels = crate::switch::eval::evaluate(&discovery.circuit, vector)?;
-    let seeds = super::seeds(&discovery.circuit, &levels, conditions.vdd)?;
+    if seeds.len() != fixture.merged_names.len() {
+        bail!("{}: {} seeds for {} merged nets", fixture.cell, seeds.len(), fixture.merged_names.len());
+    }
     let level = |high: bool| if high { conditions.vdd - reference } else { -reference };
 
     // fill the leakage template
@@ -302,7 +384,7 @@ pub fn state_deck(fixture: &Fixture, cards: &str, conditions: &Conditions, vecto
         sources.push(format!("v_{0} {0} 0 {1}", input.to_lowercase(), level(vector >> k & 1 == 1)));
     }
     let mut nodeset = Vec::new();
-    for (index, (net, seed)) in fixture.merged_names.iter().zip(&seeds).enumerate() {
+    for (index, (net, seed)) in fixture.merged_names.iter().zip(seeds).enumerate() {
         let value = seed - reference;
         match discovery.merged.port_nets.iter().position(|&port| port == index) {
             Some(port) => {
@@ -319,7 +401,7 @@ pub fn state_deck(fixture: &Fixture, cards: &str, conditions: &Conditions, vecto
         &[
             ("cell", fixture.cell.clone()),
             ("corner", fixture.corner.clone()),
-            ("state", fixture.vector_name(vector)),
+            ("state", state.to_string()),
             ("models", fixture.models.display().to_string()),
             ("netlist", fixture.merged_netlist.clone()),
             ("dc_iterations", super::DC_ITERATIONS.to_string()),
@@ -647,5 +729,15 @@ mod tests {
         let mut nets = inverter(100.1, Polarity::P);
         nets.remove("a");
         assert!(state_power(&nets, &levels()).unwrap_err().contains("net a"));
+    }
+
+    #[test]
+    fn stored_nets_are_judged_within_ten_percent_of_their_rail() {
+        let expected = [("q", true), ("qn", false)];
+        assert!(off_their_rails(&expected, &[0.631, 0.069], 0.0, 0.7).is_empty());
+        assert_eq!(off_their_rails(&expected, &[0.629, 0.071], 0.0, 0.7), ["q at 0.629 V, not 1", "qn at 0.071 V, not 0"]);
+        // node 0 at VDD shifts every reading down by the supply
+        assert!(off_their_rails(&expected, &[0.0, -0.7], 0.7, 0.7).is_empty());
+        assert_eq!(off_their_rails(&expected, &[0.0], 0.0, 0.7).len(), 2, "a voltage missing");
     }
 }
