@@ -36,15 +36,19 @@ lib: build
 # ci: the whole list at TT, which the leakage, path and mapping stages read, and cells/ci_sample.txt
 # at SS and FF; the sample's files at each corner are merged into build/lib/CORNER/ibra_asap7_CORNER_ci.lib.
 SAMPLE_LIST := cells/ci_sample.txt
+SEQ_SAMPLE_LIST := cells/ci_seq_sample.txt
 signoff-libs:
 ifeq ($(SET),release)
 	$(MAKE) --no-print-directory lib CORNERS=TT,SS,FF CELLS=cells/ci.txt FLAVOURS=R,L,SL
 else ifeq ($(SET),ci)
 	$(MAKE) --no-print-directory lib CORNERS=TT CELLS=cells/ci.txt FLAVOURS=R,L,SL
 	$(MAKE) --no-print-directory lib CORNERS=SS,FF CELLS=$(SAMPLE_LIST)
+	rm -rf build/lib/tt/seq build/lib/ss/seq build/lib/ff/seq
+	$(IBRA) char --cells $(SEQ_SAMPLE_LIST) --corner TT,SS,FF --jobs $(JOBS) --pending signoff/pending --out 'build/lib/{corner}/seq'
 	for c in tt ss ff; do \
 	    files=$$(for cell in $$(grep -v '^#' $(SAMPLE_LIST)); do file=build/lib/$$c/cells/$$cell.lib; [ -f $$file ] && echo $$file; done); \
-	    $(IBRA) merge $$files --name ibra_asap7_$$c -o build/lib/$$c/ibra_asap7_$${c}_ci.lib || exit 1; \
+	    seq=$$(for cell in $$(grep -v '^#' $(SEQ_SAMPLE_LIST)); do file=build/lib/$$c/seq/$$cell.lib; [ -f $$file ] && echo $$file; done); \
+	    $(IBRA) merge $$files $$seq --name ibra_asap7_$$c -o build/lib/$$c/ibra_asap7_$${c}_ci.lib || exit 1; \
 	done
 else ifneq ($(filter sweep-%,$(SET)),)
 	$(MAKE) --no-print-directory signoff-libs SET=ci
@@ -204,7 +208,7 @@ map:
 	bash -c 'for lib in tests/cases/map/*.lib; do bash scripts/map.sh --flavours R "$$lib" | grep "R: ABC failed" || exit 1; done'
 
 sta-read:
-	bash scripts/sta_read.sh $(LIBDIR)/cells/*.lib $(MERGED)
+	bash scripts/sta_read.sh $(LIBDIR)/cells/*.lib $(wildcard $(LIBDIR)/seq/*.lib) $(MERGED)
 
 # a chain of cells timed by OpenSTA on the written library against the same chain in ngspice
 path: build

@@ -539,6 +539,20 @@ pub fn char_job(kit: &Kit, cell: &str, corners: &[String], out: &str, cache: Opt
         let result = (|| -> Result<()> {
             let target = kit.target(cell)?;
             let corner_target = kit.corner(corner, &target.flavour)?;
+
+            // a cell that stores a bit is measured from the states of its machine
+            let read = crate::discover::read(kit, cell, None)?;
+            if crate::seq::stores_state(&read.circuit)? {
+                if part.is_some() {
+                    bail!("{cell} stores a bit, and a sequential cell is characterised as one job");
+                }
+                let files: Vec<std::path::PathBuf> = corner_target.liberty.iter().chain(&corner_target.sequential).cloned().collect();
+                let shipped = crate::liberty::header::read_shipped(&files)?;
+                let model = crate::seq::char::characterise(kit, &read, corner, &shipped, cache.as_ref(), step, &mut session, &mut progress)?;
+                let text = crate::liberty::write::write_cell_library(&shipped.header, &model)?;
+                return write_atomically(&output, &text);
+            }
+            drop(read);
             let shipped = crate::liberty::header::read_shipped(&corner_target.liberty)?;
             if let (Some(part), Some(cache)) = (part, cache.as_ref()) {
                 let toggles = super::measure_part(kit, cell, corner, &shipped, cache, step, part, &mut session, &mut progress)?;

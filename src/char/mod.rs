@@ -21,7 +21,7 @@ use nldm::ArcSweep;
 use std::collections::BTreeMap;
 use std::sync::atomic::{AtomicUsize, Ordering};
 
-pub use fixture::{seeds, toggled as toggled_pulse, Conditions, Fixture, Seeding};
+pub use fixture::{held as held_pulse, seeds, toggled as toggled_pulse, Conditions, Fixture, Seeding};
 pub use timing::{slowest, timing_group};
 
 /// Digest of the code and decks that decide a library's numbers, in hexadecimal: the measuring code
@@ -272,7 +272,7 @@ pub fn characterise(kit: &Kit, cell: &str, corner: &str, shipped: &ShippedLibrar
     }
 
     let (width, height) = crate::lef::macro_size(&discovery.target.lef, cell)?;
-    Ok(CellModel { name: cell.to_string(), area: width * height, inputs, outputs, leakage })
+    Ok(CellModel { name: cell.to_string(), area: width * height, inputs, outputs, leakage, storage: None })
 }
 
 /// Rise and fall capacitance of `input`, in the library's unit, from the charge its source delivers
@@ -295,5 +295,5 @@ pub fn pin_capacitance(sweeps: &[ArcSweep], input: &str, conditions: &Conditions
     if !(rise > 0.0 && fall > 0.0 && rise.is_finite() && fall.is_finite()) {
         bail!("input {input} took no charge ({rise:e} F rising, {fall:e} F falling)");
     }
-    Ok(InputPin { name: input.to_string(), rise_capacitance: rise / conditions.capacitance_unit, fall_capacitance: fall / conditions.capacitance_unit })
+    Ok(InputPin { name: input.to_string(), rise_capacitance: rise / conditions.capacitance_unit, fall_capacitance: fall / conditions.capacitance_unit, clock: false })
 }

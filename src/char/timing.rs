@@ -1,7 +1,7 @@
 // Liberty timing groups
 
 use super::nldm::ArcSweep;
-use crate::liberty::{Table, Timing, TimingSense};
+use crate::liberty::{Table, Timing, TimingSense, TimingType};
 use crate::sim::measure::Edge;
 use anyhow::{bail, Result};
 
@@ -52,6 +52,7 @@ pub fn timing_group(related_pin: &str, sense: TimingSense, when: Option<String>,
     Ok(Timing {
         related_pin: related_pin.to_string(),
         sense,
+        timing_type: TimingType::Combinational,
         when,
         cell_rise: table(index_1, index_2, values(&rise, |edge| edge.delay)),
         rise_transition: table(index_1, index_2, values(&rise, |edge| edge.transition)),

@@ -26,6 +26,24 @@ impl TimingSense {
     }
 }
 
+/// Liberty `timing_type` of a delay arc.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, Serialize, Deserialize)]
+pub enum TimingType {
+    Combinational,
+    RisingEdge,
+    FallingEdge,
+}
+
+impl TimingType {
+    pub fn liberty_name(self) -> &'static str {
+        match self {
+            TimingType::Combinational => "combinational",
+            TimingType::RisingEdge => "rising_edge",
+            TimingType::FallingEdge => "falling_edge",
+        }
+    }
+}
+
 /// A two-dimensional NLDM table: `values[i][j]` at input slew `index_1[i]` and load `index_2[j]`,
 /// in the library's time and capacitance units.
 #[derive(Debug, Clone, PartialEq, Serialize)]
@@ -39,6 +57,7 @@ pub struct Table {
 pub struct Timing {
     pub related_pin: String,
     pub sense: TimingSense,
+    pub timing_type: TimingType,
     /// Liberty `when` of a conditional arc; `None` for the default arc.
     pub when: Option<String>,
     pub cell_rise: Table,
@@ -52,6 +71,8 @@ pub struct InputPin {
     pub name: String,
     pub rise_capacitance: f64,
     pub fall_capacitance: f64,
+    /// The clock of a sequential cell.
+    pub clock: bool,
 }
 
 impl InputPin {
@@ -86,6 +107,8 @@ pub struct CellModel {
     pub inputs: Vec<InputPin>,
     pub outputs: Vec<OutputPin>,
     pub leakage: Vec<LeakageState>,
+    /// The `ff` or `latch` group of a sequential cell, as Liberty text at the cell's indent.
+    pub storage: Option<String>,
 }
 
 impl CellModel {

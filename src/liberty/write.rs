@@ -6,7 +6,7 @@ use std::fmt::Write;
 use anyhow::{anyhow, bail, Result};
 
 use super::header::Header;
-use super::{CellModel, InputPin, LeakageState, OutputPin, Table, Timing};
+use super::{CellModel, InputPin, LeakageState, OutputPin, Table, Timing, TimingType};
 
 const SIGNIFICANT_DIGITS: usize = 6;
 const DELAY_VARIABLES: [&str; 2] = ["input_net_transition", "total_output_net_capacitance"];
@@ -354,6 +354,9 @@ fn write_leakage(out: &mut String, state: &LeakageState, cell: &str) -> Result<(
 pub fn write_input(out: &mut String, pin: &InputPin) -> Result<()> {
     writeln!(out, "    pin ({}) {{", pin.name)?;
     writeln!(out, "      direction : input;")?;
+    if pin.clock {
+        writeln!(out, "      clock : true;")?;
+    }
     writeln!(out, "      related_power_pin : VDD;")?;
     writeln!(out, "      related_ground_pin : VSS;")?;
     writeln!(out, "      capacitance : {};", number(pin.capacitance())?)?;
@@ -384,7 +387,7 @@ fn write_timing(
         "        timing_sense : {};",
         timing.sense.liberty_name()
     )?;
-    writeln!(out, "        timing_type : combinational;")?;
+    writeln!(out, "        timing_type : {};", timing.timing_type.liberty_name())?;
     if let Some(when) = &timing.when {
         check_quoted(&format!("{context} when"), when)?;
         writeln!(out, "        when : \"{when}\";")?;
@@ -465,6 +468,10 @@ fn write_output(
                 timing.related_pin
             );
         }
+        let clock = cell.inputs.iter().any(|input| input.name == timing.related_pin && input.clock);
+        if timing.timing_type != TimingType::Combinational && !clock {
+            bail!("{context}: a {} arc needs a clock, and {} is none", timing.timing_type.liberty_name(), timing.related_pin);
+        }
         if !seen.insert((&timing.related_pin, &timing.when)) {
             bail!("{context} is given twice with when {:?}", timing.when);
         }
@@ -538,6 +545,9 @@ fn cell_text(cell: &CellModel, header: &Header) -> Result<String> {
     for pin in outputs {
         write_output(&mut out, pin, cell, &templates)?;
     }
+    if let Some(storage) = &cell.storage {
+        out.push_str(storage);
+    }
     writeln!(out, "  }}")?;
     Ok(out)
 }
@@ -564,7 +574,7 @@ pub fn write_cell_library(header: &Header, cell: &CellModel) -> Result<String> {
 pub(crate) mod samples {
     use super::super::header::testing::case;
     use super::super::header::{read_shipped, Header};
-    use super::super::{CellModel, InputPin, LeakageState, OutputPin, Table, Timing, TimingSense};
+    use super::super::{CellModel, InputPin, LeakageState, OutputPin, Table, Timing, TimingSense, TimingType};
 
     pub fn small_header() -> Header {
         read_shipped(&[case("small.lib")])
@@ -589,6 +599,7 @@ pub(crate) mod samples {
         Timing {
             related_pin: related_pin.into(),
             sense: TimingSense::NegativeUnate,
+            timing_type: TimingType::Combinational,
             when: when.map(str::to_string),
             cell_rise: table(offset),
             rise_transition: table(offset + 1.0),
@@ -606,11 +617,13 @@ pub(crate) mod samples {
                     name: "B".into(),
                     rise_capacitance: 0.6125,
                     fall_capacitance: 0.5875,
+                    clock: false,
                 },
                 InputPin {
                     name: "A".into(),
                     rise_capacitance: 0.5,
                     fall_capacitance: 0.4,
+                    clock: false,
                 },
             ],
             outputs: vec![OutputPin {
@@ -629,6 +642,7 @@ pub(crate) mod samples {
                     value: 10.0,
                 },
             ],
+            storage: None,
         }
     }
 
@@ -644,6 +658,7 @@ pub(crate) mod samples {
                 timing: Vec::new(),
             }],
             leakage: vec![LeakageState { when: String::new(), value: 0.9 }],
+            storage: None,
         }
     }
 }
@@ -787,6 +802,8 @@ mod tests {
         }
         let mut no_leakage_value = nand();
         no_leakage_value.leakage[0].value = f64::INFINITY;
+        let mut edge_without_clock = nand();
+        edge_without_clock.outputs[0].timing[0].timing_type = TimingType::RisingEdge;
         for (what, cell) in [
             ("ragged", ragged),
             ("flat index", flat_index),
@@ -796,6 +813,7 @@ mod tests {
             ("untimed", untimed),
             ("no template", wide),
             ("infinite leakage", no_leakage_value),
+            ("edge without clock", edge_without_clock),
         ] {
             let result = write(cell);
             assert!(result.is_err(), "{what}");
@@ -806,6 +824,24 @@ mod tests {
         no_vdd.voltage_map.retain(|(name, _)| name != "VDD");
         assert!(write_cell_library(&no_vdd, &tie()).is_err());
         assert!(write_library("ibra_test", &header, &[tie(), tie()]).is_err());
+    }
+
+    #[test]
+    fn a_clocked_cell_writes_its_clock_edge_and_storage() {
+        let mut latch = nand();
+        latch.name = "DHLx1_ASAP7_75t_R".into();
+        latch.inputs[0].clock = true;
+        latch.outputs[0].function = "IQ".into();
+        latch.outputs[0].timing[0].timing_type = TimingType::RisingEdge;
+        latch.outputs[0].timing[0].sense = super::super::TimingSense::NonUnate;
+        latch.storage = Some("    latch (IQ,IQN) {\n      data_in : \"A\";\n      enable : \"B\";\n    }\n".into());
+        let text = write_cell_library(&small_header(), &latch).unwrap();
+        let clock = text.find("pin (B) {").unwrap();
+        assert!(text[clock..].starts_with("pin (B) {\n      direction : input;\n      clock : true;\n"), "{text}");
+        assert!(!text[text.find("pin (A) {").unwrap()..clock].contains("clock : true"), "{text}");
+        assert!(text.contains("        timing_sense : non_unate;\n        timing_type : rising_edge;\n"), "{text}");
+        assert!(text.contains("        timing_type : combinational;\n"), "{text}");
+        assert!(text.contains("    latch (IQ,IQN) {\n      data_in : \"A\";\n      enable : \"B\";\n    }\n  }\n"), "the group closes the cell:\n{text}");
     }
 
     /// The small header under the operating-conditions name of the kit's FF corner.

@@ -1,5 +1,6 @@
 // Sequential cells
 
+pub mod char;
 pub mod compare;
 pub mod confirm;
 pub mod infer;
