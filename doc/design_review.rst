@@ -243,6 +243,18 @@ Found while building
      - ``ibra check arcs`` on ``cells/seq.txt`` in R, L and SL at TT, SS and FF, every edge from
        every state with no fallback (``make checks`` at TT in CI);
        ``tests/seq.rs``: ``check_arcs_runs_every_edge_from_every_state``.
+   * - 24
+     - A clock arc timed from a state held by ``.ic`` keeps the mid-supply charge of the nets
+       that the state leaves floating: DHLx1_R's clock to Q fall at TT came out 6% fast against a
+       run that wrote the state with the clock (39.94 against 42.73 ps at 20 ps and 1.44 fF), and
+       signoff failed it between points at TT and SS.
+     - high
+     - Each clock arc starts from a state where those nets are driven and reaches the measured
+       state by the machine's shortest sequence of input edges, then times the clock's edge.
+     - ``tests/seq_direct.rs``: DFFHQNx1_R's clock to QN, both edges, within 0.01 ps of a direct
+       ``ngspice -b`` run that writes the state with the clock (``tests/cases/seq``), and
+       DHLx1_R's D to Q within 0.03 ps; CI's ``signoff run`` passes every arcs item of both cells
+       at TT, SS and FF.
 
 Second round of the design review
 ----------------------------------
@@ -275,9 +287,9 @@ name the pending rows that hold them open.
        nets at mid-supply, all eight states of DFFHQNx1_R converge on the first attempt (node 0 at
        VSS, the finest tolerance) in their own state, 190.13 and 163.15 pW at CLK=0 D=0, and each
        of those two seeded for the other value settles there and fails, naming the state;
-       ``char::leakage::tests::stored_nets_are_judged_within_ten_percent_of_their_rail``. The
-       written ``leakage_power`` groups and ``check leakage``'s transient are not built:
-       ``ibra:build:seq_leakage``.
+       ``char::leakage::tests::stored_nets_are_judged_within_ten_percent_of_their_rail``.
+       ``ibra char`` writes a ``leakage_power`` group for each of them. ``check leakage``'s
+       transient is not built: ``ibra:build:seq_leakage``.
    * - 2-19
      - The sources' 1 pA balance cannot hold on wide cells (BUFx8_L at A=1: -4.98 pA with node 0
        at VSS, 1.11 pA at VDD, -1.49 pA at mid-supply), which left BUFx8_L at TT and FF, BUFx8_R at

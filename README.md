@@ -143,7 +143,7 @@ cores and 85 minutes on 2, before its sign-off. signoff gave 145 s for the fault
 |---|---|
 | `ibra lint CELL \| FILE.sp [--cell NAME] [--kit asap7\|sky130] [--models FILE...]` | reports source loops, undriven gates, wrong element letters and tie outputs wired to a rail |
 | `ibra discover CELL [--netlist FILE.sp] [--json]` | prints the function, every arc with its `when`, and the default arcs; for a cell that stores a bit, its `ff`, `latch` or clock gate `statetable` and the storage nets behind it |
-| `ibra char --cells LIST --flavours R,L,SL --corner TT,SS,FF [--out DIR] [--jobs N] [--cache DIR] [--step RULE] [--pending FILE] [--split N] [--record FILE] [--commit TEXT]` | writes `build/lib/<corner>/cells/<CELL>.lib` per cell, flavour and corner (`{corner}` in `--out` stands for the corner); a cell over N transients a job (2,500) is split by toggle |
+| `ibra char --cells LIST --flavours R,L,SL --corner TT,SS,FF [--out DIR] [--jobs N] [--cache DIR] [--step RULE] [--pending FILE] [--split N] [--record FILE] [--commit TEXT]` | writes `build/lib/<corner>/cells/<CELL>.lib` per cell, flavour and corner (`{corner}` in `--out` stands for the corner); a cell over N transients a job (2,500) is split by toggle, and a flip-flop or latch is one job |
 | `ibra parts --cells LIST [--flavours R] [--corner TT,SS,FF] [--limit 60000]` | groups the list in its order into the kit sweep's parts and prints the parts file |
 | `ibra compare REFERENCE.lib CANDIDATE.lib [--relative 0.005] [--picoseconds 0.2]` | compares two libraries entry by entry and lists the entries outside the tolerance |
 | `ibra check function [CELL...] [--cells LIST --flavours R,L,SL] [--corner TT] [--netlist FILE.sp] [--liberty FILE...] [--report FILE]` | compares each output's function with the shipped Liberty's, vector by vector, and a sequential cell's model with the shipped one, state by state |
@@ -320,8 +320,34 @@ edge leads to. An output that the machine holds must never cross 50%. `make chec
 `cells/seq.txt` in R, L and SL.
 
 The pins of a clock gate are not told apart as enable and test pin, because `ENA + SE` is symmetric
-in them. Timing of sequential cells is not characterised yet: `ibra char` stops on a storing cell,
-and `signoff/pending` lists the parts still to build.
+in them.
+
+`ibra char` characterises a flip-flop or a latch from the states of its machine, as one job a cell:
+
+| part | how it is measured |
+|---|---|
+| clock to output | `rising_edge` or `falling_edge`, `non_unate`, no `when`: the clock's active edge from the first state where it moves the output up, and from the first where it moves it down, over the whole grid |
+| a latch's data to output | `combinational`, its sense from the data path and the clock level as its `when`, swept as a combinational arc from the open vector |
+| pin capacitance | the charge of one rise and one fall at the grid's first point, the clock with the data held and each data pin with the clock inactive |
+| leakage | one `leakage_power` for every stored state of every input vector, its `when` naming the output as the kit's do (`(!CLK * D * Q)`) |
+
+Each clock arc starts from a state that the machine reaches by a short sequence of input edges
+from a state where every net that the measured state leaves floating is driven, so those nets
+carry the charge their history gives them. The run holds every net of the first state with `.ic`
+while the operating point is found, then makes the sequence's edges 10 ps long and one settling
+window apart, and measures the last edge, the clock's. Started from the measured state itself,
+with its floating nets held at mid-supply, DHLx1_R's clock to Q fall came out 6% fast against a run
+that wrote the state with the clock, and signoff failed it between points. Leakage starts each
+operating point from nodesets on every merged net of the R-merged deck, nets that the machine
+leaves at Z at mid-supply, and a state whose stored nets end more than 10% of the supply from their
+level is an error that names it.
+
+The writer adds `clock : true` to the clock pin and the model's `ff` or `latch` group. Setup, hold
+and pulse width are not measured yet, and signoff notes them as missing. CI characterises
+DFFHQNx1_R and DHLx1_R (`cells/ci_seq_sample.txt`) at TT, SS and FF into `build/lib/<corner>/seq`
+and signs them off with the sample. They stay out of each corner's merged library, because
+`check leakage` does not yet write a stored state. The clock gate and the clear and preset arcs
+are not characterised yet, and `signoff/pending` lists what remains.
 
 ## Method
 
