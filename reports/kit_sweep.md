@@ -14,13 +14,14 @@ The kit median is signoff's figure for the part's set at each corner. The worst 
 | 6 | 17 | PASS | 2.41 | 3.67 | 1.84 | `AOI322xp5_ASAP7_75t_R/tt/delay/B2-Y@(A1&A2&!A3&B1&!C1&C2)/rise/between` | TT | -2.14 ps (-4.98%) | 0 | 1.34 | 0.20 |
 | 7 | 3 | PASS | 4.22 | 5.84 | 3.83 | `AOI332xp33_ASAP7_75t_R/tt/slew/B2-Y/rise/between` | TT | +4.06 ps (+4.78%) | 0 | 1.23 | 0.18 |
 | 8 | 1 | FAIL | 10.00 | 8.50 | 11.47 | `AOI333xp33_ASAP7_75t_R/tt/delay/C1-Y@(!A1&A2&!A3&!B1&B2&!B3&C2&C3)/rise/between` | TT | -2.13 ps (-4.78%) | 0 | 1.72 | 0.41 |
+| 9 | 75 | FAIL | 2.68 | 4.12 | 1.83 | `NOR3x2_ASAP7_75t_R/tt/delay/C-Y/rise/between` | TT | -1.98 ps (-6.83%) | 0 | 1.80 | 0.35 |
 
 | parts joined | parts in the parts file | cells | core-hours |
 |---:|---:|---:|---:|
-| 8 | 17 | 51 | 15.30 |
+| 9 | 17 | 126 | 17.10 |
 
 ## Not joined
 
 Every part report given carries the hash `7e3f3a7f5abb8cce3659792a49de4f1717272dceef66d056bc0329d92375fa86`.
 
-Parts 9, 10, 11, 12, 13, 14, 15, 16, 17 of the parts file have no report.
+Parts 10, 11, 12, 13, 14, 15, 16, 17 of the parts file have no report.
