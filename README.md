@@ -491,7 +491,7 @@ straight ramp.
 | `tests/cases/` | test inputs written for this project |
 | `tests/fixtures/` | test inputs cut from elsewhere by a committed command that names their source |
 | `decks/` | SPICE deck templates filled per cell |
-| `tests/faults/` | the planted faults of `signoff/asap7.toml`: a script that writes OAI22xp5_R with two gates swapped, a patch to `src/arcs.rs` and one to `src/liberty/write.rs`; and a script that writes DHLx1_R with CLK and D swapped, for `tests/seq.rs` |
+| `tests/faults/` | the planted faults of `signoff/asap7.toml`: a script that writes OAI22xp5_R with two gates swapped, a patch to `src/arcs.rs` and one to `src/liberty/write.rs`; patches to `src/seq/infer.rs` (DHLx1's enable written as `!CLK`) and `src/seq/machine.rs` (a flip-flop open while its clock is low); and a script that writes DHLx1_R with CLK and D swapped, for `tests/seq.rs` |
 | `samples/` | a Liberty sample (BUFx8, INVx1 and TIEHIx1, R, TT) from `make sample`, which signoff compares with the build |
 | `signoff/asap7.toml` | sign-off configuration; `signoff/asap7.limits.toml` is the locked part, and `signoff/sets/` holds the libraries and cells of the sets `ci`, `release` and `sweep` (generated) |
 | `cells/` | cell lists: the delivery list `ci.txt`, CI's sample `ci_sample.txt`, the kit's combinational cells `kit_combinational.txt` and sequential cells `kit_sequential.txt` (both generated), the sequential list `seq.txt`, and smaller lists for work |
