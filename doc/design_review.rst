@@ -288,8 +288,12 @@ name the pending rows that hold them open.
        VSS, the finest tolerance) in their own state, 190.13 and 163.15 pW at CLK=0 D=0, and each
        of those two seeded for the other value settles there and fails, naming the state;
        ``char::leakage::tests::stored_nets_are_judged_within_ten_percent_of_their_rail``.
-       ``ibra char`` writes a ``leakage_power`` group for each of them. ``check leakage``'s
-       transient is not built: ``ibra:build:seq_leakage``.
+       ``ibra char`` writes a ``leakage_power`` group for each of them.
+       ``tests/check_stored.rs``: ``check leakage`` writes each of DFFHQNx1_R's eight states with
+       its own transient, seeds the operating point from its end and reads 190.13 and 163.15 pW at
+       CLK=0 D=0 as ``ibra char`` does, and a library with those two ``when``\ s swapped fails,
+       naming both; ``check::stored::tests``; ``make leakage`` on CI's sequential libraries at TT,
+       SS and FF.
    * - 2-19
      - The sources' 1 pA balance cannot hold on wide cells (BUFx8_L at A=1: -4.98 pA with node 0
        at VSS, 1.11 pA at VDD, -1.49 pA at mid-supply), which left BUFx8_L at TT and FF, BUFx8_R at

@@ -15,7 +15,7 @@ pub const BALANCE: f64 = 1e-12;
 pub const SHARE: f64 = 0.03;
 pub const FLOOR_CURRENT: f64 = 1e-12;
 
-const BENCH: &str = include_str!("../../decks/leakage_check.sp");
+pub(super) const BENCH: &str = include_str!("../../decks/leakage_check.sp");
 const RUN: &str = include_str!("../../decks/leakage_check_run.sp");
 const FALLBACKS: [&str; 4] = ["gmin stepping", "source stepping", "transient op", "optran"];
 /// What ngspice prints when an operating point found no solution at all.
@@ -25,11 +25,11 @@ const NO_SOLUTION: [&str; 2] = ["dc solution failed", "no convergence"];
 /// placing and either abstol (NAND2xp5_SL at SS and A=B=1: Y at -14.9 pA), so reltol 1e-9 with vntol
 /// 1 pV comes first. Reltol 1e-6 and ngspice's 1e-3 follow for a state that falls back there, and
 /// each reltol takes abstol 0.01 pA before ngspice's 1 pA.
-const TOLERANCES: [(f64, f64, f64); 6] = [(1e-9, 1e-12, 1e-14), (1e-9, 1e-12, 1e-12), (1e-6, 1e-6, 1e-14), (1e-6, 1e-6, 1e-12), (1e-3, 1e-6, 1e-14), (1e-3, 1e-6, 1e-12)];
+pub(super) const TOLERANCES: [(f64, f64, f64); 6] = [(1e-9, 1e-12, 1e-14), (1e-9, 1e-12, 1e-12), (1e-6, 1e-6, 1e-14), (1e-6, 1e-6, 1e-12), (1e-3, 1e-6, 1e-14), (1e-3, 1e-6, 1e-12)];
 
 /// The attempts at a state in the order run: each reltol's rungs at node 0 at VSS, VDD and
 /// mid-supply before the next reltol, as (placing, tolerance) indices.
-fn attempts() -> Vec<(usize, usize)> {
+pub(super) fn attempts() -> Vec<(usize, usize)> {
     let mut list = Vec::new();
     for relative in [1e-9, 1e-6, 1e-3] {
         for place in 0..3 {
@@ -58,6 +58,9 @@ pub struct StatedCell {
     pub inputs: Vec<String>,
     /// `when` (empty for a cell without inputs) and value in watts.
     pub groups: Vec<(String, f64)>,
+    pub outputs: Vec<String>,
+    /// The `ff` or `latch` model of a sequential cell, which writes its stored states.
+    pub storage: Option<crate::liberty::sequential::SequentialCell>,
 }
 
 /// Reads the cells, nominal voltage and temperature of a written library.
@@ -79,12 +82,16 @@ pub fn read_library(path: &Path) -> Result<(Vec<StatedCell>, f64, f64)> {
     for cell in library.subgroups("cell") {
         let name = cell.single_arg(&file)?.to_string();
         let mut inputs = Vec::new();
+        let mut outputs = Vec::new();
         for pin in cell.subgroups("pin") {
             let direction = pin.attribute("direction").map(|attribute| attribute.value.trim_matches('"')).unwrap_or("");
-            if direction == "input" {
-                inputs.push(pin.single_arg(&file)?.to_string());
+            match direction {
+                "input" => inputs.push(pin.single_arg(&file)?.to_string()),
+                "output" => outputs.push(pin.single_arg(&file)?.to_string()),
+                _ => {}
             }
         }
+        let storage = crate::liberty::sequential::read_cell(cell, &file)?;
         let mut groups = Vec::new();
         for group in cell.subgroups("leakage_power") {
             let when = group.attribute("when").map(|attribute| attribute.value.trim_matches('"').to_string()).unwrap_or_default();
@@ -93,7 +100,7 @@ pub fn read_library(path: &Path) -> Result<(Vec<StatedCell>, f64, f64)> {
         if groups.is_empty() {
             bail!("{file}:{}: cell {name} has no leakage_power group", cell.line);
         }
-        cells.push(StatedCell { name, inputs, groups });
+        cells.push(StatedCell { name, inputs, groups, outputs, storage });
     }
     if cells.is_empty() {
         bail!("{file}: holds no cell");
@@ -402,6 +409,9 @@ pub fn check_library(kit: &Kit, library: &Path, corner: &str, netlist: Option<&P
 }
 
 fn check_cell(kit: &Kit, cell: &StatedCell, vdd: f64, temperature: f64, corner: &str, netlist: Option<&Path>, work: &Path) -> Result<CellLeakage> {
+    if cell.storage.is_some() {
+        return super::stored::check_stored(kit, cell, vdd, temperature, corner, netlist, work);
+    }
     let target = kit.target(&cell.name)?;
     let source: PathBuf = netlist.map(Path::to_path_buf).unwrap_or_else(|| target.netlist.clone());
     let text = std::fs::read_to_string(&source).with_context(|| format!("reading {}", source.display()))?;
@@ -701,7 +711,7 @@ fn ibra_vector(sorted: &[String], library: &[String], vector: u64) -> u64 {
     library.iter().enumerate().filter(|(k, _)| vector >> k & 1 == 1).filter_map(|(_, name)| sorted.iter().position(|input| input == name)).map(|k| 1u64 << k).sum()
 }
 
-fn state_name(inputs: &[String], vector: u64) -> String {
+pub(super) fn state_name(inputs: &[String], vector: u64) -> String {
     if inputs.is_empty() {
         return "the one state".to_string();
     }

@@ -5,3 +5,4 @@ pub mod function;
 pub mod leakage;
 pub mod path;
 pub mod sequential;
+pub mod stored;

@@ -345,9 +345,16 @@ level is an error that names it.
 The writer adds `clock : true` to the clock pin and the model's `ff` or `latch` group. Setup, hold
 and pulse width are not measured yet, and signoff notes them as missing. CI characterises
 DFFHQNx1_R and DHLx1_R (`cells/ci_seq_sample.txt`) at TT, SS and FF into `build/lib/<corner>/seq`
-and signs them off with the sample. They stay out of each corner's merged library, because
-`check leakage` does not yet write a stored state. The clock gate and the clear and preset arcs
-are not characterised yet, and `signoff/pending` lists what remains.
+and signs them off with the sample, apart from each corner's merged library. `make leakage`
+checks their libraries one by one.
+
+`ibra check leakage` reads a sequential cell's `ff` or `latch` group and runs it as a machine. For
+each state that it can hold, a transient drives the inputs through the shortest sequence that
+brings the model there from any power-up state, with edges 100 ps apart, and the node voltages at
+its end seed the operating point. Its outputs must end within 10% of the supply of the state's, and
+its devices' currents are read and compared with each `when` as for a combinational cell (`when`s
+name outputs too, as in `(!CLK * !D * QN)`). The clock gate and the clear and preset arcs are not
+characterised yet, and `signoff/pending` lists what remains.
 
 ## Method
 
