@@ -15,13 +15,14 @@ The kit median is signoff's figure for the part's set at each corner. The worst 
 | 7 | 3 | PASS | 4.22 | 5.84 | 3.83 | `AOI332xp33_ASAP7_75t_R/tt/slew/B2-Y/rise/between` | TT | +4.06 ps (+4.78%) | 0 | 1.23 | 0.18 |
 | 8 | 1 | FAIL | 10.00 | 8.50 | 11.47 | `AOI333xp33_ASAP7_75t_R/tt/delay/C1-Y@(!A1&A2&!A3&!B1&B2&!B3&C2&C3)/rise/between` | TT | -2.13 ps (-4.78%) | 0 | 1.72 | 0.41 |
 | 9 | 75 | FAIL | 2.68 | 4.12 | 1.83 | `NOR3x2_ASAP7_75t_R/tt/delay/C-Y/rise/between` | TT | -1.98 ps (-6.83%) | 0 | 1.80 | 0.35 |
+| 10 | 2 | PASS | 3.04 | 4.07 | 2.24 | `OA332x1_ASAP7_75t_R/ss/delay/C2-Y/fall/between` | SS | +4.49 ps (+4.99%) | 0 | 1.72 | 0.37 |
 
 | parts joined | parts in the parts file | cells | core-hours |
 |---:|---:|---:|---:|
-| 9 | 17 | 126 | 17.10 |
+| 10 | 17 | 128 | 18.82 |
 
 ## Not joined
 
 Every part report given carries the hash `7e3f3a7f5abb8cce3659792a49de4f1717272dceef66d056bc0329d92375fa86`.
 
-Parts 10, 11, 12, 13, 14, 15, 16, 17 of the parts file have no report.
+Parts 11, 12, 13, 14, 15, 16, 17 of the parts file have no report.
