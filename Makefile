@@ -15,7 +15,7 @@ MERGED   := $(LIBDIR)/ibra_asap7_$(corner).lib
 # the sign-off set: signoff/sets/ci.toml (CI's sample) or signoff/sets/release.toml (the whole list)
 SET      ?= ci
 
-.PHONY: all build lib signoff-libs sample release release-report sweep sweep-libs kit-cells kit-seq-cells seq-test-lib seq-function-report sweep-part-report sweep-report split-study test unit lint lint-report checks arcs-report leakage path path-report map sta-read histogram histogram-report bench step-study signoff pending netlists clean
+.PHONY: all build lib signoff-libs sample release release-report seq seq-report sweep sweep-libs kit-cells kit-seq-cells seq-test-lib seq-function-report sweep-part-report sweep-report split-study test unit lint lint-report checks arcs-report leakage path path-report map sta-read histogram histogram-report bench step-study signoff pending netlists clean
 
 all: lib
 
@@ -37,6 +37,7 @@ lib: build
 # at SS and FF; the sample's files at each corner are merged into build/lib/CORNER/ibra_asap7_CORNER_ci.lib.
 SAMPLE_LIST := cells/ci_sample.txt
 SEQ_SAMPLE_LIST := cells/ci_seq_sample.txt
+SEQ_LIST := cells/seq.txt
 signoff-libs:
 ifeq ($(SET),release)
 	$(MAKE) --no-print-directory lib CORNERS=TT,SS,FF CELLS=cells/ci.txt FLAVOURS=R,L,SL
@@ -53,8 +54,17 @@ else ifeq ($(SET),ci)
 else ifneq ($(filter sweep-%,$(SET)),)
 	$(MAKE) --no-print-directory signoff-libs SET=ci
 	$(MAKE) --no-print-directory sweep-libs FLAVOURS=R PART=$(patsubst sweep-%,%,$(SET))
+else ifeq ($(SET),seq)
+	$(MAKE) --no-print-directory signoff-libs SET=ci
+	rm -rf build/seq/tt build/seq/ss build/seq/ff
+	$(IBRA) char --cells $(SEQ_LIST) --flavours R,L,SL --corner TT,SS,FF --jobs $(JOBS) --pending signoff/pending \
+	    --out 'build/seq/{corner}/cells' --record build/seq/run.json \
+	    --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')"
+	for c in tt ss ff; do \
+	    $(IBRA) merge build/seq/$$c/cells/*.lib --name ibra_asap7_seq_$$c -o build/seq/ibra_asap7_seq_$$c.lib || exit 1; \
+	done
 else
-	@echo "signoff-libs: SET must be ci, release or sweep-K, not $(SET)"; exit 2
+	@echo "signoff-libs: SET must be ci, release, seq or sweep-K, not $(SET)"; exit 2
 endif
 
 # a small Liberty sample from the library just built, committed under samples/
@@ -79,6 +89,20 @@ release: build
 release-report: build
 	$(IBRA) report release --signoff build/signoff/asap7-release --out reports/release_run.md \
 	    --run "make release at commit $$(git rev-parse --short HEAD) on $$(date -u +%F), $(JOBS) workers on $$(nproc) cores of $$(uname -n)"
+
+# the sequential list in R, L and SL at three corners, signed off as asap7-seq; the report of the run
+# is written whatever its verdict, and the verdict is make's exit status
+seq: build
+	status=0; \
+	$(MAKE) --no-print-directory signoff-libs SET=seq || status=$$?; \
+	$(MAKE) --no-print-directory sample netlists || status=$$?; \
+	signoff run signoff/asap7.toml -D set=seq || status=$$?; \
+	$(MAKE) --no-print-directory seq-report || status=$$?; \
+	exit $$status
+
+seq-report: build
+	$(IBRA) report release --signoff build/signoff/asap7-seq --out reports/seq_run.md \
+	    --run "make seq at commit $$(git rev-parse --short HEAD) on $$(date -u +%F), $(JOBS) workers on $$(nproc) cores of $$(uname -n)"
 
 # The kit sweep in parts. make kit-cells groups the kit's combinational cells (cells/kit_combinational.txt)
 # into cells/sweep_parts.txt and writes each part's sign-off set, signoff/sets/sweep-K.toml. make sweep

@@ -70,6 +70,11 @@ pub struct Kit {
     /// Operating-point values that make up the devices' terminal currents, for leakage.
     #[serde(default)]
     pub device_currents: Vec<DeviceCurrent>,
+    /// Inputs that the kit's names mark as test controls (scan enable). A clock gate's enable and
+    /// test inputs both open the gate, so the transistors can't tell them apart; the input named
+    /// here is written as its `clock_gate_test_pin`, the other as its `clock_gate_enable_pin`.
+    #[serde(default)]
+    pub test_pins: Vec<String>,
     #[serde(default)]
     pub flavours: BTreeMap<String, FlavourSpec>,
     #[serde(default)]

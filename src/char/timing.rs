@@ -1,7 +1,7 @@
 // Liberty timing groups
 
 use super::nldm::ArcSweep;
-use crate::liberty::{Table, Timing, TimingSense, TimingType};
+use crate::liberty::{EdgeTables, Table, Timing, TimingSense, TimingType};
 use crate::sim::measure::Edge;
 use anyhow::{bail, Result};
 
@@ -54,10 +54,8 @@ pub fn timing_group(related_pin: &str, sense: TimingSense, when: Option<String>,
         sense,
         timing_type: TimingType::Combinational,
         when,
-        cell_rise: table(index_1, index_2, values(&rise, |edge| edge.delay)),
-        rise_transition: table(index_1, index_2, values(&rise, |edge| edge.transition)),
-        cell_fall: table(index_1, index_2, values(&fall, |edge| edge.delay)),
-        fall_transition: table(index_1, index_2, values(&fall, |edge| edge.transition)),
+        rise: Some(EdgeTables { delay: table(index_1, index_2, values(&rise, |edge| edge.delay)), transition: table(index_1, index_2, values(&rise, |edge| edge.transition)) }),
+        fall: Some(EdgeTables { delay: table(index_1, index_2, values(&fall, |edge| edge.delay)), transition: table(index_1, index_2, values(&fall, |edge| edge.transition)) }),
     })
 }
 
@@ -102,10 +100,10 @@ mod tests {
         let fast = sweep(false, (11.0, 16.0), (14.0, 8.0));
         for order in [vec![&slow, &fast], vec![&fast, &slow]] {
             let group = timing_group("A", TimingSense::PositiveUnate, None, &order, &[5.0], &[0.36], 1.0).unwrap();
-            assert_eq!(group.cell_rise.values, vec![vec![16.1]]);
-            assert_eq!(group.rise_transition.values, vec![vec![9.2]]);
-            assert_eq!(group.cell_fall.values, vec![vec![14.0]]);
-            assert_eq!(group.fall_transition.values, vec![vec![8.0]]);
+            assert_eq!(group.rise.as_ref().unwrap().delay.values, vec![vec![16.1]]);
+            assert_eq!(group.rise.as_ref().unwrap().transition.values, vec![vec![9.2]]);
+            assert_eq!(group.fall.as_ref().unwrap().delay.values, vec![vec![14.0]]);
+            assert_eq!(group.fall.as_ref().unwrap().transition.values, vec![vec![8.0]]);
         }
     }
 
@@ -114,8 +112,8 @@ mod tests {
         let mut arc = sweep(true, (3.0, 1.0), (5.0, 2.0));
         arc.arc.sense = TimingSense::NegativeUnate;
         let group = timing_group("A", TimingSense::NegativeUnate, None, &[&arc], &[5.0], &[0.36], 1.0).unwrap();
-        assert_eq!(group.cell_rise.values, vec![vec![5.0]], "input fall makes the output rise");
-        assert_eq!(group.cell_fall.values, vec![vec![3.0]]);
+        assert_eq!(group.rise.as_ref().unwrap().delay.values, vec![vec![5.0]], "input fall makes the output rise");
+        assert_eq!(group.fall.as_ref().unwrap().delay.values, vec![vec![3.0]]);
     }
 
     #[test]

@@ -79,12 +79,16 @@ fn values(table: &Group, file: &str) -> Result<Vec<Vec<f64>>> {
     attribute.args.iter().map(|row| parse_numbers(row, file, attribute.line)).collect()
 }
 
-/// A timing group's key: related pin, when (or default) and sense.
+/// A timing group's key: related pin, sense, timing type where it is not combinational, and when
+/// (or default).
 fn timing_key(timing: &Group, file: &str) -> Result<String> {
     let related = text(timing, "related_pin", file)?;
     let when = timing.attribute("when").map(|attribute| attribute.value.trim_matches('"').to_string()).unwrap_or_else(|| "default".to_string());
     let sense = text(timing, "timing_sense", file)?;
-    Ok(format!("{related} {sense} when {when}"))
+    match timing.attribute("timing_type").map(|attribute| attribute.value.trim_matches('"')) {
+        None | Some("combinational") => Ok(format!("{related} {sense} when {when}")),
+        Some(kind) => Ok(format!("{related} {sense} {kind} when {when}")),
+    }
 }
 
 /// Compares every timing table entry, pin capacitance and leakage of the cells both files hold.
@@ -148,8 +152,11 @@ pub fn compare_files(reference: &Path, candidate: &Path, tolerance: Tolerance) -
                     bail!("{cell} pin {pin_name}: timing {key} against {}", timing_key(other, &candidate_file)?);
                 }
                 for table_name in TABLES {
-                    let (Some(table), Some(other_table)) = (timing.subgroups(table_name).next(), other.subgroups(table_name).next()) else {
-                        bail!("{cell} pin {pin_name} timing {key}: {table_name} missing");
+                    // an arc that moves its output one way only has that edge's tables in both
+                    let (table, other_table) = match (timing.subgroups(table_name).next(), other.subgroups(table_name).next()) {
+                        (Some(table), Some(other_table)) => (table, other_table),
+                        (None, None) => continue,
+                        _ => bail!("{cell} pin {pin_name} timing {key}: {table_name} missing"),
                     };
                     let (rows, other_rows) = (values(table, &reference_file)?, values(other_table, &candidate_file)?);
                     if rows.len() != other_rows.len() || rows.iter().zip(&other_rows).any(|(row, other_row)| row.len() != other_row.len()) {
@@ -258,5 +265,20 @@ mod tests {
         assert!(compare_texts(&library("10, 100", 0.5), &library("10, x", 0.5)).is_err());
         assert!(compare_texts(&library("10, 100", 0.5), "library (test) {").is_err());
         assert!(compare_files(Path::new("no/such.lib"), Path::new("no/other.lib"), TOLERANCE).is_err());
+    }
+
+    #[test]
+    fn a_one_way_arc_compares_its_own_edge_and_fails_without_it() {
+        let clear = |text: String| text.replace("timing_sense : negative_unate;\n", "timing_sense : positive_unate;\n        timing_type : clear;\n").replace("        cell_rise (t) { values (\"10, 100\"); }\n", "").replace("        rise_transition (t) { values (\"1, 2\"); }\n", "");
+        let one_way = clear(library("10, 100", 0.5));
+        let result = compare_texts(&one_way, &one_way).unwrap();
+        assert_eq!(result[0].entries, 2 + 2 + 4);
+        assert!(result[0].outside.is_empty());
+        let shifted = one_way.replace("cell_fall (t) { values (\"1, 2\"); }", "cell_fall (t) { values (\"1, 3\"); }");
+        let result = compare_texts(&one_way, &shifted).unwrap();
+        assert_eq!(result[0].outside[0].item, "Y A positive_unate clear when default cell_fall[0][1]");
+        // a table in one library and not the other, or another timing type, fails
+        assert!(compare_texts(&one_way, &library("10, 100", 0.5).replace("negative_unate", "positive_unate")).is_err());
+        assert!(compare_texts(&one_way, &one_way.replace("clear", "preset")).is_err());
     }
 }

@@ -30,18 +30,44 @@ impl TimingSense {
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, Serialize, Deserialize)]
 pub enum TimingType {
     Combinational,
+    /// A combinational arc that moves its output only up (`CombinationalRise`) or only down.
+    CombinationalRise,
+    CombinationalFall,
     RisingEdge,
     FallingEdge,
+    /// An asynchronous pin's arc to an output it moves down (`Clear`) or up (`Preset`).
+    Clear,
+    Preset,
 }
 
 impl TimingType {
     pub fn liberty_name(self) -> &'static str {
         match self {
             TimingType::Combinational => "combinational",
+            TimingType::CombinationalRise => "combinational_rise",
+            TimingType::CombinationalFall => "combinational_fall",
             TimingType::RisingEdge => "rising_edge",
             TimingType::FallingEdge => "falling_edge",
+            TimingType::Clear => "clear",
+            TimingType::Preset => "preset",
         }
     }
+
+    /// The output edges that an arc of this type has tables for: (rise, fall).
+    pub fn edges(self) -> (bool, bool) {
+        match self {
+            TimingType::CombinationalRise | TimingType::Preset => (true, false),
+            TimingType::CombinationalFall | TimingType::Clear => (false, true),
+            TimingType::Combinational | TimingType::RisingEdge | TimingType::FallingEdge => (true, true),
+        }
+    }
+}
+
+/// The delay and transition tables of one output edge of an arc.
+#[derive(Debug, Clone, PartialEq, Serialize)]
+pub struct EdgeTables {
+    pub delay: Table,
+    pub transition: Table,
 }
 
 /// A two-dimensional NLDM table: `values[i][j]` at input slew `index_1[i]` and load `index_2[j]`,
@@ -60,10 +86,10 @@ pub struct Timing {
     pub timing_type: TimingType,
     /// Liberty `when` of a conditional arc; `None` for the default arc.
     pub when: Option<String>,
-    pub cell_rise: Table,
-    pub rise_transition: Table,
-    pub cell_fall: Table,
-    pub fall_transition: Table,
+    /// `cell_rise` and `rise_transition`, where the arc moves its output up.
+    pub rise: Option<EdgeTables>,
+    /// `cell_fall` and `fall_transition`, where the arc moves its output down.
+    pub fall: Option<EdgeTables>,
 }
 
 #[derive(Debug, Clone, PartialEq, Serialize)]
@@ -73,6 +99,26 @@ pub struct InputPin {
     pub fall_capacitance: f64,
     /// The clock of a sequential cell.
     pub clock: bool,
+    /// The pin's part in a clock gate (`clock_gate_clock_pin` and the like).
+    pub clock_gate: Option<ClockGatePin>,
+}
+
+/// An input's part in an integrated clock gate.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize)]
+pub enum ClockGatePin {
+    Clock,
+    Enable,
+    Test,
+}
+
+impl ClockGatePin {
+    pub fn liberty_name(self) -> &'static str {
+        match self {
+            ClockGatePin::Clock => "clock_gate_clock_pin",
+            ClockGatePin::Enable => "clock_gate_enable_pin",
+            ClockGatePin::Test => "clock_gate_test_pin",
+        }
+    }
 }
 
 impl InputPin {
@@ -86,6 +132,8 @@ pub struct OutputPin {
     pub name: String,
     /// Liberty function string (`(!A1 * !B * !C) + (!A2 * !B * !C)`, or `1` for a tie cell).
     pub function: String,
+    /// The function is a clock gate's `state_function`, over its internal state as well.
+    pub state_function: bool,
     /// Largest load of the grid; `None` for a constant output, which has no grid.
     pub max_capacitance: Option<f64>,
     pub timing: Vec<Timing>,

@@ -357,6 +357,9 @@ pub fn write_input(out: &mut String, pin: &InputPin) -> Result<()> {
     if pin.clock {
         writeln!(out, "      clock : true;")?;
     }
+    if let Some(part) = pin.clock_gate {
+        writeln!(out, "      {} : true;", part.liberty_name())?;
+    }
     writeln!(out, "      related_power_pin : VDD;")?;
     writeln!(out, "      related_ground_pin : VSS;")?;
     writeln!(out, "      capacitance : {};", number(pin.capacitance())?)?;
@@ -392,22 +395,22 @@ fn write_timing(
         check_quoted(&format!("{context} when"), when)?;
         writeln!(out, "        when : \"{when}\";")?;
     }
-    write_table(out, "cell_rise", &timing.cell_rise, templates, context)?;
-    write_table(
-        out,
-        "rise_transition",
-        &timing.rise_transition,
-        templates,
-        context,
-    )?;
-    write_table(out, "cell_fall", &timing.cell_fall, templates, context)?;
-    write_table(
-        out,
-        "fall_transition",
-        &timing.fall_transition,
-        templates,
-        context,
-    )?;
+    let kind = timing.timing_type.liberty_name();
+    match (timing.timing_type.edges(), &timing.rise, &timing.fall) {
+        ((true, _), None, _) => bail!("{context}: a {kind} arc needs cell_rise"),
+        ((false, _), Some(_), _) => bail!("{context}: a {kind} arc has no cell_rise"),
+        ((_, true), _, None) => bail!("{context}: a {kind} arc needs cell_fall"),
+        ((_, false), _, Some(_)) => bail!("{context}: a {kind} arc has no cell_fall"),
+        _ => {}
+    }
+    if let Some(rise) = &timing.rise {
+        write_table(out, "cell_rise", &rise.delay, templates, context)?;
+        write_table(out, "rise_transition", &rise.transition, templates, context)?;
+    }
+    if let Some(fall) = &timing.fall {
+        write_table(out, "cell_fall", &fall.delay, templates, context)?;
+        write_table(out, "fall_transition", &fall.transition, templates, context)?;
+    }
     writeln!(out, "      }}")?;
     Ok(())
 }
@@ -442,7 +445,11 @@ fn write_output(
 
     writeln!(out, "    pin ({}) {{", pin.name)?;
     writeln!(out, "      direction : output;")?;
-    writeln!(out, "      function : \"{}\";", pin.function.trim())?;
+    let attribute = if pin.state_function { "state_function" } else { "function" };
+    writeln!(out, "      {attribute} : \"{}\";", pin.function.trim())?;
+    if pin.state_function && cell.inputs.iter().any(|input| input.clock_gate.is_some()) {
+        writeln!(out, "      clock_gate_out_pin : true;")?;
+    }
     writeln!(out, "      related_power_pin : VDD;")?;
     writeln!(out, "      related_ground_pin : VSS;")?;
     if let Some(max_capacitance) = pin.max_capacitance {
@@ -451,7 +458,7 @@ fn write_output(
 
     // order arcs by related pin, the unconditional arc first
     let mut arcs: Vec<&Timing> = pin.timing.iter().collect();
-    arcs.sort_by(|a, b| (&a.related_pin, &a.when).cmp(&(&b.related_pin, &b.when)));
+    arcs.sort_by(|a, b| (&a.related_pin, &a.when, a.timing_type.liberty_name()).cmp(&(&b.related_pin, &b.when, b.timing_type.liberty_name())));
     let mut seen = HashSet::new();
     for timing in arcs {
         let context = format!(
@@ -469,11 +476,13 @@ fn write_output(
             );
         }
         let clock = cell.inputs.iter().any(|input| input.name == timing.related_pin && input.clock);
-        if timing.timing_type != TimingType::Combinational && !clock {
-            bail!("{context}: a {} arc needs a clock, and {} is none", timing.timing_type.liberty_name(), timing.related_pin);
+        match timing.timing_type {
+            TimingType::RisingEdge | TimingType::FallingEdge if !clock => bail!("{context}: a {} arc needs a clock, and {} is none", timing.timing_type.liberty_name(), timing.related_pin),
+            TimingType::Clear | TimingType::Preset if clock => bail!("{context}: a {} arc comes from an asynchronous pin, and {} is the clock", timing.timing_type.liberty_name(), timing.related_pin),
+            _ => {}
         }
-        if !seen.insert((&timing.related_pin, &timing.when)) {
-            bail!("{context} is given twice with when {:?}", timing.when);
+        if !seen.insert((&timing.related_pin, timing.timing_type, &timing.when)) {
+            bail!("{context} is given twice as {} with when {:?}", timing.timing_type.liberty_name(), timing.when);
         }
         write_timing(out, timing, templates, &context)?;
     }
@@ -574,7 +583,7 @@ pub fn write_cell_library(header: &Header, cell: &CellModel) -> Result<String> {
 pub(crate) mod samples {
     use super::super::header::testing::case;
     use super::super::header::{read_shipped, Header};
-    use super::super::{CellModel, InputPin, LeakageState, OutputPin, Table, Timing, TimingSense, TimingType};
+    use super::super::{CellModel, EdgeTables, InputPin, LeakageState, OutputPin, Table, Timing, TimingSense, TimingType};
 
     pub fn small_header() -> Header {
         read_shipped(&[case("small.lib")])
@@ -601,10 +610,8 @@ pub(crate) mod samples {
             sense: TimingSense::NegativeUnate,
             timing_type: TimingType::Combinational,
             when: when.map(str::to_string),
-            cell_rise: table(offset),
-            rise_transition: table(offset + 1.0),
-            cell_fall: table(offset + 2.0),
-            fall_transition: table(offset + 3.0),
+            rise: Some(EdgeTables { delay: table(offset), transition: table(offset + 1.0) }),
+            fall: Some(EdgeTables { delay: table(offset + 2.0), transition: table(offset + 3.0) }),
         }
     }
 
@@ -618,17 +625,20 @@ pub(crate) mod samples {
                     rise_capacitance: 0.6125,
                     fall_capacitance: 0.5875,
                     clock: false,
+                    clock_gate: None,
                 },
                 InputPin {
                     name: "A".into(),
                     rise_capacitance: 0.5,
                     fall_capacitance: 0.4,
                     clock: false,
+                    clock_gate: None,
                 },
             ],
             outputs: vec![OutputPin {
                 name: "Y".into(),
                 function: "(!A) + (!B)".into(),
+                state_function: false,
                 max_capacitance: Some(23.04),
                 timing: vec![timing("B", None, 0.5), timing("A", Some("B"), 0.0)],
             }],
@@ -654,6 +664,7 @@ pub(crate) mod samples {
             outputs: vec![OutputPin {
                 name: "H".into(),
                 function: "1".into(),
+                state_function: false,
                 max_capacitance: None,
                 timing: Vec::new(),
             }],
@@ -775,11 +786,11 @@ mod tests {
         let write = |cell: CellModel| write_cell_library(&header, &cell);
 
         let mut ragged = nand();
-        ragged.outputs[0].timing[0].cell_fall.values[1].pop();
+        ragged.outputs[0].timing[0].fall.as_mut().unwrap().delay.values[1].pop();
         let mut flat_index = nand();
-        flat_index.outputs[0].timing[0].rise_transition.index_2 = vec![2.25, 2.25];
+        flat_index.outputs[0].timing[0].rise.as_mut().unwrap().transition.index_2 = vec![2.25, 2.25];
         let mut not_a_number = nand();
-        not_a_number.outputs[0].timing[1].fall_transition.values[0][0] = f64::NAN;
+        not_a_number.outputs[0].timing[1].fall.as_mut().unwrap().transition.values[0][0] = f64::NAN;
         let mut stranger = nand();
         stranger.outputs[0].timing[0].related_pin = "C".into();
         let mut timed_tie = tie();
@@ -788,12 +799,8 @@ mod tests {
         untimed.outputs[0].timing.clear();
         let mut wide = nand();
         for timing in &mut wide.outputs[0].timing {
-            for table in [
-                &mut timing.cell_rise,
-                &mut timing.rise_transition,
-                &mut timing.cell_fall,
-                &mut timing.fall_transition,
-            ] {
+            let (rise, fall) = (timing.rise.as_mut().unwrap(), timing.fall.as_mut().unwrap());
+            for table in [&mut rise.delay, &mut rise.transition, &mut fall.delay, &mut fall.transition] {
                 table.index_2.push(9.0);
                 for row in &mut table.values {
                     row.push(99.0);
@@ -804,6 +811,19 @@ mod tests {
         no_leakage_value.leakage[0].value = f64::INFINITY;
         let mut edge_without_clock = nand();
         edge_without_clock.outputs[0].timing[0].timing_type = TimingType::RisingEdge;
+        let mut clear_with_rise = nand();
+        clear_with_rise.outputs[0].timing[0].timing_type = TimingType::Clear;
+        let mut preset_without_rise = nand();
+        preset_without_rise.outputs[0].timing[0].timing_type = TimingType::Preset;
+        preset_without_rise.outputs[0].timing[0].rise = None;
+        let mut clear_from_clock = nand();
+        clear_from_clock.inputs[0].clock = true;
+        clear_from_clock.outputs[0].timing[0].timing_type = TimingType::Clear;
+        clear_from_clock.outputs[0].timing[0].rise = None;
+        let mut fall_only_without_fall = nand();
+        fall_only_without_fall.outputs[0].timing[0].timing_type = TimingType::CombinationalFall;
+        fall_only_without_fall.outputs[0].timing[0].rise = None;
+        fall_only_without_fall.outputs[0].timing[0].fall = None;
         for (what, cell) in [
             ("ragged", ragged),
             ("flat index", flat_index),
@@ -814,6 +834,10 @@ mod tests {
             ("no template", wide),
             ("infinite leakage", no_leakage_value),
             ("edge without clock", edge_without_clock),
+            ("clear with a rise table", clear_with_rise),
+            ("preset without its rise table", preset_without_rise),
+            ("clear from the clock", clear_from_clock),
+            ("combinational_fall without its fall table", fall_only_without_fall),
         ] {
             let result = write(cell);
             assert!(result.is_err(), "{what}");
@@ -842,6 +866,39 @@ mod tests {
         assert!(text.contains("        timing_sense : non_unate;\n        timing_type : rising_edge;\n"), "{text}");
         assert!(text.contains("        timing_type : combinational;\n"), "{text}");
         assert!(text.contains("    latch (IQ,IQN) {\n      data_in : \"A\";\n      enable : \"B\";\n    }\n  }\n"), "the group closes the cell:\n{text}");
+    }
+
+    #[test]
+    fn a_clock_gate_writes_its_pins_parts_and_state_function() {
+        let mut gate = nand();
+        gate.name = "ICGx1_ASAP7_75t_R".into();
+        gate.inputs[0].clock = true;
+        gate.inputs[0].clock_gate = Some(super::super::ClockGatePin::Clock);
+        gate.inputs[1].clock_gate = Some(super::super::ClockGatePin::Enable);
+        gate.outputs[0].function = "(B * IQ)".into();
+        gate.outputs[0].state_function = true;
+        // B reaches Y as a combinational arc; under !A it only falls
+        gate.outputs[0].timing[0].sense = super::super::TimingSense::PositiveUnate;
+        gate.outputs[0].timing[1] = gate.outputs[0].timing[0].clone();
+        gate.outputs[0].timing[1].when = Some("!A".into());
+        gate.outputs[0].timing[1].timing_type = TimingType::CombinationalFall;
+        gate.outputs[0].timing[1].rise = None;
+        gate.storage = Some("    clock_gating_integrated_cell : latch_posedge;\n    statetable (\"B A\", \"IQ\") {\n      table : \"L L : - : L, L H : - : H, H - : - : N\";\n    }\n    pin (IQ) {\n      direction : internal;\n      internal_node : \"IQ\";\n    }\n".into());
+        let text = write_cell_library(&small_header(), &gate).unwrap();
+        assert!(text.contains("pin (B) {\n      direction : input;\n      clock : true;\n      clock_gate_clock_pin : true;\n"), "{text}");
+        assert!(text.contains("pin (A) {\n      direction : input;\n      clock_gate_enable_pin : true;\n"), "{text}");
+        assert!(text.contains("      state_function : \"(B * IQ)\";\n      clock_gate_out_pin : true;\n"), "{text}");
+        let fall_only = text.find("timing_type : combinational_fall;").unwrap();
+        let end = fall_only + text[fall_only..].find("      }\n").unwrap();
+        assert!(!text[fall_only..end].contains("cell_rise") && text[fall_only..end].contains("cell_fall"), "{text}");
+        // OpenSTA reads it without a warning
+        let directory = Scratch::new("clock-gate");
+        let library = directory.join("gate.lib");
+        std::fs::write(&library, &text).unwrap();
+        let script = directory.join("read.tcl");
+        std::fs::write(&script, format!("read_liberty {}\nexit\n", library.display())).unwrap();
+        let output = run("sta", &["-no_init", "-no_splash", "-exit", script.to_str().unwrap()]);
+        assert!(!output.contains("Warning") && !output.contains("Error"), "{output}");
     }
 
     /// The small header under the operating-conditions name of the kit's FF corner.

@@ -13,7 +13,7 @@ use crate::discover::Cell;
 use crate::kit::Kit;
 use crate::liberty::header::ShippedLibrary;
 use crate::liberty::sequential::Storage;
-use crate::liberty::{CellModel, InputPin, LeakageState, OutputPin, Table, Timing, TimingSense, TimingType};
+use crate::liberty::{CellModel, ClockGatePin, EdgeTables, InputPin, LeakageState, OutputPin, Table, Timing, TimingSense, TimingType};
 use crate::sim::cache::{cached, ngspice_version, Cache};
 use crate::sim::measure::{measure_edge, Edge, Recorder, Watch};
 use crate::sim::session::{Limits, Session};
@@ -23,12 +23,23 @@ const EXTENSIONS: usize = 2;
 /// An output counts as settled within this share of the supply of its rail.
 const SETTLED: f64 = 0.02;
 
-/// The pin whose edge loads the stored value, and the level it moves to.
-fn clock_of(storage: &Storage, inputs: &[String]) -> Result<(usize, bool)> {
-    let literal = match storage {
+/// The pin whose edge loads the stored value, and its active edge's direction for an `ff`, its
+/// open level for a `latch` or a clock gate's latch (high: true).
+fn clock_of(found: &super::SequentialDiscovery, inputs: &[String]) -> Result<(usize, bool)> {
+    let literal = match &found.inferred.model.storage {
         Storage::Ff { clocked_on, .. } => clocked_on,
         Storage::Latch { enable, .. } => enable,
-        Storage::Statetable { .. } => bail!("a statetable cell is not characterised yet"),
+        Storage::Statetable { .. } => {
+            // the inference names a clock gate's clock by the level that opens its latch
+            let (name, level) = found.inferred.clock.split_once(' ').ok_or_else(|| anyhow!("the clock \"{}\" names no level", found.inferred.clock))?;
+            let high = match level {
+                "high" => true,
+                "low" => false,
+                other => bail!("the clock gate's clock {name} opens its latch at \"{other}\", not high or low"),
+            };
+            let pin = inputs.iter().position(|input| input == name).ok_or_else(|| anyhow!("the clock {name} is not an input"))?;
+            return Ok((pin, high));
+        }
     };
     let (name, high) = match literal {
         crate::expr::Expr::Var(name) => (name.clone(), true),
@@ -40,6 +51,31 @@ fn clock_of(storage: &Storage, inputs: &[String]) -> Result<(usize, bool)> {
     };
     let pin = inputs.iter().position(|input| *input == name).ok_or_else(|| anyhow!("the clock {name} is not an input"))?;
     Ok((pin, high))
+}
+
+/// Each input's part in a clock gate: the clock, the kit's test input, and the one enable.
+fn clock_gate_pins(inputs: &[String], clock: usize, test_pins: &[String]) -> Result<Vec<ClockGatePin>> {
+    let parts: Vec<ClockGatePin> = inputs
+        .iter()
+        .enumerate()
+        .map(|(pin, name)| if pin == clock { ClockGatePin::Clock } else if test_pins.contains(name) { ClockGatePin::Test } else { ClockGatePin::Enable })
+        .collect();
+    let count = |part: ClockGatePin| parts.iter().filter(|own| **own == part).count();
+    if count(ClockGatePin::Enable) != 1 || count(ClockGatePin::Test) > 1 {
+        let names: Vec<&str> = inputs.iter().enumerate().filter(|(pin, _)| *pin != clock).map(|(_, name)| name.as_str()).collect();
+        bail!("the gate's inputs {} hold {} enables and {} test inputs by the kit's test_pins {test_pins:?}, not one enable and at most one test input", names.join(", "), count(ClockGatePin::Enable), count(ClockGatePin::Test));
+    }
+    Ok(parts)
+}
+
+/// Inputs that force the stored value whatever the clock does: the `clear` and `preset` pins.
+fn asynchronous_pins(storage: &Storage, inputs: &[String]) -> Vec<usize> {
+    let asynchronous = match storage {
+        Storage::Ff { asynchronous, .. } | Storage::Latch { asynchronous, .. } => asynchronous,
+        Storage::Statetable { .. } => return Vec::new(),
+    };
+    let names: Vec<String> = asynchronous.clear.iter().chain(&asynchronous.preset).flat_map(|expression| expression.variables()).collect();
+    (0..inputs.len()).filter(|pin| names.contains(&inputs[*pin])).collect()
 }
 
 /// The first state, in the machine's order, from which the clock's active edge moves `output` in
@@ -68,12 +104,26 @@ pub fn characterise(kit: &Kit, read: &Cell, corner: &str, shipped: &ShippedLibra
     let mut fixture = Fixture::new(read, &corner_target.name, corner_target.models.clone())?;
     fixture.step = step;
     fixture.cache = cache;
-    let (clock, high) = clock_of(&model.storage, &fixture.inputs)?;
+    let (clock, high) = clock_of(&found, &fixture.inputs)?;
     let timing_type = if high { TimingType::RisingEdge } else { TimingType::FallingEdge };
+    let gate = matches!(model.storage, Storage::Statetable { .. });
+    let asynchronous = asynchronous_pins(&model.storage, &fixture.inputs);
 
     // clock to each output, from a state where the edge makes it rise and one where it falls
     let mut outputs = Vec::new();
     for (index, output) in fixture.outputs.iter().enumerate() {
+        let function = model.outputs.iter().find(|own| own.name == *output).ok_or_else(|| anyhow!("{cell}: the model has no output {output}"))?;
+        // a clock gate's clock reaches its output through the gate, as a combinational arc
+        if gate {
+            let found_moves = super::arcs::moves(&found.machine.machine, clock, index);
+            let grids = sweep_moves(session, &fixture, &conditions, &found.machine, clock, index, &found_moves, &slews, &loads, progress)?;
+            let timing = super::arcs::gate_arcs(&fixture.inputs, clock, &found_moves, &grids, &grid.index_1, &grid.index_2, conditions.time_unit)?;
+            if timing.is_empty() {
+                bail!("{cell}: the clock {} never moves {output}", fixture.inputs[clock]);
+            }
+            outputs.push(OutputPin { name: output.clone(), function: function.function.to_string(), state_function: function.state_function, max_capacitance: grid.index_2.last().copied(), timing });
+            continue;
+        }
         let mut tables = Vec::new();
         for rising in [true, false] {
             let state = edge_state(&found.machine, clock, high, index, rising)
@@ -91,18 +141,22 @@ pub fn characterise(kit: &Kit, read: &Cell, corner: &str, shipped: &ShippedLibra
             sense: TimingSense::NonUnate,
             timing_type,
             when: None,
-            cell_rise: table(&tables[0], |edge| edge.delay),
-            rise_transition: table(&tables[0], |edge| edge.transition),
-            cell_fall: table(&tables[1], |edge| edge.delay),
-            fall_transition: table(&tables[1], |edge| edge.transition),
+            rise: Some(EdgeTables { delay: table(&tables[0], |edge| edge.delay), transition: table(&tables[0], |edge| edge.transition) }),
+            fall: Some(EdgeTables { delay: table(&tables[1], |edge| edge.delay), transition: table(&tables[1], |edge| edge.transition) }),
         }];
 
         // a latch passes its data while open, as a combinational cell does
         if let Storage::Latch { .. } = model.storage {
             timing.extend(open_latch_arcs(session, &fixture, &conditions, &found.machine, clock, high, index, &slews, &loads, &grid.index_1, &grid.index_2, progress)?);
         }
-        let function = model.outputs.iter().find(|own| own.name == *output).ok_or_else(|| anyhow!("{cell}: the model has no output {output}"))?;
-        outputs.push(OutputPin { name: output.clone(), function: function.function.to_string(), max_capacitance: grid.index_2.last().copied(), timing });
+
+        // clear and preset to the output, wherever they move it
+        for &pin in &asynchronous {
+            let found_moves = super::arcs::moves(&found.machine.machine, pin, index);
+            let grids = sweep_moves(session, &fixture, &conditions, &found.machine, pin, index, &found_moves, &slews, &loads, progress)?;
+            timing.extend(super::arcs::asynchronous_arcs(&fixture.inputs, pin, &found_moves, &grids, &grid.index_1, &grid.index_2, conditions.time_unit)?);
+        }
+        outputs.push(OutputPin { name: output.clone(), function: function.function.to_string(), state_function: function.state_function, max_capacitance: grid.index_2.last().copied(), timing });
     }
 
     // pin capacitance: the clock with the data held, each data pin with the clock inactive
@@ -120,7 +174,13 @@ pub fn characterise(kit: &Kit, read: &Cell, corner: &str, shipped: &ShippedLibra
         if !(rise > 0.0 && fall > 0.0 && rise.is_finite() && fall.is_finite()) {
             bail!("{cell}: input {name} took no charge ({rise:e} F rising, {fall:e} F falling)");
         }
-        inputs.push(InputPin { name: name.clone(), rise_capacitance: rise / conditions.capacitance_unit, fall_capacitance: fall / conditions.capacitance_unit, clock: pin == clock });
+        inputs.push(InputPin { name: name.clone(), rise_capacitance: rise / conditions.capacitance_unit, fall_capacitance: fall / conditions.capacitance_unit, clock: pin == clock, clock_gate: None });
+    }
+    if gate {
+        let parts = clock_gate_pins(&fixture.inputs, clock, &kit.test_pins).with_context(|| format!("{cell}: the parts of its clock gate's pins"))?;
+        for (input, part) in inputs.iter_mut().zip(parts) {
+            input.clock_gate = Some(part);
+        }
     }
 
     // leakage of every stored state of every vector
@@ -145,7 +205,51 @@ pub fn characterise(kit: &Kit, read: &Cell, corner: &str, shipped: &ShippedLibra
     progress(&format!("{cell}: {} leakage states", leakage.len()));
 
     let (width, height) = crate::lef::macro_size(&read.target.lef, &cell)?;
-    Ok(CellModel { name: cell, area: width * height, inputs, outputs, leakage, storage: Some(model.storage_text("    ")) })
+    Ok(CellModel { name: cell, area: width * height, inputs, outputs, leakage, storage: Some(storage_text(model)) })
+}
+
+/// The cell's storage in Liberty at the cell's indent: a clock gate's `clock_gating_integrated_cell`
+/// and its `statetable` with a `pin` group for each internal node the table names, or the `ff` or
+/// `latch` group.
+fn storage_text(model: &crate::liberty::sequential::SequentialCell) -> String {
+    let mut text = String::new();
+    if let Some(form) = &model.clock_gating {
+        text.push_str(&format!("    clock_gating_integrated_cell : {form};\n"));
+    }
+    text.push_str(&model.storage_text("    "));
+    if let Storage::Statetable { states, .. } = &model.storage {
+        for state in states {
+            text.push_str(&format!("    pin ({state}) {{\n      direction : internal;\n      internal_node : \"{state}\";\n    }}\n"));
+        }
+    }
+    text
+}
+
+/// Every move's grid over the slews and loads, the slowest per point over the states it starts from.
+#[allow(clippy::too_many_arguments)]
+fn sweep_moves(
+    session: &mut Session,
+    fixture: &Fixture,
+    conditions: &Conditions,
+    found: &NetlistMachine,
+    pin: usize,
+    output: usize,
+    moves: &[super::arcs::Move],
+    slews: &[f64],
+    loads: &[f64],
+    progress: &mut dyn FnMut(&str),
+) -> Result<Vec<super::arcs::Grid>> {
+    let mut grids = Vec::new();
+    for known in moves {
+        progress(&format!("{}: {}", fixture.cell, super::arcs::describe(found, &fixture.inputs, pin, known)));
+        let mut each = Vec::new();
+        for &state in &known.states {
+            each.push(sweep_edge(session, fixture, conditions, found, state, pin, output, slews, loads)?);
+        }
+        let refs: Vec<&super::arcs::Grid> = each.iter().collect();
+        grids.push(super::arcs::slowest_grid(&refs)?);
+    }
+    Ok(grids)
 }
 
 /// Arcs of a latch's data pins to `output` while the clock holds it open, swept as combinational
@@ -285,7 +389,10 @@ fn settling_window(edge: &Edge) -> f64 {
     (2.5 * (edge.delay.max(0.0) + 1.5 * edge.transition)).max(10e-12)
 }
 
-/// Ramp of each input edge that leads the cell into the measured state.
+/// Fastest ramp of an input edge that leads the cell into the measured state. The time step is
+/// bounded by the fastest ramp of the run, so a lead-in edge ramps as slowly as the measured one
+/// where that is slower: 10 ps lead-in edges held DFFASRHQNx1_R's runs at slews of 320 ps to the
+/// step of a 10 ps ramp, 2,440 time points a run at TT.
 const PREROLL_RAMP: f64 = 10e-12;
 
 /// The shortest sequence of toggles into `target` from a state where every net that `target`
@@ -350,9 +457,10 @@ fn run_edge(session: &mut Session, fixture: &Fixture, conditions: &Conditions, v
     let vdd = conditions.vdd;
     let ramp = conditions.ramp(slew);
     let clock = *toggles.last().ok_or_else(|| anyhow!("no edge to measure"))?;
-    let measured = LEAD + (toggles.len() - 1) as f64 * (PREROLL_RAMP + window);
+    let lead_ramp = ramp.max(PREROLL_RAMP);
+    let measured = LEAD + (toggles.len() - 1) as f64 * (lead_ramp + window);
     let stop = measured + ramp + window;
-    let largest = fixture.step.largest(ramp.min(PREROLL_RAMP), None);
+    let largest = fixture.step.largest(ramp, None);
 
     // the level each input ends at decides the clock's direction
     let mut levels_now = vector;
@@ -371,7 +479,7 @@ fn run_edge(session: &mut Session, fixture: &Fixture, conditions: &Conditions, v
             .iter()
             .enumerate()
             .filter(|(_, input)| **input == k)
-            .map(|(position, _)| if position + 1 == toggles.len() { (measured, ramp) } else { (LEAD + position as f64 * (PREROLL_RAMP + window), PREROLL_RAMP) })
+            .map(|(position, _)| if position + 1 == toggles.len() { (measured, ramp) } else { (LEAD + position as f64 * (lead_ramp + window), lead_ramp) })
             .collect();
         session.command(&format!("alter @v_{}[pulse] = [ {} ]", name.to_lowercase(), pulse(from, vdd - from, &edges)?))?;
     }
@@ -383,7 +491,7 @@ fn run_edge(session: &mut Session, fixture: &Fixture, conditions: &Conditions, v
         Watch { vector: fixture.outputs[output].to_lowercase(), levels: levels.clone(), samples: vec![stop - 0.5 * largest.min(window)], ..Default::default() },
     ];
     let mut recorder = Recorder::new(watches);
-    let first_step = (ramp.min(PREROLL_RAMP) / 20.0).clamp(SMALLEST_STEP, largest);
+    let first_step = (ramp / 20.0).clamp(SMALLEST_STEP, largest);
     let points = session.run(&format!("tran {first_step:e} {stop:e} 0 {largest:e}"), &mut recorder, Limits { max_points: point_limit(stop, largest) })?;
     count_transient(points);
     recorder.finish()?;
@@ -438,4 +546,24 @@ fn pin_charge(session: &mut Session, fixture: &Fixture, conditions: &Conditions,
     })();
     session.unload()?;
     result
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn names(list: &[&str]) -> Vec<String> {
+        list.iter().map(|name| name.to_string()).collect()
+    }
+
+    #[test]
+    fn clock_gate_pins_take_the_test_input_from_the_kit() {
+        let inputs = names(&["CLK", "ENA", "SE"]);
+        assert_eq!(clock_gate_pins(&inputs, 0, &names(&["SE"])).unwrap(), vec![ClockGatePin::Clock, ClockGatePin::Enable, ClockGatePin::Test]);
+        assert_eq!(clock_gate_pins(&names(&["E", "CK"]), 1, &[]).unwrap(), vec![ClockGatePin::Enable, ClockGatePin::Clock]);
+        // two inputs that open the gate and no test input named: the parts are unknown
+        assert!(clock_gate_pins(&inputs, 0, &[]).is_err());
+        // both named as test inputs: no enable
+        assert!(clock_gate_pins(&inputs, 0, &names(&["SE", "ENA"])).is_err());
+    }
 }

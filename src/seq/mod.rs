@@ -1,11 +1,13 @@
 // Sequential cells
 
+pub mod arcs;
 pub mod char;
 pub mod compare;
 pub mod confirm;
 pub mod infer;
 pub mod machine;
 pub mod model;
+pub mod search;
 
 use anyhow::Result;
 use serde_json::{json, Value};

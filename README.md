@@ -319,23 +319,30 @@ must be within 10% of the state's rail, and at the end within 10% of the rail of
 edge leads to. An output that the machine holds must never cross 50%. `make checks` runs it on
 `cells/seq.txt` in R, L and SL.
 
-The pins of a clock gate are not told apart as enable and test pin, because `ENA + SE` is symmetric
-in them.
+The transistors do not tell a clock gate's enable pin from its test pin, because `ENA + SE` is
+symmetric in them. The kit file names the kit's scan enable (`test_pins = ["SE"]`), and the writer
+marks that input `clock_gate_test_pin`, the other `clock_gate_enable_pin`, the clock
+`clock_gate_clock_pin` and the output `clock_gate_out_pin`.
 
-`ibra char` characterises a flip-flop or a latch from the states of its machine, as one job a cell:
+`ibra char` characterises a flip-flop, a latch or a clock gate from the states of its machine, as
+one job a cell:
 
 | part | how it is measured |
 |---|---|
 | clock to output | `rising_edge` or `falling_edge`, `non_unate`, no `when`: the clock's active edge from the first state where it moves the output up, and from the first where it moves it down, over the whole grid |
 | a latch's data to output | `combinational`, its sense from the data path and the clock level as its `when`, swept as a combinational arc from the open vector |
+| clear and preset | every edge of a `clear` or `preset` pin that moves an output, from every state where it does: `preset` where the output rises and `clear` where it falls, the sense from the two edges, the other inputs as its `when`, and one arc with no `when` for each kind of edge, the slowest of them per point (DFFASRHQNx1: RESETN falling raises QN under SETN; SETN falling lowers it, and SETN rising under !RESETN raises it again) |
+| a clock gate's clock to output | `combinational` and `positive_unate` under each vector of the other inputs where the clock moves the output both ways, `combinational_fall` where it only lowers it (ICGx1 under `(!ENA * !SE)`, with the gate opened before), and one arc with no `when`, the slowest per point |
 | pin capacitance | the charge of one rise and one fall at the grid's first point, the clock with the data held and each data pin with the clock inactive |
 | leakage | one `leakage_power` for every stored state of every input vector, its `when` naming the output as the kit's do (`(!CLK * D * Q)`) |
 
 Each clock arc starts from a state that the machine reaches by a short sequence of input edges
 from a state where every net that the measured state leaves floating is driven, so those nets
 carry the charge their history gives them. The run holds every net of the first state with `.ic`
-while the operating point is found, then makes the sequence's edges 10 ps long and one settling
-window apart, and measures the last edge, the clock's. Started from the measured state itself,
+while the operating point is found, then makes the sequence's edges one settling window apart, and
+measures the last edge. A lead-in edge ramps in 10 ps, or as slowly as the measured edge where that
+is slower, because the run's time step follows its fastest ramp: with 10 ps lead-in edges at every
+slew, DFFASRHQNx1_R took 1,130 s at TT, 2,440 time points a run. Started from the measured state itself,
 with its floating nets held at mid-supply, DHLx1_R's clock to Q fall came out 6% fast against a run
 that wrote the state with the clock, and signoff failed it between points. Leakage starts each
 operating point from nodesets on every merged net of the R-merged deck, nets that the machine
