@@ -20,14 +20,15 @@ The kit median is signoff's figure for the part's set at each corner. The worst 
 | 12 | 1 | PASS | 3.69 | 3.65 | 4.46 | `OA333x1_ASAP7_75t_R/ss/delay/B3-Y/fall/between` | SS | +5.61 ps (+4.88%) | 0 | 2.69 | 0.52 |
 | 13 | 1 | PASS | 3.44 | 3.49 | 4.20 | `OA333x2_ASAP7_75t_R/tt/delay/B3-Y/rise/between` | TT | +7.45 ps (+4.89%) | 0 | 2.60 | 0.51 |
 | 14 | 16 | PASS | 2.53 | 3.68 | 1.93 | `OAI32xp33_ASAP7_75t_R/tt/slew/B2-Y/rise/between` | TT | +7.34 ps (+4.73%) | 0 | 1.15 | 0.40 |
+| 15 | 2 | PASS | 4.48 | 5.43 | 4.60 | `OAI331xp33_ASAP7_75t_R/tt/delay/B1-Y/fall/between` | TT | +3.35 ps (+4.88%) | 0 | 1.12 | 0.44 |
 | 17 | 19 | PASS | 2.59 | 4.07 | 1.69 | `OAI33xp33_ASAP7_75t_R/tt/slew/B1-Y/fall/between` | TT | +1.94 ps (+9.52%) | 0 | 0.32 | 0.11 |
 
 | parts joined | parts in the parts file | cells | core-hours |
 |---:|---:|---:|---:|
-| 15 | 17 | 166 | 26.78 |
+| 16 | 17 | 168 | 27.90 |
 
 ## Not joined
 
 Every part report given carries the hash `7e3f3a7f5abb8cce3659792a49de4f1717272dceef66d056bc0329d92375fa86`.
 
-Parts 15, 16 of the parts file have no report.
+Part 16 of the parts file has no report.
