@@ -207,6 +207,16 @@ impl<'a> Fixture<'a> {
     /// value of `seeds` as `seeding` says. `start` names the state in the title, and `extra_saves`
     /// are further vectors to keep.
     pub fn seeded_deck(&self, conditions: &Conditions, vector: u64, seeds: &[f64], start: &str, extra_saves: &[String], seeding: Seeding) -> Result<String> {
+        self.deck(conditions, vector, seeds, start, extra_saves, seeding, false)
+    }
+
+    /// The seeded deck with PWL inputs, for runs whose inputs make more edges than a PULSE can.
+    pub fn seeded_pwl_deck(&self, conditions: &Conditions, vector: u64, seeds: &[f64], start: &str, extra_saves: &[String], seeding: Seeding) -> Result<String> {
+        self.deck(conditions, vector, seeds, start, extra_saves, seeding, true)
+    }
+
+    #[allow(clippy::too_many_arguments)]
+    fn deck(&self, conditions: &Conditions, vector: u64, seeds: &[f64], start: &str, extra_saves: &[String], seeding: Seeding, pwl: bool) -> Result<String> {
         let discovery = self.source;
         if seeds.len() != discovery.circuit.nets.len() {
             bail!("{}: {} seeds for {} nets", self.cell, seeds.len(), discovery.circuit.nets.len());
@@ -214,7 +224,11 @@ impl<'a> Fixture<'a> {
         let mut sources = Vec::new();
         for (k, input) in self.inputs.iter().enumerate() {
             let value = if vector >> k & 1 == 1 { conditions.vdd } else { 0.0 };
-            sources.push(format!("v_{0} {0} 0 pulse({1})", input.to_lowercase(), held(value)));
+            if pwl {
+                sources.push(format!("v_{0} {0} 0 pwl(0 {value})", input.to_lowercase()));
+            } else {
+                sources.push(format!("v_{0} {0} 0 pulse({1})", input.to_lowercase(), held(value)));
+            }
         }
         let mut loads = Vec::new();
         let mut saves = vec![];

@@ -296,5 +296,5 @@ pub fn pin_capacitance(sweeps: &[ArcSweep], input: &str, conditions: &Conditions
     if !(rise > 0.0 && fall > 0.0 && rise.is_finite() && fall.is_finite()) {
         bail!("input {input} took no charge ({rise:e} F rising, {fall:e} F falling)");
     }
-    Ok(InputPin { name: input.to_string(), rise_capacitance: rise / conditions.capacitance_unit, fall_capacitance: fall / conditions.capacitance_unit, clock: false, clock_gate: None })
+    Ok(InputPin { name: input.to_string(), rise_capacitance: rise / conditions.capacitance_unit, fall_capacitance: fall / conditions.capacitance_unit, clock: false, clock_gate: None, constraints: Vec::new() })
 }

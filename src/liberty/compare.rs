@@ -5,7 +5,7 @@ use super::syntax::{parse, parse_numbers, Group};
 use anyhow::{anyhow, bail, Context, Result};
 use std::path::Path;
 
-const TABLES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+const TABLES: [&str; 6] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint", "fall_constraint"];
 
 /// How far a candidate entry may stand from the reference: the larger of a share of the reference
 /// and an absolute amount of time. Capacitance and leakage take the share alone.
@@ -80,11 +80,12 @@ fn values(table: &Group, file: &str) -> Result<Vec<Vec<f64>>> {
 }
 
 /// A timing group's key: related pin, sense, timing type where it is not combinational, and when
-/// (or default).
+/// (or default). A timing check has no sense.
 fn timing_key(timing: &Group, file: &str) -> Result<String> {
     let related = text(timing, "related_pin", file)?;
     let when = timing.attribute("when").map(|attribute| attribute.value.trim_matches('"').to_string()).unwrap_or_else(|| "default".to_string());
-    let sense = text(timing, "timing_sense", file)?;
+    let check = timing.subgroups("rise_constraint").next().is_some() || timing.subgroups("fall_constraint").next().is_some();
+    let sense = if check { "check" } else { text(timing, "timing_sense", file)? };
     match timing.attribute("timing_type").map(|attribute| attribute.value.trim_matches('"')) {
         None | Some("combinational") => Ok(format!("{related} {sense} when {when}")),
         Some(kind) => Ok(format!("{related} {sense} {kind} when {when}")),

@@ -101,6 +101,43 @@ pub struct InputPin {
     pub clock: bool,
     /// The pin's part in a clock gate (`clock_gate_clock_pin` and the like).
     pub clock_gate: Option<ClockGatePin>,
+    /// Setup and hold of the pin against its clock, or the clock's own pulse widths.
+    pub constraints: Vec<Constraint>,
+}
+
+/// `timing_type` of a timing check.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, Serialize)]
+pub enum ConstraintType {
+    SetupRising,
+    SetupFalling,
+    HoldRising,
+    HoldFalling,
+    MinPulseWidth,
+}
+
+impl ConstraintType {
+    pub fn liberty_name(self) -> &'static str {
+        match self {
+            ConstraintType::SetupRising => "setup_rising",
+            ConstraintType::SetupFalling => "setup_falling",
+            ConstraintType::HoldRising => "hold_rising",
+            ConstraintType::HoldFalling => "hold_falling",
+            ConstraintType::MinPulseWidth => "min_pulse_width",
+        }
+    }
+}
+
+/// A timing check of an input against a related pin. Setup and hold tables are indexed by the
+/// constrained pin's slew, then the related pin's; a pulse width table by the pin's slew alone,
+/// one row with an empty `index_2`.
+#[derive(Debug, Clone, PartialEq, Serialize)]
+pub struct Constraint {
+    pub related_pin: String,
+    pub kind: ConstraintType,
+    /// `rise_constraint`: the constrained pin rising, or a high pulse.
+    pub rise: Option<Table>,
+    /// `fall_constraint`: the constrained pin falling, or a low pulse.
+    pub fall: Option<Table>,
 }
 
 /// An input's part in an integrated clock gate.

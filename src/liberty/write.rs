@@ -3,13 +3,14 @@
 use std::collections::{BTreeMap, HashSet};
 use std::fmt::Write;
 
-use anyhow::{anyhow, bail, Result};
+use anyhow::{anyhow, bail, Context, Result};
 
 use super::header::Header;
-use super::{CellModel, InputPin, LeakageState, OutputPin, Table, Timing, TimingType};
+use super::{CellModel, Constraint, ConstraintType, InputPin, LeakageState, OutputPin, Table, Timing, TimingType};
 
 const SIGNIFICANT_DIGITS: usize = 6;
 const DELAY_VARIABLES: [&str; 2] = ["input_net_transition", "total_output_net_capacitance"];
+const CONSTRAINT_VARIABLES: [&str; 2] = ["constrained_pin_transition", "related_pin_transition"];
 
 /// Prints a number with six significant digits in plain decimal notation, trailing zeros
 /// dropped, so that a rebuild gives the same bytes.
@@ -111,6 +112,27 @@ fn delay_templates(header: &Header) -> Templates {
         });
     }
     templates
+}
+
+/// The slew indices of the delay templates, each once, for the constraint templates.
+fn constraint_slews(header: &Header) -> Vec<Vec<f64>> {
+    let mut slews: Vec<Vec<f64>> = Vec::new();
+    for template in delay_templates(header).values() {
+        if !slews.contains(&template.index_1) && !slews.iter().any(|known| known.len() == template.index_1.len()) {
+            slews.push(template.index_1.clone());
+        }
+    }
+    slews
+}
+
+/// Name of the setup and hold template over `count` slews of each pin, as the kit names it.
+fn constraint_template(count: usize) -> String {
+    format!("constraint_template_{count}x{count}")
+}
+
+/// Name of the pulse width template over `count` slews, as the kit names it.
+fn pulse_template(count: usize) -> String {
+    format!("mpw_constraint_template_{count}x{count}")
 }
 
 /// The largest slew of the delay grids. The kit's files disagree on `default_max_transition`
@@ -257,6 +279,20 @@ pub(crate) fn library_text(name: &str, header: &Header, cells: &[String]) -> Res
         writeln!(out, "  }}")?;
     }
 
+    // write constraint templates over each delay grid's slews
+    for slews in constraint_slews(header) {
+        writeln!(out, "  lu_table_template ({}) {{", constraint_template(slews.len()))?;
+        writeln!(out, "    variable_1 : {};", CONSTRAINT_VARIABLES[0])?;
+        writeln!(out, "    variable_2 : {};", CONSTRAINT_VARIABLES[1])?;
+        writeln!(out, "    index_1 (\"{}\");", number_list(&slews)?)?;
+        writeln!(out, "    index_2 (\"{}\");", number_list(&slews)?)?;
+        writeln!(out, "  }}")?;
+        writeln!(out, "  lu_table_template ({}) {{", pulse_template(slews.len()))?;
+        writeln!(out, "    variable_1 : {};", CONSTRAINT_VARIABLES[0])?;
+        writeln!(out, "    index_1 (\"{}\");", number_list(&slews)?)?;
+        writeln!(out, "  }}")?;
+    }
+
     for cell in cells {
         out.push_str(cell);
     }
@@ -373,7 +409,59 @@ pub fn write_input(out: &mut String, pin: &InputPin) -> Result<()> {
         "      fall_capacitance : {};",
         number(pin.fall_capacitance)?
     )?;
+    let mut seen = HashSet::new();
+    for constraint in &pin.constraints {
+        let context = format!("{} of {} to {}", constraint.kind.liberty_name(), pin.name, constraint.related_pin);
+        if !seen.insert(constraint.kind) {
+            bail!("{context} is given twice");
+        }
+        write_constraint(out, constraint, &context)?;
+    }
     writeln!(out, "    }}")?;
+    Ok(())
+}
+
+fn write_constraint(out: &mut String, constraint: &Constraint, context: &str) -> Result<()> {
+    if constraint.rise.is_none() && constraint.fall.is_none() {
+        bail!("{context} has neither rise_constraint nor fall_constraint");
+    }
+    writeln!(out, "      timing () {{")?;
+    writeln!(out, "        related_pin : \"{}\";", constraint.related_pin)?;
+    writeln!(out, "        timing_type : {};", constraint.kind.liberty_name())?;
+    for (kind, table) in [("rise_constraint", &constraint.rise), ("fall_constraint", &constraint.fall)] {
+        let Some(table) = table else { continue };
+        let what = format!("{context} {kind}");
+        check_increasing(&format!("{what} index_1"), &table.index_1)?;
+        let pulse = constraint.kind == ConstraintType::MinPulseWidth;
+        if pulse != table.index_2.is_empty() {
+            bail!("{what}: a pulse width table has one index, a setup or hold table two");
+        }
+        if !pulse {
+            check_increasing(&format!("{what} index_2"), &table.index_2)?;
+        }
+        let columns = if pulse { 1 } else { table.index_2.len() };
+        let rows = if pulse { 1 } else { table.index_1.len() };
+        if table.values.len() != rows || table.values.iter().any(|row| row.len() != if pulse { table.index_1.len() } else { columns }) {
+            bail!("{what} has {} rows that do not fit its indices", table.values.len());
+        }
+        let template = if pulse { pulse_template(table.index_1.len()) } else { constraint_template(table.index_1.len()) };
+        if !pulse && table.index_2.len() != table.index_1.len() {
+            bail!("{what} is {}x{}, and the constraint templates are square", table.index_1.len(), table.index_2.len());
+        }
+        writeln!(out, "        {kind} ({template}) {{")?;
+        writeln!(out, "          index_1 (\"{}\");", number_list(&table.index_1)?)?;
+        if !pulse {
+            writeln!(out, "          index_2 (\"{}\");", number_list(&table.index_2)?)?;
+        }
+        writeln!(out, "          values ( \\")?;
+        for (row_number, row) in table.values.iter().enumerate() {
+            let separator = if row_number + 1 < table.values.len() { "," } else { "" };
+            writeln!(out, "            \"{}\"{separator} \\", number_list(row)?)?;
+        }
+        writeln!(out, "          );")?;
+        writeln!(out, "        }}")?;
+    }
+    writeln!(out, "      }}")?;
     Ok(())
 }
 
@@ -547,7 +635,14 @@ fn cell_text(cell: &CellModel, header: &Header) -> Result<String> {
     let mut inputs: Vec<&InputPin> = cell.inputs.iter().collect();
     inputs.sort_by(|a, b| a.name.cmp(&b.name));
     for pin in inputs {
-        write_input(&mut out, pin)?;
+        let counts: Vec<usize> = constraint_slews(header).iter().map(Vec::len).collect();
+        if let Some(constraint) = pin.constraints.iter().find(|constraint| constraint.rise.iter().chain(&constraint.fall).any(|table| !counts.contains(&table.index_1.len()))) {
+            bail!("cell {} {} of {}: the header has no constraint template of its size", cell.name, constraint.kind.liberty_name(), pin.name);
+        }
+        if let Some(constraint) = pin.constraints.iter().find(|constraint| !cell.inputs.iter().any(|input| input.name == constraint.related_pin && input.clock)) {
+            bail!("cell {} {} of {}: {} is not the cell's clock", cell.name, constraint.kind.liberty_name(), pin.name, constraint.related_pin);
+        }
+        write_input(&mut out, pin).with_context(|| format!("cell {}", cell.name))?;
     }
     let mut outputs: Vec<&OutputPin> = cell.outputs.iter().collect();
     outputs.sort_by(|a, b| a.name.cmp(&b.name));
@@ -626,6 +721,7 @@ pub(crate) mod samples {
                     fall_capacitance: 0.5875,
                     clock: false,
                     clock_gate: None,
+                    constraints: Vec::new(),
                 },
                 InputPin {
                     name: "A".into(),
@@ -633,6 +729,7 @@ pub(crate) mod samples {
                     fall_capacitance: 0.4,
                     clock: false,
                     clock_gate: None,
+                    constraints: Vec::new(),
                 },
             ],
             outputs: vec![OutputPin {
@@ -866,6 +963,56 @@ mod tests {
         assert!(text.contains("        timing_sense : non_unate;\n        timing_type : rising_edge;\n"), "{text}");
         assert!(text.contains("        timing_type : combinational;\n"), "{text}");
         assert!(text.contains("    latch (IQ,IQN) {\n      data_in : \"A\";\n      enable : \"B\";\n    }\n  }\n"), "the group closes the cell:\n{text}");
+    }
+
+    #[test]
+    fn constraints_are_written_on_their_pins_and_read_by_opensta() {
+        use super::super::{Constraint, ConstraintType};
+        let index = vec![5.0, 20.0, 80.0];
+        let square = |offset: f64| Table { index_1: index.clone(), index_2: index.clone(), values: vec![vec![offset + 1.5, offset + 2.25, offset + 2.5], vec![offset + 3.0, offset + 4.125, offset + 4.5], vec![offset + 6.0, offset + 7.25, offset + 8.0]] };
+        let pulse = |offset: f64| Table { index_1: index.clone(), index_2: Vec::new(), values: vec![vec![offset + 20.5, offset + 30.25, offset + 61.0]] };
+        let mut flop = nand();
+        flop.name = "DFFHQNx1_ASAP7_75t_R".into();
+        flop.inputs[0].clock = true;
+        flop.outputs[0].function = "IQN".into();
+        flop.outputs[0].timing.truncate(1);
+        flop.outputs[0].timing[0].timing_type = TimingType::RisingEdge;
+        flop.outputs[0].timing[0].sense = super::super::TimingSense::NonUnate;
+        flop.storage = Some("    ff (IQ,IQN) {\n      clocked_on : \"B\";\n      next_state : \"A\";\n    }\n".into());
+        flop.inputs[1].constraints = vec![
+            Constraint { related_pin: "B".into(), kind: ConstraintType::SetupRising, rise: Some(square(0.0)), fall: Some(square(10.0)) },
+            Constraint { related_pin: "B".into(), kind: ConstraintType::HoldRising, rise: Some(square(-5.0)), fall: Some(square(-8.0)) },
+        ];
+        flop.inputs[0].constraints = vec![Constraint { related_pin: "B".into(), kind: ConstraintType::MinPulseWidth, rise: Some(pulse(0.0)), fall: Some(pulse(4.0)) }];
+        let text = write_cell_library(&small_header(), &flop).unwrap();
+        assert!(text.contains("  lu_table_template (constraint_template_3x3) {\n    variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;\n"), "{text}");
+        assert!(text.contains("  lu_table_template (mpw_constraint_template_3x3) {\n    variable_1 : constrained_pin_transition;\n    index_1"), "{text}");
+        assert!(text.contains("        timing_type : setup_rising;\n        rise_constraint (constraint_template_3x3) {"), "{text}");
+        assert!(text.contains("        timing_type : min_pulse_width;\n        rise_constraint (mpw_constraint_template_3x3) {\n          index_1 (\"5, 20, 80\");\n          values ( \\\n            \"20.5, 30.25, 61\" \\\n"), "{text}");
+        let directory = Scratch::new("constraints");
+        let library = directory.join("flop.lib");
+        std::fs::write(&library, &text).unwrap();
+        let script = directory.join("read.tcl");
+        std::fs::write(&script, format!("read_liberty {}\nexit\n", library.display())).unwrap();
+        let output = run("sta", &["-no_init", "-no_splash", "-exit", script.to_str().unwrap()]);
+        assert!(!output.contains("Warning") && !output.contains("Error"), "{output}");
+
+        // a pulse table with two indices, a check against a pin that is no clock, or one given twice fails
+        let mut two_index_pulse = flop.clone();
+        two_index_pulse.inputs[0].constraints[0].rise = Some(square(0.0));
+        let mut against_data = flop.clone();
+        against_data.inputs[1].constraints[0].related_pin = "A".into();
+        let mut twice = flop.clone();
+        let again = twice.inputs[1].constraints[0].clone();
+        twice.inputs[1].constraints.push(again);
+        let mut empty = flop.clone();
+        empty.inputs[1].constraints[0].rise = None;
+        empty.inputs[1].constraints[0].fall = None;
+        let mut no_template = flop.clone();
+        no_template.inputs[1].constraints[0].rise = Some(Table { index_1: vec![5.0, 20.0], index_2: vec![5.0, 20.0], values: vec![vec![1.0, 2.0], vec![3.0, 4.0]] });
+        for (what, cell) in [("pulse with two indices", two_index_pulse), ("check against a data pin", against_data), ("check given twice", twice), ("check with no table", empty), ("check with no template of its shape", no_template)] {
+            assert!(write_cell_library(&small_header(), &cell).is_err(), "{what}");
+        }
     }
 
     #[test]

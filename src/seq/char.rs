@@ -174,7 +174,16 @@ pub fn characterise(kit: &Kit, read: &Cell, corner: &str, shipped: &ShippedLibra
         if !(rise > 0.0 && fall > 0.0 && rise.is_finite() && fall.is_finite()) {
             bail!("{cell}: input {name} took no charge ({rise:e} F rising, {fall:e} F falling)");
         }
-        inputs.push(InputPin { name: name.clone(), rise_capacitance: rise / conditions.capacitance_unit, fall_capacitance: fall / conditions.capacitance_unit, clock: pin == clock, clock_gate: None });
+        inputs.push(InputPin { name: name.clone(), rise_capacitance: rise / conditions.capacitance_unit, fall_capacitance: fall / conditions.capacitance_unit, clock: pin == clock, clock_gate: None, constraints: Vec::new() });
+    }
+    // setup, hold and pulse width over the slews of the delay grid, at its first load
+    if let Storage::Ff { .. } | Storage::Latch { .. } = model.storage {
+        let latch = matches!(model.storage, Storage::Latch { .. });
+        let (constraints, cost) = super::constraint::measure(session, &fixture, &conditions, &found.machine, latch, clock, high, &grid.index_1, conditions.time_unit, loads[0], progress)?;
+        progress(&format!("{cell}: {} constraint entries in {} trials and {} nominal runs", cost.entries, cost.trials, cost.nominal_runs));
+        for (pin, constraint) in constraints {
+            inputs[pin].constraints.push(constraint);
+        }
     }
     if gate {
         let parts = clock_gate_pins(&fixture.inputs, clock, &kit.test_pins).with_context(|| format!("{cell}: the parts of its clock gate's pins"))?;
@@ -393,14 +402,14 @@ fn settling_window(edge: &Edge) -> f64 {
 /// bounded by the fastest ramp of the run, so a lead-in edge ramps as slowly as the measured one
 /// where that is slower: 10 ps lead-in edges held DFFASRHQNx1_R's runs at slews of 320 ps to the
 /// step of a 10 ps ramp, 2,440 time points a run at TT.
-const PREROLL_RAMP: f64 = 10e-12;
+pub(super) const PREROLL_RAMP: f64 = 10e-12;
 
 /// The shortest sequence of toggles into `target` from a state where every net that `target`
 /// leaves floating is driven, so those nets carry the charge that history gives them. A net set
 /// at mid-supply by `.ic` instead keeps that charge, and DHLx1_R's clock to Q fall came out 6%
 /// fast that way against a run that wrote the state. Returns the first state and the inputs
 /// toggled in order; a target with no floating net is its own start.
-fn preroll(found: &NetlistMachine, target: usize) -> Option<(usize, Vec<usize>)> {
+pub(super) fn preroll(found: &NetlistMachine, target: usize) -> Option<(usize, Vec<usize>)> {
     let machine = &found.machine;
     let floating: Vec<usize> = (0..found.levels[target].len()).filter(|net| !found.levels[target][*net].is_clean()).collect();
     if floating.is_empty() {

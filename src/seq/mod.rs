@@ -4,6 +4,7 @@ pub mod arcs;
 pub mod char;
 pub mod compare;
 pub mod confirm;
+pub mod constraint;
 pub mod infer;
 pub mod machine;
 pub mod model;
