@@ -15,7 +15,7 @@ MERGED   := $(LIBDIR)/ibra_asap7_$(corner).lib
 # the sign-off set: signoff/sets/ci.toml (CI's sample) or signoff/sets/release.toml (the whole list)
 SET      ?= ci
 
-.PHONY: all build lib signoff-libs sample release release-report seq seq-report sweep sweep-libs kit-cells kit-seq-cells seq-test-lib seq-function-report sweep-part-report sweep-report split-study test unit lint lint-report checks arcs-report leakage path path-report map sta-read histogram histogram-report bench step-study signoff pending netlists clean
+.PHONY: all build lib signoff-libs sample release release-report constraints seq seq-report sweep sweep-libs kit-cells kit-seq-cells seq-test-lib seq-function-report sweep-part-report sweep-report split-study test unit lint lint-report checks arcs-report leakage path path-report map sta-read histogram histogram-report bench step-study signoff pending netlists clean
 
 all: lib
 
@@ -57,7 +57,7 @@ else ifneq ($(filter sweep-%,$(SET)),)
 else ifeq ($(SET),seq)
 	$(MAKE) --no-print-directory signoff-libs SET=ci
 	rm -rf build/seq/tt build/seq/ss build/seq/ff
-	$(IBRA) char --cells $(SEQ_LIST) --flavours R,L,SL --corner TT,SS,FF --jobs $(JOBS) --pending signoff/pending \
+	$(IBRA) char --cells $(SEQ_LIST) --flavours R,L,SL --corner TT,SS,FF --jobs $(JOBS) --pending signoff/pending --constraints \
 	    --out 'build/seq/{corner}/cells' --record build/seq/run.json \
 	    --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')"
 	for c in tt ss ff; do \
@@ -89,6 +89,18 @@ release: build
 release-report: build
 	$(IBRA) report release --signoff build/signoff/asap7-release --out reports/release_run.md \
 	    --run "make release at commit $$(git rev-parse --short HEAD) on $$(date -u +%F), $(JOBS) workers on $$(nproc) cores of $$(uname -n)"
+
+# setup, hold and pulse width of DFFHQNx1_R and DHLx1_R at CORNER, measured with --constraints and
+# checked at points the library never measured; the report is written whatever the verdict
+CONSTRAINT_CELLS := DFFHQNx1_ASAP7_75t_R DHLx1_ASAP7_75t_R
+constraints: build
+	mkdir -p build/constraints
+	printf '%s\n' $(CONSTRAINT_CELLS) > build/constraints/cells.txt
+	$(IBRA) char --cells build/constraints/cells.txt --corner $(CORNER) --jobs $(JOBS) --constraints --out 'build/constraints/{corner}'
+	$(IBRA) merge build/constraints/$(corner)/*.lib --name ibra_asap7_constraints_$(corner) -o build/constraints/ibra_asap7_constraints_$(corner).lib
+	$(IBRA) check constraints build/constraints/ibra_asap7_constraints_$(corner).lib --corner $(CORNER) --work build/check/constraints/$(corner) \
+	    --jobs $(JOBS) --report reports/seq_constraints.md \
+	    --run "make constraints CORNER=$(CORNER) at commit $$(git rev-parse --short HEAD) on $$(date -u +%F), $(JOBS) workers on $$(nproc) cores"
 
 # the sequential list in R, L and SL at three corners, signed off as asap7-seq; the report of the run
 # is written whatever its verdict, and the verdict is make's exit status
@@ -265,6 +277,7 @@ histogram-report: build
 # cost of the default step against the reference step, and the study that chose it
 bench: build
 	bash scripts/bench.sh
+	bash scripts/bench_constraints.sh
 
 step-study: build
 	@[ -d build/bench/reference/lib ] || { echo "step-study: run make bench first for the reference libraries"; exit 1; }

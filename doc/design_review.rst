@@ -277,7 +277,11 @@ name the pending rows that hold them open.
        22.3 ps whatever the setup), and ICGx1 with GCLK held low and removal have no output edge.
      - critical
      - The criterion is chosen from the state machine.
-     - Not built: ``ibra:build:seq_constraints`` and ``ibra:build:check_constraints``.
+     - ``seq::constraint`` picks the pushout on the clock for a flip-flop's setup, hold and pulse
+       width, the pushout on the data pin for a latch's setup, and the excursion for a latch's hold.
+       DHLx1_R's setup_falling and hold_falling tables come from those criteria at TT, SS and FF
+       in CI's sign-off set. ICGx1, recovery and removal are not built:
+       ``ibra:build:seq_constraints``.
    * - 2-18
      - Stored states of DFFHQNx1_R miss their operating point with nodesets on driven nets only
        (four of eight fall back to gmin stepping, three settle in the other state).
@@ -341,7 +345,9 @@ name the pending rows that hold them open.
      - Setup search from 10 ps away needs more than 10 trials (DFFHQNx1_R loses capture below 8 ps).
      - medium
      - Start from two neighbours' extrapolation, at most 14 trials.
-     - Not built: ``ibra:build:seq_constraints``.
+     - ``seq::search::tests::converges_to_the_pushout_point_within_seven_trials`` and
+       ``fourteen_trials_pass_and_fifteen_fail``; ``scripts/bench_constraints.sh`` reports the
+       trials per entry of the four cells.
    * - 2-22
      - Found at review before the round: a review run stopped two cells outside the delivery list
        with ``Warning: singular matrix: check node n.x1.nm3#t`` (XOR2xp5_SL at SS, A to Y with

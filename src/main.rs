@@ -76,6 +76,9 @@ enum Command {
         /// The commit of the sources, kept in the record as it is given
         #[arg(long)]
         commit: Option<String>,
+        /// Also measure setup, hold and minimum pulse width of flip-flops and latches
+        #[arg(long)]
+        constraints: bool,
     },
     /// Group a cell list into the kit sweep's parts, in list order, and print the parts file
     Parts {
@@ -110,6 +113,9 @@ enum Command {
         /// Write the cell from grid points its parts stored in the cache; a point missing there fails
         #[arg(long)]
         join: bool,
+        /// Also measure setup, hold and minimum pulse width of a flip-flop or latch
+        #[arg(long)]
+        constraints: bool,
     },
     /// Compare two libraries entry by entry: timing tables, pin capacitance and leakage
     Compare {
@@ -295,6 +301,26 @@ enum Check {
         #[arg(long, default_value = "build/check/leakage")]
         work: PathBuf,
     },
+    /// Setup, hold and pulse width tables of a written library against fresh `ngspice -b` searches
+    Constraints {
+        /// The written library
+        library: PathBuf,
+        /// The library's corner, whose models are run
+        #[arg(long, default_value = "TT")]
+        corner: String,
+        /// Folder for the decks and ngspice's output
+        #[arg(long, default_value = "build/check/constraints")]
+        work: PathBuf,
+        /// Searches run at a time, each trial one single-threaded ngspice process
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// Write the per-point table here
+        #[arg(long)]
+        report: Option<PathBuf>,
+        /// Words naming the run, for the report
+        #[arg(long, default_value = "ibra check constraints")]
+        run: String,
+    },
     /// A chain of library cells timed by OpenSTA against the same chain in ngspice
     Path {
         /// The written library
@@ -351,8 +377,8 @@ fn run(cli: Cli) -> Result<ExitCode> {
     match cli.command {
         Command::Lint { .. } => unreachable!("lint returned above"),
         Command::Discover { cell, netlist, json } => discover(&kit, &cell, netlist.as_deref(), json),
-        Command::Char { cells, flavours, corner, jobs, out, cache, step, pending, split, record, commit } => {
-            let options = CharOptions { jobs, out: out.as_deref(), cache: &cache, step: &step, pending: pending.as_deref(), split, record: record.as_deref(), commit: commit.as_deref() };
+        Command::Char { cells, flavours, corner, jobs, out, cache, step, pending, split, record, commit, constraints } => {
+            let options = CharOptions { jobs, out: out.as_deref(), cache: &cache, step: &step, pending: pending.as_deref(), split, record: record.as_deref(), commit: commit.as_deref(), constraints };
             char_cells(&kit, &cells, &flavours, &corner, &options)?;
             Ok(ExitCode::SUCCESS)
         }
@@ -360,8 +386,8 @@ fn run(cli: Cli) -> Result<ExitCode> {
             print!("{}", ibra::char::parts::parts_file(&kit, &cells, &flavours, &corner, limit)?);
             Ok(ExitCode::SUCCESS)
         }
-        Command::CharJob { cell, corner, out, cache, step, part, join } => {
-            char_job(&kit, &cell, &corner, &out, cache.as_deref(), &step, part, join)?;
+        Command::CharJob { cell, corner, out, cache, step, part, join, constraints } => {
+            char_job(&kit, &cell, &corner, &out, cache.as_deref(), &step, part, join, constraints)?;
             Ok(ExitCode::SUCCESS)
         }
         Command::Compare { reference, candidate, relative, picoseconds } => compare(&reference, &candidate, relative, picoseconds),
@@ -370,6 +396,7 @@ fn run(cli: Cli) -> Result<ExitCode> {
         Command::Check { check: Check::Arcs { selection, jobs, report, run } } => check_arcs(&kit, &selection, jobs, report.as_deref(), &run),
         Command::Check { check: Check::Path { library, work, report, run } } => check_path(&kit, &library, &work, report.as_deref(), &run),
         Command::Check { check: Check::Leakage { library, netlist, corner, work } } => check_leakage(&kit, &library, &corner, netlist.as_deref(), &work),
+        Command::Check { check: Check::Constraints { library, corner, work, jobs, report, run } } => check_constraints(&kit, &library, &corner, &work, jobs, report.as_deref(), &run),
         Command::Report { report: Report::Histogram { signoff, corner, out, plots, run } } => report_histogram(&signoff, &corner, &out, &plots, &run),
         Command::Report { report: Report::Release { signoff, out, run } } => {
             let release = ibra::report::release::read(&signoff)?;
@@ -825,6 +852,32 @@ fn check_leakage(kit: &Kit, library: &Path, corner: &str, netlist: Option<&Path>
     }
     eprintln!("check leakage: {} cells, {failed} failed", cells.len());
     Ok(if failed > 0 { ExitCode::from(1) } else { ExitCode::SUCCESS })
+}
+
+fn check_constraints(kit: &Kit, library: &Path, corner: &str, work: &Path, jobs: Option<usize>, report: Option<&Path>, run: &str) -> Result<ExitCode> {
+    if !library.is_file() {
+        return Err(bad(format!("library {} not found", library.display())));
+    }
+    let flavour = kit.flavours.keys().next().ok_or_else(|| bad(format!("kit {} names no flavour", kit.name)))?;
+    kit.corner(corner, flavour).map_err(|error| bad(format!("{error:#}")))?;
+    let started = std::time::Instant::now();
+    let progress = |line: &str| eprintln!("{:8.1} s  {line}", started.elapsed().as_secs_f64());
+    let outcome = ibra::check::constraints::check_library(kit, library, corner, work, worker_count(jobs), &progress)?;
+    for point in &outcome.points {
+        println!("{}", point.line());
+    }
+    for cell in &outcome.bare {
+        println!("{cell}: FAIL, the cell stores a bit and holds no setup, hold or pulse width table");
+    }
+    if let Some(worst) = outcome.worst() {
+        println!("worst: {}", worst.line());
+    }
+    if let Some(path) = report {
+        write_atomically(path, &ibra::check::constraints::report(&outcome, run))?;
+        eprintln!("check constraints: report written to {}", path.display());
+    }
+    eprintln!("check constraints: {} points, {} failed, {:.1} s", outcome.points.len(), outcome.failed(), outcome.wall);
+    Ok(if outcome.passed() { ExitCode::SUCCESS } else { ExitCode::from(1) })
 }
 
 fn check_path(kit: &Kit, library: &Path, work: &Path, report: Option<&Path>, run: &str) -> Result<ExitCode> {

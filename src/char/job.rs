@@ -31,12 +31,14 @@ pub struct CharOptions<'a> {
     pub record: Option<&'a Path>,
     /// The commit of the sources that the run was made from, kept in the record as it is given.
     pub commit: Option<&'a str>,
+    /// Measure setup, hold and pulse width of flip-flops and latches too.
+    pub constraints: bool,
 }
 
 /// Characterises every cell of `list` at every corner, one worker process a cell or a part of one,
 /// and fails unless each cell and corner was written or is left out by a row of the pending list.
 pub fn char_cells(kit: &Kit, list: &Path, flavours: &[String], corners: &[String], options: &CharOptions) -> Result<()> {
-    let CharOptions { jobs, out, cache, step, pending, split, record, commit } = *options;
+    let CharOptions { jobs, out, cache, step, pending, split, record, commit, constraints } = *options;
     let run_started = std::time::Instant::now();
     // check every input before any work starts
     Step::parse(step).map_err(|error| input_error(format!("{error:#}")))?;
@@ -121,6 +123,9 @@ pub fn char_cells(kit: &Kit, list: &Path, flavours: &[String], corners: &[String
             "--step".into(),
             step.into(),
         ];
+        if constraints {
+            args.push("--constraints".into());
+        }
         let (tag, transients) = match role {
             Role::Whole => (String::new(), plan.toggles * plan.per_toggle),
             Role::Part(k) => {
@@ -505,7 +510,7 @@ fn reap(child: &std::process::Child) -> Result<Option<Reaped>> {
 /// `part`, it measures only that part of the cell's toggles into the cache and writes nothing; with
 /// `join`, it writes the cell from grid points its parts stored, and a point missing there fails.
 #[allow(clippy::too_many_arguments)]
-pub fn char_job(kit: &Kit, cell: &str, corners: &[String], out: &str, cache: Option<&Path>, step: &str, part: Option<(usize, usize)>, join: bool) -> Result<()> {
+pub fn char_job(kit: &Kit, cell: &str, corners: &[String], out: &str, cache: Option<&Path>, step: &str, part: Option<(usize, usize)>, join: bool, constraints: bool) -> Result<()> {
     let step = Step::parse(step)?;
     let started = std::time::Instant::now();
     if corners.is_empty() {
@@ -548,7 +553,7 @@ pub fn char_job(kit: &Kit, cell: &str, corners: &[String], out: &str, cache: Opt
                 }
                 let files: Vec<std::path::PathBuf> = corner_target.liberty.iter().chain(&corner_target.sequential).cloned().collect();
                 let shipped = crate::liberty::header::read_shipped(&files)?;
-                let model = crate::seq::char::characterise(kit, &read, corner, &shipped, cache.as_ref(), step, &mut session, &mut progress)?;
+                let model = crate::seq::char::characterise(kit, &read, corner, &shipped, cache.as_ref(), step, constraints, &mut session, &mut progress)?;
                 let text = crate::liberty::write::write_cell_library(&shipped.header, &model)?;
                 return write_atomically(&output, &text);
             }

@@ -1,6 +1,7 @@
 // The project's own checks
 
 pub mod arcs;
+pub mod constraints;
 pub mod function;
 pub mod leakage;
 pub mod path;

@@ -92,7 +92,7 @@ fn edge_state(found: &NetlistMachine, clock: usize, high: bool, output: usize, r
 /// Characterises one sequential cell at one corner: its clock-to-output arcs, a latch's data
 /// arcs while it is open, pin capacitance, and leakage of every stored state.
 #[allow(clippy::too_many_arguments)]
-pub fn characterise(kit: &Kit, read: &Cell, corner: &str, shipped: &ShippedLibrary, cache: Option<&Cache>, step: Step, session: &mut Session, progress: &mut dyn FnMut(&str)) -> Result<CellModel> {
+pub fn characterise(kit: &Kit, read: &Cell, corner: &str, shipped: &ShippedLibrary, cache: Option<&Cache>, step: Step, constraints: bool, session: &mut Session, progress: &mut dyn FnMut(&str)) -> Result<CellModel> {
     let cell = read.target.cell.clone();
     let found = super::discover(&read.circuit)?;
     let model = &found.inferred.model;
@@ -177,7 +177,7 @@ pub fn characterise(kit: &Kit, read: &Cell, corner: &str, shipped: &ShippedLibra
         inputs.push(InputPin { name: name.clone(), rise_capacitance: rise / conditions.capacitance_unit, fall_capacitance: fall / conditions.capacitance_unit, clock: pin == clock, clock_gate: None, constraints: Vec::new() });
     }
     // setup, hold and pulse width over the slews of the delay grid, at its first load
-    if let Storage::Ff { .. } | Storage::Latch { .. } = model.storage {
+    if let (true, Storage::Ff { .. } | Storage::Latch { .. }) = (constraints, &model.storage) {
         let latch = matches!(model.storage, Storage::Latch { .. });
         let (constraints, cost) = super::constraint::measure(session, &fixture, &conditions, &found.machine, latch, clock, high, &grid.index_1, conditions.time_unit, loads[0], progress)?;
         progress(&format!("{cell}: {} constraint entries in {} trials and {} nominal runs", cost.entries, cost.trials, cost.nominal_runs));

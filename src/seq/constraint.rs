@@ -32,9 +32,12 @@ const LEAD_IN_WINDOW: f64 = 200e-12;
 const MARGIN: f64 = 20e-12;
 /// Bounds of the largest time step of a trial. Trap holds its own step small through the edges,
 /// and a trial's offset is judged against a nominal run at the same step, so a step of a quarter
-/// of the fastest ramp, at most 5 ps, keeps a 1 ns trial near 0.3 s.
+/// of the fastest ramp, at most 2.5 ps, keeps a 1 ns trial near 0.3 s.
 const STEP_FLOOR: f64 = 0.5e-12;
-const STEP_CEILING: f64 = 5e-12;
+const STEP_CEILING: f64 = 2.5e-12;
+/// Reruns of a trial that trap stopped with "timestep too small", each at a quarter of the step.
+/// DHLx1_R's setup at 20 ps and 320 ps stopped that way at a 5 ps step on the PWL's corners.
+const STEP_RETRIES: usize = 2;
 /// First guess and spacing of an entry with no measured neighbour.
 const DEFAULT_START: f64 = 10e-12;
 const DEFAULT_SPACING: f64 = 10e-12;
@@ -263,11 +266,24 @@ impl Bench<'_> {
         for name in &self.storage {
             watches.push(Watch { vector: format!("x1.{}", name.to_lowercase()), samples: vec![sample], ..Default::default() });
         }
-        let mut recorder = Recorder::new(watches);
-        let largest = (0.25 * fastest).clamp(STEP_FLOOR, STEP_CEILING);
-        let first_step = (fastest / 20.0).clamp(SMALLEST_STEP, largest);
-        let points = session.run(&format!("tran {first_step:e} {stop:e} 0 {largest:e}"), &mut recorder, Limits { max_points: point_limit(stop, largest) })?;
-        count_transient(points);
+        // run again at a quarter of the step where trap stops on a PWL corner
+        let mut largest = (0.25 * fastest).clamp(STEP_FLOOR, STEP_CEILING);
+        let mut attempt = 0;
+        let recorder = loop {
+            let mut recorder = Recorder::new(watches.clone());
+            let first_step = (fastest / 20.0).clamp(SMALLEST_STEP, largest);
+            match session.run(&format!("tran {first_step:e} {stop:e} 0 {largest:e}"), &mut recorder, Limits { max_points: point_limit(stop, largest) }) {
+                Ok(points) => {
+                    count_transient(points);
+                    break recorder;
+                }
+                Err(error) if attempt < STEP_RETRIES && format!("{error:#}").to_lowercase().contains("timestep too small") => {
+                    attempt += 1;
+                    largest *= 0.25;
+                }
+                Err(error) => return Err(error),
+            }
+        };
         recorder.finish()?;
         if recorder.last_time < stop * (1.0 - 1e-9) {
             bail!("transient ended at {:e} s before its stop time {stop:e} s", recorder.last_time);
@@ -412,6 +428,7 @@ pub fn measure(
         .with_context(|| what.clone());
         session.unload()?;
         let (values, own) = result?;
+        progress(&format!("{what}: {} entries in {} trials and {} nominal runs", own.entries, own.trials, own.nominal_runs));
         cost.entries += own.entries;
         cost.trials += own.trials;
         cost.nominal_runs += own.nominal_runs;

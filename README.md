@@ -57,9 +57,10 @@ by `-D set=NAME` and names the run `asap7-NAME`:
 
 | set | cells | made by | run by |
 |---|---|---|---|
-| `ci` | `cells/ci_sample.txt`: each cell of the delivery list once, its flavour turning R, L, SL, at TT, SS and FF | `make signoff-libs SET=ci`, which also builds the whole list at TT for the other stages | `make test` on every landing |
+| `ci` | `cells/ci_sample.txt`: each cell of the delivery list once, its flavour turning R, L, SL, with DFFHQNx1_R and DHLx1_R (`cells/ci_seq_sample.txt`), at TT, SS and FF | `make signoff-libs SET=ci`, which also builds the whole list at TT for the other stages | `make test` on every landing |
 | `release` | the whole delivery list in R, L and SL at TT, SS and FF | `make signoff-libs SET=release` | `make release` |
 | `sweep-K` | part K of the kit sweep (`cells/sweep_parts.txt`) in R at TT, SS and FF, with XNOR2xp5_SL from the sample | `make signoff-libs SET=sweep-K` | `make sweep PART=K FLAVOURS=R` |
+| `seq` | the sequential list (`cells/seq.txt`) in R, L and SL at TT, SS and FF, with XNOR2xp5_SL from the sample | `make signoff-libs SET=seq` | `make seq`, which writes `reports/seq_run.md` |
 
 Every set includes `signoff/asap7.limits.toml` and fails on the same limits. CI carries the sample
 rather than the whole list because the whole list at three corners does not fit CI's time on two
@@ -143,12 +144,13 @@ cores and 85 minutes on 2, before its sign-off. signoff gave 145 s for the fault
 |---|---|
 | `ibra lint CELL \| FILE.sp [--cell NAME] [--kit asap7\|sky130] [--models FILE...]` | reports source loops, undriven gates, wrong element letters and tie outputs wired to a rail |
 | `ibra discover CELL [--netlist FILE.sp] [--json]` | prints the function, every arc with its `when`, and the default arcs; for a cell that stores a bit, its `ff`, `latch` or clock gate `statetable` and the storage nets behind it |
-| `ibra char --cells LIST --flavours R,L,SL --corner TT,SS,FF [--out DIR] [--jobs N] [--cache DIR] [--step RULE] [--pending FILE] [--split N] [--record FILE] [--commit TEXT]` | writes `build/lib/<corner>/cells/<CELL>.lib` per cell, flavour and corner (`{corner}` in `--out` stands for the corner); a cell over N transients a job (2,500) is split by toggle, and a flip-flop or latch is one job |
+| `ibra char --cells LIST --flavours R,L,SL --corner TT,SS,FF [--out DIR] [--jobs N] [--cache DIR] [--step RULE] [--pending FILE] [--split N] [--record FILE] [--commit TEXT] [--constraints]` | writes `build/lib/<corner>/cells/<CELL>.lib` per cell, flavour and corner (`{corner}` in `--out` stands for the corner); a cell over N transients a job (2,500) is split by toggle, and a flip-flop or latch is one job, with its setup, hold and pulse width under `--constraints` |
 | `ibra parts --cells LIST [--flavours R] [--corner TT,SS,FF] [--limit 60000]` | groups the list in its order into the kit sweep's parts and prints the parts file |
 | `ibra compare REFERENCE.lib CANDIDATE.lib [--relative 0.005] [--picoseconds 0.2]` | compares two libraries entry by entry and lists the entries outside the tolerance |
 | `ibra check function [CELL...] [--cells LIST --flavours R,L,SL] [--corner TT] [--netlist FILE.sp] [--liberty FILE...] [--report FILE]` | compares each output's function with the shipped Liberty's, vector by vector, and a sequential cell's model with the shipped one, state by state |
 | `ibra check arcs [CELL...] [--cells LIST --flavours R,L,SL] [--corner TT] [--jobs N] [--report FILE]` | simulates every single-input toggle and compares arcs, senses and non-arcs with the netlist's; for a storing cell, every edge from every state of its machine |
 | `ibra check leakage LIB [--corner TT] [--netlist FILE.sp] [--work DIR]` | runs every leakage state of a written library again with `ngspice -b` and compares |
+| `ibra check constraints LIB [--corner TT] [--work DIR] [--jobs N] [--report FILE --run TEXT]` | searches setup, hold and pulse width afresh with `ngspice -b` at points the library never measured and compares within 5% or 2 ps |
 | `ibra check path LIB [--work DIR] [--report FILE]` | times a chain of cells with OpenSTA on the library and runs it in ngspice; the path delays must agree within 10% |
 | `ibra report histogram [--signoff DIR] [--corner TT] --out FILE [--plots DIR]` | writes delay and slew error statistics and the kit median per flavour from signoff's last run |
 | `ibra report release [--signoff DIR] --out FILE` | writes each cell's verdict, worst arcs item and kit median per flavour and corner from a release run |
@@ -349,11 +351,58 @@ operating point from nodesets on every merged net of the R-merged deck, nets tha
 leaves at Z at mid-supply, and a state whose stored nets end more than 10% of the supply from their
 level is an error that names it.
 
-The writer adds `clock : true` to the clock pin and the model's `ff` or `latch` group. Setup, hold
-and pulse width are not measured yet, and signoff notes them as missing. CI characterises
-DFFHQNx1_R and DHLx1_R (`cells/ci_seq_sample.txt`) at TT, SS and FF into `build/lib/<corner>/seq`
-and signs them off with the sample, apart from each corner's merged library. `make leakage`
-checks their libraries one by one.
+The writer adds `clock : true` to the clock pin and the model's `ff` or `latch` group. CI
+characterises DFFHQNx1_R and DHLx1_R (`cells/ci_seq_sample.txt`) at TT, SS and FF into
+`build/lib/<corner>/seq` and signs them off with the sample, apart from each corner's merged
+library. `make leakage` checks their libraries one by one.
+
+### Setup, hold and pulse width
+
+A flip-flop's or a latch's timing checks are searches on an offset: between the constrained pin's
+50% point and the clock's for setup and hold, and between a pulse's two 50% points for its width.
+Each check starts from the first state of the machine from which its sequence moves the output as
+the check needs, reached by the same lead-in as the clock arcs, and each trial is one transient with
+PWL inputs at the first load of the delay grid. Larger offsets pass and smaller ones fail, and the
+value written is the smallest offset that passed.
+
+| check | sequence | a trial passes when |
+|---|---|---|
+| flip-flop setup (`setup_rising`, `setup_falling`) | the data pin moves to the new level, the clock's active edge follows | the new value is captured and the clock-to-output delay is at most 1.10 times the nominal run's |
+| flip-flop hold (`hold_rising`, `hold_falling`) | the clock's active edge loads the data, the data pin moves away after it | the loaded value is kept and the clock-to-output delay is at most 1.10 times the nominal run's |
+| latch setup (on the closing edge) | the data pin moves while the latch is open, the latch closes after it | the new value is captured and the data-to-output delay is at most 1.10 times the nominal run's |
+| latch hold (on the closing edge) | the latch closes, the data pin moves away after it | the storage nets keep the value and the output moves no further toward the other rail than in the nominal run, plus 10% of VDD |
+| `min_pulse_width` | the clock pulses high (`rise_constraint`) or low (`fall_constraint`) with the data set to move the output | the new value is captured and the output's delay from the edge that moves it is at most 1.10 times the nominal run's |
+
+The nominal run puts the constrained edge 300 ps beyond both ramps. A latch's closing edge moves
+nothing, so its setup is judged on the data pin's own delay. A latch pulsing at its closed level
+moves nothing either, so a latch has only the pulse of its open level. A pulse is measured for both
+output edges, and the wider width is written. Two edges of one pin closer than their ramps give a
+runt pulse whose top is cut flat, and a negative width gives no pulse.
+
+The search opens a bracket from a linear extrapolation of the two nearest entries already found in
+the table, along the row and then the column, and doubles its step until the bracket opens. It
+closes the bracket by a secant with the Illinois modification, and halves it where a trial missed
+the capture and has no delay to go on. It stops when the bracket is under 0.1 ps, and an entry that
+has no such bracket after 14 trials is an error. The time step of a trial is a quarter of its fastest
+ramp, from 0.5 to 5 ps, and the nominal run of each entry shares it. Tables are written on
+`constraint_template_7x7` (the constrained pin's slew by the clock's) and
+`mpw_constraint_template_7x7` (the clock's slew), over the delay grid's slews, and each table is
+cached under its deck, sequence, grid and the code that measures it. Cells with asynchronous pins or
+more than one data pin have no checks measured yet.
+
+The checks are measured only with `ibra char --constraints` (`make constraints`, `make seq` and
+`make bench`). CI's libraries carry none yet, so signoff notes them as missing there, because
+`ibra check constraints` does not pass on DFFHQNx1_R yet (`reports/seq_constraints.md`).
+
+`ibra check constraints LIB` checks the written setup, hold and pulse width tables at points the
+library never measured: halfway between grid indices 2 and 3 in both axes, and halfway along the
+last interval. At each point it runs its own search with one `ngspice -b` a trial, from the deck
+template `decks/constraint.sp`, and compares the fresh value with the library's bilinear
+interpolation. A point passes within 5% or 2 ps of the fresh value, whichever is larger. Each trial
+writes its start state with a lead-in from power-up, as `check leakage` does for a sequential cell,
+and the search is a bisection of its own to 0.2 ps, at most 40 trials. A search that cannot finish
+fails the check, and so does a library with no constraint. `make constraints` characterises
+DFFHQNx1_R and DHLx1_R at `CORNER` and writes the report.
 
 `ibra check leakage` reads a sequential cell's `ff` or `latch` group and runs it as a machine. For
 each state that it can hold, a transient drives the inputs through the shortest sequence that
