@@ -5,7 +5,7 @@ use crate::kit::{DeviceCurrent, Kit, Terminal};
 use crate::sim::cache::{cached, ngspice_version};
 use crate::sim::deck;
 use crate::sim::session::Session;
-use crate::switch::Polarity;
+use crate::switch::{Level, Polarity, SwitchCircuit};
 use anyhow::{anyhow, bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -224,10 +224,10 @@ pub fn measure_state(session: &mut Session, fixture: &Fixture, kit: &Kit, condit
     }
 }
 
-/// Leakage of one stored state: the operating point starts from `seeds` on every merged net, and
-/// each net of `expected` must end within 10% of the supply of its level, or the state settled
-/// elsewhere and the run is an error naming it. The attempts of `measure_state` follow a run that
-/// does not converge or balance.
+/// Leakage of one stored state: the operating point starts from `seeds` on every merged net (see
+/// `leaking_seeds` for a net that they leave between the rails), and each net of `expected` must
+/// end within 10% of the supply of its level, or the state settled elsewhere and the run is an
+/// error naming it. The attempts of `measure_state` follow a run that does not converge or balance.
 #[allow(clippy::too_many_arguments)]
 pub fn measure_stored(session: &mut Session, fixture: &Fixture, kit: &Kit, conditions: &Conditions, vector: u64, seeds: &[f64], state: &str, expected: &[(usize, bool)]) -> Result<StatePower> {
     let cards = fixture_cards(fixture, kit)?;
@@ -257,7 +257,8 @@ pub fn run_stored(
     reference: f64,
     tolerance: Tolerance,
 ) -> Result<std::result::Result<StatePower, String>> {
-    let deck = seeded_state_deck(fixture, cards, conditions, vector, seeds, state, reference, tolerance)?;
+    let seeds = leaking_seeds(&fixture.source.circuit, seeds, conditions.vdd)?;
+    let deck = seeded_state_deck(fixture, cards, conditions, vector, &seeds, state, reference, tolerance)?;
     let watched: Vec<String> = expected.iter().map(|(net, _)| format!("x1.{}", fixture.merged_names[*net])).collect();
     let (reading, values) = match read_watched(session, fixture, kit, conditions, vector, &deck, &watched)? {
         Ok(found) => found,
@@ -271,6 +272,37 @@ pub fn run_stored(
         bail!("{} leakage state {state} at {} settled elsewhere: {}", fixture.cell, fixture.vector_name(vector), elsewhere.join(", "));
     }
     Ok(Ok(reading))
+}
+
+/// `seeds` with every net that they place between the rails moved to the rail of the channels that
+/// reach it, where only one channel type does. Rail seeds and a net that both types reach keep theirs.
+///
+/// The machine leaves a floating net of a stored state at mid-supply, and an off stack's inner node
+/// started there can send Newton to gmin stepping at every tolerance and placing of node 0.
+/// DHLx1_SL at TT, CLK=0 D=0 holding Q at 0 fell back from n_10_1 at mid-supply, between the off
+/// NM2 and NM3, and gmin stepping then settled at Q=1. Started at VSS it converges on the first
+/// attempt. Over the seven cells of `cells/seq.txt` in R, L and SL at TT, SS and FF, 84 of the 828
+/// stored states fell back at every attempt from mid-supply and none from the leaking rail, while
+/// the opposite rail left 28. The 744 states that converged either way read the same.
+pub fn leaking_seeds(circuit: &SwitchCircuit, seeds: &[f64], vdd: f64) -> Result<Vec<f64>> {
+    if let Some(seed) = seeds.iter().find(|seed| !seed.is_finite()) {
+        bail!("{}: seed {seed} is not a voltage", circuit.cell);
+    }
+
+    // read a seed between the rails as a floating net
+    let between = |seed: f64| seed > 0.0 && seed < vdd;
+    let levels: Vec<Level> = seeds
+        .iter()
+        .map(|&seed| match seed {
+            seed if between(seed) => Level::Z,
+            seed if seed >= vdd => Level::One,
+            _ => Level::Zero,
+        })
+        .collect();
+
+    // take the rail of its channels where only one type reaches it
+    let rails = super::seeds(circuit, &levels, vdd)?;
+    Ok(seeds.iter().zip(rails).map(|(&seed, rail)| if between(seed) && !between(rail) { rail } else { seed }).collect())
 }
 
 /// Each net of `expected` whose voltage, measured with node 0 at `reference`, lies more than 10% of
@@ -729,6 +761,54 @@ mod tests {
         let mut nets = inverter(100.1, Polarity::P);
         nets.remove("a");
         assert!(state_power(&nets, &levels()).unwrap_err().contains("net a"));
+    }
+
+    #[test]
+    fn floating_nets_start_at_the_rail_their_channels_reach() {
+        // AOI211xp5's net32 reaches only n channels, net17 and net34 only p, and Y both
+        let circuit = crate::switch::cells::aoi211();
+        let index = |name: &str| circuit.nets.iter().position(|net| net == name).unwrap();
+        let mut seeds = vec![0.0; circuit.nets.len()];
+        for (name, seed) in [("VDD", 0.7), ("A1", 0.7), ("net32", 0.35), ("net17", 0.35), ("net34", 0.3), ("Y", 0.3)] {
+            seeds[index(name)] = seed;
+        }
+        let moved = leaking_seeds(&circuit, &seeds, 0.7).unwrap();
+        for (name, seed) in [("VDD", 0.7), ("VSS", 0.0), ("A1", 0.7), ("A2", 0.0), ("net32", 0.0), ("net17", 0.7), ("net34", 0.7), ("Y", 0.3)] {
+            println!("  {name}: {} V to {} V", seeds[index(name)], moved[index(name)]);
+            assert_eq!(moved[index(name)], seed, "{name}");
+        }
+    }
+
+    #[test]
+    fn seeds_just_inside_a_rail_move_and_rails_stay() {
+        let circuit = crate::switch::cells::aoi211();
+        let net32 = circuit.nets.iter().position(|net| net == "net32").unwrap();
+        let net17 = circuit.nets.iter().position(|net| net == "net17").unwrap();
+        for (seed, n_side, p_side) in [(0.0, 0.0, 0.0), (1e-9, 0.0, 0.7), (0.7 - 1e-9, 0.0, 0.7), (0.7, 0.7, 0.7)] {
+            let mut seeds = vec![0.0; circuit.nets.len()];
+            seeds[net32] = seed;
+            seeds[net17] = seed;
+            let moved = leaking_seeds(&circuit, &seeds, 0.7).unwrap();
+            println!("  {seed} V: net32 to {}, net17 to {}", moved[net32], moved[net17]);
+            assert_eq!((moved[net32], moved[net17]), (n_side, p_side), "seed {seed}");
+        }
+    }
+
+    #[test]
+    fn missing_or_garbled_seeds_fail() {
+        let circuit = crate::switch::cells::aoi211();
+        for count in [circuit.nets.len() - 1, circuit.nets.len() + 1, 0] {
+            let error = leaking_seeds(&circuit, &vec![0.35; count], 0.7).unwrap_err().to_string();
+            println!("  {count} seeds: {error}");
+            assert!(error.contains(&format!("{count} levels for {} nets", circuit.nets.len())), "{error}");
+        }
+        for garbled in [f64::NAN, f64::INFINITY] {
+            let mut seeds = vec![0.35; circuit.nets.len()];
+            seeds[3] = garbled;
+            let error = leaking_seeds(&circuit, &seeds, 0.7).unwrap_err().to_string();
+            println!("  {garbled}: {error}");
+            assert!(error.contains("is not a voltage"), "{error}");
+        }
     }
 
     #[test]

@@ -347,9 +347,12 @@ is slower, because the run's time step follows its fastest ramp: with 10 ps lead
 slew, DFFASRHQNx1_R took 1,130 s at TT, 2,440 time points a run. Started from the measured state itself,
 with its floating nets held at mid-supply, DHLx1_R's clock to Q fall came out 6% fast against a run
 that wrote the state with the clock, and signoff failed it between points. Leakage starts each
-operating point from nodesets on every merged net of the R-merged deck, nets that the machine
-leaves at Z at mid-supply, and a state whose stored nets end more than 10% of the supply from their
-level is an error that names it.
+operating point from nodesets on every merged net of the R-merged deck, and a net that the machine
+leaves floating starts at the rail of the channels that reach it, as for combinational cells. At
+mid-supply DHLx1_SL at TT and CLK=0 D=0 fell back to gmin stepping at every attempt and settled at
+Q=1, and 84 of the 828 stored states of the sequential list in R, L and SL at TT, SS and FF did
+the same. A state whose stored nets end more than 10% of the supply from their level is an error
+that names it.
 
 The writer adds `clock : true` to the clock pin and the model's `ff` or `latch` group. CI
 characterises DFFHQNx1_R and DHLx1_R (`cells/ci_seq_sample.txt`) at TT, SS and FF into
