@@ -21,14 +21,15 @@ The kit median is signoff's figure for the part's set at each corner. The worst 
 | 13 | 1 | PASS | 3.44 | 3.49 | 4.20 | `OA333x2_ASAP7_75t_R/tt/delay/B3-Y/rise/between` | TT | +7.45 ps (+4.89%) | 0 | 2.60 | 0.51 |
 | 14 | 16 | PASS | 2.53 | 3.68 | 1.93 | `OAI32xp33_ASAP7_75t_R/tt/slew/B2-Y/rise/between` | TT | +7.34 ps (+4.73%) | 0 | 1.15 | 0.40 |
 | 15 | 2 | PASS | 4.48 | 5.43 | 4.60 | `OAI331xp33_ASAP7_75t_R/tt/delay/B1-Y/fall/between` | TT | +3.35 ps (+4.88%) | 0 | 1.12 | 0.44 |
+| 16 | 1 | PASS | 9.70 | 8.18 | 11.21 | `OAI333xp33_ASAP7_75t_R/ss/slew/A2-Y/rise/between` | SS | +10.51 ps (+4.74%) | 0 | 2.12 | 1.03 |
 | 17 | 19 | PASS | 2.59 | 4.07 | 1.69 | `OAI33xp33_ASAP7_75t_R/tt/slew/B1-Y/fall/between` | TT | +1.94 ps (+9.52%) | 0 | 0.32 | 0.11 |
 
 | parts joined | parts in the parts file | cells | core-hours |
 |---:|---:|---:|---:|
-| 16 | 17 | 168 | 27.90 |
+| 17 | 17 | 169 | 30.02 |
 
 ## Not joined
 
 Every part report given carries the hash `7e3f3a7f5abb8cce3659792a49de4f1717272dceef66d056bc0329d92375fa86`.
 
-Part 16 of the parts file has no report.
+Every part of the parts file has a report.
