@@ -2,46 +2,46 @@
 
 ## Run
 
-`.ci/run` ran on a clean clone of commit 94b1f5d on 2026-12-21 (started 11:17:14 UTC), under
-`taskset -c 0,1` with an empty HOME, with nothing else running on the machine. It ended green in
-1,976 s of wall time (33 minutes), with 285 tests passed.
+`.ci/run` ran on a clean clone of commit 05ea882 on 2026-12-22 (started 17:41:13 UTC), under
+`taskset -c 3,4` (two cores) with an empty HOME. Other jobs ran on the machine's other cores at the
+time. It ended green in 1,741 s of wall time (29 minutes), with 458
+tests passed.
 
 | stage | wall time |
 |---|---|
-| toolchain, crate build and unit tests (`cargo test`, all test binaries) | 354 s |
-| lint of the 624 ASAP7 cells, one file each (`make lint`) | 8 s |
-| `check function` and `check arcs` on the 27 cells of the delivery list at TT (`make checks`) | 79 s |
-| characterisation (`make signoff-libs SET=ci`): the delivery list in R, L and SL at TT, then the sample of `cells/ci_sample.txt` at SS and FF, two workers, and the merges | 1,230 s |
-| `check leakage` at TT, SS and FF | 37 s |
-| timed path (`make path`) | 9 s |
-| Yosys mapping and OpenSTA reading (`make map sta-read`) | 5 s |
+| toolchain, crate build and unit tests (`cargo test`, all test binaries) | 466 s |
+| lint of the 624 ASAP7 cells, one file each (`make lint`) | 6 s |
+| `check function` on the delivery list, the sequential list and the kit's 33 sequential cells, and `check arcs` on the delivery list and the sequential list, at TT (`make checks`) | 160 s |
+| characterisation (`make signoff-libs SET=ci`): the delivery list in R, L and SL at TT, the sample of `cells/ci_sample.txt` at SS and FF, DFFHQNx1_R and DHLx1_R at TT, SS and FF, two workers, and the merges | 722 s |
+| `check leakage` at TT, SS and FF, the sequential cells' libraries one by one | 28 s |
+| timed path (`make path`) | 8 s |
+| Yosys mapping and OpenSTA reading (`make map sta-read`) | 3 s |
 | Liberty sample | 0 s |
-| `signoff run signoff/asap7.toml -D set=ci`, its three faults included (168 s) | 254 s |
+| `signoff run signoff/asap7.toml -D set=ci`, its five faults included (288 s) | 348 s |
 | error histograms and the pending list | 0 s |
 
-The signoff run ended `SIGNOFF PASS`: liberty 93 of 93, logic 30 of 30, arcs 1,957 of 1,957,
-reference 3 of 3, rebuilt 1 of 1 and faults 3 of 3 passed. The clone has no lock beside it, so the
-lock check had nothing to compare. Every cell of the delivery list was written at TT, and every cell
-of the sample at SS and FF.
+The signoff run ended `SIGNOFF PASS`: liberty 111 of 111, logic 36 of 36, arcs 2,060 of 2,060,
+reference 3 of 3, rebuilt 1 of 1, lock 3 of 3 and faults 5 of 5 passed. signoff noted the setup and
+hold of D as left out of DFFHQNx1_R and DHLx1_R, because CI's libraries carry no timing checks yet.
 
 ## What CI carries
 
-The whole delivery list at three corners does not fit under 45 minutes on two cores, so CI signs
-off the fixed sample of `cells/ci_sample.txt` at TT, SS and FF. The sample holds each cell of
-`cells/ci.txt` once, with its flavour turning R, L, SL down the list. CI still characterises the
-whole list at TT, because the leakage check, the timed path, the mapping and the OpenSTA reading
-read that library. `make release` signs off the whole list at three corners with the same limits
-file.
+The whole delivery list at three corners does not fit CI's time on two cores, so CI signs off the
+fixed sample of `cells/ci_sample.txt` at TT, SS and FF, with DFFHQNx1_R and DHLx1_R of
+`cells/ci_seq_sample.txt`. CI still characterises the whole list at TT, because the leakage check,
+the timed path, the mapping and the OpenSTA reading read that library. `make release` signs off
+the whole list at three corners, and `make seq` the sequential list, with the same limits file.
 
-The estimate comes from this run. The 27 cells characterised at TT took 1,420 CPU seconds. The
-sample took 423 CPU seconds at SS and 434 at FF, against 444 at TT for the same cells. The whole list
-at three corners would take about 1,420 × (1 + 0.95 + 0.98) ≈ 4,160 CPU seconds, or 2,080 s on two
-fully loaded workers. The stages other than characterisation and signoff took 492 s here. Signoff
-of the release set judges 81 cells and corners instead of 27. Its checks other than the faults took
-86 s of wall time here for 27, which gives about 260 s for 81, with about 170 s of faults on top.
-The total comes to about 3,000 s, or 50 minutes.
+Setup, hold and pulse width (`ibra char --constraints`) are not in CI's libraries yet. In the
+constraint benchmark (`reports/constraint_cost.md`) they took about 310 CPU s of DFFHQNx1_R's 390 s
+at TT and about 180 s of DHLx1_R's 227 s. At TT, SS and FF, with SS about 1.3 times TT as in a run of
+DHLx1_R at three corners, that is about 1,600 core-seconds more, or about 13 minutes on two workers, which
+would bring this run to about 42 minutes.
 
 ## Cost per cell
+
+This table is from the earlier run of commit 94b1f5d on 2026-12-21, which had the same delivery
+list and sample and no sequential cells.
 
 Each job ran on one core, so its wall time is its core time. Every job ran with the default step
 (`trap/20`) from an empty cache. Reruns are grid points that trap stopped with "timestep too
