@@ -412,8 +412,8 @@ each state that it can hold, a transient drives the inputs through the shortest 
 brings the model there from any power-up state, with edges 100 ps apart, and the node voltages at
 its end seed the operating point. Its outputs must end within 10% of the supply of the state's, and
 its devices' currents are read and compared with each `when` as for a combinational cell (`when`s
-name outputs too, as in `(!CLK * !D * QN)`). The clock gate and the clear and preset arcs are not
-characterised yet, and `signoff/pending` lists what remains.
+name outputs too, as in `(!CLK * !D * QN)`). `signoff/pending` lists what of the
+sequential list is not signed off yet.
 
 ## Method
 
