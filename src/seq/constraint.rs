@@ -3,7 +3,7 @@
 use anyhow::{anyhow, bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
-use super::char::{preroll, PREROLL_RAMP};
+use super::char::PREROLL_RAMP;
 use super::confirm::stored_seeds;
 use super::machine::NetlistMachine;
 use super::search::{self, Start, Trial};
@@ -186,6 +186,51 @@ fn pulse_plans(machine: &NetlistMachine, clock: usize) -> Vec<Plan> {
         }
     }
     plans
+}
+
+/// The shortest lead-in into `target` from a state that drives every net that `target` leaves
+/// floating, in which the clock makes both of its edges. Returns the first state and the inputs
+/// toggled in order.
+///
+/// A keeper's stack node keeps the charge of its last connection, and only a clock phase connects
+/// it through the clock-gated device. A D edge alone into CLK=0 D=1 left DFFHQNx1_R's master keeper
+/// node at 0.82 V, where a clocked history leaves 0.18 V, and its setup for D falling came out
+/// 2.2 ps short.
+fn clocked_preroll(found: &NetlistMachine, target: usize, clock: usize) -> Option<(usize, Vec<usize>)> {
+    let machine = &found.machine;
+    let floating: Vec<usize> = (0..found.levels[target].len()).filter(|net| !found.levels[target][*net].is_clean()).collect();
+    let drives = |state: usize| floating.iter().all(|net| found.levels[state][*net].is_clean());
+
+    // search states paired with the clock edges made so far, none, one or both
+    let node = |state: usize, edges: usize| state * 3 + edges;
+    let mut parent: Vec<Option<(usize, usize)>> = vec![None; machine.states.len() * 3];
+    let mut seen = vec![false; machine.states.len() * 3];
+    let mut queue = std::collections::VecDeque::new();
+    for state in (0..machine.states.len()).filter(|state| drives(*state)) {
+        seen[node(state, 0)] = true;
+        queue.push_back((state, 0));
+    }
+    while let Some((state, edges)) = queue.pop_front() {
+        if state == target && edges == 2 {
+            let mut path = Vec::new();
+            let mut at = node(state, edges);
+            while let Some((previous, input)) = parent[at] {
+                path.push(input);
+                at = previous;
+            }
+            path.reverse();
+            return Some((at / 3, path));
+        }
+        for (input, next) in machine.states[state].next.iter().enumerate() {
+            let reached = if input == clock { (edges + 1).min(2) } else { edges };
+            if !seen[node(*next, reached)] {
+                seen[node(*next, reached)] = true;
+                parent[node(*next, reached)] = Some((node(state, edges), input));
+                queue.push_back((*next, reached));
+            }
+        }
+    }
+    None
 }
 
 /// The edges of a trial at `offset`, before the shift past the lead-in: the constrained pin's and
@@ -393,7 +438,7 @@ pub fn measure(
     plans.extend(pulse_plans(machine, clock));
     let mut tables: Vec<(usize, ConstraintType, bool, Table)> = Vec::new();
     for plan in plans {
-        let (first, lead_in) = preroll(machine, plan.start).ok_or_else(|| anyhow!("{}: no sequence reaches the start of {} from a driven state", fixture.cell, plan.kind.liberty_name()))?;
+        let (first, lead_in) = clocked_preroll(machine, plan.start, clock).ok_or_else(|| anyhow!("{}: no clocked sequence reaches the start of {} from a driven state", fixture.cell, plan.kind.liberty_name()))?;
         let state = &machine.machine.states[first];
         let seeds = stored_seeds(&machine.levels[first], conditions.vdd);
         let saves: Vec<String> = storage.iter().map(|name| format!("v(x1.{})", name.to_lowercase())).collect();
@@ -524,6 +569,7 @@ fn sweep(session: &mut Session, bench: &Bench, slews: &[f64]) -> Result<(Vec<Vec
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::seq::machine::{Machine, State};
 
     #[test]
     fn waveform_ramps_between_the_rails() {
@@ -552,6 +598,43 @@ mod tests {
         let mut other = table(vec![1.0, 2.0]);
         other.index_1 = vec![5.0, 20.0];
         assert!(wider(&first, &other).is_err());
+    }
+
+    /// A rising-edge flop with CLK as input 0 and D as input 1, whose nets are Q and a keeper stack
+    /// node that floats while CLK is low and D high. State k holds CLK, D and Q in its bits.
+    fn keeper_flop() -> NetlistMachine {
+        let bit = |state: usize, k: usize| state >> k & 1 == 1;
+        let mut states = Vec::new();
+        let mut levels = Vec::new();
+        for index in 0..8 {
+            let (clock, data, stored) = (bit(index, 0), bit(index, 1), bit(index, 2));
+            let loaded = if !clock && data { 4 } else if !clock { 0 } else { index & 4 };
+            let next = vec![(index ^ 1) & 3 | loaded, index ^ 2];
+            states.push(State { vector: (index & 3) as u64, outputs: vec![Level::from_bool(stored)], next, label: format!("Q={}", stored as u8) });
+            let keeper = if !clock && data { Level::Z } else { Level::One };
+            levels.push(vec![Level::from_bool(stored), keeper]);
+        }
+        let machine = Machine { inputs: vec!["CLK".into(), "D".into()], outputs: vec!["Q".into()], states };
+        NetlistMachine { machine, storage: vec![0], levels }
+    }
+
+    #[test]
+    fn a_lead_in_makes_both_clock_edges() {
+        let flop = keeper_flop();
+        let target = 0b110;
+
+        // reach CLK=0 D=1 Q=1 by a D edge alone, then with a clock pulse
+        let (_, data_only) = crate::seq::char::preroll(&flop, target).unwrap();
+        println!("lead-in without a clock: {data_only:?}");
+        assert_eq!(data_only, vec![1]);
+        let (first, lead_in) = clocked_preroll(&flop, target, 0).unwrap();
+        println!("clocked lead-in from state {first}: {lead_in:?}");
+        assert_eq!(lead_in.len(), 3);
+        assert_eq!(lead_in.iter().filter(|input| **input == 0).count() % 2, 0);
+        assert!(lead_in.iter().filter(|input| **input == 0).count() >= 2);
+        assert!(flop.levels[first][1].is_clean(), "the first state drives the keeper node");
+        let end = lead_in.iter().fold(first, |state, input| flop.machine.states[state].next[*input]);
+        assert_eq!(end, target);
     }
 
     #[test]

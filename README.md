@@ -364,9 +364,12 @@ library. `make leakage` checks their libraries one by one.
 A flip-flop's or a latch's timing checks are searches on an offset: between the constrained pin's
 50% point and the clock's for setup and hold, and between a pulse's two 50% points for its width.
 Each check starts from the first state of the machine from which its sequence moves the output as
-the check needs, reached by the same lead-in as the clock arcs, and each trial is one transient with
-PWL inputs at the first load of the delay grid. Larger offsets pass and smaller ones fail, and the
-value written is the smallest offset that passed.
+the check needs, and each trial is one transient with PWL inputs at the first load of the delay
+grid. The start is reached by the shortest lead-in in which the clock makes both of its edges, so
+the keepers' stack nodes carry the charge of a clocked history. The shorter lead-in of the clock
+arcs reaches DFFHQNx1_R's start by a D edge alone, which leaves its master keeper node at 0.82 V
+instead of 0.18 V, and its setup for D falling came out 2.2 ps short that way. Larger offsets pass
+and smaller ones fail, and the value written is the smallest offset that passed.
 
 | check | sequence | a trial passes when |
 |---|---|---|
@@ -387,7 +390,7 @@ the table, along the row and then the column, and doubles its step until the bra
 closes the bracket by a secant with the Illinois modification, and halves it where a trial missed
 the capture and has no delay to go on. It stops when the bracket is under 0.1 ps, and an entry that
 has no such bracket after 14 trials is an error. The time step of a trial is a quarter of its fastest
-ramp, from 0.5 to 5 ps, and the nominal run of each entry shares it. Tables are written on
+ramp, from 0.5 to 2.5 ps, and the nominal run of each entry shares it. Tables are written on
 `constraint_template_7x7` (the constrained pin's slew by the clock's) and
 `mpw_constraint_template_7x7` (the clock's slew), over the delay grid's slews, and each table is
 cached under its deck, sequence, grid and the code that measures it. Cells with asynchronous pins or
