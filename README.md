@@ -397,8 +397,10 @@ cached under its deck, sequence, grid and the code that measures it. Cells with 
 more than one data pin have no checks measured yet.
 
 The checks are measured only with `ibra char --constraints` (`make constraints`, `make seq` and
-`make bench`). CI's libraries carry none yet, so signoff notes them as missing there, because
-`ibra check constraints` does not pass on DFFHQNx1_R yet (`reports/seq_constraints.md`).
+`make bench`). At TT, `ibra check constraints` passes all 22 unseen points of DFFHQNx1_R and
+DHLx1_R, the worst 1.25 ps from its fresh search (`reports/seq_constraints.md`). CI's libraries
+carry no checks yet, so signoff notes them as missing there, because signoff has not yet judged
+them at TT, SS and FF.
 
 `ibra check constraints LIB` checks the written setup, hold and pulse width tables at points the
 library never measured: halfway between grid indices 2 and 3 in both axes, and halfway along the
