@@ -279,9 +279,9 @@ name the pending rows that hold them open.
      - The criterion is chosen from the state machine.
      - ``seq::constraint`` picks the pushout on the clock for a flip-flop's setup, hold and pulse
        width, the pushout on the data pin for a latch's setup, and the excursion for a latch's hold.
-       DHLx1_R's setup_falling and hold_falling tables come from those criteria at TT, SS and FF
-       in CI's sign-off set. ICGx1, recovery and removal are not built:
-       ``ibra:build:seq_constraints``.
+       ``make constraints`` at TT checks DHLx1_R's and DFFHQNx1_R's tables against
+       ``ibra check constraints`` (``reports/seq_constraints.md``). They are not in CI's libraries,
+       and ICGx1, recovery and removal are not built: ``ibra:build:seq_constraints``.
    * - 2-18
      - Stored states of DFFHQNx1_R miss their operating point with nodesets on driven nets only
        (four of eight fall back to gmin stepping, three settle in the other state).
