@@ -14,8 +14,9 @@ pub struct Row {
 /// Checks whose misses are accuracy gates: they may never stand on the list.
 const GATED_CHECKS: [&str; 2] = ["arcs", "reference"];
 
-/// Project rows for accuracy figures of the project's own checks.
-const GATED_MISSES: [&str; 4] = ["kit_median", "unseen_points", "timed_path", "leakage"];
+/// Project rows for accuracy figures of the project's own checks. `fax1_sn_con_load` is the timed
+/// path through FAx1's SN with CON on another load.
+const GATED_MISSES: [&str; 5] = ["kit_median", "unseen_points", "timed_path", "leakage", "fax1_sn_con_load"];
 
 pub fn read(path: &Path) -> Result<Vec<Row>> {
     let text = std::fs::read_to_string(path).with_context(|| format!("pending list {}", path.display()))?;
@@ -94,9 +95,9 @@ mod tests {
 
     #[test]
     fn accuracy_rows_are_gated() {
-        let found = rows("asap7:arcs:X/tt   5.2% off\nasap7:reference   median 30%\nibra:miss:timed_path_tt   12%\nibra:miss:lint_case   a case\nibra:build:lint_tie_to_rail   not built\n").unwrap();
+        let found = rows("asap7:arcs:X/tt   5.2% off\nasap7:reference   median 30%\nibra:miss:timed_path_tt   12%\nibra:miss:lint_case   a case\nibra:build:lint_tie_to_rail   not built\nibra:miss:fax1_sn_con_load   +83%\nibra:build:fax1_sn_con_load   not built\n").unwrap();
         let keys: Vec<&str> = gated(&found).iter().map(|row| row.key.as_str()).collect();
-        assert_eq!(keys, vec!["asap7:arcs:X/tt", "asap7:reference", "ibra:miss:timed_path_tt"]);
+        assert_eq!(keys, vec!["asap7:arcs:X/tt", "asap7:reference", "ibra:miss:timed_path_tt", "ibra:miss:fax1_sn_con_load"]);
     }
 
     #[test]

@@ -3,7 +3,7 @@
 mod common;
 
 use ibra::arcs::Arc;
-use ibra::char::nldm::run_point;
+use ibra::char::nldm::{measure_toggle_loaded, run_point};
 use ibra::char::Conditions;
 use ibra::liberty::TimingSense;
 use ibra::sim::session::Session;
@@ -176,13 +176,18 @@ fn fax1_sn_matches_ngspice_with_con_loaded() {
     let point = run_point(&mut session, &fixture, conditions, &arc, slew, heavy, WINDOW)
         .unwrap()
         .unwrap_or_else(|reason| panic!("ibra could not measure the point: {reason}"));
+
+    // measure it again with CON light, as the characteriser probes a table against other loads
+    let probed = measure_toggle_loaded(&mut session, &fixture, conditions, &[&arc], slew, heavy, light, WINDOW, None).unwrap()[0];
     session.unload().unwrap();
-    let ibra = Figures {
+    let figures = |point: &ibra::char::nldm::PointResult| Figures {
         rise_delay: point.input_rise.delay,
         rise_transition: point.input_rise.transition,
         fall_delay: point.input_fall.delay,
         fall_transition: point.input_fall.transition,
     };
+    let ibra = figures(&point);
+    let ibra_light_con = figures(&probed);
 
     // check that the stimulus below starts where run_point's does
     let run = Run {
@@ -212,16 +217,19 @@ fn fax1_sn_matches_ngspice_with_con_loaded() {
     show("ibra", &ibra);
     show("direct", &direct);
     println!("with CON at {:.2} fF instead:", light * 1e15);
+    show("ibra", &ibra_light_con);
     show("direct", &light_con);
-    for (name, ours, reference) in [
-        ("input rise delay", ibra.rise_delay, direct.rise_delay),
-        ("input rise transition", ibra.rise_transition, direct.rise_transition),
-        ("input fall delay", ibra.fall_delay, direct.fall_delay),
-        ("input fall transition", ibra.fall_transition, direct.fall_transition),
-    ] {
-        let error = (ours - reference) / reference;
-        println!("  {name}: {:+.3}%", 100.0 * error);
-        assert!(error.abs() <= TOLERANCE, "{name}: ibra {:.2} ps, ngspice -b {:.2} ps", ours * 1e12, reference * 1e12);
+    for (ours, reference, loads) in [(&ibra, &direct, "both heavy"), (&ibra_light_con, &light_con, "CON light")] {
+        for (name, ours, reference) in [
+            ("input rise delay", ours.rise_delay, reference.rise_delay),
+            ("input rise transition", ours.rise_transition, reference.rise_transition),
+            ("input fall delay", ours.fall_delay, reference.fall_delay),
+            ("input fall transition", ours.fall_transition, reference.fall_transition),
+        ] {
+            let error = (ours - reference) / reference;
+            println!("  {loads}, {name}: {:+.3}%", 100.0 * error);
+            assert!(error.abs() <= TOLERANCE, "{loads}, {name}: ibra {:.2} ps, ngspice -b {:.2} ps", ours * 1e12, reference * 1e12);
+        }
     }
 
     // require CON's load to slow SN

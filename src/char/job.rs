@@ -8,6 +8,13 @@ use anyhow::{bail, Context, Result};
 use std::io::Write;
 use std::path::{Path, PathBuf};
 
+/// Where the model of a cell that may not be written to the library goes instead: a `withheld`
+/// folder beside the cell's own library file.
+pub fn withheld_path(output: &Path) -> PathBuf {
+    let folder = output.parent().unwrap_or(Path::new(""));
+    folder.join("withheld").join(output.file_name().unwrap_or_default())
+}
+
 /// Fills `{corner}` of an output path with the corner's name in lower case.
 pub fn corner_path(pattern: &str, corner: &str) -> PathBuf {
     PathBuf::from(pattern.replace("{corner}", &corner.to_lowercase()))
@@ -82,9 +89,11 @@ pub fn char_cells(kit: &Kit, list: &Path, flavours: &[String], corners: &[String
         std::fs::create_dir_all(&folder).with_context(|| format!("creating {}", folder.display()))?;
         // a library left by an earlier run would pass for this run's
         for cell in &targets {
-            let stale = folder.join(format!("{cell}.lib"));
-            if stale.exists() {
-                std::fs::remove_file(&stale).with_context(|| format!("removing {}", stale.display()))?;
+            let own = folder.join(format!("{cell}.lib"));
+            for stale in [withheld_path(&own), own] {
+                if stale.exists() {
+                    std::fs::remove_file(&stale).with_context(|| format!("removing {}", stale.display()))?;
+                }
             }
         }
         folders.push(std::fs::canonicalize(&folder)?);
@@ -564,8 +573,13 @@ pub fn char_job(kit: &Kit, cell: &str, corners: &[String], out: &str, cache: Opt
                 eprintln!("{cell} at {corner}: part {} of {} measured {toggles} toggles", part.0, part.1);
                 return Ok(());
             }
-            let model = super::characterise(kit, cell, corner, &shipped, cache.as_ref(), step, &mut session, &mut progress)?;
-            let text = crate::liberty::write::write_cell_library(&shipped.header, &model)?;
+            let characterised = super::characterise(kit, cell, corner, &shipped, cache.as_ref(), step, &mut session, &mut progress)?;
+            let text = crate::liberty::write::write_cell_library(&shipped.header, &characterised.model)?;
+            if let Some(cause) = characterised.withheld {
+                let aside = withheld_path(&output);
+                write_atomically(&aside, &text)?;
+                bail!("{cause}; the model is written to {} and not to the library", aside.display());
+            }
             // written through a temporary file, so a failed corner leaves nothing behind
             write_atomically(&output, &text)
         })();

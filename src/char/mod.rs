@@ -5,6 +5,7 @@ mod fixture;
 pub mod job;
 pub mod leakage;
 pub mod nldm;
+pub mod other_loads;
 pub mod parts;
 pub mod step;
 mod timing;
@@ -213,11 +214,17 @@ pub fn part_range(toggles: usize, (k, n): (usize, usize)) -> Result<std::ops::Ra
     Ok(toggles * (k - 1) / n..toggles * k / n)
 }
 
+/// A cell's model at one corner, and why it may not be written to the library, if it may not.
+pub struct Characterised {
+    pub model: CellModel,
+    pub withheld: Option<String>,
+}
+
 /// Characterises one cell at one corner into a Liberty cell model, in a session that may serve
 /// other corners before and after. With a cache, every grid point and
 /// leakage state found there is served without a run, and every new one is stored.
 #[allow(clippy::too_many_arguments)]
-pub fn characterise(kit: &Kit, cell: &str, corner: &str, shipped: &ShippedLibrary, cache: Option<&Cache>, step: step::Step, session: &mut Session, progress: &mut dyn FnMut(&str)) -> Result<CellModel> {
+pub fn characterise(kit: &Kit, cell: &str, corner: &str, shipped: &ShippedLibrary, cache: Option<&Cache>, step: step::Step, session: &mut Session, progress: &mut dyn FnMut(&str)) -> Result<Characterised> {
     let setup = Setup::new(kit, cell, corner, shipped)?;
     let discovery = &setup.discovery;
     let conditions = &setup.conditions;
@@ -272,8 +279,21 @@ pub fn characterise(kit: &Kit, cell: &str, corner: &str, shipped: &ShippedLibrar
         });
     }
 
+    // Run the grid's ends again with the other outputs on other loads, because a table holds only
+    // the swept load on every output at once; a cell whose output follows another's load is withheld.
+    let probes = other_loads::measure(session, &fixture, conditions, &sweeps, &setup.slews, &setup.loads, progress)?;
+    let withheld = match other_loads::judge(&probes) {
+        Ok(Some(worst)) => {
+            progress(&format!("{cell}: {} points with other loads on the other outputs, the worst at {:.2} of the bound: {}", probes.len(), worst.ratio, worst.describe()));
+            None
+        }
+        Ok(None) => None,
+        Err(miss) => Some(format!("{miss:#}")),
+    };
+
     let (width, height) = crate::lef::macro_size(&discovery.target.lef, cell)?;
-    Ok(CellModel { name: cell.to_string(), area: width * height, inputs, outputs, leakage, storage: None })
+    let model = CellModel { name: cell.to_string(), area: width * height, inputs, outputs, leakage, storage: None };
+    Ok(Characterised { model, withheld })
 }
 
 /// Rise and fall capacitance of `input`, in the library's unit, from the charge its source delivers

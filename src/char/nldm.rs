@@ -114,6 +114,24 @@ pub const MEASURING_CODE: [&str; 5] = [include_str!("nldm.rs"), include_str!("st
 /// window and the step the neighbour gives.
 #[allow(clippy::too_many_arguments)]
 pub fn measure_toggle(session: &mut Session, fixture: &Fixture, conditions: &Conditions, arcs: &[&Arc], slew: f64, load: f64, window: f64, neighbour: Option<&[PointResult]>) -> Result<Vec<PointResult>> {
+    measure_toggle_loaded(session, fixture, conditions, arcs, slew, load, load, window, neighbour)
+}
+
+/// `measure_toggle` with every output outside the toggle's arcs on `other_load`. A point whose other
+/// outputs carry the swept load is keyed as a grid point; any other is keyed apart, so that a join
+/// job, which may only read grid points, still runs it.
+#[allow(clippy::too_many_arguments)]
+pub fn measure_toggle_loaded(
+    session: &mut Session,
+    fixture: &Fixture,
+    conditions: &Conditions,
+    arcs: &[&Arc],
+    slew: f64,
+    load: f64,
+    other_load: f64,
+    window: f64,
+    neighbour: Option<&[PointResult]>,
+) -> Result<Vec<PointResult>> {
     check_toggle(arcs)?;
     let edges = neighbour.map(transitions);
     let largest = fixture.step.largest(conditions.ramp(slew), edges.as_deref());
@@ -131,8 +149,14 @@ pub fn measure_toggle(session: &mut Session, fixture: &Fixture, conditions: &Con
                 format!("step {:?}, largest {largest:e}", fixture.step),
                 format!("{conditions:?}"),
             ];
+            let kind = if other_load == load {
+                "nldm point"
+            } else {
+                parts.push(format!("other outputs at {other_load:e}"));
+                "other load point"
+            };
             parts.extend(MEASURING_CODE.iter().map(|code| code.to_string()));
-            Some((cache, cache.key("nldm point", &deck, None, &version, &parts)?))
+            Some((cache, cache.key(kind, &deck, None, &version, &parts)?))
         }
         None => None,
     };
@@ -143,8 +167,9 @@ pub fn measure_toggle(session: &mut Session, fixture: &Fixture, conditions: &Con
     let mut run = || {
         let mut last_error = None;
         for _ in 0..=EXTENSIONS {
-            let outcome = match run_toggle(session, fixture, conditions, arcs, slew, load, window, largest) {
-                Err(error) if refused(&format!("{error:#}")) => rerun_refused(session, fixture, conditions, arcs, slew, load, window, largest, reference, error)?,
+            let loads = Loads { own: load, others: other_load };
+            let outcome = match run_loaded(session, fixture, conditions, arcs, slew, loads, window, largest, &StepPlan::default()) {
+                Err(error) if refused(&format!("{error:#}")) => rerun_refused(session, fixture, conditions, arcs, slew, loads, window, largest, reference, error)?,
                 other => other?,
             };
             match outcome {
@@ -213,7 +238,7 @@ fn rerun_refused(
     conditions: &Conditions,
     arcs: &[&Arc],
     slew: f64,
-    load: f64,
+    loads: Loads,
     window: f64,
     largest: f64,
     reference: f64,
@@ -224,7 +249,7 @@ fn rerun_refused(
     let plan = rerun_plan(ramp, rise_start, fall_start, largest)?;
     super::count_held_rerun();
     eprintln!("rerun with the step held to {:e} s through the input edges: {error:#}", plan.holds[0].step);
-    let last = match run_toggle_planned(session, fixture, conditions, arcs, slew, load, window, largest, &plan) {
+    let last = match run_loaded(session, fixture, conditions, arcs, slew, loads, window, largest, &plan) {
         Err(error) if refused(&format!("{error:#}")) => error,
         other => return other,
     };
@@ -234,7 +259,7 @@ fn rerun_refused(
     super::count_rerun();
     eprintln!("rerun at the reference step {reference:e} s: {last:#}");
     let corners = StepPlan { holds: Vec::new(), corners: plan.corners };
-    run_toggle_planned(session, fixture, conditions, arcs, slew, load, window, reference, &corners)
+    run_loaded(session, fixture, conditions, arcs, slew, loads, window, reference, &corners)
 }
 
 /// One transient of one arc with the fixture's step and no neighbour.
@@ -278,6 +303,28 @@ pub fn run_toggle_planned(
     largest: f64,
     plan: &StepPlan,
 ) -> Result<std::result::Result<Vec<PointResult>, String>> {
+    run_loaded(session, fixture, conditions, arcs, slew, Loads { own: load, others: load }, window, largest, plan)
+}
+
+/// Load of the outputs a toggle measures, and of every other output of the cell.
+#[derive(Debug, Clone, Copy, PartialEq)]
+struct Loads {
+    own: f64,
+    others: f64,
+}
+
+#[allow(clippy::too_many_arguments)]
+fn run_loaded(
+    session: &mut Session,
+    fixture: &Fixture,
+    conditions: &Conditions,
+    arcs: &[&Arc],
+    slew: f64,
+    loads: Loads,
+    window: f64,
+    largest: f64,
+    plan: &StepPlan,
+) -> Result<std::result::Result<Vec<PointResult>, String>> {
     check_toggle(arcs)?;
     let vdd = conditions.vdd;
     let ramp = conditions.ramp(slew);
@@ -287,6 +334,7 @@ pub fn run_toggle_planned(
 
     // set loads and stimulus
     for output in &fixture.outputs {
+        let load = if arcs.iter().any(|arc| arc.output == *output) { loads.own } else { loads.others };
         session.command(&format!("alter cload_{} = {:e}", output.to_lowercase(), load))?;
     }
     for (input, level) in fixture.start_levels(arcs[0]) {
