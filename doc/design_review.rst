@@ -24,8 +24,7 @@ Design review of the plan
      - high
      - Per point and output edge, delay and transition of the slowest side state, together.
      - ``char::tests::default_arc_pairs_delay_and_slew_of_one_state`` (both orders);
-       ``signoff run`` arcs on AOI211xp5_R. XNOR2xp5 and FAx1 are not built yet
-       (their ``present`` rows).
+       ``signoff run`` arcs on AOI211xp5_R and XNOR2xp5_SL. FAx1 is withheld (row 3).
    * - 2
      - A non-arc judged "within 10% of its rail" fails AOI211xp5_R A2 with A1=B=C=0, where Y
        overshoots to 0.792 V by coupling.
@@ -35,15 +34,18 @@ Design review of the plan
        with Y 92 mV over VDD; ``char::confirm::tests`` (an overshoot passes, a dip past 50% fails,
        each 10% limit just inside and just past); ``make checks`` on all 27 cells.
    * - 3
-     - FAx1's SN delay depends on CON's load (A to SN with B=1 CI=0 at 5 ps and 46.08 fF: 396 ps
-       with CON at 0.72 fF against 863 ps with CON at 46.08 fF). With B=0 CI=0, CON stays high
-       and its load moves SN by 0.2% at most.
-     - high
-     - Every output carries the swept load.
-     - ``tests/fax1_direct.rs``: ibra's point (A to SN, B=1 CI=0, 5 ps, 46.08 fF on both outputs)
-       against a direct ``ngspice -b`` run with ``.meas``, both delays and both transitions within
-       2% (they agreed within 0.001%), and the SN delay at least 30% shorter with CON at
-       0.72 fF (54% and 66% shorter).
+     - FAx1's SN delay follows CON's load (A to SN with B=1 CI=0, input falling, at 5 ps and
+       46.08 fF: 314.9 ps with CON at 0.72 fF, 932.4 ps at 46.08 fF), and CON's transition follows
+       SN's. Equal loads hold only where a netlist loads both alike.
+     - critical
+     - Each arc of a cell with two outputs runs again with the other outputs at the grid's other
+       end, and a table outside 5% or 2 ps withholds the cell. OpenSTA reads no related-output
+       load, so FAx1 is withheld in R, L and SL at TT, SS and FF.
+     - ``char::other_loads`` tests (each limit, both orders, a garbled figure);
+       ``tests/fax1_direct.rs`` (the probe's point against ``ngspice -b`` within 2%);
+       ``tests/withheld.rs`` (HAxp5_R withheld, and left out only when listed);
+       ``tests/opensta_outputs.rs``; the timed paths through FAx1's SN on the withheld model;
+       FAx1's ``present`` rows.
    * - 4
      - The kit's cell cannot be loaded as written (``M`` on an OSDI model, then ``W=``).
      - high

@@ -37,9 +37,10 @@ bound, and when `signoff/pending` holds a row under `arcs` or `reference`, or a 
 accuracy figure, because those may never stand open.
 
 `cells/ci.txt` is the delivery list: the seven cells of the specification with INVx1 and NAND2xp5,
-which ABC needs to map any design. `make lib` builds it in R, L and SL, 27 cells in all (`CELLS`,
-`FLAVOURS` and `CORNERS` select others, for example `make lib CELLS=cells/slice.txt FLAVOURS=R`
-for the first slice's BUFx8, AOI211xp5 and TIEHIx1).
+which ABC needs to map any design. `make lib` builds it in R, L and SL, 27 cells in all, and writes
+24 of them, because FAx1 is withheld (see Method). `CELLS`, `FLAVOURS` and `CORNERS` select others,
+for example `make lib CELLS=cells/slice.txt FLAVOURS=R` for the first slice's BUFx8, AOI211xp5 and
+TIEHIx1.
 
 ## Corners and sign-off sets
 
@@ -57,7 +58,7 @@ by `-D set=NAME` and names the run `asap7-NAME`:
 
 | set | cells | made by | run by |
 |---|---|---|---|
-| `ci` | `cells/ci_sample.txt`: each cell of the delivery list once, its flavour turning R, L, SL, with DFFHQNx1_R and DHLx1_R (`cells/ci_seq_sample.txt`), at TT, SS and FF | `make signoff-libs SET=ci`, which also builds the whole list at TT for the other stages | `make test` on every landing |
+| `ci` | `cells/ci_sample.txt`: each cell of the delivery list once, its flavour turning R, L, SL, with DFFHQNx1_R and DHLx1_R (`cells/ci_seq_sample.txt`), at TT, SS and FF; FAx1_L is characterised and withheld, so the set does not list it | `make signoff-libs SET=ci`, which also builds the whole list at TT for the other stages | `make test` on every landing |
 | `release` | the whole delivery list in R, L and SL at TT, SS and FF | `make signoff-libs SET=release` | `make release` |
 | `sweep-K` | part K of the kit sweep (`cells/sweep_parts.txt`) in R at TT, SS and FF, with XNOR2xp5_SL from the sample | `make signoff-libs SET=sweep-K` | `make sweep PART=K FLAVOURS=R` |
 | `seq` | the sequential list (`cells/seq.txt`) in R, L and SL at TT, SS and FF, with XNOR2xp5_SL from the sample | `make signoff-libs SET=seq` | `make seq`, which writes `reports/seq_run.md` |
@@ -435,6 +436,35 @@ netlist that signoff re-simulates. Each input is a PULSE source with straight ra
 time is the index slew, and every output carries the swept load. A toggle of one input under one
 side vector runs once per grid point, and every output that switches in it is measured from that
 transient on both edges (A with B=1 CI=0 gives FAx1's CON and SN together).
+
+A table of a cell with two outputs therefore holds only where both carry the same load, and a
+netlist never promises that. Each arc of such a cell is run again at the first and the last slew of
+its grid, once with its own output on the heaviest load and the others on the lightest, and once
+the other way round. Every delay and transition must stand within 5% or 2 ps of its table, the
+specification's bound for points that the fit never saw, and the first arc that misses ends the
+probe. A cell that misses is not written to the library. Its model goes to `withheld/` beside the
+per-cell files, and the cell stands on `signoff/pending` with the figure.
+
+FAx1 misses in R, L and SL at TT, SS and FF (`ibra char` at 9c9dd43), and so does HAxp5_R at TT,
+the only HAxp5 run, because the SN stage of both is driven from the CON net. SN's delay follows
+CON's load, and CON's transition follows SN's load through the gates that CON drives
+(`tests/fax1_direct.rs`, `tests/withheld.rs`):
+
+| cell, corner | arc and point | table | other outputs on the other end of the grid |
+|---|---|---|---|
+| FAx1_R, TT | A to SN with B=1 CI=0, input falling, delay at 5 ps and 46.08 fF | 932.4 ps | 314.9 ps with CON on 0.72 fF |
+| FAx1_R, TT | B to CON with A=1 CI=0, input falling, transition at 320 ps and 0.72 fF | 80.39 ps | 71.75 ps with SN on 46.08 fF |
+| HAxp5_R, TT | B to CON with A=1, input falling, transition at 320 ps and 0.36 fF | 71.62 ps | 62.47 ps with SN on 23.04 fF |
+
+Liberty can state such a dependence with a `related_output_pin` table over
+`related_out_total_output_net_capacitance`, but OpenSTA 3.1.0 reads that axis at no load on the
+related output, whatever the netlist hangs on it. An arc from CON to SN would carry CON's own load
+into SN's arrival, but OpenSTA warns of a timing group from an output port, and every written
+library must read without a warning (`tests/opensta_outputs.rs` shows both). A table made with CON
+on any one fixed load misses too: at 5 ps and 46.08 fF on SN, the delay above spans 314.9 to
+932.4 ps as CON goes from 0.72 to 46.08 fF, and the value nearest to both (470.8 ps) is 49.5% off
+each. The timed paths through FAx1's SN (see Checks) run on the withheld model and give the error
+that a user of such a model would see.
 
 A `.nodeset` cannot be changed by `alter`, so one circuit is loaded for each starting input state.
 Every run from that state then changes only source waveforms and loads, and its plot is destroyed
