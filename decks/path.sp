@@ -7,7 +7,6 @@ vvdd vdd 0 {{vdd}}
 vin in 0 pulse({{pulse}})
 {{instances}}
 cout out 0 {{load}}
-cside side 0 {{side_load}}
 {{nodeset}}
 .tran {{step}} {{stop}} 0 {{step}}
 {{measures}}

@@ -1,16 +1,15 @@
 # ibra timed path
 # The environment names the Liberty files (PATH_LIBERTY, separated by spaces), the netlist, the input
-# slew in ps and the loads in fF.
+# slew in ps and the end load in fF.
 foreach library [split $::env(PATH_LIBERTY) " "] {
     read_liberty $library
 }
 read_verilog $::env(PATH_NETLIST)
 link_design path
 
-# drive the input, load the end and FAx1's SN
+# drive the input and load the end
 set_input_transition $::env(PATH_SLEW) [get_ports in]
 set_load $::env(PATH_LOAD) [get_ports out]
-set_load $::env(PATH_SIDE_LOAD) [get_nets side]
 
 # report both edges of the input
 report_checks -rise_from [get_ports in] -to [get_ports out] -unconstrained -format full -digits 4

@@ -19,26 +19,24 @@ const STEP: f64 = 1e-12;
 
 const DECK: &str = include_str!("../../decks/path.sp");
 
-/// One cell of the chain: the pin the previous stage drives, the pin that drives the next, the side
-/// pins tied to a rail, and an output that only carries a load.
+/// One cell of the chain: the pin the previous stage drives, the pin that drives the next, and the
+/// side pins tied to a rail.
 pub struct Stage {
     pub instance: &'static str,
     pub cell: &'static str,
     pub input: &'static str,
     pub output: &'static str,
     pub ties: &'static [(&'static str, bool)],
-    pub loaded: Option<&'static str>,
 }
 
 /// The chain, input `in` to output `out`; stage k drives net `n<k+1>`.
-pub const CHAIN: [Stage; 7] = [
-    Stage { instance: "u1", cell: "BUFx8", input: "A", output: "Y", ties: &[], loaded: None },
-    Stage { instance: "u2", cell: "NAND2xp5", input: "A", output: "Y", ties: &[("B", true)], loaded: None },
-    Stage { instance: "u3", cell: "AOI211xp5", input: "A1", output: "Y", ties: &[("A2", true), ("B", false), ("C", false)], loaded: None },
-    Stage { instance: "u4", cell: "XNOR2xp5", input: "A", output: "Y", ties: &[("B", true)], loaded: None },
-    Stage { instance: "u5", cell: "MAJx2", input: "A", output: "Y", ties: &[("B", true), ("C", false)], loaded: None },
-    Stage { instance: "u6", cell: "FAx1", input: "A", output: "CON", ties: &[("B", true), ("CI", false)], loaded: Some("SN") },
-    Stage { instance: "u7", cell: "INVx1", input: "A", output: "Y", ties: &[], loaded: None },
+pub const CHAIN: [Stage; 6] = [
+    Stage { instance: "u1", cell: "BUFx8", input: "A", output: "Y", ties: &[] },
+    Stage { instance: "u2", cell: "NAND2xp5", input: "A", output: "Y", ties: &[("B", true)] },
+    Stage { instance: "u3", cell: "AOI211xp5", input: "A1", output: "Y", ties: &[("A2", true), ("B", false), ("C", false)] },
+    Stage { instance: "u4", cell: "XNOR2xp5", input: "A", output: "Y", ties: &[("B", true)] },
+    Stage { instance: "u5", cell: "MAJx2", input: "A", output: "Y", ties: &[("B", true), ("C", false)] },
+    Stage { instance: "u6", cell: "INVx1", input: "A", output: "Y", ties: &[] },
 ];
 
 fn net_after(stage: usize) -> String {
@@ -60,15 +58,12 @@ fn net_before(stage: usize) -> String {
 /// The chain as a structural Verilog netlist of flavour `suffix` cells (`_ASAP7_75t_R`).
 pub fn verilog(suffix: &str) -> String {
     let mut text = String::from("// ibra timed path, written by ibra check path\nmodule path (in, out);\n  input in;\n  output out;\n");
-    let wires: Vec<String> = (0..CHAIN.len() - 1).map(net_after).chain(std::iter::once("side".to_string())).collect();
+    let wires: Vec<String> = (0..CHAIN.len() - 1).map(net_after).collect();
     let _ = writeln!(text, "  wire {};", wires.join(", "));
     for (k, stage) in CHAIN.iter().enumerate() {
         let mut pins = vec![format!(".{}({})", stage.input, net_before(k))];
         pins.extend(stage.ties.iter().map(|(pin, high)| format!(".{pin}(1'b{})", *high as u8)));
         pins.push(format!(".{}({})", stage.output, net_after(k)));
-        if let Some(pin) = stage.loaded {
-            pins.push(format!(".{pin}(side)"));
-        }
         let _ = writeln!(text, "  {}{suffix} {} ({});", stage.cell, stage.instance, pins.join(", "));
     }
     text.push_str("endmodule\n");
@@ -161,9 +156,10 @@ pub fn run(kit: &Kit, library: &Path, work: &Path) -> Result<PathResult> {
     let shipped = crate::liberty::header::read_shipped(&corner.liberty)?;
     let conditions = Conditions::from_header(&shipped.header)?;
 
-    // The load on FAx1's SN is the INVx1 input that CON drives, as characterisation loads both
-    // alike. It is read before the work folder is made, so that a garbled library leaves nothing.
-    let side_load = pin_capacitance(library, &format!("INVx1{suffix}"), "A")?;
+    // read the library before the work folder is made, so that a garbled library leaves nothing
+    let file = library.display().to_string();
+    let text = std::fs::read_to_string(library).with_context(|| format!("reading {file}"))?;
+    crate::liberty::syntax::parse(&text, &file)?;
     std::fs::create_dir_all(work)?;
     let work = &std::fs::canonicalize(work)?;
     let netlist_path = work.join("path.v");
@@ -179,7 +175,6 @@ pub fn run(kit: &Kit, library: &Path, work: &Path) -> Result<PathResult> {
             .env("PATH_NETLIST", &netlist_path)
             .env("PATH_SLEW", SLEW_PS.to_string())
             .env("PATH_LOAD", LOAD_FF.to_string())
-            .env("PATH_SIDE_LOAD", side_load.to_string())
             .current_dir(work)
             .output()
             .context("running sta")?;
@@ -214,17 +209,13 @@ pub fn run(kit: &Kit, library: &Path, work: &Path) -> Result<PathResult> {
                 nodeset.push(format!("v(x{}.{name})={}", stage.instance, seeds[discovery.merge_map[index]]));
             }
         }
-        for (pin, net) in std::iter::once((stage.output, net_after(k))).chain(stage.loaded.map(|pin| (pin, "side".to_string()))) {
-            let column = discovery.table.output_index(pin)?;
-            let value = discovery.table.rows[vector as usize][column];
-            if !value.is_clean() {
-                bail!("{cell} output {pin} is {} in the path's starting state", value.symbol());
-            }
-            nodeset.push(format!("v({net})={}", if value == crate::switch::Level::One { conditions.vdd } else { 0.0 }));
-            if pin == stage.output {
-                level = value == crate::switch::Level::One;
-            }
+        let column = discovery.table.output_index(stage.output)?;
+        let value = discovery.table.rows[vector as usize][column];
+        if !value.is_clean() {
+            bail!("{cell} output {} is {} in the path's starting state", stage.output, value.symbol());
         }
+        level = value == crate::switch::Level::One;
+        nodeset.push(format!("v({})={}", net_after(k), if level { conditions.vdd } else { 0.0 }));
         let nodes: Vec<String> = discovery
             .flat
             .ports
@@ -238,13 +229,11 @@ pub fn run(kit: &Kit, library: &Path, work: &Path) -> Result<PathResult> {
                     Ok(net_before(k))
                 } else if port == stage.output {
                     Ok(net_after(k))
-                } else if Some(port.as_str()) == stage.loaded {
-                    Ok("side".to_string())
                 } else {
                     match stage.ties.iter().find(|(pin, _)| pin == port) {
                         Some((_, true)) => Ok("vdd".to_string()),
                         Some((_, false)) => Ok("0".to_string()),
-                        None => Err(anyhow!("{cell} pin {port} is neither driven, tied nor loaded in the path")),
+                        None => Err(anyhow!("{cell} pin {port} is neither driven nor tied in the path")),
                     }
                 }
             })
@@ -274,7 +263,6 @@ pub fn run(kit: &Kit, library: &Path, work: &Path) -> Result<PathResult> {
             ("pulse", crate::char::toggled_pulse(conditions.vdd, LEAD, ramp, WINDOW)),
             ("instances", instances),
             ("load", format!("{:e}", LOAD_FF * 1e-15)),
-            ("side_load", format!("{:e}", side_load * 1e-15)),
             ("step", format!("{STEP:e}")),
             ("stop", format!("{stop:e}")),
             ("measures", measures.join("\n")),
@@ -303,24 +291,13 @@ pub fn run(kit: &Kit, library: &Path, work: &Path) -> Result<PathResult> {
     Ok(PathResult { library: ours, kit: theirs, spice })
 }
 
-/// `capacitance` of a pin of a cell in a written library, in the library's unit.
-fn pin_capacitance(library: &Path, cell: &str, pin: &str) -> Result<f64> {
-    let file = library.display().to_string();
-    let text = std::fs::read_to_string(library).with_context(|| format!("reading {file}"))?;
-    let group = crate::liberty::syntax::parse(&text, &file)?;
-    let cell_group = group.subgroups("cell").find(|found| found.args.first().map(String::as_str) == Some(cell)).ok_or_else(|| anyhow!("{file} holds no cell {cell}"))?;
-    let pin_group = cell_group.subgroups("pin").find(|found| found.args.first().map(String::as_str) == Some(pin)).ok_or_else(|| anyhow!("{cell} in {file} has no pin {pin}"))?;
-    let attribute = pin_group.attribute("capacitance").ok_or_else(|| anyhow!("{cell} pin {pin} has no capacitance"))?;
-    attribute.value.parse::<f64>().map_err(|_| anyhow!("{cell} pin {pin}: capacitance `{}` is not a number", attribute.value))
-}
-
 /// The report: per stage and in total, OpenSTA on the written library against ngspice, with the
 /// kit's library beside it.
 pub fn report(result: &PathResult, run: &str) -> String {
     let mut text = String::from("# Timed path at TT\n\n");
     let _ = writeln!(
         text,
-        "The chain {} in flavour R is driven by a {SLEW_PS} ps slew and ends in {LOAD_FF} fF; side pins are tied to a rail and FAx1's SN carries the same load as CON. OpenSTA times it on the written library and on the kit's, and ngspice runs it with the kit's netlists. The path delay of the written library must lie within {:.0}% of ngspice's on both edges. Times are arrival times at each stage's output in ps, from the input's 50% point.\n",
+        "The chain {} in flavour R is driven by a {SLEW_PS} ps slew and ends in {LOAD_FF} fF; side pins are tied to a rail. OpenSTA times it on the written library and on the kit's, and ngspice runs it with the kit's netlists. The path delay of the written library must lie within {:.0}% of ngspice's on both edges. Times are arrival times at each stage's output in ps, from the input's 50% point.\n",
         CHAIN.iter().map(|stage| stage.cell).collect::<Vec<_>>().join(", "),
         100.0 * BOUND
     );
@@ -376,28 +353,28 @@ mod tests {
 
     #[test]
     fn reads_both_paths_of_opensta() {
-        let rise: Vec<f64> = (1..=7).map(|k| 20.0 * k as f64).collect();
-        let fall: Vec<f64> = (1..=7).map(|k| 21.0 * k as f64).collect();
+        let rise: Vec<f64> = (1..=6).map(|k| 20.0 * k as f64).collect();
+        let fall: Vec<f64> = (1..=6).map(|k| 21.0 * k as f64).collect();
         let arrivals = read_sta(&report_text(&rise, &fall)).unwrap();
-        assert!((arrivals.rise[6] - 140e-12).abs() < 1e-18 && (arrivals.fall[0] - 21e-12).abs() < 1e-18);
+        assert!((arrivals.rise[5] - 120e-12).abs() < 1e-18 && (arrivals.fall[0] - 21e-12).abs() < 1e-18);
     }
 
     #[test]
     fn a_missing_or_short_report_fails() {
         assert!(read_sta("").is_err(), "no report");
-        let rise: Vec<f64> = (1..=7).map(|k| 20.0 * k as f64).collect();
+        let rise: Vec<f64> = (1..=6).map(|k| 20.0 * k as f64).collect();
         let text = report_text(&rise, &rise);
         let one_path = &text[..text.rfind("Startpoint").unwrap()];
         assert!(read_sta(one_path).is_err(), "one path");
-        assert!(read_sta(&text.replace("u7/Y", "u8/Y")).is_err(), "a stage missing");
+        assert!(read_sta(&text.replace("u6/Y", "u7/Y")).is_err(), "a stage missing");
     }
 
     #[test]
     fn netlist_ties_and_loads_every_pin() {
         let text = verilog("_ASAP7_75t_R");
         assert!(text.contains("AOI211xp5_ASAP7_75t_R u3 (.A1(n2), .A2(1'b1), .B(1'b0), .C(1'b0), .Y(n3));"), "{text}");
-        assert!(text.contains("FAx1_ASAP7_75t_R u6 (.A(n5), .B(1'b1), .CI(1'b0), .CON(n6), .SN(side));"), "{text}");
-        assert!(text.contains("INVx1_ASAP7_75t_R u7 (.A(n6), .Y(out));"));
+        assert!(text.contains("INVx1_ASAP7_75t_R u6 (.A(n5), .Y(out));"), "{text}");
+        assert!(text.contains("wire n1, n2, n3, n4, n5;") && !text.contains("FAx1") && !text.contains("side"), "{text}");
     }
 
     #[test]

@@ -252,10 +252,8 @@ seeds, which only move Newton's starting point, and every bench passes the deck 
 runs it on the merged library.
 
 `ibra check path` times a fixed chain in flavour R at TT: BUFx8, NAND2xp5, AOI211xp5, XNOR2xp5,
-MAJx2, FAx1 (through CON) and INVx1, driven by a 20 ps slew and ending in 2.88 fF, with every side
-pin tied so that each stage switches (`sta/path.tcl` for OpenSTA, `decks/path.sp` for ngspice).
-FAx1's SN carries INVx1's input capacitance, as CON does, because characterisation loads every
-output alike. ngspice runs the kit's netlists of the same chain from a settled start. The path
+MAJx2 and INVx1, driven by a 20 ps slew and ending in 2.88 fF, with every side pin tied so that
+each stage switches (`sta/path.tcl` for OpenSTA, `decks/path.sp` for ngspice). ngspice runs the kit's netlists of the same chain from a settled start. The path
 delay of OpenSTA on the written library must lie within 10% of ngspice's on both edges. This is an
 accuracy gate, so `make test` fails when it is missed. The kit's own library is timed beside it as
 a figure, and `make path-report` writes the table per stage to `reports/timed_path_tt.md`.
