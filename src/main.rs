@@ -321,13 +321,24 @@ enum Check {
         #[arg(long, default_value = "ibra check constraints")]
         run: String,
     },
-    /// A chain of library cells timed by OpenSTA against the same chain in ngspice
+    /// Paths timed by OpenSTA on a written library against the same netlist in ngspice: a chain of
+    /// cells at TT, and FAx1 CI to SN with SN and CON on unequal loads in every flavour
     Path {
         /// The written library
         library: PathBuf,
+        /// The library's corner, whose models are run
+        #[arg(long, default_value = "TT")]
+        corner: String,
+        /// Folder for the netlists, decks and logs, one folder a path and flavour
         #[arg(long, default_value = "build/check/path")]
         work: PathBuf,
-        /// Write the per-stage table here
+        /// Folder of the models left out of the library (default build/lib/<corner>/cells/withheld)
+        #[arg(long)]
+        withheld: Option<PathBuf>,
+        /// Pending list, whose `KIT:liberty:CELL/CORNER/present` row lets a withheld FAx1 be timed
+        #[arg(long)]
+        pending: Option<PathBuf>,
+        /// Write the tables here
         #[arg(long)]
         report: Option<PathBuf>,
         /// Words naming the run, for the report
@@ -394,7 +405,11 @@ fn run(cli: Cli) -> Result<ExitCode> {
         Command::Merge { libraries, output, name } => merge(&libraries, &output, &name),
         Command::Check { check: Check::Function { selection, libraries, report, run } } => check_function(&kit, &selection, &libraries, report.as_deref(), &run),
         Command::Check { check: Check::Arcs { selection, jobs, report, run } } => check_arcs(&kit, &selection, jobs, report.as_deref(), &run),
-        Command::Check { check: Check::Path { library, work, report, run } } => check_path(&kit, &library, &work, report.as_deref(), &run),
+        Command::Check { check: Check::Path { library, corner, work, withheld, pending, report, run } } => {
+            let withheld = withheld.unwrap_or_else(|| PathBuf::from(format!("build/lib/{}/cells/withheld", corner.to_lowercase())));
+            let options = ibra::check::path::Options { library: &library, corner: &corner, work: &work, withheld: &withheld, pending: pending.as_deref() };
+            check_path(&kit, &options, report.as_deref(), &run)
+        }
         Command::Check { check: Check::Leakage { library, netlist, corner, work } } => check_leakage(&kit, &library, &corner, netlist.as_deref(), &work),
         Command::Check { check: Check::Constraints { library, corner, work, jobs, report, run } } => check_constraints(&kit, &library, &corner, &work, jobs, report.as_deref(), &run),
         Command::Report { report: Report::Histogram { signoff, corner, out, plots, run } } => report_histogram(&signoff, &corner, &out, &plots, &run),
@@ -880,17 +895,25 @@ fn check_constraints(kit: &Kit, library: &Path, corner: &str, work: &Path, jobs:
     Ok(if outcome.passed() { ExitCode::SUCCESS } else { ExitCode::from(1) })
 }
 
-fn check_path(kit: &Kit, library: &Path, work: &Path, report: Option<&Path>, run: &str) -> Result<ExitCode> {
-    if !library.is_file() {
-        return Err(bad(format!("library {} not found", library.display())));
+fn check_path(kit: &Kit, options: &ibra::check::path::Options, report: Option<&Path>, run: &str) -> Result<ExitCode> {
+    if !options.library.is_file() {
+        return Err(bad(format!("library {} not found", options.library.display())));
     }
-    let result = ibra::check::path::run(kit, library, work)?;
-    let text = ibra::check::path::report(&result, run);
+    let outcome = ibra::check::path::run(kit, options)?;
+    let text = ibra::check::path::report(&outcome, run);
     print!("{text}");
     if let Some(path) = report {
         write_atomically(path, &text)?;
     }
-    Ok(if result.passed() { ExitCode::SUCCESS } else { ExitCode::from(1) })
+    let failed = outcome.cases.iter().filter(|case| case.gated() && !case.agrees()).count() + outcome.chain.iter().filter(|chain| !chain.passed()).count();
+    let left_out = outcome.cases.iter().filter(|case| !case.gated()).count();
+    eprintln!(
+        "check path {}: {} paths, {failed} failed, {left_out} on withheld models, ngspice {:.1} s",
+        outcome.corner,
+        outcome.cases.len() + outcome.chain.iter().count(),
+        outcome.spice_seconds
+    );
+    Ok(if outcome.passed() { ExitCode::SUCCESS } else { ExitCode::from(1) })
 }
 
 /// `K/N` of `--part`: part K (from 1) of N.

@@ -32,9 +32,9 @@ each must fail its check: OAI22xp5_R with the gates of M0 and M2 swapped must fa
 XNOR2xp5 written as positive unate must fail signoff's liberty check.
 
 `.ci/run` installs the system packages it needs and calls `make test`. Each stage prints its wall
-time. `make test` fails when `signoff run` ends `SIGNOFF FAIL`, when the timed path misses its
-bound, and when `signoff/pending` holds a row under `arcs` or `reference`, or a project miss of an
-accuracy figure, because those may never stand open.
+time. `make test` fails when `signoff run` ends `SIGNOFF FAIL`, when a timed path through the
+library's own models misses its bound, and when `signoff/pending` holds a row under `arcs` or
+`reference`, or a project miss of an accuracy figure, because those may never stand open.
 
 `cells/ci.txt` is the delivery list: the seven cells of the specification with INVx1 and NAND2xp5,
 which ABC needs to map any design. `make lib` builds it in R, L and SL, 27 cells in all (`CELLS`,
@@ -151,7 +151,7 @@ cores and 85 minutes on 2, before its sign-off. signoff gave 145 s for the fault
 | `ibra check arcs [CELL...] [--cells LIST --flavours R,L,SL] [--corner TT] [--jobs N] [--report FILE]` | simulates every single-input toggle and compares arcs, senses and non-arcs with the netlist's; for a storing cell, every edge from every state of its machine |
 | `ibra check leakage LIB [--corner TT] [--netlist FILE.sp] [--work DIR]` | runs every leakage state of a written library again with `ngspice -b` and compares |
 | `ibra check constraints LIB [--corner TT] [--work DIR] [--jobs N] [--report FILE --run TEXT]` | searches setup, hold and pulse width afresh with `ngspice -b` at points the library never measured and compares within 5% or 2 ps |
-| `ibra check path LIB [--work DIR] [--report FILE]` | times a chain of cells with OpenSTA on the library and runs it in ngspice; the path delays must agree within 10% |
+| `ibra check path LIB [--corner TT] [--work DIR] [--withheld DIR] [--pending FILE] [--report FILE --run TEXT]` | times a chain of cells (at TT) and FAx1 CI to SN with unequal loads on SN and CON (in every flavour of the library) with OpenSTA on the library, runs the same netlists in ngspice, and requires the path delays to agree within 10% |
 | `ibra report histogram [--signoff DIR] [--corner TT] --out FILE [--plots DIR]` | writes delay and slew error statistics and the kit median per flavour from signoff's last run |
 | `ibra report release [--signoff DIR] --out FILE` | writes each cell's verdict, worst arcs item and kit median per flavour and corner from a release run |
 | `ibra report sweep RECORD... [--before RECORD --after RECORD] [--signoff DIR] --out FILE` | writes cells written and left out, core-hours and longest job of each run, and one job against split jobs (`make split-study`) |
@@ -251,12 +251,40 @@ no balanced reading, an error or a line that ngspice ignored fails the check. Th
 seeds, which only move Newton's starting point, and every bench passes the deck lint first. `make leakage`
 runs it on the merged library.
 
-`ibra check path` times a fixed chain in flavour R at TT: BUFx8, NAND2xp5, AOI211xp5, XNOR2xp5,
-MAJx2 and INVx1, driven by a 20 ps slew and ending in 2.88 fF, with every side pin tied so that
-each stage switches (`sta/path.tcl` for OpenSTA, `decks/path.sp` for ngspice). ngspice runs the kit's netlists of the same chain from a settled start. The path
-delay of OpenSTA on the written library must lie within 10% of ngspice's on both edges. This is an
-accuracy gate, so `make test` fails when it is missed. The kit's own library is timed beside it as
-a figure, and `make path-report` writes the table per stage to `reports/timed_path_tt.md`.
+`ibra check path` times paths with OpenSTA on a written library (`sta/path.tcl`) and runs the same
+structural netlist in ngspice on the kit's transistor netlists (`decks/path.sp`). Every path is
+driven by a 20 ps slew, every side pin is tied so that each stage switches, and every net starts
+from the switch level's seed. The path delay of OpenSTA must lie within 10% of ngspice's on both
+edges. This is an accuracy gate, so `make test` fails when it is missed.
+
+At TT the chain BUFx8, NAND2xp5, AOI211xp5, XNOR2xp5, MAJx2 and INVx1 in flavour R, ending in
+2.88 fF, is timed on the written library and, as a figure, on the kit's own.
+
+At every corner, FAx1 is timed from CI to SN at A=1 and B=0 in each flavour of the library. CI
+then flips CON as well as SN, and SN is driven from CON inside the cell, so SN's delay follows the
+load on CON. Characterisation puts the swept load on every output at once, so each SN table entry
+assumes that CON carries SN's own load, and OpenSTA cannot see CON's load when it times SN. The two
+paths load the outputs unequally:
+
+| path | SN drives | CON drives |
+|---|---|---|
+| light CON, as in a ripple-carry adder | 16 INVx1 inputs, one of which drives 1 fF | one INVx1 input |
+| heavy CON | one INVx1 input, which drives 1 fF | 16 INVx1 inputs |
+
+Every other inverter output is left open. The report gives each output's load as OpenSTA sees it,
+the arrivals at SN and at the end, and their errors.
+
+A cell whose tables do not hold under other loads on its other outputs may be left out of the
+library, with its model written to the folder `withheld` beside the per-cell files. When the
+library holds no FAx1 of a flavour, `ibra check path` reads it from the folder `--withheld`
+(by default `build/lib/<corner>/cells/withheld`, file `FAx1_ASAP7_75t_<flavour>.lib`) and times it
+with the library's INVx1, but only when `--pending` holds a row that covers
+`asap7:liberty:FAx1_ASAP7_75t_<flavour>/<corner>/present`. Those paths report the measured error
+of the left-out cell and fail nothing. A flavour whose FAx1 is neither in the library nor withheld,
+or is withheld without such a row, fails the check, as does a withheld model of another corner.
+
+`make path-test-lib` remakes the SS models of INVx1_R and FAx1_R under `tests/cases/path/` that
+the tests time.
 
 `make map` maps `tests/cases/small.v` (a majority, an XNOR and a 4-bit adder) with Yosys and
 `abc -liberty` onto each flavour's cells of the merged library and fails when ABC fails or leaves a
