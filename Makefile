@@ -256,13 +256,26 @@ map:
 sta-read:
 	bash scripts/sta_read.sh $(LIBDIR)/cells/*.lib $(wildcard $(LIBDIR)/seq/*.lib) $(MERGED)
 
-# a chain of cells timed by OpenSTA on the written library against the same chain in ngspice
+# the timed paths of each corner on its library, OpenSTA against ngspice, each in its own work
+# folder; every corner runs, and make fails when any of them fails
+PATH_LIBS := tt:build/lib/tt/ibra_asap7_tt.lib ss:build/lib/ss/ibra_asap7_ss_ci.lib ff:build/lib/ff/ibra_asap7_ff_ci.lib
 path: build
-	$(IBRA) check path $(MERGED) --work build/check/path --report build/reports/timed_path_$(corner).md --run "make path"
+	status=0; \
+	for entry in $(PATH_LIBS); do \
+	    c=$${entry%%:*}; \
+	    $(IBRA) check path $${entry#*:} --corner $$c --work build/check/path/$$c --pending signoff/pending \
+	        --report build/reports/timed_path_$$c.md --run "make path" || status=1; \
+	done; \
+	exit $$status
 
 path-report: build
-	$(IBRA) check path $(MERGED) --work build/check/path --report reports/timed_path_$(corner).md \
-	    --run "make path-report at commit $$(git rev-parse --short HEAD) on $$(date -u +%F), on the library of the last make lib"
+	status=0; \
+	for entry in $(PATH_LIBS); do \
+	    c=$${entry%%:*}; \
+	    $(IBRA) check path $${entry#*:} --corner $$c --work build/check/path/$$c --pending signoff/pending --report reports/timed_path_$$c.md \
+	        --run "make path-report at commit $$(git rev-parse --short HEAD) on $$(date -u +%F), on $${entry#*:} of the last make signoff-libs SET=ci" || status=1; \
+	done; \
+	exit $$status
 
 # the models at SS that tests/path.rs reads: INVx1_R as a library, and FAx1_R as a withheld model
 path-test-lib: build
@@ -310,7 +323,7 @@ test:
 	@bash .ci/stage "check function and arcs" $(MAKE) --no-print-directory checks
 	@bash .ci/stage "characterisation" $(MAKE) --no-print-directory signoff-libs SET=ci
 	@bash .ci/stage "check leakage" bash -c 'for c in TT SS FF; do $(MAKE) --no-print-directory leakage CORNER=$$c || exit 1; done'
-	@bash .ci/stage "timed path" $(MAKE) --no-print-directory path
+	@bash .ci/stage "timed path at TT, SS and FF" $(MAKE) --no-print-directory path
 	@bash .ci/stage "Yosys mapping and OpenSTA reading" $(MAKE) --no-print-directory map sta-read
 	@bash .ci/stage "Liberty sample" $(MAKE) --no-print-directory sample
 	@bash .ci/stage "signoff run" $(MAKE) --no-print-directory signoff SET=ci

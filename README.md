@@ -23,8 +23,9 @@ The two commands are:
                  # (CORNERS=TT,SS,FF writes build/lib/<corner>/ibra_asap7_<corner>.lib for each)
     make test    # unit tests, lint of every ASAP7 cell, check function and arcs of the delivery list,
                  # the delivery list at TT and CI's sample at SS and FF, check leakage at each corner,
-                 # the timed path, Yosys mapping, OpenSTA reading, the Liberty sample, signoff run of
-                 # the sample at three corners with its faults, error histograms, the pending list
+                 # the timed paths at each corner, Yosys mapping, OpenSTA reading, the Liberty sample,
+                 # signoff run of the sample at three corners with its faults, error histograms, the
+                 # pending list
 
 `signoff run` also plants the three faults of `signoff/asap7.toml` in copies of the project, and
 each must fail its check: OAI22xp5_R with the gates of M0 and M2 swapped must fail
@@ -283,8 +284,10 @@ with the library's INVx1, but only when `--pending` holds a row that covers
 of the left-out cell and fail nothing. A flavour whose FAx1 is neither in the library nor withheld,
 or is withheld without such a row, fails the check, as does a withheld model of another corner.
 
-`make path-test-lib` remakes the SS models of INVx1_R and FAx1_R under `tests/cases/path/` that
-the tests time.
+`make path` runs TT on `build/lib/tt/ibra_asap7_tt.lib` and SS and FF on CI's
+`ibra_asap7_<corner>_ci.lib`, each in its own folder under `build/check/path/`, and
+`make path-report` writes `reports/timed_path_<corner>.md` for each. `make path-test-lib` remakes
+the SS models of INVx1_R and FAx1_R under `tests/cases/path/` that the tests time.
 
 `make map` maps `tests/cases/small.v` (a majority, an XNOR and a 4-bit adder) with Yosys and
 `abc -liberty` onto each flavour's cells of the merged library and fails when ABC fails or leaves a
