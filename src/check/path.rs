@@ -524,10 +524,10 @@ pub fn simulate(kit: &Kit, circuit: &Circuit, flavour: &str, corner: &str, work:
     let mut netlists = String::new();
     for instance in &circuit.instances {
         let cell = format!("{}{suffix}", instance.cell);
-        if !cells.contains_key(&cell) {
-            let discovery = crate::discover::discover(kit, &cell, None)?;
-            netlists.push_str(&crate::spice::flatten::write_for_ngspice(&discovery.netlist, &cell)?);
-            cells.insert(cell, discovery);
+        if let std::collections::btree_map::Entry::Vacant(entry) = cells.entry(cell) {
+            let discovery = crate::discover::discover(kit, entry.key(), None)?;
+            netlists.push_str(&crate::spice::flatten::write_for_ngspice(&discovery.netlist, entry.key())?);
+            entry.insert(discovery);
         }
     }
 
@@ -772,6 +772,7 @@ pub fn report(outcome: &Outcome, run: &str) -> String {
             }
             text.push('\n');
         }
+        let _ = writeln!(text, "The chain's path delay is {} the bound on both edges.\n", if result.passed() { "within" } else { "NOT within" });
     }
     let _ = writeln!(
         text,
@@ -1022,7 +1023,7 @@ mod tests {
         println!("chain end 11% slow: {}", result.passed());
         assert!(!result.passed());
         let text = report(&result, "a test");
-        assert!(text.contains("| INVx1 u6/Y | 100.00 | 111.00 | +11.0% |") && text.contains("Result: FAIL."), "{text}");
+        assert!(text.contains("| INVx1 u6/Y | 100.00 | 111.00 | +11.0% |") && text.contains("is NOT within the bound") && text.contains("Result: FAIL."), "{text}");
         assert!(text.contains("The chain BUFx8, NAND2xp5, AOI211xp5, XNOR2xp5, MAJx2, INVx1 in flavour R"), "{text}");
     }
 
