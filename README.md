@@ -262,11 +262,9 @@ edges. This is an accuracy gate, so `make test` fails when it is missed.
 At TT the chain BUFx8, NAND2xp5, AOI211xp5, XNOR2xp5, MAJx2 and INVx1 in flavour R, ending in
 2.88 fF, is timed on the written library and, as a figure, on the kit's own.
 
-At every corner, FAx1 is timed from CI to SN at A=1 and B=0 in each flavour of the library. CI
-then flips CON as well as SN, and SN is driven from CON inside the cell, so SN's delay follows the
-load on CON. Characterisation puts the swept load on every output at once, so each SN table entry
-assumes that CON carries SN's own load, and OpenSTA cannot see CON's load when it times SN. The two
-paths load the outputs unequally:
+At every corner, two paths run through FAx1 from CI to SN at A=1 and B=0, in each flavour whose
+INVx1 the corner's library holds. CI then flips CON as well as SN, and SN's delay follows the load
+on CON (see Method). The two paths load the outputs unequally:
 
 | path | SN drives | CON drives |
 |---|---|---|
@@ -274,16 +272,16 @@ paths load the outputs unequally:
 | heavy CON | one INVx1 input, which drives 1 fF | 16 INVx1 inputs |
 
 Every other inverter output is left open. The report gives each output's load as OpenSTA sees it,
-the arrivals at SN and at the end, and their errors.
-
-A cell whose tables do not hold under other loads on its other outputs may be left out of the
-library, with its model written to the folder `withheld` beside the per-cell files. When the
-library holds no FAx1 of a flavour, `ibra check path` reads it from the folder `--withheld`
-(by default `build/lib/<corner>/cells/withheld`, file `FAx1_ASAP7_75t_<flavour>.lib`) and times it
-with the library's INVx1, but only when `--pending` holds a row that covers
-`asap7:liberty:FAx1_ASAP7_75t_<flavour>/<corner>/present`. Those paths report the measured error
-of the left-out cell and fail nothing. A flavour whose FAx1 is neither in the library nor withheld,
-or is withheld without such a row, fails the check, as does a withheld model of another corner.
+the arrivals at SN and at the end, and their errors. FAx1 is withheld from every library, so
+`ibra check path` reads its model from the folder `--withheld` (by default
+`build/lib/<corner>/cells/withheld`, file `FAx1_ASAP7_75t_<flavour>.lib`) and times it with the
+library's INVx1. It does so only when `--pending` holds a row that covers
+`asap7:liberty:FAx1_ASAP7_75t_<flavour>/<corner>/present`, and these paths then give the measured
+error of the left-out cell and fail nothing. OpenSTA on the withheld models ends the light-CON
+paths 60% to 102% late and the heavy-CON paths 61% to 68% early (`reports/timed_path_*.md`). A
+FAx1 written to the library would be gated like the chain. A flavour whose FAx1 is neither in the
+library nor withheld, or is withheld without such a row, fails the check, as does a withheld model
+of another corner.
 
 `make path` runs TT on `build/lib/tt/ibra_asap7_tt.lib` and SS and FF on CI's
 `ibra_asap7_<corner>_ci.lib`, each in its own folder under `build/check/path/`, and
