@@ -26,14 +26,15 @@ pub use fixture::{held as held_pulse, seeds, toggled as toggled_pulse, Condition
 pub use timing::{slowest, timing_group};
 
 /// Digest of the code and decks that decide a library's numbers, in hexadecimal: the measuring code
-/// of every grid point's cache key, the decks, the leakage and capacitance code, the Liberty writer
-/// and libngspice's own bytes. Part reports of a sweep join only under one digest.
+/// of every grid point's cache key, the decks, the leakage and capacitance code, the probe that
+/// withholds a cell, the Liberty writer and libngspice's own bytes. Part reports of a sweep join only under one digest.
 pub fn characteriser_hash() -> Result<String> {
     use sha2::{Digest, Sha256};
     let sources = [
         include_str!("mod.rs"),
         include_str!("leakage.rs"),
         include_str!("timing.rs"),
+        include_str!("other_loads.rs"),
         include_str!("../sim/deck.rs"),
         include_str!("../sim/ffi.rs"),
         include_str!("../liberty/write.rs"),

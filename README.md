@@ -574,8 +574,11 @@ on both moved by more than 1%.
 
 Characterisation runs one worker process per job, each in its own folder `build/run/w<k>/` with
 its own libngspice session and one thread. Its log there holds the job's progress and its counts of
-transients, time points, reruns and CPU seconds. A failed job writes nothing and makes `ibra char` exit 1 after the
-other jobs finish.
+transients, time points, reruns and CPU seconds. A failed job writes nothing to the library and
+makes `ibra char` exit 1 after the other jobs finish, unless `--pending` names the cell and corner
+as `asap7:liberty:CELL/CORNER/present` (or under a set's name, such as `asap7-release`), which
+leaves it out. A job that withholds its cell still writes the model, to `withheld/` beside the
+per-cell files.
 
 A job is one cell at every corner of the run, unless its toggles plan more transients than
 `--split` allows (2,500 by default, counted as toggles times grid points times corners). Such a
