@@ -905,7 +905,7 @@ fn check_path(kit: &Kit, options: &ibra::check::path::Options, report: Option<&P
     if let Some(path) = report {
         write_atomically(path, &text)?;
     }
-    let failed = outcome.cases.iter().filter(|case| case.gated() && !case.agrees()).count() + outcome.chain.iter().filter(|chain| !chain.passed()).count();
+    let failed = outcome.failed();
     let left_out = outcome.cases.iter().filter(|case| !case.gated()).count();
     eprintln!(
         "check path {}: {} paths, {failed} failed, {left_out} on withheld models, ngspice {:.1} s",

@@ -9,10 +9,10 @@ use std::io::Write;
 use std::path::{Path, PathBuf};
 
 /// Where the model of a cell that may not be written to the library goes instead: a `withheld`
-/// folder beside the cell's own library file.
-pub fn withheld_path(output: &Path) -> PathBuf {
-    let folder = output.parent().unwrap_or(Path::new(""));
-    folder.join("withheld").join(output.file_name().unwrap_or_default())
+/// folder beside the cell's own library file. An output path with no file name fails.
+pub fn withheld_path(output: &Path) -> Result<PathBuf> {
+    let name = output.file_name().ok_or_else(|| anyhow::anyhow!("output {} names no file", output.display()))?;
+    Ok(output.parent().unwrap_or(Path::new("")).join("withheld").join(name))
 }
 
 /// Fills `{corner}` of an output path with the corner's name in lower case.
@@ -90,7 +90,7 @@ pub fn char_cells(kit: &Kit, list: &Path, flavours: &[String], corners: &[String
         // a library left by an earlier run would pass for this run's
         for cell in &targets {
             let own = folder.join(format!("{cell}.lib"));
-            for stale in [withheld_path(&own), own] {
+            for stale in [withheld_path(&own)?, own] {
                 if stale.exists() {
                     std::fs::remove_file(&stale).with_context(|| format!("removing {}", stale.display()))?;
                 }
@@ -576,7 +576,7 @@ pub fn char_job(kit: &Kit, cell: &str, corners: &[String], out: &str, cache: Opt
             let characterised = super::characterise(kit, cell, corner, &shipped, cache.as_ref(), step, &mut session, &mut progress)?;
             let text = crate::liberty::write::write_cell_library(&shipped.header, &characterised.model)?;
             if let Some(cause) = characterised.withheld {
-                let aside = withheld_path(&output);
+                let aside = withheld_path(&output)?;
                 write_atomically(&aside, &text)?;
                 bail!("{cause}; the model is written to {} and not to the library", aside.display());
             }
@@ -667,6 +667,15 @@ pub fn progress_bar(done: usize, total: usize) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_withheld_model_goes_beside_the_library_file() {
+        let path = withheld_path(Path::new("build/lib/tt/cells/FAx1_ASAP7_75t_R.lib")).unwrap();
+        assert_eq!(path, Path::new("build/lib/tt/cells/withheld/FAx1_ASAP7_75t_R.lib"));
+        assert_eq!(withheld_path(Path::new("FAx1_ASAP7_75t_R.lib")).unwrap(), Path::new("withheld/FAx1_ASAP7_75t_R.lib"));
+        assert!(withheld_path(Path::new("build/lib/..")).is_err(), "an output with no file name");
+        assert!(withheld_path(Path::new("")).is_err());
+    }
 
     #[test]
     fn one_toggle_over_the_limit_splits() {

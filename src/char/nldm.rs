@@ -164,10 +164,10 @@ pub fn measure_toggle_loaded(
     // run, lengthening a window that was too short
     let reference = Step::Reference.largest(conditions.ramp(slew), None);
     let mut window = window;
+    let loads = Loads { own: load, others: other_load };
     let mut run = || {
         let mut last_error = None;
         for _ in 0..=EXTENSIONS {
-            let loads = Loads { own: load, others: other_load };
             let outcome = match run_loaded(session, fixture, conditions, arcs, slew, loads, window, largest, &StepPlan::default()) {
                 Err(error) if refused(&format!("{error:#}")) => rerun_refused(session, fixture, conditions, arcs, slew, loads, window, largest, reference, error)?,
                 other => other?,

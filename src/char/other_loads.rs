@@ -37,7 +37,7 @@ pub struct Worst {
 
 impl Worst {
     pub fn missed(&self) -> bool {
-        !(self.ratio <= 1.0)
+        self.ratio.is_nan() || self.ratio > 1.0
     }
 
     pub fn describe(&self) -> String {

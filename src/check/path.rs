@@ -220,6 +220,12 @@ impl Arrivals {
     pub fn end(&self) -> (f64, f64) {
         (*self.rise.last().unwrap_or(&f64::NAN), *self.fall.last().unwrap_or(&f64::NAN))
     }
+
+    /// Whether these arrivals at the path's end stand within the bound of ngspice's on both edges.
+    pub fn ends_agree(&self, spice: &Arrivals) -> bool {
+        let (ours, theirs) = (self.end(), spice.end());
+        agrees(ours.0, theirs.0) && agrees(ours.1, theirs.1)
+    }
 }
 
 /// Reads the arrival time at each of `pins` (`u1/SN`) from two `report_checks -format full` paths,
@@ -329,8 +335,7 @@ pub struct PathResult {
 
 impl PathResult {
     pub fn passed(&self) -> bool {
-        let (ours, spice) = (self.library.end(), self.spice.end());
-        agrees(ours.0, spice.0) && agrees(ours.1, spice.1)
+        self.library.ends_agree(&self.spice)
     }
 }
 
@@ -357,8 +362,7 @@ pub struct CaseResult {
 
 impl CaseResult {
     pub fn agrees(&self) -> bool {
-        let (ours, spice) = (self.sta.end(), self.spice.end());
-        agrees(ours.0, spice.0) && agrees(ours.1, spice.1)
+        self.sta.ends_agree(&self.spice)
     }
 
     /// Whether a miss fails the check.
@@ -378,8 +382,13 @@ pub struct Outcome {
 }
 
 impl Outcome {
+    /// Paths that fail the check: the chain's miss, and each miss of a model in the library.
+    pub fn failed(&self) -> usize {
+        self.chain.iter().filter(|chain| !chain.passed()).count() + self.cases.iter().filter(|case| case.gated() && !case.agrees()).count()
+    }
+
     pub fn passed(&self) -> bool {
-        self.chain.as_ref().is_none_or(PathResult::passed) && self.cases.iter().all(|case| !case.gated() || case.agrees())
+        self.failed() == 0
     }
 }
 
